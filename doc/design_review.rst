@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed once before design work by reviewers who had no part in it and who worked from the
+specification and the plan alone, and a second time later from the same documents. Each row below is a case
+that breaks the plan, what it costs, what was changed, and the run that covers it. Runs named "later" belong
+to work that is not built yet; the pending list in ``signoff/pending`` holds them.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 32 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - A beta-multiplier bias spreads from 0.76 to 1.36 of nominal over corners and temperature, beyond the
+       trim range of 0.80 to 1.33, so the search saturates and the master stays 5.4% low.
+     - blocker
+     - The bias sums a PTAT/R and a Vgs/R current in one res_high_po type, weighted for zero slope at 27 C;
+       its untrimmed spread must stay within 0.87 to 1.15. The half-LSB offset of the comparator comes from
+       the raw line, so it scales with the LSB.
+     - Bench ``bias_op`` (raw and master current at code 16) at every corner; ``transfer`` prints the code
+       found. The crossings of the ranges outside CI are later.
+   * - pfet_01v8 has a threshold near 1.15 V at ss and -20 C, so a PMOS diode on the squarer's M4 drain
+       leaves M4 in triode and the comparator stack needs 1.70 V.
+     - blocker
+     - Every PMOS diode and copy in the signal path is pfet_01v8_lvt. The steering switches are
+       pfet_01v8_lvt too.
+     - Bench ``headroom``: Vds - Vdsat of M4, the input and output cascodes and the piece outputs, worst of
+       x = -2.5, -1.2, 0, +1.2 and +2.5, at every corner.
+   * - An error in a piece copy reaches the output 2.69 times at x = 0, so 0.3% of copy mismatch gives about
+       4% in the worst of ten samples.
+     - blocker
+     - Mismatch targets referred to x: 0.1% on static lines, 0.2% on signal-line copies. Not met yet: the
+       first cut uses small unit devices.
+     - ``transfer`` with ten mismatch samples at each corner (rows transfer_error_mismatch); a run with
+       mismatch on the piece copies alone is later.
+   * - Large matched gates on the input and summing nodes make settling 2 to 3 us, and the criterion at the
+       falling end is 1% of 1.03 uA.
+     - blocker
+     - The input gate line is driven by a follower; settling is judged to 1% of the final value.
+     - Bench ``settle`` at ss, -20 C and 85 C, both directions.
+   * - A gate decoder switches two selects at different levels of one comparator, so both pieces are off
+       for about 0.25 us at x = +-1.2 (84% of 2 uA).
+     - major
+     - No decoder: a two-level tree of steering switch pairs. The pairs are driven by a cross-coupled NOR
+       pair, so both switches of a pair conduct while they change and no piece is ever cut off.
+     - ``transfer``: the error is taken at every sample, including the ones inside each switching window,
+       and ``step_max_pct`` at each crossing.
+   * - The search samples 1 us after each code change, but the master lines settle in 1.4 to 5 us.
+     - major
+     - trim_cmp holds a x4 replica of the switched units in its own small node; the master lines follow
+       only after done.
+     - Bench ``calibration`` at every corner: the search against an exhaustive sweep of 32 codes on the
+       same comparator.
+   * - A nominal master falls between codes 15 and 16, and a 1 uA reference at 0.5 to 0.9 V loses 5 to 9 nA
+       in its 100 MOhm source.
+     - major
+     - The typical master is set so that code 16 gives 1.000 uA; the reference is 4 uA into an NMOS diode.
+     - ``transfer`` prints the code, ``iref_pin_v`` and the error at tt.
+   * - With a 100 us supply ramp the bias is judged while the supply still moves.
+     - major
+     - Start-up is timed from the supply reaching its final value; trim units and master are cascoded;
+       reset is released 50 us after the supply is final.
+     - Bench ``startup`` with 1 us and 100 us ramps at every corner.
+   * - Every piece sees the whole sweep, so its squarer input reaches 8.7 Ib outside its segment and the
+       supply estimate grows to 48 uA.
+     - major
+     - Not built: the first cut has no input clamp, and its mean supply is about 62 uA (111 uW at tt with
+       the bench's own bias), under the 120 uW limit.
+     - ``transfer`` prints ``power_uw``; ``headroom`` prints the current of each block. The clamp is later.
+   * - A 200 us ramp lags the output by its group delay, 0.5% of 2 uA at x = 0.
+     - minor
+     - The ramp takes 2 ms each way, with at most 5 us between points.
+     - ``transfer`` at tt with a 200 us ramp once, outside CI: later.
+   * - An exhaustive sweep that never sees cmp change fails its measurement and voids both calibration rows.
+     - minor
+     - The sweep reports the saturated code 0 or 31, as the search does.
+     - ``measure.calibration`` and its tests; the bench with iref outside the trim range, outside CI, is
+       later.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 32 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - The transfer bench finds its code by operating points, while the chip runs at the code the clocked
+       search delivers; one code of difference adds up to 3.9% at x = 2.5.
+     - major
+     - The transfer, settle and supply benches run the search logic in the same transient, at the same
+       corner and sample, and use the code it delivers.
+     - ``transfer`` prints ``code``; rows transfer_error_typical, _corners, _mismatch.
+   * - A steering pair carries one current direction, but piece currents change sign and reach zero at
+       x = 0.
+     - major
+     - The 3 uA standing current is part of every piece's constant term, so each piece sinks 1 to 5 uA over
+       its segment and the output mirror only copies the sum. The standing current is no longer added in
+       the output mirror.
+     - ``transfer``; stretch row bandwidth (bench ``ac``) at x = 0.
+   * - The input gate line cannot meet matching, headroom, settling and stability together.
+     - major
+     - Still open: the first cut uses small unit devices and has not been sized for matching.
+     - ``stability``, ``settle`` and ``transfer`` with mismatch; pending.
+   * - The corner error budget exceeds 5% near x = 0.17 once the master error scales the standing current.
+     - major
+     - Still open: belongs to the corner and mismatch work.
+     - ``transfer`` at every corner and with mismatch; pending.
+   * - The breakpoint step had no definition, and the natural one passes any step.
+     - major
+     - The step is the change of the transfer error from 1 us before a comparator switches to 10 us after,
+       for every crossing in both sweep directions.
+     - ``measure.transfer`` and its tests; row breakpoint_step.

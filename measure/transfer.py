@@ -1,0 +1,158 @@
+"""Transfer error, breakpoint steps and supply power of a ramp up and down."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import wrdata
+from .wrdata import DataError
+
+STANDING = 3e-6
+UNIT = 2e-6
+COMPARATORS = ("qlo", "qmid", "qhi")
+BEFORE = 1e-6
+AFTER = 10e-6
+
+
+def ideal(isrc):
+    return STANDING + UNIT * np.tanh(np.asarray(isrc) / UNIT)
+
+
+def error(isrc, iout):
+    """Transfer error in units of 2 uA."""
+    return (np.asarray(iout) - ideal(isrc)) / UNIT
+
+
+def check_time(time, path):
+    if np.any(np.diff(time) < 0):
+        where = int(np.flatnonzero(np.diff(time) < 0)[0]) + 1
+        raise DataError(f"{path}: time runs backwards after {time[where - 1]:g} s")
+
+
+def crossings(time, level, threshold):
+    """Times where level passes threshold, linearly interpolated."""
+    high = level >= threshold
+    edges = np.flatnonzero(high[1:] != high[:-1])
+    t0, t1 = time[edges], time[edges + 1]
+    v0, v1 = level[edges] - threshold, level[edges + 1] - threshold
+    return t0 + (t1 - t0) * v0 / (v0 - v1)
+
+
+def analyse(data, vdd, start=None, stop=None, path="transfer.dat"):
+    columns = {name: wrdata.column(data, name, path)
+               for name in ("time", "isrc", "iout", *COMPARATORS, "idd")}
+    time = columns["time"]
+    check_time(time, path)
+    if vdd is None or not vdd > 0:
+        raise DataError("the supply voltage is not known (--vdd or SIGNOFF_VDD)")
+
+    start = time[0] if start is None else start
+    stop = time[-1] if stop is None else stop
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise DataError(f"{path}: fewer than two samples between {start:g} s and {stop:g} s")
+    t = time[inside]
+    isrc = columns["isrc"][inside]
+    transfer_error = error(isrc, columns["iout"][inside])
+
+    # sweep halves split at the top of the ramp
+    top = np.flatnonzero(isrc == isrc.max())
+    turn = 0.5 * (t[top[0]] + t[top[-1]])
+    halves = {"up": t <= turn, "down": t >= turn}
+    figures = {}
+    for direction, half in halves.items():
+        if half.sum() < 2 or np.ptp(isrc[half]) == 0:
+            raise DataError(f"{path}: the window holds no ramp {direction}")
+        figures[f"err_{direction}_pct"] = 100 * np.abs(transfer_error[half]).max()
+    worst = int(np.argmax(np.abs(transfer_error)))
+    figures["err_max_pct"] = 100 * abs(transfer_error[worst])
+    figures["err_worst_x"] = isrc[worst] / UNIT
+
+    # error just before each decision and after the output has settled
+    full_error = error(columns["isrc"], columns["iout"])
+    steps = []
+    for name in COMPARATORS:
+        found = crossings(t, columns[name][inside], vdd / 2)
+        for direction in halves:
+            side = found[found <= turn] if direction == "up" else found[found > turn]
+            if side.size == 0:
+                raise DataError(f"{path}: {name} never crosses vdd/2 on the ramp {direction}")
+        for moment in found:
+            if moment - BEFORE < time[0] or moment + AFTER > time[-1]:
+                raise DataError(f"{path}: {name} crosses at {moment:g} s, too near the end of the data")
+            before = np.interp(moment - BEFORE, time, full_error)
+            after = np.interp(moment + AFTER, time, full_error)
+            steps.append(abs(after - before))
+    figures["step_max_pct"] = 100 * max(steps)
+    figures["crossings"] = len(steps)
+
+    # time-weighted mean supply power
+    power = vdd * columns["idd"][inside]
+    figures["power_uw"] = 1e6 * np.trapezoid(power, t) / (t[-1] - t[0])
+    return figures
+
+
+def precal_error(data, path="precal.dat", window=None):
+    """Max error of a run before calibration: a whole file, or a window of the ramp file."""
+    isrc, iout = wrdata.column(data, "isrc", path), wrdata.column(data, "iout", path)
+    if window is not None:
+        time = wrdata.column(data, "time", path)
+        inside = (time >= window[0]) & (time <= window[1])
+        if inside.sum() < 2:
+            raise DataError(f"{path}: fewer than two samples between {window[0]:g} s and {window[1]:g} s")
+        isrc, iout = isrc[inside], iout[inside]
+    return 100 * np.abs(error(isrc, iout)).max()
+
+
+def run_folder(given):
+    folder = given or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise DataError("no run folder (--dir or SIGNOFF_DIR)")
+    return Path(folder)
+
+
+def supply(given):
+    if given is not None:
+        return given
+    text = os.environ.get("SIGNOFF_VDD")
+    try:
+        return float(text) if text else None
+    except ValueError:
+        raise DataError(f"SIGNOFF_VDD is not a number: {text}") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.transfer")
+    parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--data", default="transfer.dat", help="ramp data in the run folder")
+    parser.add_argument("--start", type=float, help="start of the ramp window, s")
+    parser.add_argument("--stop", type=float, help="end of the ramp window, s")
+    parser.add_argument("--precal", help="dc sweep before calibration, in the run folder")
+    parser.add_argument("--precal-window", type=float, nargs=2, metavar=("START", "STOP"),
+                        help="window of the ramp file run before calibration, s")
+    parser.add_argument("--vdd", type=float, help="supply voltage (default $SIGNOFF_VDD)")
+    options = parser.parse_args(argv)
+
+    try:
+        folder = run_folder(options.dir)
+        path = folder / options.data
+        figures = analyse(wrdata.read(path), supply(options.vdd), options.start, options.stop, path)
+        if options.precal:
+            precal = folder / options.precal
+            figures["err_precal_pct"] = precal_error(wrdata.read(precal), precal)
+        elif options.precal_window:
+            figures["err_precal_pct"] = precal_error(wrdata.read(path), path, options.precal_window)
+    except DataError as problem:
+        print(f"measure.transfer: {problem}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,18 @@
+GMID_DEVICES := nfet_01v8_lvt pfet_01v8_lvt
+GMID_CORNERS := tt ss ff
+GMID_TABLES := $(foreach device,$(GMID_DEVICES),$(foreach corner,$(GMID_CORNERS),build/gmid/$(device)_$(corner).csv))
+
+.PHONY: gmid fit test-python
+
+gmid: $(GMID_TABLES)
+
+$(GMID_TABLES) &: design/gmid.py measure/wrdata.py
+	python3 -m design.gmid --out build/gmid
+
+fit: build/fit.json
+
+build/fit.json: design/fit.py
+	python3 -m design.fit --out $@
+
+test-python:
+	python3 -m pytest -q tests
