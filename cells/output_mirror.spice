@@ -11,8 +11,8 @@ xo2 iout vco no vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.5
 xdd dump dump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ three of xd1: the dump carries about three times the sum
 
 * cascode gate
-xcb1 nc vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 nmos unit
-xcb2 vco vcn nc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit cascode
+xcb1 nc vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 m=25 mult=25 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 25 static units: 1 ua for the cascode gate diode
+xcb2 vco vcn nc vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=25 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascodes, one per static unit
 xcd vco vco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long narrow diode leaves about 0.35 v across xd1 and xo1
 
 * estimated wire loads

@@ -18,10 +18,12 @@ xn3c1 n3x s vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 xn3c2 sq g n3x vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode on g, sized as m4, so its source sits at vgs4
 xso1 nso vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 m=18 mult=18 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.72 ua: 2 ib less 0.08 ua that keeps the diode on
 xso2 sq vcp nso vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=18 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
-xsqd sq sq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ square diode, 8 units
+xsqd nsd sq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ square diode, 8 units
+xsqdc sq vcp nsd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide cascode: the diode keeps the vsd of a unit
 
 * coefficient mirrors
-xsqo out sq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a term, 5/8 of the square
+xsqo nsqo sq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a term, 5/8 of the square
+xsqoc out vcp nsqo vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode as in the diode: the piece node sits near 0.5 v
 xbc1 nb gin vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=7 mult=7 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ b term, 7/60 of the input
 xbc2 out gic nb vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=7 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input cascode unit
 xk1 nk vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 m=95 mult=95 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ c term, 3.8 ua sunk
@@ -35,6 +37,8 @@ cw1 s vss 2f
 cw2 g vss 2f
 cw3 d4 vss 2f
 cw4 sq vss 2f
+cw10 nsd vss 2f
+cw11 nsqo vss 2f
 cw5 n4 vss 2f
 cw6 nc vss 2f
 cw7 out vss 10f
