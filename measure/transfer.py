@@ -13,7 +13,8 @@ from .wrdata import DataError
 STANDING = 3e-6
 UNIT = 2e-6
 COMPARATORS = ("qlo", "qmid", "qhi")
-BEFORE = 1e-6
+# the comparators hand over with edges of about 1 us, so the error before a decision is read 5 us earlier
+BEFORE = 5e-6
 AFTER = 10e-6
 
 
@@ -75,11 +76,13 @@ def analyse(data, vdd, start=None, stop=None, path="transfer.dat"):
     full_error = error(columns["isrc"], columns["iout"])
     steps = []
     for name in COMPARATORS:
-        found = crossings(t, columns[name][inside], vdd / 2)
+        # the outputs swing to the steering gate level, not to vdd, so each is cut at the middle of its swing
+        level = columns[name][inside]
+        found = crossings(t, level, 0.5 * (level.min() + level.max()))
         for direction in halves:
             side = found[found <= turn] if direction == "up" else found[found > turn]
             if side.size == 0:
-                raise DataError(f"{path}: {name} never crosses vdd/2 on the ramp {direction}")
+                raise DataError(f"{path}: {name} never crosses the middle of its swing on the ramp {direction}")
         for moment in found:
             if moment - BEFORE < time[0] or moment + AFTER > time[-1]:
                 raise DataError(f"{path}: {name} crosses at {moment:g} s, too near the end of the data")

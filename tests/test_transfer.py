@@ -136,6 +136,21 @@ def test_crossing_taken_at_half_supply():
     assert transfer.analyse(data, VDD)["step_max_pct"] == pytest.approx(0.5, rel=1e-6)
 
 
+def test_crossing_taken_at_middle_of_swing():
+    # outputs that swing from 0.1 v to 1.5 v cross at 0.8 v, not at vdd/2. the output moves from 2.5 us
+    # before the middle of the slow edge; a crossing taken at 0.9 v comes about 3 us late, so the reading
+    # 5 us before it would fall inside the step and read none
+    time, x, up = ramp()
+    moment = crossing_times()["qmid", "up"]
+    error = np.where((time > moment - 2.5e-6) & (time < moment + 60e-6), 0.005, 0.0)
+    data = columns(time, x, up, error)
+    for name, threshold in THRESHOLDS.items():
+        data[name] = 0.1 + 1.4 / VDD * comparator(x, up, threshold, width=0.1 if name == "qmid" else 0.002)
+    figures = transfer.analyse(data, VDD)
+    assert figures["step_max_pct"] == pytest.approx(0.5, rel=1e-6)
+    assert figures["crossings"] == 6
+
+
 def test_every_crossing_counts():
     time, x, up = ramp()
     data = columns(time, x, up)
@@ -150,7 +165,7 @@ def test_every_crossing_counts():
 def test_comparator_that_never_crosses(name, direction):
     time, x, up = ramp()
     data = columns(time, x, up, stuck=(name, direction))
-    with pytest.raises(wrdata.DataError, match=f"{name} never crosses vdd/2 on the ramp {direction}"):
+    with pytest.raises(wrdata.DataError, match=f"{name} never crosses the middle of its swing on the ramp {direction}"):
         transfer.analyse(data, VDD)
 
 
