@@ -50,7 +50,7 @@ end
 let pm_low_x = margins[0]
 let pm_high_x = margins[1]
 print pm_low_x pm_high_x
-let phase_margin_deg = min(margins)
+let phase_margin_deg = vecmin(margins)
 print phase_margin_deg
 .endc
 .end

@@ -16,9 +16,9 @@ xp2 vdd vss vbn vcn vbp vcp gin gic p2 piece_inner_pos
 xp3 vdd vss vbn vcn vbp vcp gin gic p3 piece_outer_pos
 
 * segment controller
-xcl vdd vss vbp vcp clo ql qlb segment_cmp
-xcm vdd vss vbp vcp cmid qm qmb segment_cmp
-xch vdd vss vbp vcp chi qh qhb segment_cmp
+xcl vdd vss vbn vbp vcp clo ql qlb segment_cmp
+xcm vdd vss vbn vbp vcp cmid qm qmb segment_cmp
+xch vdd vss vbn vbp vcp chi qh qhb segment_cmp
 
 * steering and output
 xst vdd vss vbp vcp ql qlb qm qmb qh qhb p0 p1 p2 p3 sum dump steer

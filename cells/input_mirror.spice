@@ -10,6 +10,10 @@ xps2 iin vcp ns vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=150 ad=0.145 as=0.14
 xmi nd gin vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=60 mult=60 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input unit; 60 so that 0.4, 0.1, 0.7 and 0.117 are whole counts
 xmc iin gic nd vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=60 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input cascode unit, holds vds of xmi equal to the copies
 
+* input compensation: the pin is the dominant pole of the follower loop, so it is made slow enough that the
+* gate-line pole lies well above the loop's crossing at x = +2.5, where the input device has its most gm
+xcc iin vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 3 pf with the 1 pf of the source: 60 degrees at 11 ua
+
 * gate-line follower
 xmf vdd iin gin vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for a low vgs, which keeps the pin under the standing source
 xfb1 nf vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 m=100 mult=100 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 4 ua

@@ -1,6 +1,6 @@
-* current comparator: controller copy c (sink) against a 0.6 ua threshold, switching at 0.608 ua rising and 0.6 ua falling;
+* current comparator: controller copy c (sink) against a 0.6 ua threshold, switching at 0.604 ua rising and 0.596 ua falling;
 * its outputs swing from ground to the steering gate level, two standard nmos diode drops and 0.2 v
-.subckt segment_cmp vdd vss vbp vcp c q qb
+.subckt segment_cmp vdd vss vbn vbp vcp c q qb
 
 * threshold 0.6 ua
 xt1 nt vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 m=15 mult=15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.6 ua, 15 static units
@@ -13,6 +13,13 @@ xh3 nh3 vbp nh2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1
 xh4 nh4 vbp nh3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ see xh1
 xh5 nh5 vbp nh4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ see xh1
 xhs c a nh5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch, minimum size; driven from a, which swings the full supply
+
+* centring: 8 na less threshold puts the hysteresis about the breakpoint
+xs1 ns1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ five static units in series, 8 na
+xs2 ns2 vbn ns1 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ see xs1
+xs3 ns3 vbn ns2 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ see xs1
+xs4 ns4 vbn ns3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ see xs1
+xs5 c vbn ns4 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ see xs1
 
 * decision
 xi1p a c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long gate limits the crowbar current on a slow input

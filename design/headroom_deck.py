@@ -11,6 +11,7 @@ import sys
 # inputs as x = Iin / 2 uA, and the names the figures carry
 INPUTS = [(-2.5, "xm2p5"), (-1.2, "xm1p2"), (0.0, "x0"), (1.2, "xp1p2"), (2.5, "xp2p5")]
 NFET = "msky130_fd_pr__nfet_01v8_lvt"
+NFET_STANDARD = "msky130_fd_pr__nfet_01v8"
 PFET = "msky130_fd_pr__pfet_01v8_lvt"
 
 # (figure stem, device path, model): M4 of each squarer, the threshold source and its cascode in each
@@ -23,7 +24,8 @@ for name in ("xcl", "xcm", "xch"):
     SATURATED.append((f"cmp_{name[2]}_cascode", f"xdut.{name}.xt2", PFET))
 
 # steering pairs: (figure stem, one switch, its gate, the other switch, its gate); the pair is judged by the
-# switch whose gate is higher, which carries the piece
+# switch whose gate is higher, which carries the piece. the lower pairs are standard devices, the upper lvt
+LOWER = ("steer_p0", "steer_p1", "steer_p2", "steer_p3")
 PAIRS = [
     ("steer_p0", "xa0", "qlb", "xb0", "ql"),
     ("steer_p1", "xa1", "ql", "xb1", "qlb"),
@@ -71,7 +73,7 @@ xcl ld 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 def margin(path, model):
     """Vds - Vdsat; the pmos model gives both negative."""
     device = f"@m.{path}.{model}"
-    sign = "" if model == NFET else "-"
+    sign = "-" if model == PFET else ""
     return f"{sign}({device}[vds] - {device}[vdsat])"
 
 
@@ -88,10 +90,11 @@ def deck():
     for stem, path, model in SATURATED:
         lines.append(f"  let {stem}[index] = {margin(path, model)}")
     for stem, first, first_gate, second, second_gate in PAIRS:
+        model = NFET_STANDARD if stem in LOWER else NFET
         lines.append(f"  if v(xdut.{first_gate}) gt v(xdut.{second_gate})")
-        lines.append(f"    let {stem}[index] = {margin('xdut.xst.' + first, NFET)}")
+        lines.append(f"    let {stem}[index] = {margin('xdut.xst.' + first, model)}")
         lines.append("  else")
-        lines.append(f"    let {stem}[index] = {margin('xdut.xst.' + second, NFET)}")
+        lines.append(f"    let {stem}[index] = {margin('xdut.xst.' + second, model)}")
         lines.append("  end")
     lines.append("  let index = index + 1")
     lines.append("end")
