@@ -30,8 +30,9 @@ First review
      - blocker
      - Every PMOS diode and copy in the signal path is pfet_01v8_lvt. The steering switches are
        pfet_01v8_lvt too.
-     - Bench ``headroom``: Vds - Vdsat of M4, the input and output cascodes and the piece outputs, worst of
-       x = -2.5, -1.2, 0, +1.2 and +2.5, at every corner.
+     - Bench ``headroom``: Vds - Vdsat of M4 in each squarer, of each comparator's threshold source and
+       of the conducting device of each steering pair, at x = -2.5, -1.2, 0, +1.2 and +2.5, and the
+       untrimmed bias at code 16, at every corner.
    * - An error in a piece copy reaches the output 2.69 times at x = 0, so 0.3% of copy mismatch gives about
        4% in the worst of ten samples.
      - blocker
@@ -47,8 +48,10 @@ First review
    * - A gate decoder switches two selects at different levels of one comparator, so both pieces are off
        for about 0.25 us at x = +-1.2 (84% of 2 uA).
      - major
-     - No decoder: a two-level tree of steering switch pairs. The pairs are driven by a cross-coupled NOR
-       pair, so both switches of a pair conduct while they change and no piece is ever cut off.
+     - No decoder: a two-level tree of NMOS current-steering pairs whose common source is the piece node,
+       so the two shares of a pair add up to one at every moment. Each comparator drives its pair through
+       ratioed outputs with slow edges, and an output falls only after the other has reached the gate
+       level, so no piece is ever cut off.
      - ``transfer``: the error is taken at every sample, including the ones inside each switching window,
        and ``step_max_pct`` at each crossing.
    * - The search samples 1 us after each code change, but the master lines settle in 1.4 to 5 us.
@@ -109,7 +112,9 @@ Second review
      - ``transfer``; stretch row bandwidth (bench ``ac``) at x = 0.
    * - The input gate line cannot meet matching, headroom, settling and stability together.
      - major
-     - Still open: the first cut uses small unit devices and has not been sized for matching.
+     - Partly fixed: 3 pF of MIM on the input node makes it the dominant pole of the follower loop, which
+       gives 67 degrees at x = +2.5 at tt (schematic). The device areas are not yet derived from the
+       matching target, and settling is 2.35 us at tt; both are open.
      - ``stability``, ``settle`` and ``transfer`` with mismatch; pending.
    * - The corner error budget exceeds 5% near x = 0.17 once the master error scales the standing current.
      - major
@@ -117,6 +122,6 @@ Second review
      - ``transfer`` at every corner and with mismatch; pending.
    * - The breakpoint step had no definition, and the natural one passes any step.
      - major
-     - The step is the change of the transfer error from 1 us before a comparator switches to 10 us after,
-       for every crossing in both sweep directions.
+     - The step is the change of the transfer error from 5 us before a comparator output crosses the
+       middle of its swing to 10 us after, for every crossing in both sweep directions.
      - ``measure.transfer`` and its tests; row breakpoint_step.

@@ -2,7 +2,7 @@ GMID_DEVICES := nfet_01v8_lvt pfet_01v8_lvt
 GMID_CORNERS := tt ss ff
 GMID_TABLES := $(foreach device,$(GMID_DEVICES),$(foreach corner,$(GMID_CORNERS),build/gmid/$(device)_$(corner).csv))
 
-.PHONY: gmid fit test-python
+.PHONY: gmid fit size test-python
 
 gmid: $(GMID_TABLES)
 
@@ -13,6 +13,9 @@ fit: build/fit.json
 
 build/fit.json: design/fit.py
 	python3 -m design.fit --out $@
+
+size: build/fit.json $(GMID_TABLES)
+	python3 -m design.size
 
 test-python:
 	python3 -m pytest -q tests

@@ -236,3 +236,35 @@ def test_garbled_line(tmp_path, capsys):
 def test_missing_file(tmp_path, capsys):
     assert transfer.main(["--dir", str(tmp_path), "--vdd", "1.8"]) == 1
     assert "no such file" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("window, expected", [((0, HOLD + HALF), 0.5), ((HOLD + HALF, 2 * HOLD + 2 * HALF), 1.2)])
+def test_precal_window(tmp_path, capsys, window, expected):
+    time, x, up = ramp()
+    error = bump(x, up, -1.6, -0.005) + bump(x, ~up, 0.9, 0.012)
+    code, figures, _ = run(tmp_path, capsys, columns(time, x, up, error), "--precal-window", *map(str, window))
+    assert code == 0
+    assert figures["err_precal_pct"] == pytest.approx(expected, rel=1e-3)
+    assert figures["err_max_pct"] == pytest.approx(1.2, rel=1e-3)
+
+
+def test_precal_error_with_and_without_window():
+    time, x, up = ramp()
+    data = columns(time, x, up, bump(x, up, -1.6, -0.005) + bump(x, ~up, 0.9, 0.012))
+    assert transfer.precal_error(data, window=(HOLD, HOLD + HALF)) == pytest.approx(0.5, rel=1e-3)
+    assert transfer.precal_error(data) == pytest.approx(1.2, rel=1e-3)
+
+
+@pytest.mark.parametrize("window", [(5e-3, 6e-3), (HOLD + 2 * HALF, HOLD), (0.9999e-3, 1.0001e-3)])
+def test_precal_window_without_samples(tmp_path, capsys, window):
+    code, figures, error = run(tmp_path, capsys, columns(*ramp()), "--precal-window", *map(str, window))
+    assert code == 1
+    assert figures == {}
+    assert f"fewer than two samples between {window[0]:g} s and {window[1]:g} s" in error
+
+
+def test_precal_window_needs_time():
+    data = columns(*ramp())
+    del data["time"]
+    with pytest.raises(wrdata.DataError, match="no column time"):
+        transfer.precal_error(data, "transfer.dat", (HOLD, HOLD + HALF))

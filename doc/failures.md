@@ -1,0 +1,103 @@
+# Design failures
+
+Each entry is a failure met while the circuit was built, its cause and the fix. Figures are from schematic
+simulations at tt unless the entry says otherwise.
+
+## Kit and simulator
+
+**Mirror ratios off by 5 to 16%.** Mirrors scaled by width at one length copied wrongly. The lvt models are
+binned by width, so two widths at the same length use different parameter sets. Every ratio is now made of
+unit devices (`m=N mult=N` on one geometry), and counts carry the ratios.
+
+**Copies move with their drain voltage.** nfet_01v8_lvt has an output conductance of about 7%/V even at
+L = 16 um. Every copy in the signal path and every static unit has a cascode.
+
+**Ringing in the transient.** The trapezoidal method rang on the steering edges. The decks use
+`.option method=gear`.
+
+**No current of a current source.** ngspice gives no `i()` of an independent current source, so each
+bench measures the input through a 0 V source (`vsn`).
+
+**Comparison read as a redirection.** In a control block `>` redirects output; the decks use `gt`.
+
+**Search logic started from an unknown code.** The d_cosim inputs start at 0 and the reset acts on a clock
+edge, so the logic sat at an undefined code before its first edge. Two clocks under reset (at 2 us and
+3 us) load code 16 before the ramp that is run before calibration.
+
+**Bias masters far too high.** The first trim_dac netlist counted master units in another unit convention
+from the one of the consumers. The generator (`python3 -m design.trim_netlists`) now counts both in static
+units of 40 nA.
+
+**Headroom deck did not run.** ngspice has no two-argument `min()`, and `$&vector[index]` failed on vectors
+made in an earlier plot. The generated deck uses `vecmin()` and prints each value through its own `let`.
+
+## Output and steering
+
+**Output mirror cascode bias at the wrong current.** The cascode-gate diode of output_mirror was fed by a
+device of another geometry than the static unit, so its current was not the 1 uA intended. It is now 25
+static units with unit cascodes.
+
+**Glitches of 20% of 2 uA at every handover.** The first steering tree used PMOS switches whose common node
+was the drain at the piece. While both switches of a pair conducted, the split between the summing node and
+the dump depended on the voltages of the two diodes, not on the gates, and the two shares of a handover did
+not add up to one. The tree is now made of NMOS source-coupled pairs: the piece node is the common source,
+so the two shares of a pair always add up to one.
+
+**Glitches of up to 87% with the gates on a shared rail.** With the comparator outputs switching fast from
+a shared diode rail, three effects each moved the output by several percent: the rail drooped by 20 to
+45 mV while a latch charged its gates, which moved every piece node at once; the gate-drain charge of the
+steering devices entered the summing node on fast edges; and the outputs crossed below the gate level, so
+the piece nodes dipped during the handover. Each comparator output now has its own stack of two diodes
+and a resistor as its high level, is lifted by a 160 nA source and pulled down by a 200 nA starved
+pull-down, and sees the other output through a delay longer than its rise, so both outputs sit at the gate
+level during a handover and the edges are ramps of about 1 us.
+
+**Starved pull-downs kicked the bias lines.** The first starving devices hung on the master gate line and
+below the logic stack. Their gate charge kicked the line that biases every static unit, and the stack below
+shared its charge with the output. Each comparator now has a starving bias of its own with 0.2 pF on it,
+and the starving device sits on top of the stack.
+
+**Crowbar current from the rail.** The feedback delays of the comparator were inverters on the steering
+rail with slow inputs. Their crossover current drew the rail down. The first delay stage is now a starved
+pull-down against a unit source from vdd and the second an inverter on vdd.
+
+**16% error in the middle of a handover.** The two halves of a steering pair saw drains 50 to 470 mV
+apart (the summing side against the dump), and the short lower devices split by drain voltage. The dump
+side of each lower pair now passes through a cascode at the same gate level as the upper pair, so both
+drains sit at one voltage.
+
+**Gate level clipped.** A cascoded unit source could not reach the 1.55 V gate level, so the comparator
+outputs settled 60 mV below the cascode-gate level of the dump side. The sources of the gate stacks have no
+cascode.
+
+**Pieces lost current at a low piece node.** With the lower steering devices at 0.43 V, the cascoded
+sinks of the pieces left saturation and a handover changed the output by 3 to 6%. A 0.2 V resistor drop in
+each gate stack lifts the piece nodes to about 0.63 V, and the lower pairs are narrow standard-threshold
+devices, so the upper pairs sit about 0.2 V higher.
+
+**Square copy set by the piece node.** The a-term copy of the positive pieces was a plain PMOS, whose
+source-drain voltage moved from 0.7 V to 1.3 V once the steering fixed the piece node near 0.5 V. The
+square diode and its copy now both have a wide cascode.
+
+## Input and controller
+
+**Follower loop at 40 degrees.** At x = +2.5 the input device carries 11 uA, and the loop through the
+input node and the gate-line follower crossed near the gate-line pole. A 3 pF MIM capacitor on the input
+node makes it the dominant pole; the margin is 67 degrees at tt (run `signoff sim stability`, schematic).
+
+**Breakpoint step of 1.56%.** The hysteresis sat on one side of each breakpoint, so the comparators
+switched about 0.04 x late on the way up and an inner piece was used beyond its segment. An 8 nA sink on
+each comparator input centres the hysteresis on the breakpoint; the step is 1.15% at tt.
+
+## Measurement
+
+**Crossings taken at the wrong level.** The comparator outputs swing to the gate level, not to vdd, and
+1 us before a crossing could already lie inside the slow handover. `measure.transfer` cuts each output at
+the middle of its own swing and reads the error 5 us before and 10 us after each crossing.
+
+## Still failing
+
+The corners are not met yet: at ss the piece nodes and the summing node leave too little room for the
+steering pairs (error 5.9%, step 7.1%), and at ff the trim search lands at code 9 with errors of 11%
+(runs `signoff sim transfer --corner ss|ff`, schematic). Settling takes 2.35 us at tt, because the
+handover of the comparators takes about 1 us. These rows are on the pending list.
