@@ -6,7 +6,7 @@ TRANSFER_RUN := build/signoff/copixeltanh.sim.transfer/spec/transfer/tt
 
 .PHONY: all test transfer-tt signoff clean
 
-all: cosim gmid fit
+all: cosim gmid fit size
 
 include mk/logic.mk
 include mk/design.mk

@@ -74,16 +74,11 @@ def main(argv=None):
     parser.add_argument("--data", default="settle.dat", help="step data in the run folder")
     options = parser.parse_args(argv)
 
-    try:
+    def compute():
         path = run_folder(options.dir) / options.data
-        figures = analyse(wrdata.read(path), path)
-    except DataError as problem:
-        print(f"measure.settle: {problem}", file=sys.stderr)
-        return 1
+        return analyse(wrdata.read(path), path)
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return wrdata.report("measure.settle", compute)
 
 
 if __name__ == "__main__":

@@ -60,14 +60,7 @@ def main():
     if not directory:
         print("startup: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
-    try:
-        figures = measure(directory)
-    except wrdata.DataError as error:
-        print(f"startup: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return wrdata.report("startup", lambda: measure(directory))
 
 
 if __name__ == "__main__":

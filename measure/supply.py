@@ -32,15 +32,11 @@ def main(argv=None):
     parser.add_argument("--data", default="supply.dat", help="ramp data in the run folder")
     parser.add_argument("--vdd", type=float, help="supply voltage of the calibration (default $SIGNOFF_VDD)")
     options = parser.parse_args(argv)
-    try:
+    def compute():
         path = run_folder(options.dir) / options.data
-        figures = analyse(wrdata.read(path), supply(options.vdd), path)
-    except DataError as problem:
-        print(f"measure.supply: {problem}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return analyse(wrdata.read(path), supply(options.vdd), path)
+
+    return wrdata.report("measure.supply", compute)
 
 
 if __name__ == "__main__":

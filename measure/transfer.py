@@ -139,7 +139,7 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, help="supply voltage (default $SIGNOFF_VDD)")
     options = parser.parse_args(argv)
 
-    try:
+    def compute():
         folder = run_folder(options.dir)
         path = folder / options.data
         figures = analyse(wrdata.read(path), supply(options.vdd), options.start, options.stop, path)
@@ -148,13 +148,9 @@ def main(argv=None):
             figures["err_precal_pct"] = precal_error(wrdata.read(precal), precal)
         elif options.precal_window:
             figures["err_precal_pct"] = precal_error(wrdata.read(path), path, options.precal_window)
-    except DataError as problem:
-        print(f"measure.transfer: {problem}", file=sys.stderr)
-        return 1
+        return figures
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return wrdata.report("measure.transfer", compute)
 
 
 if __name__ == "__main__":

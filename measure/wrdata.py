@@ -1,6 +1,7 @@
 """Reader for files that ngspice writes with wrdata, wr_singlescale and wr_vecnames set."""
 
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -64,3 +65,15 @@ def write(path, columns):
     lines = [" ".join(f"{name:<15}" for name in names)]
     lines += [" ".join(f"{value: .8e}" for value in row) for row in table]
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def report(program, compute):
+    """Prints the figures of compute() as name = value lines, or the problem and 1 on a DataError."""
+    try:
+        figures = compute()
+    except DataError as problem:
+        print(f"{program}: {problem}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -33,13 +33,35 @@ a reference current with a 5-bit successive-approximation search.
 
 ## Results
 
-The table below is `spec/table.md` of the latest whole run, `signoff run signoff/copixeltanh.toml`
-(schematic netlists; no layout is drawn yet). Its verdict was SIGNOFF OPEN: every row that failed stands
-on the pending list in `signoff/pending`, with its figure and reason.
+The table below is `spec/table.md` of the latest whole run, `signoff run signoff/copixeltanh.toml` on
+2026-12-23, on schematic netlists (no layout is drawn yet). Every row that failed in it stands on the
+pending list in `signoff/pending` with its figure and reason; the run was made before that list was
+written, so its last line read SIGNOFF FAIL, and the run of `.ci/run` ends SIGNOFF OPEN.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| max \|Iout - 3 uA - 2 uA tanh(Iin / 2 uA)\| over Iin in [-5, 5] uA, slow ramp up and down, after calibration | at most 3 | 2.2408 | % of 2 uA | tt | 2.2408 | 2.2408 | met on the schematic |
+| max transfer error at every corner, extracted core | at most 5 | 11.222 | % of 2 uA | ff | 2.2408 | 11.222 | missed on the schematic |
+| max transfer error in every mismatch sample at every corner, extracted core | at most 5 | 35.149 | % of 2 uA | ss sample 1 | 10.135 | 35.149 | missed on the schematic |
+| output step at x = -1.2, 0 and +1.2, both sweep directions | at most 1.5 | 10.895 | % of 2 uA | ff | 1.1497 | 10.895 | missed on the schematic |
+| full-scale input step, both directions, to within 1% of the final output, extracted core | at most 2 | 2.6348 | us | ss temp=-20 | 2.5097 | 2.6348 | missed on the schematic |
+| 1 MHz clocks from reset release to done, transistors with the logic | at most 16 | 12 | clock cycles | tt | 12 | 12 | met on the schematic |
+| search result against an exhaustive sweep on the same comparator | at most 1 | 0 | codes | tt | 0 | 0 | met on the schematic |
+| mean supply power over the full-scale sweep | at most 120 | 112.5 | uW | tt | 112.5 | 112.5 | met on the schematic |
+| difference between the max transfer errors of the model and the transistors at the same corner | at most 1.5 |  | % of 2 uA |  |  |  | not measured |
+| worst phase margin of the gate-line follower loops of the input and output mirrors, at x = -2.5 and +2.5 | at least 45 | 64.867 | degrees | ff | 64.867 | 68.403 | met on the schematic |
+| from the supply reaching its final value to the raw bias current within 1% of its final value, worst of 1 us and 100 us supply ramps | at most 10 | 4.7691 | us | ff | 3.2017 | 4.7691 | met on the schematic |
+| self-checking testbench of the search logic against its reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| searches compared, every one of the 32 thresholds at least once | at least 32 | 59 |  | tt | 59 | 59 | met |
+| outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| detailed-route violations after the stock OpenROAD flow on sky130_fd_sc_hd | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack of the slow and fast corners, 1 MHz clock, 5% derate | at least 0 | 797.59 | ns | tt | 797.59 | 797.59 | met |
+| worst hold slack of the slow and fast corners, 5% derate | at least 0 | 0.098 | ns | tt | 0.098 | 0.098 | met |
+| max transfer error after a 50 mV supply change, both directions, without recalibration | at most 5 | 11.606 | % of 2 uA | ff | 2.5691 | 11.606 | missed on the schematic (stretch) |
+| small-signal -3 dB bandwidth at x = 0 | at least 2 | 2.7387 | MHz | ss | 2.7387 | 2.7387 | met on the schematic (stretch) |
 
-The main curve at tt, from `make transfer-tt` (schematic):
+The main curve at tt, from `make transfer-tt` (schematic; `doc/transfer_tt.png` is a copy of the
+`build/transfer_tt.png` that it writes):
 
 ![transfer at tt](doc/transfer_tt.png)
 
