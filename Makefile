@@ -4,18 +4,31 @@ SHELL := /bin/bash
 CONFIG := signoff/copixeltanh.toml
 TRANSFER_RUN := build/signoff/copixeltanh.sim.transfer/spec/transfer/tt
 
-.PHONY: all test transfer-tt signoff clean
+VENV := build/venv
+PYTHON_READY := $(VENV)/installed
 
-all: cosim gmid fit size
+# recipes and the post scripts of the benches run the venv's python3
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: all python test transfer-tt signoff clean
+
+all: python cosim gmid fit size
+
+python: $(PYTHON_READY)
+
+$(PYTHON_READY): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --no-cache-dir -r requirements.txt
+	touch $@
 
 include mk/logic.mk
 include mk/design.mk
 
-test: cosim
+test: python cosim
 	python3 -m pytest -q tests
 
 # the main job: the whole circuit at the typical corner, and its curve
-transfer-tt: cosim
+transfer-tt: python cosim
 	signoff sim $(CONFIG) transfer --corner tt --samples 0
 	python3 tools/plot_transfer.py $(TRANSFER_RUN)/transfer.dat --run "signoff sim transfer, tt, schematic" \
 		--start 4105e-6 --stop 8100e-6 --out build/transfer_tt.png

@@ -65,4 +65,7 @@ print code
 meas tran iref_pin_v find v(iref) at=4060u
 meas tran done_v find v(done) at=4090u
 .endc
+
+* the master current and the supply current of each block, at the end of the ramp after calibration
+.include include/supply_currents.spice
 .end

@@ -116,9 +116,11 @@ def deck():
         "reset",
         "op",
         "let iraw_ua = 2e6 * @m.xdut.xbias.xmo1.msky130_fd_pr__pfet_01v8_lvt[id]",
-        f"let master_ua = 1e6 * @m.xdut.xdac.xmn.{NFET}[id]",
-        "print iraw_ua master_ua",
+        "print iraw_ua",
         ".endc",
+        "",
+        "* the master current and the supply current of each block, at x = 0",
+        ".include include/supply_currents.spice",
         ".end",
     ]
     return "\n".join(lines) + "\n"

@@ -73,9 +73,10 @@ First review
    * - Every piece sees the whole sweep, so its squarer input reaches 8.7 Ib outside its segment and the
        supply estimate grows to 48 uA.
      - major
-     - Not built: the first cut has no input clamp, and its mean supply is about 62 uA (111 uW at tt with
-       the bench's own bias), under the 120 uW limit.
-     - ``transfer`` prints ``power_uw``; ``headroom`` prints the current of each block. The clamp is later.
+     - Not built: the first cut has no input clamp. Its mean supply power is 112.5 uW at tt (schematic),
+       under the 120 uW limit.
+     - ``transfer`` prints ``power_uw`` and the supply current of each block after the ramp; ``headroom``
+       prints the current of each block at x = 0. The clamp is later.
    * - A 200 us ramp lags the output by its group delay, 0.5% of 2 uA at x = 0.
      - minor
      - The ramp takes 2 ms each way, with at most 5 us between points.

@@ -2,20 +2,18 @@ GMID_DEVICES := nfet_01v8_lvt pfet_01v8_lvt
 GMID_CORNERS := tt ss ff
 GMID_TABLES := $(foreach device,$(GMID_DEVICES),$(foreach corner,$(GMID_CORNERS),build/gmid/$(device)_$(corner).csv))
 
-.PHONY: gmid fit size test-python
+.PHONY: gmid fit size
 
 gmid: $(GMID_TABLES)
 
-$(GMID_TABLES) &: design/gmid.py measure/wrdata.py
+$(GMID_TABLES) &: design/gmid.py measure/wrdata.py | $(PYTHON_READY)
 	python3 -m design.gmid --out build/gmid
 
 fit: build/fit.json
 
-build/fit.json: design/fit.py
+build/fit.json: design/fit.py | $(PYTHON_READY)
 	python3 -m design.fit --out $@
 
 size: build/fit.json $(GMID_TABLES)
 	python3 -m design.size
 
-test-python:
-	python3 -m pytest -q tests
