@@ -27,14 +27,15 @@ xi1n a c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1
 xi2p b a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
 xi2n b a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ see xi2p
 
-* ratioed nand outputs: a source from vdd lifts an output into its own stack of two diodes, the
-* steering gate level, and a starved pull-down of 1.25 times that current pulls it low. the edges are ramps
-* of about 0.7 us up and 2 us down drawn from no shared rail, and each nand sees the other output through a delay longer than
-* the rise, so both outputs are high while the steering pairs hand over and the piece nodes hardly move
+* ratioed nand outputs: a source from vdd lifts an output into its own stack of two diodes and a resistor,
+* the steering gate level, and a starved pull-down of 1.25 times that current pulls it low. the edges are
+* ramps of about 0.7 us up and 2 us down, drawn from no shared rail. each nand sees the other output through
+* a delay longer than the rise, so both outputs are high while the steering pairs hand over and the piece
+* nodes hardly move
 xqs q vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 160 na, 4 static units; no cascode, which would clip the 1.55 v level
-xqr q nqr vss sky130_fd_pr__res_high_po_0p35 l=1250 $ 1.25 mohm: 0.2 v more lifts the piece nodes to about 0.65 v
+xqr q nqr vss sky130_fd_pr__res_high_po_0p35 l=1250 $ 1.25 mohm: 0.2 v more, so the sinks of the pieces stay saturated
 xqd2 nqr nqr nqd vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the density of a lower steering device at 3 ua
-xqd1 nqd nqd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ standard too: two standard drops put the piece nodes near 0.55 v
+xqd1 nqd nqd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ standard too: two standard drops and the resistor put the piece nodes near 0.63 v
 xq3n q vst nq1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 m=5 mult=5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 200 na against 160 na: a fall of about 1 us, slow through the handover; on top, so the stack below cannot share charge with q
 xcq q vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 ff slows the edges through the handover
 xq1n nq1 b nq2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ q = nand(b, qbd)
@@ -55,7 +56,7 @@ xsd vst vst vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 m=2 mult=2 ad=0.12 as
 xcst vst vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pf absorbs the kicks of the starving gates
 
 * feedback delays of about 1 us on a rising output. the first stage is a starved pull-down against a
-* unit source from vdd and the second a plain inverter on vdd, so neither draws crowbar current from the rail
+* unit source from vdd and the second a plain inverter on vdd, so neither loads an output stack
 xdqs nqs vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 40 na, one static unit
 xdqc qx vcp nqs vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
 xdq1n qx q nqx vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
