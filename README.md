@@ -33,10 +33,10 @@ a reference current with a 5-bit successive-approximation search.
 
 ## Results
 
-The table below is `spec/table.md` of the latest whole run, `signoff run signoff/copixeltanh.toml` on
-2026-12-23, on schematic netlists (no layout is drawn yet). Every row that failed in it stands on the
-pending list in `signoff/pending` with its figure and reason; the run was made before that list was
-written, so its last line read SIGNOFF FAIL, and the run of `.ci/run` ends SIGNOFF OPEN.
+The table below is `spec/table.md` of the latest whole run, `signoff run signoff/copixeltanh.toml` from
+`.ci/run` on a fresh clone of commit df4562e on 2026-12-23, on schematic netlists (no layout is drawn yet).
+Its last line read SIGNOFF OPEN: every row that failed stands on the pending list in `signoff/pending`
+with its figure and reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
