@@ -4,14 +4,14 @@
 * bit complements
 xinv4n trim4_b trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xinv4p trim4_b trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ standard vt for low leakage when hot
-xinv3n trim3_b trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xinv3p trim3_b trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xinv2n trim2_b trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xinv2p trim2_b trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xinv1n trim1_b trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xinv1p trim1_b trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xinv0n trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xinv0p trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinv3n trim3_b trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xinv4n
+xinv3p trim3_b trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as xinv4p
+xinv2n trim2_b trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xinv4n
+xinv2p trim2_b trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as xinv4p
+xinv1n trim1_b trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xinv4n
+xinv1p trim1_b trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as xinv4p
+xinv0n trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xinv4n
+xinv0p trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as xinv4p
 
 * fixed part
 xmf mf_top vbp_raw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.92 l=8 ad=0.8468 as=0.8468 pd=6.42 ps=6.42 $ 0.75 iraw, width trimmed at tt
@@ -23,44 +23,44 @@ xmu16_c mu16_out vcp_raw mu16_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.91 l=1 ad=
 xmu16_on vcn trim4_b mu16_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers the unit in
 xmu16_off vss trim4 mu16_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dumps it so that it never turns off
 xmu8_1 mu8_s1 vbp_raw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.93 l=8 ad=0.2697 as=0.2697 pd=2.44 ps=2.44 $ two in series, width trimmed at tt for 8 lsb
-xmu8_2 mu8_top vbp_raw mu8_s1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.93 l=8 ad=0.2697 as=0.2697 pd=2.44 ps=2.44
+xmu8_2 mu8_top vbp_raw mu8_s1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.93 l=8 ad=0.2697 as=0.2697 pd=2.44 ps=2.44 $ same as xmu8_1
 xmu8_c mu8_out vcp_raw mu8_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.93 l=1 ad=0.2697 as=0.2697 pd=2.44 ps=2.44 $ cascode
 xmu8_on vcn trim3_b mu8_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers the unit in
 xmu8_off vss trim3 mu8_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dumps it so that it never turns off
 xmu4_1 mu4_s1 vbp_raw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.95 l=8 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ four in series, width trimmed at tt for 4 lsb
-xmu4_2 mu4_s2 vbp_raw mu4_s1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.95 l=8 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
-xmu4_3 mu4_s3 vbp_raw mu4_s2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.95 l=8 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
-xmu4_4 mu4_top vbp_raw mu4_s3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.95 l=8 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+xmu4_2 mu4_s2 vbp_raw mu4_s1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.95 l=8 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ same as xmu4_1
+xmu4_3 mu4_s3 vbp_raw mu4_s2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.95 l=8 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ same as xmu4_1
+xmu4_4 mu4_top vbp_raw mu4_s3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.95 l=8 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ same as xmu4_1
 xmu4_c mu4_out vcp_raw mu4_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.95 l=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ cascode
 xmu4_on vcn trim2_b mu4_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers the unit in
 xmu4_off vss trim2 mu4_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dumps it so that it never turns off
 xmu2_1 mu2_s1 vbp_raw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ eight in series, width trimmed at tt for 2 lsb
-xmu2_2 mu2_s2 vbp_raw mu2_s1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5
-xmu2_3 mu2_s3 vbp_raw mu2_s2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5
-xmu2_4 mu2_s4 vbp_raw mu2_s3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5
-xmu2_5 mu2_s5 vbp_raw mu2_s4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5
-xmu2_6 mu2_s6 vbp_raw mu2_s5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5
-xmu2_7 mu2_s7 vbp_raw mu2_s6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5
-xmu2_8 mu2_top vbp_raw mu2_s7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5
+xmu2_2 mu2_s2 vbp_raw mu2_s1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1
+xmu2_3 mu2_s3 vbp_raw mu2_s2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1
+xmu2_4 mu2_s4 vbp_raw mu2_s3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1
+xmu2_5 mu2_s5 vbp_raw mu2_s4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1
+xmu2_6 mu2_s6 vbp_raw mu2_s5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1
+xmu2_7 mu2_s7 vbp_raw mu2_s6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1
+xmu2_8 mu2_top vbp_raw mu2_s7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1
 xmu2_c mu2_out vcp_raw mu2_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ cascode
 xmu2_on vcn trim1_b mu2_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers the unit in
 xmu2_off vss trim1 mu2_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dumps it so that it never turns off
 xmu1_1 mu1_s1 vbp_raw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ sixteen in series, width trimmed at tt for 1 lsb
-xmu1_2 mu1_s2 vbp_raw mu1_s1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51
-xmu1_3 mu1_s3 vbp_raw mu1_s2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51
-xmu1_4 mu1_s4 vbp_raw mu1_s3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51
-xmu1_5 mu1_s5 vbp_raw mu1_s4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51
-xmu1_6 mu1_s6 vbp_raw mu1_s5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51
-xmu1_7 mu1_s7 vbp_raw mu1_s6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51
-xmu1_8 mu1_s8 vbp_raw mu1_s7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51
-xmu1_9 mu1_s9 vbp_raw mu1_s8 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51
-xmu1_10 mu1_s10 vbp_raw mu1_s9 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51
-xmu1_11 mu1_s11 vbp_raw mu1_s10 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51
-xmu1_12 mu1_s12 vbp_raw mu1_s11 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51
-xmu1_13 mu1_s13 vbp_raw mu1_s12 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51
-xmu1_14 mu1_s14 vbp_raw mu1_s13 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51
-xmu1_15 mu1_s15 vbp_raw mu1_s14 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51
-xmu1_16 mu1_top vbp_raw mu1_s15 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51
+xmu1_2 mu1_s2 vbp_raw mu1_s1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmu1_3 mu1_s3 vbp_raw mu1_s2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmu1_4 mu1_s4 vbp_raw mu1_s3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmu1_5 mu1_s5 vbp_raw mu1_s4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmu1_6 mu1_s6 vbp_raw mu1_s5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmu1_7 mu1_s7 vbp_raw mu1_s6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmu1_8 mu1_s8 vbp_raw mu1_s7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmu1_9 mu1_s9 vbp_raw mu1_s8 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmu1_10 mu1_s10 vbp_raw mu1_s9 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmu1_11 mu1_s11 vbp_raw mu1_s10 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmu1_12 mu1_s12 vbp_raw mu1_s11 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmu1_13 mu1_s13 vbp_raw mu1_s12 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmu1_14 mu1_s14 vbp_raw mu1_s13 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmu1_15 mu1_s15 vbp_raw mu1_s14 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmu1_16 mu1_top vbp_raw mu1_s15 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
 xmu1_c mu1_out vcp_raw mu1_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=1 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ cascode
 xmu1_on vcn trim0_b mu1_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers the unit in
 xmu1_off vss trim0 mu1_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dumps it so that it never turns off

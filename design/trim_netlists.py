@@ -19,6 +19,7 @@ class Net:
         self.lines = []
         self.local = []
         self.ports = ports
+        self.first = {}
     def add(self, text):
         self.lines.append(text)
     def node(self, name):
@@ -31,8 +32,13 @@ class Net:
         many = (f" m={count} mult={count}" if matched else f" m={count}") if count > 1 else ""
         line = (f"x{name} {d} {g} {s} {b} sky130_fd_pr__{dev} w={w:g} l={l:g}{many} "
                 f"ad={ad:.4g} as={ad:.4g} pd={pd:.4g} ps={pd:.4g}")
+        # a repeated device points at the first of its kind, which carries the reason
+        kind = (dev, w, l, count)
         if reason:
+            self.first.setdefault(kind, name)
             line += f" $ {reason}"
+        elif kind in self.first:
+            line += f" $ same as x{self.first[kind]}"
         self.add(line)
     def loads(self, signal_ports):
         self.add("")
@@ -186,7 +192,7 @@ def trim_cmp():
     amp = net.node("amp")
     net.fet("mah", amp_vdd, en_b, "vdd", "vdd", "pfet_01v8", 1, 0.5, "standard vt supply switch, low leakage when hot")
     net.fet("man", amp, summ, "vss", "vss", "nfet_01v8_lvt", 0.42, 2, "long to limit the crossover current")
-    net.fet("map", amp, summ, amp_vdd, "vdd", "pfet_01v8_lvt", 0.84, 2, "")
+    net.fet("map", amp, summ, amp_vdd, "vdd", "pfet_01v8_lvt", 0.84, 2, "twice the width of xman, so the trip point sits near mid-supply")
     net.fet("maoff", amp, en_b, "vss", "vss", "nfet_01v8", 0.42, 0.15, "holds amp low when disabled")
     net.fet("mfn", "vdd", amp, summ, "vss", "nfet_01v8_lvt", 0.84, 0.5, "sources the deficit")
     net.fet("mfp", "vss", amp, summ, "vdd", "pfet_01v8_lvt", 0.84, 0.5, "sinks the excess")
