@@ -99,6 +99,8 @@ the middle of its own swing and reads the error 5 us before and 10 us after each
 
 The corners are not met yet: at ss the piece nodes and the summing node leave too little room for the
 steering pairs, which leave saturation by up to 0.09 V, and M4 of the outer negative squarer leaves it by
-0.08 V at x = +2.5 (bench headroom, ss, schematic; error 5.9%, step 7.1%), and at ff the trim search lands at code 9 with errors of 11%
+0.08 V at x = +2.5 (bench headroom, ss, schematic; error 5.9%, step 7.1%). The comparator outputs reach
+1.56 V there, 60 mV under vdd, so the gate level is set by the compliance of the unit sources and not by
+the diode stacks (transfer, ss, schematic), and at ff the trim search lands at code 9 with errors of 11%
 (runs `signoff sim transfer --corner ss|ff`, schematic). Settling takes 2.35 us at tt, because the
 handover of the comparators takes about 1 us. These rows are on the pending list.
