@@ -1,44 +1,52 @@
 .subckt piece_inner_pos vdd vss vbn vcn vbp vcp gin gic out
 
-* ix = centring - copy enters the squarer
+* squarer input, ix = centring - copy
 xic1 nc gin vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=24 mult=24 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.4 of the input, 24 input units
 xic2 s gic nc vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=24 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input cascode unit
-xce1 nce vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 m=72 mult=72 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2.88 ua = 2.4 ua + 0.8 ua m, m = +0.6
+xce1 nce vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 m=72 mult=72 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2.88 ua = 2.4 ua + 0.8 ua m, m = 0.6
 xce2 s vcp nce vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=72 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
 
-xsq vdd vss vbp vcp s g d4 squarer
-xp4 d4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ i4 diode, holds d4 near g so that m4 sees the vds of m2
+* squarer and its bias
+xib1 nib vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=7 m=5 mult=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ib = 0.192 ua: five units lengthened so that the a copies give the fitted a
+xib2 g vcp nib vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
+xsq vss vcn s g d4 squarer
+xp4 n4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ i4 diode, two units
+xp4c d4 vcp n4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascoded as its copies, so both see one vsd
 
-* i3 + i4 - 0.72 ua into the square diode
-xp4c n4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ i4 copy
-xn4d n4 n4 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ i4 as nmos, sized as m3
-xn4c1 n4x n4 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ i4 copy
-xn4c2 sq g n4x vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode on g, sized as m4, so its source sits at vgs3
-xn3c1 n3x s vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ i3 copy, sized as m3
-xn3c2 sq g n3x vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode on g, sized as m4, so its source sits at vgs4
-xso1 nso vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 m=18 mult=18 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.72 ua: 2 ib less 0.08 ua that keeps the diode on
-xso2 sq vcp nso vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=18 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
-xsqd nsd sq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ square diode, 8 units
-xsqdc sq vcp nsd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide cascode: the diode keeps the vsd of a unit
+* a term: 3/2 of i3 + i4 sourced into out, i3 folded
+xa4 na4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 m=3 mult=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ i4 copy, 3 units of the diode's 2
+xa4c out vcp na4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascode from the bias line
+xa3 na3 s vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 m=3 mult=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ i3 copy, 3 fingers of the 2 of m3
+xa3c f3 vcn na3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascode from the bias line
+xf3 nf3 f3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 m=3 mult=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fold diode, cascoded so that it sees the vsd of its copy
+xf3c f3 vcp nf3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ its cascode
+xb3 nb3 f3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 m=3 mult=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ folded i3 copy, 1:1
+xb3c out vcp nb3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascode from the bias line
 
-* coefficient mirrors
-xsqo nsqo sq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=20 mult=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a term, 20/8 of the square
-xsqoc out vcp nsqo vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode as in the diode: the piece node sits near 0.5 v
-xbc1 nb gin vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=42 mult=42 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ b term, 42/60 of the input
+* b term
+xbc1 nb gin vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=42 mult=42 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 42/60 of the input
 xbc2 out gic nb vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=42 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input cascode unit
-xk1 nk vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 m=19 mult=19 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ c term, 0.76 ua sourced
-xk2 out vcp nk vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=19 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
+
+* c term, 0.4 ua sourced
+xk1 nk vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 m=10 mult=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 10 static units
+xk2 out vcp nk vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
 
 * estimated wire loads
 cw1 s vss 2f
 cw2 g vss 2f
 cw3 d4 vss 2f
-cw4 sq vss 2f
-cw10 nsd vss 2f
-cw11 nsqo vss 2f
-cw5 n4 vss 2f
-cw6 nc vss 2f
-cw7 out vss 10f
-cw8 gin vss 10f
-cw9 gic vss 10f
+cw20 n4 vss 2f
+cw4 nc vss 2f
+cw5 nce vss 2f
+cw6 nib vss 2f
+cw7 f3 vss 2f
+cw8 na3 vss 2f
+cw9 na4 vss 2f
+cw10 nf3 vss 2f
+cw11 nb3 vss 2f
+cw12 nb vss 2f
+cw13 nk vss 2f
+cw14 out vss 10f
+cw15 gin vss 10f
+cw16 gic vss 10f
 .ends piece_inner_pos

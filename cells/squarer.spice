@@ -1,21 +1,23 @@
-* up-down translinear squarer: vgs1 + vgs2 = vgs3 + vgs4, so sqrt(i3) + sqrt(i4) = 2 sqrt(ib) near square law
-* ix enters node s; i3 - i4 = ix by kirchhoff, i3 + i4 - 2 ib is the square
-.subckt squarer vdd vss vbp vcp s g d4
-
-* bias ib = 0.4 im
-xpb pb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 m=10 mult=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 10 static units
-xpc g vcp pb vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
+* up-down translinear squarer: vgs1 + vgs2 = vgs3 + vgs4, so sqrt(i3) + sqrt(i4) = 2 sqrt(ib) in strong inversion
+* ix enters s, i3 - i4 = ix, and i3 + i4 = 2 ib + ix^2 / (8 ib); the bias ib enters g from the piece
+.subckt squarer vss vcn s g d4
 
 * translinear quad, each device in deep n-well with its body on its source
-xm1 m m vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ w/l 1/4: vgs 0.60 v at ss -20 c keeps the stack in 1.62 v
-xm2 g g m m sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as m1
-xm3 s s vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as m1
-xm4 d4 g s s sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as m1
+xm1 n1 m vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two narrow long fingers: vgs about 0.6 v at 0.2 ua, ss -20 c, so two vgs and the bias source fit 1.62 v
+xm2 g g m m sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as m1
+xm3 n3 s vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as m1; the i3 copies are its fingers
+xm4 d4 g s s sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as m1
+
+* the diodes m1 and m3 are cascoded from the bias line, so m3 sees the drain voltage of its copies. the
+* output conductance of these devices is about 9%/v, which gave the i3 copies 4% too little without it
+xm1c m vcn n1 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as the copy cascodes, at the density of m1
+xm3c s vcn n3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as the copy cascodes, at the density of m3
 
 * estimated wire loads
-cw1 pb vss 2f
-cw2 m vss 2f
-cw3 g vss 10f
-cw4 s vss 10f
-cw5 d4 vss 10f
+cw1 m vss 2f
+cw2 g vss 2f
+cw3 s vss 5f
+cw4 d4 vss 5f
+cw5 n1 vss 2f
+cw6 n3 vss 2f
 .ends squarer
