@@ -1,5 +1,6 @@
 bias and trim_dac start-up from supply ramps of 1 us and 100 us
 
+.option method=gear
 .param ramp=1u
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 

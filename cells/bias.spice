@@ -27,12 +27,14 @@ xmoc vbp_raw vcp_raw out_src vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=
 xrc vbp_raw vcp_raw vss sky130_fd_pr__res_high_po_0p35 l=230 $ 230 kohm, its i r drop sets vcp_raw for 0.3 v of unit headroom
 
 * start-up
-* kick is held low by its capacitor while the supply rises, so mk drives follow until the core
-* current charges kick to vdd. mk then has no gate drive and mkc has no drain voltage, so no current
-* flows. the kick acts only on a supply that rises from zero.
-xmk follow kick vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long to limit the kick current
-xmkc kick pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ core copy that charges kick
-xck kick vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 ff, charged in under 1 us
+* a stopped core leaves follow low and xms off, so xmb pulls stopped high and xmk lifts follow. once the
+* core runs, follow turns xmb nearly off and xms holds stopped low. it restarts from any state, not only
+* from a rising supply.
+xmb stopped follow vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ standard vt and long: 0.1 ua at ff and nearly off at tt and ss once follow is at its running level
+xms stopped vgs vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4 x mn1, sinks about 0.5 ua once the core runs
+xkn kick stopped vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+xkp kick stopped vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ standard vt for low leakage when hot
+xmk follow kick vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long to limit the kick current, standard vt so that no leakage reaches follow when hot
 
 * estimated wire loads
 cw1 vbp_raw vss 10f
@@ -47,5 +49,6 @@ cw9 ptat_src vss 2f
 cw10 copy_src vss 2f
 cw11 out_mid vss 2f
 cw12 out_src vss 2f
-cw13 kick vss 2f
+cw13 stopped vss 2f
+cw14 kick vss 2f
 .ends bias
