@@ -1,12 +1,11 @@
-copixeltanh stability of the input gate-line follower loop at x = -2.5 and +2.5
-* the loop is closed inside input_mirror, so its phase margin is estimated from the closed-loop response of
-* the gate line to the input current: for a second-order loop, the gain at -90 degrees against the gain at low
-* frequency gives the damping, and the damping gives the phase margin
-.include ../cells/copixeltanh.spice
+copixeltanh stability of the gate-line follower loops at x = -2.5 and +2.5, by double injection
+* the blocks of the top are placed here, as in the copixeltanh cell, so that each follower output (NAME_drive)
+* and the gate line it drives (NAME) are two nets with the probe sources of that loop between them. a loop is
+* added by splitting its nets in the block line, adding its two probe sources and its name to the loop list.
 .param ibias=-5u
 
 vdd vdd 0 {vdd}
-iin 0 isn dc {ibias} ac 1
+iin 0 isn dc {ibias}
 vsn isn iin 0
 rin iin 0 100meg
 cin iin 0 1p
@@ -22,35 +21,95 @@ xt1 0 0 vdd vdd nc1 trim1 sky130_fd_sc_hd__conb_1
 xt0 0 0 vdd vdd nc0 trim0 sky130_fd_sc_hd__conb_1
 xten 0 0 vdd vdd nce en sky130_fd_sc_hd__conb_1
 
-xdut vdd 0 iin iout iref trim4 trim3 trim2 trim1 trim0 en cmp copixeltanh
+* bias and trim
+xbias vdd 0 vbp_raw vcp_raw bias
+xdac vdd 0 vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 vbn vcn vbp vcp trim_dac
+xcmp vdd 0 vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 iref en cmp trim_cmp
 
+* input distribution, its follower loop broken at gin
+xin vdd 0 vbn vcn vbp vcp iin gin_drive gin gic clo cmid chi input_mirror
+
+* pieces
+xp0 vdd 0 vbn vcn vbp vcp gin gic p0 piece_outer_neg
+xp1 vdd 0 vbn vcn vbp vcp gin gic p1 piece_inner_neg
+xp2 vdd 0 vbn vcn vbp vcp gin gic p2 piece_inner_pos
+xp3 vdd 0 vbn vcn vbp vcp gin gic p3 piece_outer_pos
+
+* segment controller
+xcl vdd 0 vbn vbp vcp clo ql qlb segment_cmp
+xcm vdd 0 vbn vbp vcp cmid qm qmb segment_cmp
+xch vdd 0 vbn vbp vcp chi qh qhb segment_cmp
+
+* steering and output
+xst vdd 0 vbp vcp ql qlb qm qmb qh qhb p0 p1 p2 p3 sum dump steer
+xout vdd 0 vbn vcn sum dump iout output_mirror
+
+* probes: a voltage in series and a current into the gate line, both silent until a run turns one on
+vb_gin gin gin_drive dc 0 ac 0
+ib_gin 0 gin dc 0 ac 0
+
+* output into a transmission gate and diode, as the next stage would take it
 vmo iout tg 0
 xtgn tg vdd ld 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtgp tg 0 ld vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xld ld ld 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcl ld 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcload ld 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 .control
 set num_threads=1
-let margins = vector(2)
-let index = 0
+let worst = 1000
+let worst_fc = 0
+set side = low
 foreach bias -5u 5u
   alterparam ibias=$bias
   reset
-  ac dec 40 1k 10g
-  let gain = mag(v(xdut.gin))
-  let phase = 180/pi*cph(v(xdut.gin))
-  meas ac g0 find gain at=1k
-  meas ac f90 when phase=-90
-  meas ac g90 find gain at=f90
-  let zeta = g0/(2*g90)
-  let margins[index] = 180/pi*atan(2*zeta/sqrt(sqrt(1+4*zeta^4)-2*zeta^2))
-  let index = index + 1
+  foreach loop gin
+
+    * voltage injection: tv = -v(drive) / v(line)
+    alter @vb_{$loop}[acmag] = 1
+    alter @ib_{$loop}[acmag] = 0
+    ac dec 40 1 10g
+    let tv = -v({$loop}_drive) / v({$loop})
+    set voltage_plot = $curplot
+
+    * current injection: ti = -i(drive side) / i(line side), with 1 a injected
+    alter @vb_{$loop}[acmag] = 0
+    alter @ib_{$loop}[acmag] = 1
+    ac dec 40 1 10g
+    let ti = i(vb_{$loop}) / (1 - i(vb_{$loop}))
+
+    * loop gain, its crossover and margin
+    let tv = {$voltage_plot}.tv
+    let loop_gain = (tv * ti - 1) / (tv + ti + 2)
+    let gain = mag(loop_gain)
+    let phase = 180 / pi * cph(loop_gain)
+    meas ac t0_{$loop}_{$side} find gain at=1
+    meas ac p0_{$loop}_{$side} find phase at=1
+    meas ac fc_{$loop}_{$side} when gain=1 fall=1
+    meas ac pc_{$loop}_{$side} find phase at=fc_{$loop}_{$side}
+    let t0_db = 20 * log10(t0_{$loop}_{$side})
+    let pm = 180 + pc_{$loop}_{$side}
+    let fc_mhz = fc_{$loop}_{$side} / 1e6
+    let p0 = p0_{$loop}_{$side}
+    echo "{$loop} at the $side x: loop gain $&t0_db db at 1 hz, phase $&p0 degrees"
+
+    * a loop whose gain is not a positive real at low frequency is not negative feedback
+    if abs(p0) gt 30
+      echo "stability: the {$loop} loop starts at $&p0 degrees, not near 0"
+      let pm = -1000
+    end
+    let pm_{$loop}_{$side}_x = pm
+    let fc_{$loop}_{$side}_x_mhz = fc_mhz
+    print pm_{$loop}_{$side}_x fc_{$loop}_{$side}_x_mhz
+    if pm lt worst
+      let worst = pm
+      let worst_fc = fc_mhz
+    end
+  end
+  set side = high
 end
-let pm_low_x = margins[0]
-let pm_high_x = margins[1]
-print pm_low_x pm_high_x
-let phase_margin_deg = vecmin(margins)
-print phase_margin_deg
+let phase_margin_deg = worst
+let crossover_mhz = worst_fc
+print phase_margin_deg crossover_mhz
 .endc
 .end

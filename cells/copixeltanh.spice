@@ -7,7 +7,7 @@ xdac vdd vss vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 vbn vcn vbp vcp trim_
 xcmp vdd vss vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 iref en cmp trim_cmp
 
 * input distribution
-xin vdd vss vbn vcn vbp vcp iin gin gic clo cmid chi input_mirror
+xin vdd vss vbn vcn vbp vcp iin gin gin gic clo cmid chi input_mirror
 
 * pieces
 xp0 vdd vss vbn vcn vbp vcp gin gic p0 piece_outer_neg

@@ -1,6 +1,6 @@
 * cascoded nmos input mirror of 60 unit devices; a follower drives the gate line so the copies load it, not the pin
 * the controller copies carry the threshold shifts, so every segment_cmp compares against 0.6 ua
-.subckt input_mirror vdd vss vbn vcn vbp vcp iin gin gic clo cmid chi
+.subckt input_mirror vdd vss vbn vcn vbp vcp iin gf gin gic clo cmid chi
 
 * standing 6 ua, 150 pmos units
 xps1 ns vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 m=150 mult=150 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static unit, 40 na each
@@ -15,9 +15,9 @@ xmc iin gic nd vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=60 ad=0.145 as=0.14
 xcc iin vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 3 pf with the 1 pf of the source: 60 degrees at 11 ua
 
 * gate-line follower
-xmf vdd iin gin vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for a low vgs, which keeps the pin under the standing source
+xmf vdd iin gf vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for a low vgs, which keeps the pin under the standing source
 xfb1 nf vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 m=100 mult=100 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 4 ua
-xfb2 gin vcn nf vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=100 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
+xfb2 gf vcn nf vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=100 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
 
 * cascode gate line
 xgb1 ng vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 m=25 mult=25 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 ua
