@@ -1,0 +1,93 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from design import mismatch
+from design.mismatch import Budget, Contribution, Device, Mirror
+
+CASES = Path(__file__).parent / "cases" / "mismatch"
+MODELS = CASES / "models_global.spice"
+
+# gm/ID is 20 /V everywhere in the test table, and nfet_01v8_lvt has 5 mV um in the test models
+PAIR = Device("nfet_01v8_lvt", 2, 1, 2)
+
+
+def sigma(device, current=2e-6):
+    return mismatch.sigma_device(device, current, "tt", tables=CASES, models=MODELS)
+
+
+def test_constant_from_file():
+    assert mismatch.constant("nfet_01v8_lvt", MODELS) == pytest.approx(5e-3)
+    assert mismatch.constant("sky130_fd_pr__pfet_01v8_lvt", MODELS) == pytest.approx(1e-2)
+
+    # nfet_01v8 must not be taken for nfet_01v8_lvt or the other way round
+    assert mismatch.constant("nfet_01v8", MODELS) == pytest.approx(3e-3)
+
+
+def test_constant_missing_or_garbled():
+    with pytest.raises(mismatch.MismatchError, match="no such file"):
+        mismatch.constant("nfet_01v8_lvt", CASES / "absent.spice")
+    with pytest.raises(mismatch.MismatchError, match="no sw_mm_vth0"):
+        mismatch.constant("pfet_01v8", MODELS)
+    with pytest.raises(mismatch.MismatchError, match="not a number"):
+        mismatch.constant("nfet_01v8_lvt", CASES / "models_garbled.spice")
+    with pytest.raises(mismatch.MismatchError, match="not a matching constant"):
+        mismatch.constant("pfet_01v8_lvt", CASES / "models_garbled.spice")
+
+
+def test_known_pair():
+    # 4 um2: 5 mV um / 2 um = 2.5 mV, times 20 /V is 5% a device and 5% * sqrt(2) for the ratio
+    assert sigma(PAIR) == pytest.approx(0.05, rel=1e-6)
+    ratio = mismatch.sigma_ratio(PAIR, PAIR, 2e-6, 2e-6, "tt", tables=CASES, models=MODELS)
+    assert ratio == pytest.approx(0.05 * math.sqrt(2), rel=1e-6)
+
+    mirror = Mirror("pair", PAIR, PAIR, lambda x: 2e-6, lambda x: 2e-6)
+    assert mirror.sigma_pct(0, "tt", tables=CASES, models=MODELS) == pytest.approx(7.0711, rel=1e-4)
+
+    # the same ratio error on a copy of 1 uA is half as much of 2 uA
+    half = Mirror("half", PAIR, Device("nfet_01v8_lvt", 2, 1, 1), lambda x: 2e-6, lambda x: 1e-6)
+    copy = math.hypot(0.05, 0.05 * math.sqrt(2))
+    assert half.sigma_pct(0, "tt", tables=CASES, models=MODELS) == pytest.approx(100 * copy / 2, rel=1e-6)
+
+
+def test_area_factor_of_two():
+    double = Device("nfet_01v8_lvt", 2, 1, 4)
+    assert sigma(PAIR) / sigma(double, 4e-6) == pytest.approx(math.sqrt(2), rel=1e-9)
+    longer = Device("nfet_01v8_lvt", 4, 1, 2)
+    assert sigma(longer, 4e-6) == pytest.approx(sigma(double, 4e-6), rel=1e-9)
+
+
+def test_ratio_unequal_devices_both_orders():
+    small = Device("nfet_01v8_lvt", 1, 1, 1)
+    forward = mismatch.sigma_ratio(PAIR, small, 2e-6, 0.5e-6, "tt", tables=CASES, models=MODELS)
+    backward = mismatch.sigma_ratio(small, PAIR, 0.5e-6, 2e-6, "tt", tables=CASES, models=MODELS)
+    assert forward == pytest.approx(backward)
+    assert forward == pytest.approx(math.hypot(0.05, 0.1), rel=1e-6)
+
+
+def test_density_outside_the_table_fails():
+    with pytest.raises(mismatch.MismatchError, match="outside"):
+        sigma(PAIR, 1e-3)
+    with pytest.raises(mismatch.MismatchError, match="no table at L"):
+        sigma(Device("nfet_01v8_lvt", 2, 2, 1))
+
+
+def test_budget_total_and_table():
+    budget = Budget(0.5, [Contribution("first", 3.0), Contribution("second", 4.0)])
+    assert budget.total == pytest.approx(5.0)
+    text = mismatch.table([budget, Budget(-1, [Contribution("first", 1.0), Contribution("second", 0.0)])])
+    last = text.splitlines()[-1].split()
+    assert last[-2:] == ["5.000", "1.000"]
+
+    with pytest.raises(mismatch.MismatchError, match="twice"):
+        budget.add("first", 1.0)
+    with pytest.raises(mismatch.MismatchError, match="not a positive"):
+        budget.add("third", float("nan"))
+    with pytest.raises(mismatch.MismatchError, match="same contributions"):
+        mismatch.table([budget, Budget(0, [Contribution("other", 1.0)])])
+
+
+def test_main_fails_without_models(capsys):
+    assert mismatch.main(["--models", str(CASES / "absent.spice")]) == 1
+    assert "no such file" in capsys.readouterr().err
