@@ -22,7 +22,7 @@ rref iref 0 100meg
 xbias vdd 0 vbp_raw vcp_raw bias
 xdac vdd 0 vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 vbn vcn vbp vcp trim_dac
 xcmp vdd 0 vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 iref en cmp trim_cmp
-xin vdd 0 vbn vcn vbp vcp iin gin gic clo cmid chi input_mirror
+xin vdd 0 vbn vcn vbp vcp iin gin gin gic clo cmid chi input_mirror
 
 * comparator inputs and piece nodes held
 vclo clo 0 {vcompare}

@@ -1,4 +1,4 @@
-copixeltanh stability of the gate-line follower loops at x = -2.5 and +2.5, by double injection
+copixeltanh stability of the gate-line follower loops of the input and output mirrors at x = -2.5 and +2.5, by double injection
 * the blocks of the top are placed here, as in the copixeltanh cell, so that each follower output (NAME_drive)
 * and the gate line it drives (NAME) are two nets with the probe sources of that loop between them. a loop is
 * added by splitting its nets in the block line, adding its two probe sources and its name to the loop list.
@@ -42,11 +42,13 @@ xch vdd 0 vbn vbp vcp chi qh qhb segment_cmp
 
 * steering and output
 xst vdd 0 vbp vcp ql qlb qm qmb qh qhb p0 p1 p2 p3 sum dump steer
-xout vdd 0 vbn vcn sum dump iout output_mirror
+xout vdd 0 vbn vcn sum dump gp_drive gp iout output_mirror
 
 * probes: a voltage in series and a current into the gate line, both silent until a run turns one on
 vb_gin gin gin_drive dc 0 ac 0
 ib_gin 0 gin dc 0 ac 0
+vb_gp gp gp_drive dc 0 ac 0
+ib_gp 0 gp dc 0 ac 0
 
 * output into a transmission gate and diode, as the next stage would take it
 vmo iout tg 0
@@ -63,7 +65,7 @@ set side = low
 foreach bias -5u 5u
   alterparam ibias=$bias
   reset
-  foreach loop gin
+  foreach loop gin gp
 
     * voltage injection: tv = -v(drive) / v(line)
     alter @vb_{$loop}[acmag] = 1
@@ -77,6 +79,7 @@ foreach bias -5u 5u
     alter @ib_{$loop}[acmag] = 1
     ac dec 40 1 10g
     let ti = i(vb_{$loop}) / (1 - i(vb_{$loop}))
+    alter @ib_{$loop}[acmag] = 0
 
     * loop gain, its crossover and margin
     let tv = {$voltage_plot}.tv

@@ -22,5 +22,5 @@ xch vdd vss vbn vbp vcp chi qh qhb segment_cmp
 
 * steering and output
 xst vdd vss vbp vcp ql qlb qm qmb qh qhb p0 p1 p2 p3 sum dump steer
-xout vdd vss vbn vcn sum dump iout output_mirror
+xout vdd vss vbn vcn sum dump gp gp iout output_mirror
 .ends copixeltanh

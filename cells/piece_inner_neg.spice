@@ -10,26 +10,26 @@ xce2 s vcp nce vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=48 ad=0.145 as=0.145 
 xib1 nib vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=7 m=5 mult=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ib = 0.192 ua: five units lengthened so that the a copies give the fitted a
 xib2 g vcp nib vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
 xsq vss vcn s g d4 squarer
-xp4 n4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ i4 diode, two units
-xp4c d4 vcp n4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascoded as its copies, so both see one vsd
+xp4 n4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ i4 diode, two units wide enough that d4 leaves m4 saturated at 2.5 ib, ss -20 c
+xp4c d4 vcp n4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascoded as its copies, so both see one vsd
 
 * a term: 3/2 of i3 + i4 sunk from out, i4 folded
-xa3 na3 s vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 m=3 mult=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ i3 copy, 3 fingers of the 2 of m3
-xa3c out vcn na3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascode from the bias line
-xa4 na4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 m=3 mult=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ i4 copy, 3 units of the diode's 2
-xa4c f4 vcp na4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascode from the bias line
-xf4 nf4 f4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 m=3 mult=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fold diode, cascoded so that it sees the vds of its copy
-xf4c f4 vcn nf4 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ its cascode
-xb4 nb4 f4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 m=3 mult=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ folded i4 copy, 1:1
-xb4c out vcn nb4 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascode from the bias line
+xa3 na3 s vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ i3 copy, 3 fingers of the 4 of m3
+xa3c out vcn na3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascode from the bias line
+xa4 na4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ i4 copy, 3 units of the diode's 2
+xa4c f4 vcp na4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode from the bias line
+xf4 nf4 f4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fold diode, cascoded so that it sees the vds of its copy
+xf4c f4 vcn nf4 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ its cascode
+xb4 nb4 f4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ folded i4 copy, 1:1
+xb4c out vcn nb4 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascode from the bias line
 
 * b term
 xbc1 nb gin vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=42 mult=42 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 42/60 of the input
 xbc2 out gic nb vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=42 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input cascode unit
 
 * c term, 2.0 ua sourced
-xk1 nk vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 m=50 mult=50 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 50 static units
-xk2 out vcp nk vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=50 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
+xk1 nk vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8.05 m=53 mult=53 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 50 static units
+xk2 out vcp nk vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=53 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
 
 * estimated wire loads
 cw1 s vss 2f

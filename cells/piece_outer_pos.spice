@@ -10,14 +10,14 @@ xce2 s vcp nce vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=97 ad=0.145 as=0.145 
 xib1 nib vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=6 m=5 mult=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ib = 0.229 ua: five units lengthened so that the a copies give the fitted a
 xib2 g vcp nib vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
 xsq vss vcn s g d4 squarer
-xp4 n4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ i4 diode, two units
-xp4c d4 vcp n4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascoded as its copies, so both see one vsd
+xp4 n4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ i4 diode, two units wide enough that d4 leaves m4 saturated at 2.5 ib, ss -20 c
+xp4c d4 vcp n4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascoded as its copies, so both see one vsd
 
 * a term: 1/2 of i3 + i4 sourced into out, i3 folded
-xa4 na4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ i4 copy, 1 units of the diode's 2
-xa4c out vcp na4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascode from the bias line
-xa3 na3 s vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ i3 copy, 1 fingers of the 2 of m3
-xa3c f3 vcn na3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascode from the bias line
+xa4 na4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ i4 copy, 1 units of the diode's 2
+xa4c out vcp na4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode from the bias line
+xa3 na3 s vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ i3 copy, 1 fingers of the 4 of m3
+xa3c f3 vcn na3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascode from the bias line
 xf3 nf3 f3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fold diode, cascoded so that it sees the vsd of its copy
 xf3c f3 vcp nf3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ its cascode
 xb3 nb3 f3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ folded i3 copy, 1:1
@@ -28,8 +28,8 @@ xbc1 nb gin vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=7 mult=7 ad=0.145 as
 xbc2 out gic nb vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=7 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input cascode unit
 
 * c term, 4.0 ua sunk
-xk1 nk vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 m=100 mult=100 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 100 static units
-xk2 out vcn nk vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=100 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
+xk1 nk vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 m=101 mult=101 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 100 static units
+xk2 out vcn nk vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=101 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
 
 * estimated wire loads
 cw1 s vss 2f
