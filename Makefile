@@ -12,7 +12,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all python test transfer-tt signoff clean
 
-all: python cosim gmid fit size
+all: python cosim gmid fit size layout
 
 python: $(PYTHON_READY)
 
@@ -23,6 +23,7 @@ $(PYTHON_READY): requirements.txt
 
 include mk/logic.mk
 include mk/design.mk
+include mk/layout.mk
 
 test: python cosim
 	python3 -m pytest -q tests

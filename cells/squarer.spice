@@ -12,10 +12,4 @@ xm2 g g m m sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 
 xm3 s s vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as m1
 xm4 d4 g s s sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as m1
 
-* estimated wire loads
-cw1 pb vss 2f
-cw2 m vss 2f
-cw3 g vss 10f
-cw4 s vss 10f
-cw5 d4 vss 10f
 .ends squarer

@@ -1,0 +1,359 @@
+"""sky130 drawing primitives for the drawn leaves: devices, taps, rings, wells, vias and the track router.
+
+Every coordinate is an integer in nanometres on the 5 nm grid; gdstk gets micrometres.
+"""
+
+import gdstk
+
+LAYER = {
+    "dnwell": (64, 18),
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "lvtn": (125, 44),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+}
+TEXT_TYPE = 5
+PIN_TYPE = 16
+
+# rules used below (nm)
+CONTACT = 170
+CONTACT_PITCH = 340
+SD = 290                 # source or drain region: contact and its spacing to the gate on both sides
+DIFF_CONTACT_END = 40    # diffusion enclosure of a contact across the device
+POLY_END = 130
+GATE_CONTACT_UP = 250    # diffusion edge to the gate contact; keeps gate li clear of source-drain li
+POLY_HEAD = GATE_CONTACT_UP + CONTACT + 80
+LI_END = 80
+IMPLANT = 125
+LVT_ENCLOSURE = 180
+NPC_ENCLOSURE = 100
+TAP = 290
+STRIP = 260              # met1 strip: holds mcon and via1 with their enclosures
+VIA1 = 150
+VIA1_END = 85
+TRACK = 300
+TRACK_PITCH = 500
+VIA2 = 200
+SPINE = 400
+SPINE_PITCH = 800
+MCON_PITCH = 380
+NWELL_TAP = 180
+NWELL_PDIFF = 180
+PTAP_NWELL = 200
+DNWELL_RING = 400        # nwell beyond the deep n-well edge
+DNWELL_HOLE = 1030       # deep n-well beyond a p-well hole
+
+
+def um(value):
+    return value / 1000
+
+
+class Canvas:
+    """A gdstk cell drawn in nanometres, with labels on metal and a record of the nets' tracks."""
+
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+        self.name = name
+
+    def rect(self, layer, x0, y0, x1, y1):
+        layer_number, datatype = LAYER[layer]
+        assert x0 % 5 == 0 and y0 % 5 == 0 and x1 % 5 == 0 and y1 % 5 == 0, (layer, x0, y0, x1, y1)
+        self.cell.add(gdstk.rectangle((um(min(x0, x1)), um(min(y0, y1))), (um(max(x0, x1)), um(max(y0, y1))),
+                                      layer=layer_number, datatype=datatype))
+
+    def polygons(self, layer, polygons):
+        layer_number, datatype = LAYER[layer]
+        for polygon in polygons:
+            polygon.layer = layer_number
+            polygon.datatype = datatype
+            self.cell.add(polygon)
+
+    def port(self, layer, net, x0, y0, x1, y1):
+        """Pin shape and label of a port, on metal in the top cell."""
+        layer_number = LAYER[layer][0]
+        self.cell.add(gdstk.rectangle((um(x0), um(y0)), (um(x1), um(y1)), layer=layer_number, datatype=PIN_TYPE))
+        centre = (um((x0 + x1) // 2), um((y0 + y1) // 2))
+        self.cell.add(gdstk.Label(net, centre, layer=layer_number, texttype=PIN_TYPE))
+        self.cell.add(gdstk.Label(net, centre, layer=layer_number, texttype=TEXT_TYPE))
+
+
+def snap(value):
+    return (value // 5) * 5
+
+
+def spread(start, stop, size, pitch):
+    """Lower edges of as many cuts of size at pitch as fit in [start, stop], centred."""
+    count = (stop - start - size) // pitch + 1
+    if count < 1:
+        raise ValueError(f"no room for a {size} nm cut in {stop - start} nm")
+    span = size + (count - 1) * pitch
+    first = start + snap((stop - start - span) // 2)
+    return [first + i * pitch for i in range(count)]
+
+
+def contact_column(canvas, cx, y0, y1, with_li=True):
+    """Contacts centred on x = cx between y0 and y1 (the diffusion or tap already there), li over them."""
+    cuts = spread(y0 + DIFF_CONTACT_END, y1 - DIFF_CONTACT_END, CONTACT, CONTACT_PITCH)
+    for cut in cuts:
+        canvas.rect("licon", cx - 85, cut, cx + 85, cut + CONTACT)
+    if with_li:
+        canvas.rect("li", cx - 85, cuts[0] - LI_END, cx + 85, cuts[-1] + CONTACT + LI_END)
+    return cuts
+
+
+class Terminal:
+    """A point where a net leaves a device upwards on met1: x of the strip and the bottom of its first mcon."""
+
+    def __init__(self, net, x, y):
+        self.net = net
+        self.x = x
+        self.y = y
+
+
+def mos(canvas, x0, y0, polarity, lvt, w, l, drain, gate, source, fingers=1, dummies=0):
+    """Draw a fingered MOS with its diffusion's lower left corner at (x0, y0).
+
+    Fingers are vertical gates; columns of source and drain alternate from a source on the left. Gates are
+    contacted above the diffusion and joined in li, which runs right to a met1 stub. A dummy finger at each end
+    has its gate contacted below and tied in li to its outer column, which carries the net of the column
+    beside it, so every dummy is shorted.
+    Returns the terminals (met1 strips to route upwards) and the bounding box of what was drawn.
+    """
+    total = fingers + 2 * dummies
+    pitch = l + SD
+    right = x0 + SD * (total + 1) + l * total
+    top = y0 + w
+    canvas.rect("diff", x0, y0, right, top)
+
+    # column nets, outer dummy columns copying their neighbours
+    nets = []
+    for i in range(fingers + 1):
+        nets.append(source if i % 2 == 0 else drain)
+    if dummies:
+        nets = [nets[0]] * dummies + nets + [nets[-1]] * dummies
+
+    terminals = []
+    for i, net in enumerate(nets):
+        cx = x0 + SD // 2 + i * pitch
+        cuts = contact_column(canvas, cx, y0, top)
+        mcuts = spread(cuts[0], cuts[-1] + CONTACT, CONTACT, MCON_PITCH)
+        for cut in mcuts:
+            canvas.rect("mcon", cx - 85, cut, cx + 85, cut + CONTACT)
+        terminals.append(Terminal(net, cx, mcuts[0]))
+
+    # gates
+    gate_cuts_x = []
+    npc = []
+    for j in range(total):
+        gx0 = x0 + SD + j * pitch
+        gx1 = gx0 + l
+        dummy = j < dummies or j >= dummies + fingers
+        if dummy:
+            canvas.rect("poly", gx0, y0 - POLY_HEAD, gx1, top + POLY_END)
+            head = (y0 - GATE_CONTACT_UP - CONTACT, y0 - GATE_CONTACT_UP)
+        else:
+            canvas.rect("poly", gx0, y0 - POLY_END, gx1, top + POLY_HEAD)
+            head = (top + GATE_CONTACT_UP, top + GATE_CONTACT_UP + CONTACT)
+        cuts = spread(gx0 + 50, gx1 - 50, CONTACT, CONTACT_PITCH)
+        for cut in cuts:
+            canvas.rect("licon", cut, head[0], cut + CONTACT, head[1])
+        npc.append((cuts[0] - NPC_ENCLOSURE, head[0] - NPC_ENCLOSURE, cuts[-1] + CONTACT + NPC_ENCLOSURE,
+                    head[1] + NPC_ENCLOSURE))
+        if dummy:
+            # tie the dummy gate to its outer column in li
+            outer = x0 + SD // 2 + (j if j < dummies else j + 1) * pitch
+            xa, xb = min(outer - 85, cuts[0] - LI_END), max(outer + 85, cuts[-1] + CONTACT + LI_END)
+            canvas.rect("li", xa, head[0], xb, head[1])
+            canvas.rect("li", outer - 85, head[0], outer + 85, y0 + w // 2)
+        else:
+            gate_cuts_x.append((cuts[0], cuts[-1] + CONTACT))
+
+    # one npc over the heads on each side, since narrow gaps between npc are illegal
+    for upper in (True, False):
+        heads = [box for box in npc if (box[1] > y0) == upper]
+        runs = []
+        for box in sorted(heads):
+            if runs and box[0] - runs[-1][2] < 270:
+                runs[-1] = (runs[-1][0], runs[-1][1], box[2], box[3])
+            else:
+                runs.append(box)
+        for run in runs:
+            canvas.rect("npc", *run)
+
+    # gate li to a stub right of the device
+    stub = right + 300
+    head = (top + GATE_CONTACT_UP, top + GATE_CONTACT_UP + CONTACT)
+    canvas.rect("li", gate_cuts_x[0][0] - LI_END, head[0], stub + 85, head[1])
+    canvas.rect("mcon", stub - 85, head[0], stub + 85, head[1])
+    terminals.append(Terminal(gate, stub, head[0]))
+
+    # implants and threshold
+    implant = "nsdm" if polarity == "n" else "psdm"
+    canvas.rect(implant, x0 - IMPLANT, y0 - IMPLANT, right + IMPLANT, top + IMPLANT)
+    if lvt:
+        canvas.rect("lvtn", x0 - LVT_ENCLOSURE, y0 - LVT_ENCLOSURE, right + LVT_ENCLOSURE, top + LVT_ENCLOSURE)
+
+    bottom = y0 - (POLY_HEAD if dummies else POLY_END)
+    box = (x0 - LVT_ENCLOSURE, bottom, stub + STRIP // 2, top + POLY_HEAD)
+    return terminals, box
+
+
+def mos_size(w, l, fingers=1, dummies=0):
+    """Width and height of mos()'s box, and the offset of its diffusion corner from the box corner."""
+    total = fingers + 2 * dummies
+    right = SD * (total + 1) + l * total
+    below = POLY_HEAD if dummies else POLY_END
+    return right + 300 + STRIP // 2 + LVT_ENCLOSURE, below + w + POLY_HEAD, (LVT_ENCLOSURE, below)
+
+
+def tap_ring(canvas, x0, y0, x1, y1, kind, metal=False):
+    """A tap ring whose outer edge is the box; p taps for the p-well or substrate, n taps for the n-well."""
+    implant = "psdm" if kind == "p" else "nsdm"
+    sides = [(x0, y0, x1, y0 + TAP), (x0, y1 - TAP, x1, y1), (x0, y0, x0 + TAP, y1), (x1 - TAP, y0, x1, y1)]
+    for sx0, sy0, sx1, sy1 in sides:
+        canvas.rect("tap", sx0, sy0, sx1, sy1)
+        canvas.rect("li", sx0 + 60, sy0 + 60, sx1 - 60, sy1 - 60)
+        if metal:
+            canvas.rect("met1", sx0 + 15, sy0 + 15, sx1 - 15, sy1 - 15)
+    inner = (x0 + TAP + IMPLANT, y0 + TAP + IMPLANT, x1 - TAP - IMPLANT, y1 - TAP - IMPLANT)
+    outer = gdstk.rectangle((um(x0 - IMPLANT), um(y0 - IMPLANT)), (um(x1 + IMPLANT), um(y1 + IMPLANT)))
+    hole = gdstk.rectangle((um(inner[0]), um(inner[1])), (um(inner[2]), um(inner[3])))
+    canvas.polygons(implant, gdstk.boolean(outer, hole, "not"))
+
+    # contacts along the sides, clear of the corners
+    for horizontal in (True, False):
+        if horizontal:
+            cuts = spread(x0 + TAP + 120, x1 - TAP - 120, CONTACT, CONTACT_PITCH)
+            for y in (y0 + 60, y1 - TAP + 60):
+                for cut in cuts:
+                    canvas.rect("licon", cut, y, cut + CONTACT, y + CONTACT)
+            if metal:
+                mcuts = spread(x0 + TAP + 120, x1 - TAP - 120, CONTACT, MCON_PITCH)
+                for y in (y0 + 60, y1 - TAP + 60):
+                    for cut in mcuts:
+                        canvas.rect("mcon", cut, y, cut + CONTACT, y + CONTACT)
+        else:
+            cuts = spread(y0 + TAP + 120, y1 - TAP - 120, CONTACT, CONTACT_PITCH)
+            for x in (x0 + 60, x1 - TAP + 60):
+                for cut in cuts:
+                    canvas.rect("licon", x, cut, x + CONTACT, cut + CONTACT)
+            if metal:
+                mcuts = spread(y0 + TAP + 120, y1 - TAP - 120, CONTACT, MCON_PITCH)
+                for x in (x0 + 60, x1 - TAP + 60):
+                    for cut in mcuts:
+                        canvas.rect("mcon", x, cut, x + CONTACT, cut + CONTACT)
+
+
+class Channel:
+    """Horizontal met2 tracks, one a net, above a row of devices."""
+
+    def __init__(self, nets, y0):
+        self.nets = list(nets)
+        self.y0 = y0
+        self.y = {net: y0 + TRACK // 2 + i * TRACK_PITCH for i, net in enumerate(self.nets)}
+        self.top = y0 + (len(self.nets) - 1) * TRACK_PITCH + TRACK
+
+
+class Router:
+    """Fixed wiring: each terminal rises on met1 to its net's track in the channel above its row, with a via1
+    there; a net in more than one channel, or tied to a ring, gets a met3 spine right of the rows with a via2
+    on each of its tracks."""
+
+    def __init__(self, canvas):
+        self.canvas = canvas
+        self.channels = []          # (channel, terminals)
+        self.spines = {}
+        self.ring_taps = {}         # net: y of a ring side where the spine lands
+
+    def channel(self, terminals, y0, order=None):
+        nets = []
+        for terminal in terminals:
+            if terminal.net not in nets:
+                nets.append(terminal.net)
+        if order:
+            nets = [net for net in order if net in nets] + [net for net in nets if net not in order]
+        channel = Channel(nets, y0)
+        self.channels.append((channel, terminals))
+        return channel
+
+    def plan(self, spine_x0, ring_nets=()):
+        """Give a spine to every net in more than one channel or tied to a ring; returns its right edge."""
+        count = {}
+        for channel, _ in self.channels:
+            for net in channel.nets:
+                count[net] = count.get(net, 0) + 1
+        spine_nets = [net for net in count if count[net] > 1 or net in ring_nets]
+        spine_nets += [net for net in ring_nets if net not in spine_nets]
+        for i, net in enumerate(spine_nets):
+            self.spines[net] = spine_x0 + SPINE // 2 + i * SPINE_PITCH
+        return spine_x0 + len(spine_nets) * SPINE_PITCH
+
+    def draw(self, ports):
+        canvas = self.canvas
+
+        for channel, terminals in self.channels:
+            for terminal in terminals:
+                y = channel.y[terminal.net]
+                canvas.rect("met1", terminal.x - STRIP // 2, terminal.y - 60, terminal.x + STRIP // 2,
+                            y + VIA1 // 2 + VIA1_END)
+                canvas.rect("via1", terminal.x - VIA1 // 2, y - VIA1 // 2, terminal.x + VIA1 // 2, y + VIA1 // 2)
+            for net in channel.nets:
+                xs = [t.x for t in terminals if t.net == net]
+                x0, x1 = min(xs) - VIA1 // 2 - VIA1_END, max(xs) + VIA1 // 2 + VIA1_END
+                if net in self.spines:
+                    x1 = max(x1, self.spines[net] + SPINE // 2)
+                y = channel.y[net]
+                canvas.rect("met2", x0, y - TRACK // 2, x1, y + TRACK // 2)
+                if net in self.spines:
+                    xs = self.spines[net]
+                    canvas.rect("via2", xs - VIA2 // 2, y - VIA2 // 2, xs + VIA2 // 2, y + VIA2 // 2)
+                elif net in ports:
+                    canvas.port("met2", net, x0, y - TRACK // 2, x1, y + TRACK // 2)
+
+        for net, xs in self.spines.items():
+            ys = [channel.y[net] for channel, _ in self.channels if net in channel.y]
+            ys += self.ring_taps.get(net, [])
+            y0, y1 = min(ys) - 200, max(ys) + 200
+            canvas.rect("met3", xs - SPINE // 2, y0, xs + SPINE // 2, y1)
+            for y in self.ring_taps.get(net, []):
+                via_stack(canvas, xs, y, "met1", "met3")
+            if net in ports:
+                canvas.port("met3", net, xs - SPINE // 2, y0, xs + SPINE // 2, y1)
+        return self.spines
+
+
+def via_stack(canvas, x, y, bottom, top):
+    """Vias from met1 (already there) up to met3 (already there) at one point, with a met2 pad."""
+    assert (bottom, top) == ("met1", "met3")
+    canvas.rect("via1", x - VIA1 // 2, y - VIA1 // 2, x + VIA1 // 2, y + VIA1 // 2)
+    canvas.rect("met2", x - 200, y - 150, x + 200, y + 150)
+    canvas.rect("via2", x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2)
+
+
+def island(canvas, x0, y0, w, l, drain, gate, source, body, fingers=1, lvt=True):
+    """An nfet in its own p-well hole with a p-tap ring on its body; (x0, y0) is the hole's lower left corner.
+    Columns on the body net are tied to the ring in li. Returns the terminals and the hole."""
+    ring_x0, ring_y0 = x0 + PTAP_NWELL, y0 + PTAP_NWELL
+    dx, dy = ring_x0 + TAP + 300, ring_y0 + TAP + 300
+    terminals, box = mos(canvas, dx, dy, "n", lvt, w, l, drain, gate, source, fingers)
+    ring_x1 = box[2] + 300 + TAP
+    ring_y1 = dy + w + POLY_HEAD + 250 + TAP
+    tap_ring(canvas, ring_x0, ring_y0, ring_x1, ring_y1, "p")
+    for terminal in terminals[:-1]:
+        if terminal.net == body:
+            canvas.rect("li", terminal.x - 85, ring_y0 + 60, terminal.x + 85, dy + DIFF_CONTACT_END)
+    return terminals, (x0, y0, ring_x1 + PTAP_NWELL, ring_y1 + PTAP_NWELL)
