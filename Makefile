@@ -12,7 +12,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all python test transfer-tt signoff clean
 
-all: python cosim gmid fit size layout
+all: python cosim gmid fit size layout netlists
 
 python: $(PYTHON_READY)
 

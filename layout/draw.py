@@ -20,7 +20,7 @@ SQUARER = {
     },
     # bias units split over rows, each row with a dummy at both ends
     "cascode": {"w": 500, "l": 1000, "units": 10, "rows": 1, "nets": ("g", "vcp", "pb")},
-    "bias": {"w": 500, "l": 8000, "units": 10, "rows": 2, "nets": ("pb", "vbp", "vdd")},
+    "bias": {"w": 500, "l": 8000, "units": 10, "rows": 5, "nets": ("pb", "vbp", "vdd")},
     "ports": ["vdd", "vss", "vbp", "vcp", "s", "g", "d4"],
 }
 
@@ -31,19 +31,25 @@ INTERIOR = 700          # content to the inner edge of the n-tap ring
 SUBSTRATE_RING_GAP = 1000
 
 
-def pfet_bank(canvas, router, x0, y0, bank, lvt=True):
-    """Rows of a fingered pfet, each with its own channel above; returns the top."""
-    drain, gate, source = bank["nets"]
-    per_row = bank["units"] // bank["rows"]
-    assert per_row * bank["rows"] == bank["units"]
-    y = y0
-    for _ in range(bank["rows"]):
-        width, height, (ox, oy) = mos_size(bank["w"], bank["l"], per_row, dummies=1)
-        terminals, box = mos(canvas, x0 + ox, y + oy, "p", lvt, bank["w"], bank["l"], drain, gate, source,
-                             fingers=per_row, dummies=1)
-        channel = router.channel(terminals, box[3] + CHANNEL_GAP)
-        y = channel.top + ROW_GAP
-    return y
+def pfet_block(canvas, router, x0, y0, banks, lvt=True):
+    """Rows of fingered pfets in an n-tap ring, each row with its own channel above; returns the ring's top."""
+    inset = TAP + 500
+    width = 0
+    y = y0 + inset
+    for bank in banks:
+        drain, gate, source = bank["nets"]
+        per_row = bank["units"] // bank["rows"]
+        assert per_row * bank["rows"] == bank["units"]
+        for _ in range(bank["rows"]):
+            size, height, (ox, oy) = mos_size(bank["w"], bank["l"], per_row, dummies=1)
+            terminals, box = mos(canvas, x0 + inset + ox, y + oy, "p", lvt, bank["w"], bank["l"], drain, gate,
+                                 source, fingers=per_row, dummies=1)
+            channel = router.channel(terminals, box[3] + CHANNEL_GAP)
+            y = channel.top + ROW_GAP
+            width = max(width, size)
+    top = y - ROW_GAP + inset
+    tap_ring(canvas, x0, y0, x0 + inset + width + 500 + TAP, top, "n")
+    return top
 
 
 def squarer(table):
@@ -69,12 +75,10 @@ def squarer(table):
         y = channel.top + ROW_GAP
 
     # bias source and cascode
-    y = pfet_bank(canvas, router, 0, y, table["cascode"])
-    y = pfet_bank(canvas, router, 0, y, table["bias"])
+    y = pfet_block(canvas, router, 0, y, [table["cascode"], table["bias"]])
 
     content = canvas.cell.bounding_box()
-    right = round(content[1][0] * 1000) + 600
-    right = router.plan(right, ring_nets=("vdd", "vss"))
+    right = max(round(content[1][0] * 1000), router.plan(0, ring_nets=("vdd", "vss")))
     left = min([round(content[0][0] * 1000)] + [h[0] for h in holes])
     bottom = min([round(content[0][1] * 1000)] + [h[1] for h in holes])
     top = y

@@ -90,6 +90,11 @@ class Canvas:
         self.cell.add(gdstk.Label(net, centre, layer=layer_number, texttype=PIN_TYPE))
         self.cell.add(gdstk.Label(net, centre, layer=layer_number, texttype=TEXT_TYPE))
 
+    def label(self, layer, net, x0, y0, x1, y1):
+        """Label of an inner net, so that the extracted netlist keeps the schematic's name."""
+        centre = (um((x0 + x1) // 2), um((y0 + y1) // 2))
+        self.cell.add(gdstk.Label(net, centre, layer=LAYER[layer][0], texttype=TEXT_TYPE))
+
 
 def snap(value):
     return (value // 5) * 5
@@ -291,16 +296,23 @@ class Router:
         return channel
 
     def plan(self, spine_x0, ring_nets=()):
-        """Give a spine to every net in more than one channel or tied to a ring; returns its right edge."""
+        """Give a met3 spine to every net in more than one channel or tied to a ring, just right of the net's
+        last terminal and clear of the other spines; returns the right edge of the spines."""
         count = {}
-        for channel, _ in self.channels:
+        reach = {}
+        for channel, terminals in self.channels:
             for net in channel.nets:
                 count[net] = count.get(net, 0) + 1
+            for terminal in terminals:
+                reach[terminal.net] = max(reach.get(terminal.net, spine_x0), terminal.x + 600)
         spine_nets = [net for net in count if count[net] > 1 or net in ring_nets]
         spine_nets += [net for net in ring_nets if net not in spine_nets]
-        for i, net in enumerate(spine_nets):
-            self.spines[net] = spine_x0 + SPINE // 2 + i * SPINE_PITCH
-        return spine_x0 + len(spine_nets) * SPINE_PITCH
+        placed = spine_x0
+        for net in sorted(spine_nets, key=lambda net: (reach.get(net, spine_x0), net)):
+            x = max(snap(reach.get(net, spine_x0)), placed)
+            self.spines[net] = x + SPINE // 2
+            placed = x + SPINE_PITCH
+        return placed
 
     def draw(self, ports):
         canvas = self.canvas
@@ -323,6 +335,8 @@ class Router:
                     canvas.rect("via2", xs - VIA2 // 2, y - VIA2 // 2, xs + VIA2 // 2, y + VIA2 // 2)
                 elif net in ports:
                     canvas.port("met2", net, x0, y - TRACK // 2, x1, y + TRACK // 2)
+                else:
+                    canvas.label("met2", net, x0, y - TRACK // 2, x1, y + TRACK // 2)
 
         for net, xs in self.spines.items():
             ys = [channel.y[net] for channel, _ in self.channels if net in channel.y]
@@ -333,6 +347,8 @@ class Router:
                 via_stack(canvas, xs, y, "met1", "met3")
             if net in ports:
                 canvas.port("met3", net, xs - SPINE // 2, y0, xs + SPINE // 2, y1)
+            else:
+                canvas.label("met3", net, xs - SPINE // 2, y0, xs + SPINE // 2, y1)
         return self.spines
 
 

@@ -1,9 +1,24 @@
 LAYOUT_CELLS := squarer
-LAYOUT_GDS := $(foreach cell,$(LAYOUT_CELLS),build/gds/$(cell).gds)
+LAYOUT_GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
+LAYOUT_NETLISTS := $(LAYOUT_CELLS:%=build/netlists/%.spice)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout
+.PHONY: layout netlists layout-png
 
 layout: $(LAYOUT_GDS)
 
 $(LAYOUT_GDS) &: layout/draw.py layout/kit.py | $(PYTHON_READY)
 	python3 layout/draw.py --out build/gds $(LAYOUT_CELLS)
+
+netlists: $(LAYOUT_NETLISTS)
+
+# magic writes one device a finger; the merge gives each bank back its schematic instance
+build/netlists/%.spice: build/gds/%.gds cells/%.spice layout/extract.tcl layout/netlist.py | $(PYTHON_READY)
+	rm -rf build/magic/$*
+	mkdir -p build/magic/$*
+	cd build/magic/$* && CELL=$* GDS=$(abspath $<) magic -dnull -noconsole -rcfile $(MAGICRC) \
+		$(abspath layout/extract.tcl) > extract.log 2>&1
+	python3 layout/netlist.py --schematic cells/$*.spice --extracted build/magic/$*/$*.spice --out $@
+
+layout-png: layout
+	klayout -zz -r tools/plot_layout.py -rd gds=build/gds/squarer.gds -rd out=doc/squarer_layout.png

@@ -1,0 +1,170 @@
+"""Magic's flat extraction of a drawn leaf, merged back into the devices of its schematic.
+
+Magic writes one device a finger. Every bank is written back as its schematic instance, with its name and
+multipliers, so that probes and mismatch draws stay as in the schematic, and with the junction areas that Magic
+found on each net shared out per finger. A dummy whose body is on another net stays a device.
+"""
+
+import argparse
+import collections
+import pathlib
+import sys
+
+TOLERANCE = 1e-3
+
+
+class NetlistError(Exception):
+    pass
+
+
+def lines_of(text):
+    """Logical lines with continuations joined and comments dropped."""
+    joined = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line.strip())
+    return joined
+
+
+def number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    text = text.lower()
+    if text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    return float(text)
+
+
+def subcircuit(text, name=None):
+    """(name, ports, devices, capacitors) of one subcircuit; devices are (name, nodes, model, params)."""
+    found = None
+    devices, capacitors = [], []
+    for line in lines_of(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if found is None and (name is None or words[1] == name):
+                found = (words[1], words[2:])
+            continue
+        if head == ".ends":
+            if found:
+                break
+            continue
+        if found is None:
+            continue
+        if head.startswith("x"):
+            nodes = [word for word in words[1:] if "=" not in word]
+            params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            devices.append((words[0], nodes[:-1], nodes[-1], params))
+        elif head.startswith("c"):
+            capacitors.append((words[1], words[2], number(words[3])))
+        else:
+            raise NetlistError(f"unexpected element in {found[0]}: {line}")
+    if found is None:
+        raise NetlistError(f"no subcircuit {name or ''} found")
+    return found[0], found[1], devices, capacitors
+
+
+def merge(schematic_text, extracted_text, cell):
+    _, ports, schematic, wires = subcircuit(schematic_text, cell)
+    if wires:
+        raise NetlistError(f"the schematic of {cell} still holds capacitors: {[w[:2] for w in wires]}")
+    _, found_ports, extracted, capacitors = subcircuit(extracted_text)
+    if sorted(found_ports) != sorted(ports):
+        raise NetlistError(f"ports differ: schematic {ports}, layout {found_ports}")
+
+    # diffusion of every net, whatever device Magic gave it to
+    area = collections.Counter()
+    perimeter = collections.Counter()
+    for _, nodes, model, params in extracted:
+        drain, _, source, _ = nodes
+        area[drain, model] += float(params.get("ad", 0))
+        perimeter[drain, model] += float(params.get("pd", 0))
+        area[source, model] += float(params.get("as", 0))
+        perimeter[source, model] += float(params.get("ps", 0))
+
+    units = collections.Counter()
+    dummies = collections.Counter()
+    for name, nodes, model, params in extracted:
+        drain, gate, source, body = nodes
+        if "#" in "".join(nodes):
+            raise NetlistError(f"{name} touches an unlabelled net: {nodes}")
+        size = (model, round(float(params["w"]), 3), round(float(params["l"]), 3))
+        if drain == source == gate:
+            if body != drain:
+                dummies[(drain, body) + size] += 1
+            continue
+        match = None
+        for instance, inner, master, values in schematic:
+            if master != model or inner[1] != gate or inner[3] != body:
+                continue
+            if sorted((inner[0], inner[2])) != sorted((drain, source)):
+                continue
+            if abs(number(values["w"]) - size[1]) > TOLERANCE or abs(number(values["l"]) - size[2]) > TOLERANCE:
+                continue
+            wanted = int(values.get("m", 1))
+            if units[instance] < wanted:
+                match = instance
+                break
+            match = match or instance
+        if match is None:
+            raise NetlistError(f"{name} {' '.join(nodes)} {model} w={size[1]} l={size[2]} is in no schematic instance")
+        units[match] += 1
+
+    for instance, _, _, values in schematic:
+        if units[instance] != int(values.get("m", 1)):
+            raise NetlistError(f"{instance}: {units[instance]} fingers drawn, m={values.get('m', 1)} in the schematic")
+
+    # each finger's share of its nets' diffusion
+    share = collections.Counter()
+    for instance, inner, master, values in schematic:
+        share[inner[0], master] += int(values.get("m", 1))
+        share[inner[2], master] += int(values.get("m", 1))
+    for (net, _, model, _, _), count in dummies.items():
+        share[net, model] += 2 * count
+
+    lines = [f".subckt {cell} {' '.join(ports)}"]
+    for instance, inner, master, values in schematic:
+        drain, gate, source, body = inner
+        kept = {key: value for key, value in values.items() if key not in ("ad", "as", "pd", "ps")}
+        d, s = (drain, master), (source, master)
+        junction = (f"ad={area[d] / share[d]:.6g} as={area[s] / share[s]:.6g} "
+                    f"pd={perimeter[d] / share[d]:.6g} ps={perimeter[s] / share[s]:.6g}")
+        sizes = " ".join(f"{key}={value}" for key, value in kept.items())
+        lines.append(f"{instance} {drain} {gate} {source} {body} {master} {sizes} {junction}")
+    for i, ((net, body, model, w, l), count) in enumerate(sorted(dummies.items())):
+        n = (net, model)
+        junction = (f"ad={area[n] / share[n]:.6g} as={area[n] / share[n]:.6g} "
+                    f"pd={perimeter[n] / share[n]:.6g} ps={perimeter[n] / share[n]:.6g}")
+        lines.append(f"xdummy{i} {net} {net} {net} {body} {model} w={w:g} l={l:g} m={count} {junction}")
+    for i, (a, b, value) in enumerate(capacitors):
+        if "#" in a + b:
+            raise NetlistError(f"a capacitor touches an unlabelled net: {a} {b}")
+        lines.append(f"cw{i} {a} {b} {value:.6g}")
+    lines.append(f".ends {cell}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--schematic", required=True)
+    parser.add_argument("--extracted", required=True)
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
+    cell = pathlib.Path(args.schematic).stem
+    try:
+        text = merge(pathlib.Path(args.schematic).read_text(), pathlib.Path(args.extracted).read_text(), cell)
+    except (NetlistError, OSError) as error:
+        sys.exit(f"{cell}: {error}")
+    out = pathlib.Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(f"* {cell}, extracted by Magic from its drawn layout, each finger merged into its "
+                   f"schematic instance\n" + text)
+
+
+if __name__ == "__main__":
+    main()

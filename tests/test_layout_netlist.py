@@ -1,0 +1,78 @@
+from pathlib import Path
+
+import pytest
+
+from layout import netlist
+
+CASES = Path(__file__).parent / "cases" / "layout"
+SCHEMATIC = (CASES / "pair.spice").read_text()
+MAGIC = (CASES / "pair_magic.spice").read_text()
+
+
+def devices(text):
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith(("x", "cw")):
+            found[words[0]] = words
+    return found
+
+
+def params(words):
+    return {key: value for key, value in (word.split("=") for word in words if "=" in word)}
+
+
+def test_fingers_merge_into_their_instance():
+    merged = devices(netlist.merge(SCHEMATIC, MAGIC, "pair"))
+    bank = merged["xo"]
+    assert bank[1:6] == ["out", "in", "vss", "vss", "sky130_fd_pr__nfet_01v8_lvt"]
+    assert params(bank)["m"] == "3" and params(bank)["mult"] == "3"
+    # out holds 0.69 um2 for three fingers; vss holds 1.1, with the dropped dummy's, for the bank's three and
+    # the diode's one; in holds 0.4 for the diode and both sides of the kept dummy
+    assert float(params(bank)["ad"]) == pytest.approx(0.69 / 3, rel=1e-5)
+    assert float(params(bank)["as"]) == pytest.approx(1.1 / 4, rel=1e-5)
+    diode = params(merged["xd"])
+    assert float(diode["ad"]) == pytest.approx(0.4 / 3, rel=1e-5)
+
+
+def test_dummies_on_a_signal_stay_and_dummies_on_the_body_go():
+    merged = devices(netlist.merge(SCHEMATIC, MAGIC, "pair"))
+    dummies = [words for name, words in merged.items() if name.startswith("xdummy")]
+    assert len(dummies) == 1
+    assert dummies[0][1:5] == ["in", "in", "in", "vss"]
+
+
+def test_wiring_capacitors_are_kept():
+    merged = devices(netlist.merge(SCHEMATIC, MAGIC, "pair"))
+    values = sorted(float(words[3]) for name, words in merged.items() if name.startswith("cw"))
+    assert values == pytest.approx([0.5e-15, 1.25e-15])
+
+
+@pytest.mark.parametrize("broken, says", [
+    ("X2 out in vss vss", "X2 out vss vss vss"),
+    ("X2 out in vss vss", "X2 out in vdd vss"),
+])
+def test_a_finger_on_other_nets_fails(broken, says):
+    with pytest.raises(netlist.NetlistError, match="no schematic instance"):
+        netlist.merge(SCHEMATIC, MAGIC.replace(broken, says), "pair")
+
+
+@pytest.mark.parametrize("count", ["2", "4"])
+def test_a_bank_with_other_than_m_fingers_fails(count):
+    with pytest.raises(netlist.NetlistError, match="fingers drawn"):
+        netlist.merge(SCHEMATIC.replace("m=3 mult=3", f"m={count} mult={count}"), MAGIC, "pair")
+
+
+def test_an_unlabelled_net_fails():
+    with pytest.raises(netlist.NetlistError, match="unlabelled"):
+        netlist.merge(SCHEMATIC, MAGIC.replace("X3 in in vss", "X3 in in a_10_20#"), "pair")
+
+
+def test_missing_or_garbled_input_fails(tmp_path):
+    with pytest.raises(netlist.NetlistError, match="no subcircuit"):
+        netlist.merge(SCHEMATIC, "* nothing here\n", "pair")
+    with pytest.raises(netlist.NetlistError, match="ports differ"):
+        netlist.merge(SCHEMATIC, MAGIC.replace(".subckt pair out vss in vdd", ".subckt pair out vss in"), "pair")
+    with pytest.raises(SystemExit):
+        netlist.main(["--schematic", str(CASES / "pair.spice"), "--extracted", str(tmp_path / "none.spice"),
+                      "--out", str(tmp_path / "out.spice")])
