@@ -21,4 +21,4 @@ build/netlists/%.spice: build/gds/%.gds cells/%.spice layout/extract.tcl layout/
 	python3 layout/netlist.py --schematic cells/$*.spice --extracted build/magic/$*/$*.spice --out $@
 
 layout-png: layout
-	klayout -zz -r tools/plot_layout.py -rd gds=build/gds/squarer.gds -rd out=doc/squarer_layout.png
+	klayout -zz -r tools/plot_layout.py -rd gds=build/gds/squarer.gds -rd out=doc/squarer_layout.png -rd width=600
