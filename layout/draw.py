@@ -9,6 +9,7 @@ from kit import (Canvas, Router, island, mos, mos_size, tap_ring, DNWELL_RING, L
 
 # squarer: sizes and device list, as in cells/squarer.spice
 SQUARER = {
+    # a finger's w and l; fingers is each quad device's m in the schematic
     "quad": {"w": 1000, "l": 4000, "fingers": 1},
     # translinear loop m1 + m2 = m3 + m4: each side's centroid is the centre, rows listed from the bottom
     "pattern": [["m4", "m2"], ["m1", "m3"]],
