@@ -5,7 +5,7 @@ import pathlib
 
 import gdstk
 
-from kit import (Canvas, Router, island, mos, mos_size, tap_ring, DNWELL_RING, LVT_ENCLOSURE, TAP, um)
+from kit import Canvas, Router, island, mos, mos_size, tap_ring, DNWELL_RING, TAP, um
 
 # squarer: sizes and device list, as in cells/squarer.spice
 SQUARER = {
@@ -28,7 +28,7 @@ SQUARER = {
 ISLAND_GAP = 1300       # n-well between two p-well holes
 ROW_GAP = 400           # channel top to the next row
 CHANNEL_GAP = 300       # row top to its channel
-INTERIOR = 700          # content to the inner edge of the n-tap ring
+INTERIOR = 700          # content to the n-tap ring; keeps every p-well hole 1.03 um inside the deep n-well
 SUBSTRATE_RING_GAP = 1000
 
 

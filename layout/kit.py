@@ -51,11 +51,8 @@ VIA2 = 200
 SPINE = 400
 SPINE_PITCH = 800
 MCON_PITCH = 380
-NWELL_TAP = 180
-NWELL_PDIFF = 180
 PTAP_NWELL = 200
 DNWELL_RING = 400        # nwell beyond the deep n-well edge
-DNWELL_HOLE = 1030       # deep n-well beyond a p-well hole
 
 
 def um(value):
@@ -344,7 +341,7 @@ class Router:
             y0, y1 = min(ys) - 200, max(ys) + 200
             canvas.rect("met3", xs - SPINE // 2, y0, xs + SPINE // 2, y1)
             for y in self.ring_taps.get(net, []):
-                via_stack(canvas, xs, y, "met1", "met3")
+                via_stack(canvas, xs, y)
             if net in ports:
                 canvas.port("met3", net, xs - SPINE // 2, y0, xs + SPINE // 2, y1)
             else:
@@ -352,9 +349,8 @@ class Router:
         return self.spines
 
 
-def via_stack(canvas, x, y, bottom, top):
-    """Vias from met1 (already there) up to met3 (already there) at one point, with a met2 pad."""
-    assert (bottom, top) == ("met1", "met3")
+def via_stack(canvas, x, y):
+    """Vias from met1 up to met3, both already drawn, at one point with a met2 pad between."""
     canvas.rect("via1", x - VIA1 // 2, y - VIA1 // 2, x + VIA1 // 2, y + VIA1 // 2)
     canvas.rect("met2", x - 200, y - 150, x + 200, y + 150)
     canvas.rect("via2", x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2)
