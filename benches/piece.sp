@@ -1,4 +1,5 @@
 copixeltanh piece: each piece alone behind the input mirror, its node held at the steering level
+.include ../cells/copixeltanh.spice
 * the four pieces hang on one input mirror and each sinks from its own held node, as the steering tree
 * would hold it; the comparator inputs are held near their diode level. a slow input ramp
 

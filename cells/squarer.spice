@@ -12,12 +12,4 @@ xm4 d4 g s s sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 m=4 mult=4 ad=0.1218 as=0.1
 * output conductance of these devices is about 9%/v, which gave the i3 copies 4% too little without it
 xm1c m vcn n1 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as the copy cascodes, at the density of m1
 xm3c s vcn n3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as the copy cascodes, at the density of m3
-
-* estimated wire loads
-cw1 m vss 2f
-cw2 g vss 2f
-cw3 s vss 5f
-cw4 d4 vss 5f
-cw5 n1 vss 2f
-cw6 n3 vss 2f
 .ends squarer
