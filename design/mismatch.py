@@ -155,23 +155,25 @@ def main(argv=None):
     parser.add_argument("--corner", choices=gmid.CORNERS, default="tt")
     parser.add_argument("--tables", type=Path, default=gmid.OUT)
     parser.add_argument("--models", type=Path)
-    parser.add_argument("--x", type=float, nargs="+", default=list(POINTS))
     options = parser.parse_args(argv)
     try:
-        budgets = [budget(x, options.corner, CIRCUIT, options.tables, options.models) for x in options.x]
-        print(f"{options.corner}, avt from {options.models or models_file()}")
-        print(table(budgets))
+        print(report(options.corner, options.tables, options.models))
     except (MismatchError, RuntimeError) as problem:
         print(f"design.mismatch: {problem}", file=sys.stderr)
         return 1
     return 0
 
 
-# the circuit as drawn today: currents after calibration, master 1 ua, 40 na static units
+# the circuit as drawn: currents after calibration, master 1 ua, 40 na static units. lengths of 6 to
+# 8.55 um are read from the 8 um tables; the areas are the drawn ones
 
 POINTS = (-2.5, -1.2, 0.0, 1.2, 2.5)
 STANDING = 6e-6
 MASTER = 1e-6
+COPY_RATIO = 0.4
+CONTROL_RATIO = 0.1
+THRESHOLD = 0.6e-6
+BREAKPOINTS = (-1.2, 0.0, 1.2)
 
 
 def input_current(x):
@@ -182,21 +184,140 @@ def output_current(x):
     return 3e-6 + SCALE * math.tanh(x)
 
 
+def derivative(x):
+    return 1 - math.tanh(x) ** 2
+
+
 INPUT_UNIT = Device("nfet_01v8_lvt", 0.5, 1, 60)
-CIRCUIT = [
-    Mirror("standing 6 ua, pmos master to 150 units",
-           Device("pfet_01v8_lvt", 0.5, 8, 25), Device("pfet_01v8_lvt", 0.5, 8, 150),
-           lambda x: MASTER, lambda x: STANDING),
-    Mirror("input to a piece copy, 60 to 24 units",
-           INPUT_UNIT, Device("nfet_01v8_lvt", 0.5, 1, 24),
-           input_current, lambda x: 0.4 * input_current(x)),
-    Mirror("input to a controller copy, 60 to 6 units",
-           INPUT_UNIT, Device("nfet_01v8_lvt", 0.5, 1, 6),
-           input_current, lambda x: 0.1 * input_current(x)),
-    Mirror("output mirror 1:1, 8 x 2 um",
-           Device("pfet_01v8_lvt", 8, 2), Device("pfet_01v8_lvt", 8, 2),
-           output_current, output_current),
+PMOS_MASTER = Device("pfet_01v8_lvt", 0.5, 8, 25)
+NMOS_MASTER = Device("nfet_01v8_lvt", 0.5, 16, 25)
+QUAD = Device("nfet_01v8_lvt", 0.42, 16, 4)
+I4_DIODE = Device("pfet_01v8_lvt", 1, 2, 2)
+OUTPUT = Device("pfet_01v8", 5, 10, 4)
+
+
+@dataclass(frozen=True)
+class Piece:
+    """One piece as drawn: its centre, segment, counts and the sign of its a term (+1 sinks the square)."""
+
+    name: str
+    centre: float
+    segment: tuple
+    sign: int
+    centring_units: int
+    bias: float
+    copies: int
+    b_units: int
+    constant: float
+    constant_device: Device
+
+
+PIECES = [
+    Piece("outer_neg", -1.85, (-2.5, -1.2), +1, 23, 0.229e-6, 1, 7, 0.558e-6, Device("nfet_01v8_lvt", 0.5, 16, 14)),
+    Piece("inner_neg", -0.6, (-1.2, 0.0), +1, 48, 0.192e-6, 3, 42, 2.106e-6, Device("pfet_01v8_lvt", 0.5, 8, 53)),
+    Piece("inner_pos", 0.6, (0.0, 1.2), -1, 72, 0.192e-6, 3, 42, 0.262e-6, Device("pfet_01v8_lvt", 0.5, 8, 7)),
+    Piece("outer_pos", 1.85, (1.2, 2.5), -1, 97, 0.229e-6, 1, 7, 4.048e-6, Device("nfet_01v8_lvt", 0.5, 16, 101)),
 ]
+
+
+def active(x):
+    for piece in PIECES:
+        low, high = piece.segment
+        if low <= x <= high:
+            return piece
+    raise MismatchError(f"x = {x:g} lies in no segment")
+
+
+def squarer_currents(piece, x):
+    """Ix into the squarer and its i3 and i4 by the square law."""
+    ix = COPY_RATIO * SCALE * (piece.centre - x)
+    root = math.sqrt(piece.bias) + ix / (4 * math.sqrt(piece.bias))
+    i3 = max(root, 0.0) ** 2
+    return ix, i3, i3 - ix
+
+
+def propagated(x, corner, tables=gmid.OUT, models=None):
+    """Each current's sigma carried to the output at x, in % of 2 uA, for the piece that owns x."""
+    piece = active(x)
+    a = piece.copies / 2
+    ix, i3, i4 = squarer_currents(piece, x)
+    slope = a * abs(ix) / (4 * piece.bias)
+    inflow = input_current(x)
+    centring = COPY_RATIO * (STANDING + SCALE * piece.centre)
+
+    def ratio(reference, copy, reference_current, copy_current):
+        return sigma_ratio(reference, copy, reference_current, copy_current, corner, tables, models)
+
+    copy3 = Device("nfet_01v8_lvt", 0.42, 16, 2 * piece.copies)
+    copy4 = Device("pfet_01v8_lvt", 1, 2, piece.copies)
+    quad_threshold = constant(QUAD.model, models) / math.sqrt(QUAD.area)
+    quad_gm_id = gm_id(QUAD, piece.bias, corner, tables)
+    rows = [
+        ("standing 6 ua, 25 to 150 master units",
+         ratio(PMOS_MASTER, Device("pfet_01v8_lvt", 0.5, 8, 150), MASTER, STANDING) * STANDING * derivative(x)),
+        ("input to the squarer copy, 60 to 24",
+         ratio(INPUT_UNIT, Device("nfet_01v8_lvt", 0.5, 1, 24), inflow, COPY_RATIO * inflow) * COPY_RATIO * inflow * slope),
+        ("input to the b copy",
+         ratio(INPUT_UNIT, Device("nfet_01v8_lvt", 0.5, 1, piece.b_units), inflow, inflow * piece.b_units / 60)
+         * inflow * piece.b_units / 60),
+        ("centring source",
+         ratio(PMOS_MASTER, Device("pfet_01v8_lvt", 0.5, 8, piece.centring_units), MASTER, centring) * centring * slope),
+        ("squarer bias ib",
+         ratio(PMOS_MASTER, Device("pfet_01v8_lvt", 0.5, 8, 5), MASTER, piece.bias)
+         * piece.bias * a * abs(2 - ix ** 2 / (8 * piece.bias ** 2))),
+        ("quad loop offset", a * piece.bias * quad_gm_id * 2 * quad_threshold),
+        ("i3 copy", ratio(QUAD, copy3, max(i3, 1e-9), max(a * i3, 1e-9)) * a * i3),
+        ("i4 copy", ratio(I4_DIODE, copy4, max(i4, 1e-9), max(a * i4, 1e-9)) * a * i4),
+        ("fold of the other term",
+         ratio(copy4, copy4, max(a * i4, 1e-9), max(a * i4, 1e-9)) * a * i4 if piece.sign > 0
+         else ratio(copy3, copy3, max(a * i3, 1e-9), max(a * i3, 1e-9)) * a * i3),
+        ("c term static units",
+         ratio(PMOS_MASTER if piece.constant_device.model.startswith("pfet") else NMOS_MASTER,
+               piece.constant_device, MASTER, piece.constant) * piece.constant),
+        ("output mirror 1:1", ratio(OUTPUT, OUTPUT, output_current(x), output_current(x)) * output_current(x)),
+    ]
+    return Budget(x, [Contribution(name, 100 * value / SCALE) for name, value in rows])
+
+
+def breakpoint_shift(where, corner, tables=gmid.OUT, models=None):
+    """sigma of a breakpoint in x from its controller copy and its threshold, before the comparator pair."""
+    inflow = input_current(where)
+    copy = sigma_ratio(INPUT_UNIT, Device("nfet_01v8_lvt", 0.5, 1, 6), inflow, CONTROL_RATIO * inflow,
+                                     corner, tables, models) * CONTROL_RATIO * inflow
+    threshold = sigma_ratio(NMOS_MASTER, Device("nfet_01v8_lvt", 0.5, 16, 15), MASTER, THRESHOLD,
+                            corner, tables, models) * THRESHOLD
+    return math.hypot(copy, threshold) / (CONTROL_RATIO * SCALE)
+
+
+def fitted_piece(piece, x):
+    """The fitted polynomial of a piece at x, in units of 2 uA; the fit record is read from build/fit.json."""
+    from design import fit
+    coefficients = fit.fit()
+    side = "inner" if "inner" in piece.name else "outer"
+    mirror = 1 if piece.centre > 0 else -1
+    a, b, c = (coefficients[side][key] for key in "ABC")
+    u = mirror * x - abs(piece.centre)
+    return mirror * (a * u * u + b * u + c)
+
+
+def breakpoint_error(where, shift):
+    """Error in % of 2 uA while the wrong neighbour is steered, at the breakpoint moved by shift."""
+    left = next(piece for piece in PIECES if abs(piece.segment[1] - where) < 1e-9)
+    right = next(piece for piece in PIECES if abs(piece.segment[0] - where) < 1e-9)
+    worst = 0.0
+    for x in (where - shift, where + shift):
+        worst = max(worst, abs(fitted_piece(left, x) - fitted_piece(right, x)))
+    return 100 * worst
+
+
+def report(corner, tables=gmid.OUT, models=None):
+    budgets = [propagated(x, corner, tables, models) for x in POINTS]
+    lines = [f"{corner}, avt from {models or models_file()}", table(budgets), "",
+             "breakpoint   sigma of x   error at 3 sigma, % of 2 uA"]
+    for where in BREAKPOINTS:
+        shift = breakpoint_shift(where, corner, tables, models)
+        lines.append(f"{where:+10.1f} {shift:12.4f} {breakpoint_error(where, 3 * shift):14.3f}")
+    return "\n".join(lines)
 
 
 if __name__ == "__main__":

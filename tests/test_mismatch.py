@@ -91,3 +91,28 @@ def test_budget_total_and_table():
 def test_main_fails_without_models(capsys):
     assert mismatch.main(["--models", str(CASES / "absent.spice")]) == 1
     assert "no such file" in capsys.readouterr().err
+
+
+def test_neighbours_part_quadratically_at_zero():
+    # the inner pieces mirror each other, so their gap grows as 2 a shift^2 about x = 0
+    assert mismatch.breakpoint_error(0.0, 0.0) == pytest.approx(0, abs=1e-6)
+    small = mismatch.breakpoint_error(0.0, 0.05)
+    large = mismatch.breakpoint_error(0.0, 0.1)
+    assert large == pytest.approx(4 * small, rel=0.02)
+    assert large == pytest.approx(100 * 2 * 0.3132 * 0.1 ** 2, rel=0.02)
+
+
+def test_neighbours_part_linearly_at_the_outer_breakpoints():
+    # the slopes of the outer and inner pieces differ by about 0.094 at x = 1.2
+    assert mismatch.breakpoint_error(1.2, 0.01) == pytest.approx(100 * 0.094 * 0.01, rel=0.05)
+    assert mismatch.breakpoint_error(-1.2, 0.1) == pytest.approx(mismatch.breakpoint_error(1.2, 0.1), rel=1e-9)
+
+
+def test_squarer_currents_follow_the_law():
+    piece = mismatch.PIECES[2]
+    ix, i3, i4 = mismatch.squarer_currents(piece, piece.centre - 0.5)
+    assert ix == pytest.approx(0.4e-6)
+    assert i3 - i4 == pytest.approx(ix)
+    assert i3 + i4 == pytest.approx(2 * piece.bias + ix ** 2 / (8 * piece.bias))
+    with pytest.raises(mismatch.MismatchError, match="no segment"):
+        mismatch.active(3.0)
