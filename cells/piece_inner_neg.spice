@@ -7,7 +7,7 @@ xce1 nce vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 m=48 mult=48 ad=0.145
 xce2 s vcp nce vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=48 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
 
 * squarer and its bias
-xib1 nib vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=7 m=5 mult=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ib = 0.192 ua: five units lengthened so that the a copies give the fitted a
+xib1 nib vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=7.18 m=5 mult=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ib = 0.192 ua: five units lengthened so that the a copies give the fitted a
 xib2 g vcp nib vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
 xsq vss vcn s g d4 squarer
 xp4 n4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ i4 diode, two units wide enough that d4 leaves m4 saturated at 2.5 ib, ss -20 c
@@ -23,15 +23,31 @@ xf4c f4 vcn nf4 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=6 ad=0.145 as=0.145 
 xb4 nb4 f4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ folded i4 copy, 1:1
 xb4c out vcn nb4 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascode from the bias line
 
+
+* reference squarer at ix = 0: i3 = i4 there, so 2 a i4 of it takes the constant 2 a ib of the square term
+* away again, and with it the part of that constant that moves with corner and supply
+xrb1 nrb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=7.18 m=5 mult=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ib, as xib1
+xrb2 gr vcp nrb vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
+xsr vss vcn sr gr d4r squarer
+xr4 n4r d4r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xp4
+xr4c d4r vcp n4r vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xp4c
+xra4 nra4 d4r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 a i4r sourced: twice the units of an i4 copy
+xra4c out vcp nra4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode from the bias line
+
 * b term
-xbc1 nb gin vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=42 mult=42 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 42/60 of the input
+xbc1 nb gin vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.992 m=42 mult=42 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 42/60 of the input, shortened: the convex square path takes 0.005 of slope
 xbc2 out gic nb vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=42 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input cascode unit
 
-* c term, 2.0 ua sourced
-xk1 nk vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8.05 m=53 mult=53 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 50 static units
-xk2 out vcp nk vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=53 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
+* c term, 1.421 ua sourced
+xk1 nk vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=7.876 m=35 mult=35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 35 static units, lengthened to give 1.421 ua
+xk2 out vcp nk vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
 
 * estimated wire loads
+cw30 sr vss 2f
+cw31 gr vss 2f
+cw32 d4r vss 2f
+cw33 n4r vss 2f
+cw34 nrb vss 2f
 cw1 s vss 2f
 cw2 g vss 2f
 cw3 d4 vss 2f

@@ -23,15 +23,31 @@ xf3c f3 vcp nf3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=3 ad=0.145 as=0.145 
 xb3 nb3 f3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 m=3 mult=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ folded i3 copy, 1:1
 xb3c out vcp nb3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascode from the bias line
 
-* b term
-xbc1 nb gin vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=42 mult=42 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 42/60 of the input
-xbc2 out gic nb vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=42 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input cascode unit
 
-* c term, 0.4 ua sourced
-xk1 nk vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8.55 m=7 mult=7 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 10 static units
-xk2 out vcp nk vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=7 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
+* reference squarer at ix = 0: i3 = i4 there, so 2 a i4 of it takes the constant 2 a ib of the square term
+* away again, and with it the part of that constant that moves with corner and supply
+xrb1 nrb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=7 m=5 mult=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ib, as xib1
+xrb2 gr vcp nrb vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
+xsr vss vcn sr gr d4r squarer
+xr4 n4r d4r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xp4
+xr4c d4r vcp n4r vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xp4c
+xra3 nra3 sr vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 m=12 mult=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 a i3r sunk: twice the fingers of an i3 copy
+xra3c out vcn nra3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascode from the bias line
+
+* b term
+xbc1 nb gin vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=41 mult=41 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 41/60 of the input: the concave square path adds 0.014 of slope
+xbc2 out gic nb vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=41 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input cascode unit
+
+* c term, 0.838 ua sourced
+xk1 nk vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8.02 m=21 mult=21 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 21 static units, lengthened to give 0.838 ua
+xk2 out vcp nk vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=21 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
 
 * estimated wire loads
+cw30 sr vss 2f
+cw31 gr vss 2f
+cw32 d4r vss 2f
+cw33 n4r vss 2f
+cw34 nrb vss 2f
 cw1 s vss 2f
 cw2 g vss 2f
 cw3 d4 vss 2f

@@ -23,15 +23,31 @@ xf4c f4 vcn nf4 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=2 ad=0.145 as=0.145 
 xb4 nb4 f4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ folded i4 copy, 1:1
 xb4c out vcn nb4 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascode from the bias line
 
+
+* reference squarer at ix = 0: i3 = i4 there, so 2 a i4 of it takes the constant 2 a ib of the square term
+* away again, and with it the part of that constant that moves with corner and supply
+xrb1 nrb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=6 m=5 mult=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ib, as xib1
+xrb2 gr vcp nrb vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
+xsr vss vcn sr gr d4r squarer
+xr4 n4r d4r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xp4
+xr4c d4r vcp n4r vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xp4c
+xra4 nra4 d4r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 a i4r sourced: twice the units of an i4 copy
+xra4c out vcp nra4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode from the bias line
+
 * b term
 xbc1 nb gin vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=7 mult=7 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 7/60 of the input
 xbc2 out gic nb vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=7 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input cascode unit
 
-* c term, 0.6 ua sunk
-xk1 nk vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 m=14 mult=14 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 15 static units
-xk2 out vcn nk vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=14 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
+* c term, 0.828 ua sunk
+xk1 nk vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16.23 m=21 mult=21 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 21 static units, lengthened to give 0.828 ua
+xk2 out vcn nk vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=21 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
 
 * estimated wire loads
+cw30 sr vss 2f
+cw31 gr vss 2f
+cw32 d4r vss 2f
+cw33 n4r vss 2f
+cw34 nrb vss 2f
 cw1 s vss 2f
 cw2 g vss 2f
 cw3 d4 vss 2f

@@ -89,6 +89,56 @@ node makes it the dominant pole; the margin is 67 degrees at tt (run `signoff si
 switched about 0.04 x late on the way up and an inner piece was used beyond its segment. An 8 nA sink on
 each comparator input centres the hysteresis on the breakpoint; the step is 1.15% at tt.
 
+## Pieces and squarer (second revision)
+
+Figures in this section are from `signoff sim signoff/copixeltanh.toml piece --corner C` on the schematic,
+at the code that the exhaustive sweep on trim_cmp finds at that corner.
+
+**Negative pieces moved against the positive ones.** The first cut folded the square of the negative
+pieces through an uncascoded PMOS diode into an NMOS copy whose cascode gate was the quad's node g; its
+constant moved from +11% (ff) to -5.8% (ss) of 2 uA while the positive pieces moved the other way. Each
+piece now copies i3 and i4 itself, the convex pieces sinking both and the concave pieces sourcing both,
+with exactly one fold in each (i4 in the convex pieces, i3 in the concave ones), and every copy and fold is
+cascoded from vcn or vcp.
+
+**i3 copies 4% low.** The diode m3 sat at vds = vgs3 (0.66 V) while its cascoded copies sat near 0.25 V,
+and nfet_01v8_lvt at l = 8 has about 9%/V of output conductance. m1 and m3 are now cascoded from vcn like
+their copies, the i4 diode is cascoded from vcp like its copies, and the quad is four fingers of 0.42/16.
+
+**Square term 19% too large.** With |Ix| up to 2.7 ib the quad works in moderate inversion, where the sum
+i3 + i4 grows faster than ix^2 / (8 ib) (towards sqrt(ix^2 + 4 ib^2) in weak inversion). ib was raised by
+shortening its five units (l = 7 inner, 6 outer), and each piece's c term was set again from the
+measured constants with its unit length (for example 53 units at l = 8.05 in the inner negative piece).
+The law then holds to 0.1 to 0.25% of 2 uA over each segment at every corner.
+
+**m4 in triode at the end of a segment at ss.** At ss, -20 C the i4 diode of 0.5/4 units needed 0.94 V at
+0.5 uA, which left m4 with 0.14 V against a vdsat of 0.19 V. The i4 diode and its copies are now units of
+1/2.
+
+**Step at x = 0 of 2.3 to 2.5% at ss and ff.** The sum i3 + i4 at ix = 0 moves by +2.2% (ff) and -1.4%
+(ss) of 2 ib against the typical corner, because the drain of m4 follows the supply through the i4 diode
+while m2 is a diode; the convex and concave pieces take that constant with opposite signs. It is not
+mended yet: an m4 cascode from a replica of g leaves no room for the i4 diode at ss unless its gate line is
+driven by a follower. The row breakpoint_step is pending with these figures.
+
+**The dc sweep of the piece bench fell back to gmin stepping at every point**, and took minutes. The bench
+ramps the input slowly in a transient instead (1 ms). Its search for the trim code keeps its state in
+shell variables, because ngspice starts a new plot, and hides the old vectors, at every `op`.
+
+## Output mirror
+
+**Summing node too low for the steering tree.** A PMOS diode on the summing node put it at vdd - vsg,
+0.72 V at ss. An NMOS follower now drives the gate line of the summing device and its copy from the
+summing node, which sits one follower vgs above the line (0.85 to 1.02 V at ss, 1.06 to 1.25 V at tt);
+the devices are standard-vt 5/10 units, four a device, for their smaller matching constant.
+
+**Output follower loop at 43 degrees.** With 1.8 pF on the summing node the loop crossed at 2.3 MHz at
+x = +2.5, ff. 3.2 pF moves it to 1.2 to 1.5 MHz and 57 to 61 degrees at every corner (bench stability).
+
+**Second loop measured with the first loop's probe still on.** The stability bench left the current
+injection of the input loop at 1 A while it measured the output loop, which read 180 degrees at 1 Hz. Each
+injection is now switched off after its run.
+
 ## Measurement
 
 **Crossings taken at the wrong level.** The comparator outputs swing to the gate level, not to vdd, and
