@@ -5,25 +5,20 @@ import pathlib
 
 import gdstk
 
-from kit import Canvas, Router, island, mos, mos_size, tap_ring, DNWELL_RING, TAP, um
+from kit import Canvas, Router, Strip, alternate, island, tap_ring, DNWELL_RING, TAP, um
 
-# squarer: sizes and device list, as in cells/squarer.spice
-SQUARER = {
-    # a finger's w and l; fingers is each quad device's m in the schematic
-    "quad": {"w": 1000, "l": 4000, "fingers": 1},
-    # translinear loop m1 + m2 = m3 + m4: each side's centroid is the centre, rows listed from the bottom
-    "pattern": [["m4", "m2"], ["m1", "m3"]],
-    "devices": {
-        "m1": ("m", "m", "vss", "vss"),
-        "m2": ("g", "g", "m", "m"),
-        "m3": ("s", "s", "vss", "vss"),
-        "m4": ("d4", "g", "s", "s"),
-    },
-    # bias units split over rows, each row with a dummy at both ends
-    "cascode": {"w": 500, "l": 1000, "units": 10, "rows": 1, "nets": ("g", "vcp", "pb")},
-    "bias": {"w": 500, "l": 8000, "units": 10, "rows": 5, "nets": ("pb", "vbp", "vdd")},
-    "ports": ["vdd", "vss", "vbp", "vcp", "s", "g", "d4"],
+# quad devices, as in cells/squarer.spice: drain, gate, source and body; every one is four fingers of 0.42/16
+QUAD = {
+    "m1": ("n1", "m", "vss", "vss"),
+    "m2": ("g", "g", "m", "m"),
+    "m3": ("n3", "s", "vss", "vss"),
+    "m4": ("d4", "g", "s", "s"),
 }
+QUAD_W = 420
+QUAD_L = 16000
+CASCODES = {"m1c": ("m", "vcn", "n1"), "m3c": ("s", "vcn", "n3")}
+CASCODE_W = 500
+CASCODE_L = 1000
 
 ISLAND_GAP = 1300       # n-well between two p-well holes
 ROW_GAP = 400           # channel top to the next row
@@ -32,59 +27,62 @@ INTERIOR = 700          # content to the n-tap ring; keeps every p-well hole 1.0
 SUBSTRATE_RING_GAP = 1000
 
 
-def pfet_block(canvas, router, x0, y0, banks, lvt=True):
-    """Rows of fingered pfets in an n-tap ring, each row with its own channel above; returns the ring's top."""
-    inset = TAP + 500
-    width = 0
-    y = y0 + inset
-    for bank in banks:
-        drain, gate, source = bank["nets"]
-        per_row = bank["units"] // bank["rows"]
-        assert per_row * bank["rows"] == bank["units"]
-        for _ in range(bank["rows"]):
-            size, height, (ox, oy) = mos_size(bank["w"], bank["l"], per_row, dummies=1)
-            terminals, box = mos(canvas, x0 + inset + ox, y + oy, "p", lvt, bank["w"], bank["l"], drain, gate,
-                                 source, fingers=per_row, dummies=1)
-            channel = router.channel(terminals, box[3] + CHANNEL_GAP)
-            y = channel.top + ROW_GAP
-            width = max(width, size)
-    top = y - ROW_GAP + inset
-    tap_ring(canvas, x0, y0, x0 + inset + width + 500 + TAP, top, "n")
-    return top
+def pairs(units, drain_of, source, gate_of, w, l, lvt=True):
+    """One strip of finger pairs around their drains, sources between them: units lists a device a pair."""
+    columns = [source]
+    for unit in units:
+        columns += [drain_of[unit], source]
+    return Strip("n", lvt, w, [l] * (2 * len(units)), columns, gate_of(units), dummies=0)
 
 
-def squarer(table):
-    canvas = Canvas("squarer")
-    router = Router(canvas)
-    quad = table["quad"]
+def quad(canvas, router, x0, y0, nets, copies=((), ())):
+    """The translinear quad in two rows of p-well holes, each device a pair of fingers in each row, placed so
+    that every device's two pairs sit point-symmetric about the centre. m2 and m4 have holes of their own on
+    their sources; m1, m3, their cascodes and the i3 copies of a piece (copies, one list a row, given as
+    (drain, fingers)) share the hole on vss. nets maps the squarer's nets to the drawing's. Returns the holes
+    and the top of the last channel."""
+    n = lambda net: nets.get(net, net)
     holes = []
-
-    # quad, one p-well hole a device
-    y = 0
-    for names in table["pattern"]:
-        x = 0
+    y = y0
+    for index, order in enumerate((["m2", "m1", "m3", "m4"], ["m4", "m3", "m1", "m2"])):
+        x = x0
         terminals = []
         top = y
-        for name in names:
-            drain, gate, source, body = table["devices"][name]
-            found, hole = island(canvas, x, y, quad["w"], quad["l"], drain, gate, source, body, quad["fingers"])
+        for group in (order[:1], order[1:3], order[3:]):
+            body = n(QUAD[group[0]][3])
+            drains = {name: n(QUAD[name][0]) for name in group}
+            gates = {n(QUAD[name][1]) for name in group}
+            strips = []
+            if len(gates) == 1:
+                strips.append(pairs(group, drains, n(QUAD[group[0]][2]), lambda _: gates.pop(), QUAD_W, QUAD_L))
+            else:
+                # m1 and m3 differ in gate, so each is its own strip; the copies of m3 join its strip
+                for name in ("m1", "m3"):
+                    columns = [body, drains[name], body]
+                    lengths = [QUAD_L, QUAD_L]
+                    if name == "m3":
+                        for drain, fingers in copies[index]:
+                            columns += [drain, body] * (fingers // 2)
+                            lengths += [QUAD_L, QUAD_L] * (fingers // 2)
+                    strips.append(Strip("n", True, QUAD_W, lengths, columns, n(QUAD[name][1]), dummies=0))
+                strips += [Strip("n", True, CASCODE_W, [CASCODE_L] * 2, [n(source), n(drain), n(source)], n(gate),
+                                 dummies=0) for drain, gate, source in CASCODES.values()]
+                if index == 1:
+                    strips.reverse()
+            found, hole = island(canvas, x, y, strips, body)
             terminals += found
             holes.append(hole)
             x = hole[2] + ISLAND_GAP
             top = max(top, hole[3])
         channel = router.channel(terminals, top + CHANNEL_GAP)
         y = channel.top + ROW_GAP
+    return holes, y - ROW_GAP
 
-    # bias source and cascode
-    y = pfet_block(canvas, router, 0, y, [table["cascode"], table["bias"]])
 
-    content = canvas.cell.bounding_box()
-    right = max(round(content[1][0] * 1000), router.plan(0, ring_nets=("vdd", "vss")))
-    left = min([round(content[0][0] * 1000)] + [h[0] for h in holes])
-    bottom = min([round(content[0][1] * 1000)] + [h[1] for h in holes])
-    top = y
-
-    # n-tap ring inside the deep n-well, substrate ring outside its n-well
+def deep_well(canvas, router, holes, content, well_net):
+    """Deep n-well around content (left, bottom, right, top) with an n-tap ring on well_net inside it, the
+    n-well cut for the holes, and a substrate ring on vss outside. Returns the substrate ring."""
+    left, bottom, right, top = content
     inner = (left - INTERIOR, bottom - INTERIOR, right + INTERIOR, top + INTERIOR)
     ntap = (inner[0] - TAP, inner[1] - TAP, inner[2] + TAP, inner[3] + TAP)
     tap_ring(canvas, *ntap, "n", metal=True)
@@ -97,13 +95,27 @@ def squarer(table):
     g = SUBSTRATE_RING_GAP
     ptap = (nwell[0] - g - TAP, nwell[1] - g - TAP, nwell[2] + g + TAP, nwell[3] + g + TAP)
     tap_ring(canvas, *ptap, "p", metal=True)
+    router.ring_taps.setdefault(well_net, []).append(ntap[1] + TAP // 2)
+    router.ring_taps.setdefault("vss", []).append(ptap[1] + TAP // 2)
+    return ptap
 
-    router.ring_taps = {"vdd": [ntap[1] + TAP // 2], "vss": [ptap[1] + TAP // 2]}
-    router.draw(table["ports"])
+
+def squarer():
+    canvas = Canvas("squarer")
+    router = Router(canvas)
+    holes, top = quad(canvas, router, 0, 0, {})
+
+    # the squarer has no supply port, so its deep n-well sits on g, the highest node of the quad
+    content = canvas.cell.bounding_box()
+    right = max(round(content[1][0] * 1000), router.plan(0, ring_nets=("g", "vss")))
+    left = min([round(content[0][0] * 1000)] + [h[0] for h in holes])
+    bottom = min([round(content[0][1] * 1000)] + [h[1] for h in holes])
+    deep_well(canvas, router, holes, (left, bottom, right, top), "g")
+    router.draw(["vss", "vcn", "s", "g", "d4"])
     return canvas.cell
 
 
-LEAVES = {"squarer": (squarer, SQUARER)}
+LEAVES = {"squarer": squarer}
 
 
 def main():
@@ -114,9 +126,8 @@ def main():
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for name in args.cells:
-        draw, table = LEAVES[name]
         library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(draw(table))
+        library.add(LEAVES[name]())
         library.write_gds(out / f"{name}.gds")
 
 

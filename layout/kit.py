@@ -126,100 +126,142 @@ class Terminal:
         self.y = y
 
 
-def mos(canvas, x0, y0, polarity, lvt, w, l, drain, gate, source, fingers=1, dummies=0):
-    """Draw a fingered MOS with its diffusion's lower left corner at (x0, y0).
+class Strip:
+    """One diffusion of vertical gates on one gate net: columns[i] is the net of column i, lengths[j] the l of the
+    gate between columns j and j + 1. A dummy at each end copies the l of its neighbour, has its gate contacted
+    below and tied in li to its outer column, which carries the net of the column beside it, so every dummy is
+    shorted. Gates are contacted above and joined in li, which runs right to a met1 stub."""
 
-    Fingers are vertical gates; columns of source and drain alternate from a source on the left. Gates are
-    contacted above the diffusion and joined in li, which runs right to a met1 stub. A dummy finger at each end
-    has its gate contacted below and tied in li to its outer column, which carries the net of the column
-    beside it, so every dummy is shorted.
-    Returns the terminals (met1 strips to route upwards) and the bounding box of what was drawn.
-    """
-    total = fingers + 2 * dummies
-    pitch = l + SD
-    right = x0 + SD * (total + 1) + l * total
-    top = y0 + w
-    canvas.rect("diff", x0, y0, right, top)
+    def __init__(self, polarity, lvt, w, lengths, columns, gate, dummies=1):
+        assert len(columns) == len(lengths) + 1
+        self.polarity = polarity
+        self.lvt = lvt
+        self.w = w
+        self.lengths = list(lengths)
+        self.columns = list(columns)
+        self.gate = gate
+        self.dummies = dummies
 
-    # column nets, outer dummy columns copying their neighbours
-    nets = []
-    for i in range(fingers + 1):
-        nets.append(source if i % 2 == 0 else drain)
-    if dummies:
-        nets = [nets[0]] * dummies + nets + [nets[-1]] * dummies
+    def gates(self):
+        """(l, dummy) of every gate from the left."""
+        ends = [(self.lengths[0], True)] * self.dummies, [(self.lengths[-1], True)] * self.dummies
+        return ends[0] + [(l, False) for l in self.lengths] + ends[1]
 
-    terminals = []
-    for i, net in enumerate(nets):
-        cx = x0 + SD // 2 + i * pitch
-        cuts = contact_column(canvas, cx, y0, top)
-        mcuts = spread(cuts[0], cuts[-1] + CONTACT, CONTACT, MCON_PITCH)
-        for cut in mcuts:
-            canvas.rect("mcon", cx - 85, cut, cx + 85, cut + CONTACT)
-        terminals.append(Terminal(net, cx, mcuts[0]))
+    def nets(self):
+        return [self.columns[0]] * self.dummies + self.columns + [self.columns[-1]] * self.dummies
 
-    # gates
-    gate_cuts_x = []
-    npc = []
-    for j in range(total):
-        gx0 = x0 + SD + j * pitch
-        gx1 = gx0 + l
-        dummy = j < dummies or j >= dummies + fingers
-        if dummy:
-            canvas.rect("poly", gx0, y0 - POLY_HEAD, gx1, top + POLY_END)
-            head = (y0 - GATE_CONTACT_UP - CONTACT, y0 - GATE_CONTACT_UP)
-        else:
-            canvas.rect("poly", gx0, y0 - POLY_END, gx1, top + POLY_HEAD)
-            head = (top + GATE_CONTACT_UP, top + GATE_CONTACT_UP + CONTACT)
-        cuts = spread(gx0 + 50, gx1 - 50, CONTACT, CONTACT_PITCH)
-        for cut in cuts:
-            canvas.rect("licon", cut, head[0], cut + CONTACT, head[1])
-        npc.append((cuts[0] - NPC_ENCLOSURE, head[0] - NPC_ENCLOSURE, cuts[-1] + CONTACT + NPC_ENCLOSURE,
-                    head[1] + NPC_ENCLOSURE))
-        if dummy:
-            # tie the dummy gate to its outer column in li
-            outer = x0 + SD // 2 + (j if j < dummies else j + 1) * pitch
-            xa, xb = min(outer - 85, cuts[0] - LI_END), max(outer + 85, cuts[-1] + CONTACT + LI_END)
-            canvas.rect("li", xa, head[0], xb, head[1])
-            canvas.rect("li", outer - 85, head[0], outer + 85, y0 + w // 2)
-        else:
-            gate_cuts_x.append((cuts[0], cuts[-1] + CONTACT))
+    def diffusion_width(self):
+        return SD * (len(self.gates()) + 1) + sum(l for l, _ in self.gates())
 
-    # one npc over the heads on each side, since narrow gaps between npc are illegal
-    for upper in (True, False):
-        heads = [box for box in npc if (box[1] > y0) == upper]
-        runs = []
-        for box in sorted(heads):
-            if runs and box[0] - runs[-1][2] < 270:
-                runs[-1] = (runs[-1][0], runs[-1][1], box[2], box[3])
+    def size(self):
+        """Width and height of the box, and the offset of the diffusion corner from the box corner."""
+        below = POLY_HEAD if self.dummies else POLY_END
+        return (self.diffusion_width() + 300 + STRIP // 2 + LVT_ENCLOSURE, below + self.w + POLY_HEAD,
+                (LVT_ENCLOSURE, below))
+
+    def draw(self, canvas, x0, y0):
+        """Draw with the diffusion's lower left corner at (x0, y0); returns the terminals and the box."""
+        w = self.w
+        gates = self.gates()
+        nets = self.nets()
+        right = x0 + self.diffusion_width()
+        top = y0 + w
+        canvas.rect("diff", x0, y0, right, top)
+
+        # column centres and gate edges
+        centres, edges = [], []
+        x = x0
+        for i, net in enumerate(nets):
+            centres.append(x + SD // 2)
+            if i < len(gates):
+                edges.append((x + SD, x + SD + gates[i][0]))
+                x += SD + gates[i][0]
+
+        terminals = []
+        for cx, net in zip(centres, nets):
+            cuts = contact_column(canvas, cx, y0, top)
+            mcuts = spread(cuts[0], cuts[-1] + CONTACT, CONTACT, MCON_PITCH)
+            for cut in mcuts:
+                canvas.rect("mcon", cx - 85, cut, cx + 85, cut + CONTACT)
+            terminals.append(Terminal(net, cx, mcuts[0]))
+
+        # gates
+        gate_cuts_x = []
+        npc = []
+        for j, ((gx0, gx1), (l, dummy)) in enumerate(zip(edges, gates)):
+            if dummy:
+                canvas.rect("poly", gx0, y0 - POLY_HEAD, gx1, top + POLY_END)
+                head = (y0 - GATE_CONTACT_UP - CONTACT, y0 - GATE_CONTACT_UP)
             else:
-                runs.append(box)
-        for run in runs:
-            canvas.rect("npc", *run)
+                canvas.rect("poly", gx0, y0 - POLY_END, gx1, top + POLY_HEAD)
+                head = (top + GATE_CONTACT_UP, top + GATE_CONTACT_UP + CONTACT)
+            cuts = spread(gx0 + 50, gx1 - 50, CONTACT, CONTACT_PITCH)
+            for cut in cuts:
+                canvas.rect("licon", cut, head[0], cut + CONTACT, head[1])
+            npc.append((cuts[0] - NPC_ENCLOSURE, head[0] - NPC_ENCLOSURE, cuts[-1] + CONTACT + NPC_ENCLOSURE,
+                        head[1] + NPC_ENCLOSURE))
+            if dummy:
+                # tie the dummy gate to its outer column in li
+                outer = centres[j] if j < self.dummies else centres[j + 1]
+                xa, xb = min(outer - 85, cuts[0] - LI_END), max(outer + 85, cuts[-1] + CONTACT + LI_END)
+                canvas.rect("li", xa, head[0], xb, head[1])
+                canvas.rect("li", outer - 85, head[0], outer + 85, y0 + w // 2)
+            else:
+                gate_cuts_x.append((cuts[0], cuts[-1] + CONTACT))
 
-    # gate li to a stub right of the device
-    stub = right + 300
-    head = (top + GATE_CONTACT_UP, top + GATE_CONTACT_UP + CONTACT)
-    canvas.rect("li", gate_cuts_x[0][0] - LI_END, head[0], stub + 85, head[1])
-    canvas.rect("mcon", stub - 85, head[0], stub + 85, head[1])
-    terminals.append(Terminal(gate, stub, head[0]))
+        # one npc over the heads on each side, since narrow gaps between npc are illegal
+        for upper in (True, False):
+            heads = [box for box in npc if (box[1] > y0) == upper]
+            runs = []
+            for box in sorted(heads):
+                if runs and box[0] - runs[-1][2] < 270:
+                    runs[-1] = (runs[-1][0], runs[-1][1], box[2], box[3])
+                else:
+                    runs.append(box)
+            for run in runs:
+                canvas.rect("npc", *run)
 
-    # implants and threshold
-    implant = "nsdm" if polarity == "n" else "psdm"
-    canvas.rect(implant, x0 - IMPLANT, y0 - IMPLANT, right + IMPLANT, top + IMPLANT)
-    if lvt:
-        canvas.rect("lvtn", x0 - LVT_ENCLOSURE, y0 - LVT_ENCLOSURE, right + LVT_ENCLOSURE, top + LVT_ENCLOSURE)
+        # gate li to a stub right of the device
+        stub = right + 300
+        head = (top + GATE_CONTACT_UP, top + GATE_CONTACT_UP + CONTACT)
+        canvas.rect("li", gate_cuts_x[0][0] - LI_END, head[0], stub + 85, head[1])
+        canvas.rect("mcon", stub - 85, head[0], stub + 85, head[1])
+        terminals.append(Terminal(self.gate, stub, head[0]))
 
-    bottom = y0 - (POLY_HEAD if dummies else POLY_END)
-    box = (x0 - LVT_ENCLOSURE, bottom, stub + STRIP // 2, top + POLY_HEAD)
-    return terminals, box
+        # implants and threshold
+        implant = "nsdm" if self.polarity == "n" else "psdm"
+        canvas.rect(implant, x0 - IMPLANT, y0 - IMPLANT, right + IMPLANT, top + IMPLANT)
+        if self.lvt:
+            canvas.rect("lvtn", x0 - LVT_ENCLOSURE, y0 - LVT_ENCLOSURE, right + LVT_ENCLOSURE,
+                        top + LVT_ENCLOSURE)
+
+        bottom = y0 - (POLY_HEAD if self.dummies else POLY_END)
+        box = (x0 - LVT_ENCLOSURE, bottom, stub + STRIP // 2, top + POLY_HEAD)
+        return terminals, box
 
 
-def mos_size(w, l, fingers=1, dummies=0):
-    """Width and height of mos()'s box, and the offset of its diffusion corner from the box corner."""
-    total = fingers + 2 * dummies
-    right = SD * (total + 1) + l * total
-    below = POLY_HEAD if dummies else POLY_END
-    return right + 300 + STRIP // 2 + LVT_ENCLOSURE, below + w + POLY_HEAD, (LVT_ENCLOSURE, below)
+def alternate(drain, source, fingers):
+    """Column nets of a plain fingered device, a source on the left."""
+    return [source if i % 2 == 0 else drain for i in range(fingers + 1)]
+
+
+STRIP_GAP = 400         # box to box inside a row; keeps lvtn and npc of neighbours apart
+
+
+def row(canvas, x0, y0, strips):
+    """Strips side by side from (x0, y0), the lower left corner of the row, with their diffusions on one line.
+    Returns the terminals and the row's box."""
+    below = max(strip.size()[2][1] for strip in strips)
+    terminals = []
+    x = x0
+    top = y0
+    for strip in strips:
+        width, _, (ox, _) = strip.size()
+        found, box = strip.draw(canvas, x + ox, y0 + below)
+        terminals += found
+        top = max(top, box[3])
+        x = box[2] + STRIP_GAP
+    return terminals, (x0, y0, x - STRIP_GAP, top)
 
 
 def tap_ring(canvas, x0, y0, x1, y1, kind, metal=False):
@@ -356,16 +398,18 @@ def via_stack(canvas, x, y):
     canvas.rect("via2", x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2)
 
 
-def island(canvas, x0, y0, w, l, drain, gate, source, body, fingers=1, lvt=True):
-    """An nfet in its own p-well hole with a p-tap ring on its body; (x0, y0) is the hole's lower left corner.
-    Columns on the body net are tied to the ring in li. Returns the terminals and the hole."""
+def island(canvas, x0, y0, strips, body):
+    """Strips of nfets in their own p-well hole with a p-tap ring on the body; (x0, y0) is the hole's lower left
+    corner. Columns on the body net are tied to the ring in li. Returns the terminals and the hole."""
     ring_x0, ring_y0 = x0 + PTAP_NWELL, y0 + PTAP_NWELL
-    dx, dy = ring_x0 + TAP + 300, ring_y0 + TAP + 300
-    terminals, box = mos(canvas, dx, dy, "n", lvt, w, l, drain, gate, source, fingers)
+    below = max(strip.size()[2][1] for strip in strips)
+    dx, dy = ring_x0 + TAP + 300 - LVT_ENCLOSURE, ring_y0 + TAP + 300 - POLY_END
+    terminals, box = row(canvas, dx, dy, strips)
     ring_x1 = box[2] + 300 + TAP
-    ring_y1 = dy + w + POLY_HEAD + 250 + TAP
+    ring_y1 = box[3] + 250 + TAP
     tap_ring(canvas, ring_x0, ring_y0, ring_x1, ring_y1, "p")
-    for terminal in terminals[:-1]:
-        if terminal.net == body:
-            canvas.rect("li", terminal.x - 85, ring_y0 + 60, terminal.x + 85, dy + DIFF_CONTACT_END)
+    diffusion = dy + below
+    for terminal in terminals:
+        if terminal.net == body and terminal.y < diffusion + max(strip.w for strip in strips):
+            canvas.rect("li", terminal.x - 85, ring_y0 + 60, terminal.x + 85, diffusion + strips[0].w // 2)
     return terminals, (x0, y0, ring_x1 + PTAP_NWELL, ring_y1 + PTAP_NWELL)
