@@ -1,7 +1,6 @@
 * copixeltanh: iout = 3 ua + 2 ua tanh(iin / 2 ua), four quadratic pieces steered by three comparators
 
 * pieces not drawn yet are schematic levels: listed as cells, each would bring the squarer's schematic with it
-.include piece_outer_neg.spice
 .include piece_inner_neg.spice
 .include piece_inner_pos.spice
 .include piece_outer_pos.spice

@@ -2,7 +2,10 @@
 
 Magic writes one device a finger. Every bank is written back as its schematic instance, with its name and
 multipliers, so that probes and mismatch draws stay as in the schematic, and with the junction areas that Magic
-found on each net shared out per finger. A dummy whose body is on another net stays a device.
+found on each net shared out per finger. A dummy whose body is on another net stays a device. A subcircuit of
+the schematic (the squarer of a piece) keeps its instance, now of a subcircuit CELL_SUBCIRCUIT of its own
+extracted devices, so that probes such as @m.xp0.xsq.xm4 reach the same device; the layout labels its inner
+nets INSTANCE_NET.
 """
 
 import argparse
@@ -69,19 +72,51 @@ def subcircuit(text, name=None):
     return found[0], found[1], devices, capacitors
 
 
-def merge(schematic_text, extracted_text, cell):
-    _, ports, schematic, wires = subcircuit(schematic_text, cell)
+KIT = "sky130_fd_pr__"
+
+
+def flatten(schematic_text, cell, library_text):
+    """Ports and kit devices of cell, with the devices of its subcircuits brought up. Each device is
+    (owner, name, nodes, model, params): owner is the instance that holds it, or None. Also returns each
+    instance as (name, master, its nodes, the master's ports)."""
+    _, ports, devices, wires = subcircuit(schematic_text, cell)
     if wires:
         raise NetlistError(f"the schematic of {cell} still holds capacitors: {[w[:2] for w in wires]}")
+    flat, instances = [], []
+    for name, nodes, model, params in devices:
+        if model.startswith(KIT):
+            flat.append((None, name, nodes, model, params))
+            continue
+        master, inner_ports, inner, inner_wires = subcircuit(library_text, model)
+        if inner_wires or any(not device[2].startswith(KIT) for device in inner):
+            raise NetlistError(f"{master} holds more than kit devices")
+        if len(inner_ports) != len(nodes):
+            raise NetlistError(f"{name} has {len(nodes)} nodes, {master} has {len(inner_ports)} ports")
+        outer = dict(zip(inner_ports, nodes))
+        for inner_name, inner_nodes, inner_model, inner_params in inner:
+            mapped = [outer.get(node, f"{name}_{node}") for node in inner_nodes]
+            flat.append((name, inner_name, mapped, inner_model, inner_params))
+        instances.append((name, master, nodes, inner_ports))
+    return ports, flat, instances
+
+
+def merge(schematic_text, extracted_text, cell, library_text=""):
+    ports, flat, instances = flatten(schematic_text, cell, library_text)
+    schematic = [(f"{owner}/{name}" if owner else name, nodes, model, params)
+                 for owner, name, nodes, model, params in flat]
+    owners = [owner for owner, *_ in flat]
     _, found_ports, extracted, capacitors = subcircuit(extracted_text)
     if sorted(found_ports) != sorted(ports):
         raise NetlistError(f"ports differ: schematic {ports}, layout {found_ports}")
 
-    # diffusion of every net, whatever device Magic gave it to
+    # diffusion of every net, whatever device Magic gave it to; a shorted dummy is left out, since Magic gives it
+    # the whole of its net, taps of the same implant included
     area = collections.Counter()
     perimeter = collections.Counter()
     for _, nodes, model, params in extracted:
-        drain, _, source, _ = nodes
+        drain, gate, source, _ = nodes
+        if drain == source == gate:
+            continue
         area[drain, model] += float(params.get("ad", 0))
         perimeter[drain, model] += float(params.get("pd", 0))
         area[source, model] += float(params.get("as", 0))
@@ -127,23 +162,62 @@ def merge(schematic_text, extracted_text, cell):
     for (net, _, model, _, _), count in dummies.items():
         share[net, model] += 2 * count
 
-    lines = [f".subckt {cell} {' '.join(ports)}"]
-    for instance, inner, master, values in schematic:
-        drain, gate, source, body = inner
+    body = {None: []}
+    for owner, (instance, inner, master, values) in zip(owners, schematic):
+        drain, gate, source, bulk = inner
         kept = {key: value for key, value in values.items() if key not in ("ad", "as", "pd", "ps")}
         d, s = (drain, master), (source, master)
         junction = (f"ad={area[d] / share[d]:.6g} as={area[s] / share[s]:.6g} "
                     f"pd={perimeter[d] / share[d]:.6g} ps={perimeter[s] / share[s]:.6g}")
         sizes = " ".join(f"{key}={value}" for key, value in kept.items())
-        lines.append(f"{instance} {drain} {gate} {source} {body} {master} {sizes} {junction}")
-    for i, ((net, body, model, w, l), count) in enumerate(sorted(dummies.items())):
+        body.setdefault(owner, []).append((instance.split("/")[-1], [drain, gate, source, bulk],
+                                           f"{master} {sizes} {junction}"))
+    for i, ((net, bulk, model, w, l), count) in enumerate(sorted(dummies.items())):
         n = (net, model)
         junction = (f"ad={area[n] / share[n]:.6g} as={area[n] / share[n]:.6g} "
                     f"pd={perimeter[n] / share[n]:.6g} ps={perimeter[n] / share[n]:.6g}")
-        lines.append(f"xdummy{i} {net} {net} {net} {body} {model} w={w:g} l={l:g} m={count} {junction}")
-    for i, (a, b, value) in enumerate(capacitors):
+        body[None].append((f"xdummy{i}", [net, net, net, bulk], f"{model} w={w:g} l={l:g} m={count} {junction}"))
+
+    # a capacitor on an inner net of a subcircuit goes inside it, which gains a port for any other net it needs
+    inner_of = {}
+    for name, _, nodes, inner_ports in instances:
+        outer = dict(zip(nodes, inner_ports))
+        for owner, _, device_nodes, _, _ in flat:
+            if owner == name:
+                for node in device_nodes:
+                    if node not in outer:
+                        inner_of[node] = name
+    extra = {name: [] for name, *_ in instances}
+    wiring = {None: []}
+    for a, b, value in capacitors:
         if "#" in a + b:
             raise NetlistError(f"a capacitor touches an unlabelled net: {a} {b}")
+        owner = inner_of.get(a) or inner_of.get(b)
+        if inner_of.get(a, owner) != owner or inner_of.get(b, owner) != owner:
+            raise NetlistError(f"a capacitor joins the inner nets of two subcircuits: {a} {b}")
+        nodes = next(nodes for name, _, nodes, _ in instances if name == owner) if owner else []
+        for net in (a, b):
+            if owner and net not in inner_of and net not in nodes and net not in extra[owner]:
+                extra[owner].append(net)
+        wiring.setdefault(owner, []).append((a, b, value))
+
+    lines = []
+    for name, master, nodes, inner_ports in instances:
+        local = dict(zip(nodes, inner_ports))
+        local.update({net: net[len(name) + 1:] for net, owner in inner_of.items() if owner == name})
+        rename = lambda net: local.get(net, net)
+        lines.append(f".subckt {cell}_{master} {' '.join(inner_ports + extra[name])}")
+        for instance, device_nodes, rest in body.get(name, []):
+            lines.append(f"{instance} {' '.join(rename(node) for node in device_nodes)} {rest}")
+        for i, (a, b, value) in enumerate(wiring.get(name, [])):
+            lines.append(f"cw{i} {rename(a)} {rename(b)} {value:.6g}")
+        lines.append(f".ends {cell}_{master}")
+    lines.append(f".subckt {cell} {' '.join(ports)}")
+    for instance, device_nodes, rest in body[None]:
+        lines.append(f"{instance} {' '.join(device_nodes)} {rest}")
+    for name, master, nodes, _ in instances:
+        lines.append(f"{name} {' '.join(nodes + extra[name])} {cell}_{master}")
+    for i, (a, b, value) in enumerate(wiring[None]):
         lines.append(f"cw{i} {a} {b} {value:.6g}")
     lines.append(f".ends {cell}")
     return "\n".join(lines) + "\n"
@@ -154,10 +228,13 @@ def main(argv=None):
     parser.add_argument("--schematic", required=True)
     parser.add_argument("--extracted", required=True)
     parser.add_argument("--out", required=True)
+    parser.add_argument("--library", nargs="*", default=[], help="schematics of the subcircuits")
     args = parser.parse_args(argv)
     cell = pathlib.Path(args.schematic).stem
     try:
-        text = merge(pathlib.Path(args.schematic).read_text(), pathlib.Path(args.extracted).read_text(), cell)
+        library = "\n".join(pathlib.Path(path).read_text() for path in args.library)
+        text = merge(pathlib.Path(args.schematic).read_text(), pathlib.Path(args.extracted).read_text(), cell,
+                     library)
     except (NetlistError, OSError) as error:
         sys.exit(f"{cell}: {error}")
     out = pathlib.Path(args.out)

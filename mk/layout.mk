@@ -1,4 +1,4 @@
-LAYOUT_CELLS := squarer
+LAYOUT_CELLS := squarer piece_outer_neg piece_inner_neg piece_inner_pos piece_outer_pos
 LAYOUT_GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 LAYOUT_NETLISTS := $(LAYOUT_CELLS:%=build/netlists/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -7,18 +7,19 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS) &: layout/draw.py layout/kit.py | $(PYTHON_READY)
+$(LAYOUT_GDS) &: layout/draw.py layout/kit.py layout/netlist.py $(LAYOUT_CELLS:%=cells/%.spice) | $(PYTHON_READY)
 	python3 layout/draw.py --out build/gds $(LAYOUT_CELLS)
 
 netlists: $(LAYOUT_NETLISTS)
 
 # magic writes one device a finger; the merge gives each bank back its schematic instance
-build/netlists/%.spice: build/gds/%.gds cells/%.spice layout/extract.tcl layout/netlist.py | $(PYTHON_READY)
+# a piece's squarer keeps its instance, of a subcircuit of the piece's own
+build/netlists/%.spice: build/gds/%.gds cells/%.spice cells/squarer.spice layout/extract.tcl layout/netlist.py | $(PYTHON_READY)
 	rm -rf build/magic/$*
 	mkdir -p build/magic/$*
 	cd build/magic/$* && CELL=$* GDS=$(abspath $<) magic -dnull -noconsole -rcfile $(MAGICRC) \
 		$(abspath layout/extract.tcl) > extract.log 2>&1
-	python3 layout/netlist.py --schematic cells/$*.spice --extracted build/magic/$*/$*.spice --out $@
+	python3 layout/netlist.py --schematic cells/$*.spice --extracted build/magic/$*/$*.spice --library cells/squarer.spice --out $@
 
 layout-png: layout
 	klayout -zz -r tools/plot_layout.py -rd gds=build/gds/squarer.gds -rd out=doc/squarer_layout.png -rd width=600

@@ -27,12 +27,12 @@ def test_fingers_merge_into_their_instance():
     bank = merged["xo"]
     assert bank[1:6] == ["out", "in", "vss", "vss", "sky130_fd_pr__nfet_01v8_lvt"]
     assert params(bank)["m"] == "3" and params(bank)["mult"] == "3"
-    # out holds 0.69 um2 for three fingers; vss holds 1.1, with the dropped dummy's, for the bank's three and
-    # the diode's one; in holds 0.4 for the diode and both sides of the kept dummy
+    # out holds 0.69 um2 for three fingers; vss holds 0.8, without the dropped dummy's, for the bank's three and
+    # the diode's one; in holds 0.2 for the diode and both sides of the kept dummy, whose own area is left out
     assert float(params(bank)["ad"]) == pytest.approx(0.69 / 3, rel=1e-5)
-    assert float(params(bank)["as"]) == pytest.approx(1.1 / 4, rel=1e-5)
+    assert float(params(bank)["as"]) == pytest.approx(0.8 / 4, rel=1e-5)
     diode = params(merged["xd"])
-    assert float(diode["ad"]) == pytest.approx(0.4 / 3, rel=1e-5)
+    assert float(diode["ad"]) == pytest.approx(0.2 / 3, rel=1e-5)
 
 
 def test_dummies_on_a_signal_stay_and_dummies_on_the_body_go():
