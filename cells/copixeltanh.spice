@@ -1,9 +1,5 @@
 * copixeltanh: iout = 3 ua + 2 ua tanh(iin / 2 ua), four quadratic pieces steered by three comparators
 
-* pieces not drawn yet are schematic levels: listed as cells, each would bring the squarer's schematic with it
-.include piece_inner_neg.spice
-.include piece_inner_pos.spice
-.include piece_outer_pos.spice
 .subckt copixeltanh vdd vss iin iout iref trim4 trim3 trim2 trim1 trim0 en cmp
 
 * bias and trim

@@ -31,22 +31,4 @@ xbc2 out gic nb vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=42 ad=0.145 as=0.1
 xk1 nk vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8.55 m=7 mult=7 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 10 static units
 xk2 out vcp nk vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=7 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
 
-* estimated wire loads
-cw1 s vss 2f
-cw2 g vss 2f
-cw3 d4 vss 2f
-cw20 n4 vss 2f
-cw4 nc vss 2f
-cw5 nce vss 2f
-cw6 nib vss 2f
-cw7 f3 vss 2f
-cw8 na3 vss 2f
-cw9 na4 vss 2f
-cw10 nf3 vss 2f
-cw11 nb3 vss 2f
-cw12 nb vss 2f
-cw13 nk vss 2f
-cw14 out vss 10f
-cw15 gin vss 10f
-cw16 gic vss 10f
 .ends piece_inner_pos

@@ -6,7 +6,7 @@ import pathlib
 import gdstk
 
 from kit import Canvas, Router, Strip, alternate, island, row, tap_ring, DNWELL_RING, LI_END, CONTACT, \
-    CONTACT_PITCH, IMPLANT, TAP, spread, um
+    CONTACT_PITCH, IMPLANT, SPINE, SPINE_PITCH, TAP, spread, um
 from netlist import subcircuit
 
 # quad devices, as in cells/squarer.spice: drain, gate, source and body; every one is four fingers of 0.42/16
@@ -99,21 +99,6 @@ def deep_well(canvas, router, holes, content, well_net):
     router.ring_taps.setdefault(well_net, []).append(ntap[1] + TAP // 2)
     router.ring_taps.setdefault("vss", []).append(ptap[1] + TAP // 2)
     return ptap
-
-
-def squarer():
-    canvas = Canvas("squarer")
-    router = Router(canvas)
-    holes, top = quad(canvas, router, 0, 0, {})
-
-    # the squarer has no supply port, so its deep n-well sits on g, the highest node of the quad
-    content = canvas.cell.bounding_box()
-    right = max(round(content[1][0] * 1000), router.plan(0, ring_nets=("g", "vss")))
-    left = min([round(content[0][0] * 1000)] + [h[0] for h in holes])
-    bottom = min([round(content[0][1] * 1000)] + [h[1] for h in holes])
-    deep_well(canvas, router, holes, (left, bottom, right, top), "g")
-    router.draw(["vss", "vcn", "s", "g", "d4"])
-    return canvas.cell
 
 
 ROW_WIDTH = 100000      # least width of a row of banks; the quad's rows set it when wider
@@ -287,12 +272,17 @@ def piece(cell):
         tap_strip(canvas, nx0, nx1, y, "n")
     router.ring_taps["vss"] = [TAP // 2]
     router.draw(ports)
+
+    # a port that no device of this piece uses (vbn of the inner pieces) still gets its pin
+    used = {net for channel, _ in router.channels for net in channel.nets}
+    for index, net in enumerate(port for port in ports if port not in used):
+        x = right + 400 + index * SPINE_PITCH
+        canvas.rect("met3", x, p_top - 2000, x + SPINE, p_top)
+        canvas.port("met3", net, x, p_top - 2000, x + SPINE, p_top)
     return canvas.cell
 
 
-LEAVES = {"squarer": squarer}
-for _cell in ("piece_outer_neg", "piece_inner_neg", "piece_inner_pos", "piece_outer_pos"):
-    LEAVES[_cell] = lambda cell=_cell: piece(cell)
+LEAVES = ("piece_outer_neg", "piece_inner_neg", "piece_inner_pos", "piece_outer_pos")
 
 
 def main():
@@ -304,7 +294,7 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     for name in args.cells:
         library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(LEAVES[name]())
+        library.add(piece(name))
         library.write_gds(out / f"{name}.gds")
 
 
