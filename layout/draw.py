@@ -5,8 +5,8 @@ import pathlib
 
 import gdstk
 
-from kit import Canvas, Router, Strip, alternate, island, row, tap_ring, DNWELL_RING, LI_END, CONTACT, \
-    CONTACT_PITCH, IMPLANT, SPINE, SPINE_PITCH, TAP, spread, um
+from kit import Canvas, Router, Strip, alternate, island, row, tap_ring, CONTACT, CONTACT_PITCH, DNWELL_RING, \
+    IMPLANT, SPINE, SPINE_PITCH, TAP, spread, um
 from netlist import subcircuit
 
 # quad devices, as in cells/squarer.spice: drain, gate, source and body; every one is four fingers of 0.42/16
@@ -29,14 +29,6 @@ INTERIOR = 700          # content to the n-tap ring; keeps every p-well hole 1.0
 SUBSTRATE_RING_GAP = 1000
 
 
-def pairs(units, drain_of, source, gate_of, w, l, lvt=True):
-    """One strip of finger pairs around their drains, sources between them: units lists a device a pair."""
-    columns = [source]
-    for unit in units:
-        columns += [drain_of[unit], source]
-    return Strip("n", lvt, w, [l] * (2 * len(units)), columns, gate_of(units), dummies=0)
-
-
 def quad(canvas, router, x0, y0, nets, copies=(None, None)):
     """The translinear quad in two rows of p-well holes, each device a pair of fingers in each row, placed so
     that every device's two pairs sit point-symmetric about the centre. m2 and m4 have holes of their own on
@@ -46,28 +38,29 @@ def quad(canvas, router, x0, y0, nets, copies=(None, None)):
     n = lambda net: nets.get(net, net)
     holes = []
     y = y0
-    for index, order in enumerate((["m2", "m1", "m3", "m4"], ["m4", "m3", "m1", "m2"])):
+    for index, order in enumerate((["m2", "vss", "m4"], ["m4", "vss", "m2"])):
         x = x0
         terminals = []
         top = y
-        for group in (order[:1], order[1:3], order[3:]):
-            body = n(QUAD[group[0]][3])
-            drains = {name: n(QUAD[name][0]) for name in group}
-            gates = {n(QUAD[name][1]) for name in group}
-            strips = []
-            if len(gates) == 1:
-                strips.append(pairs(group, drains, n(QUAD[group[0]][2]), lambda _: gates.pop(), QUAD_W, QUAD_L))
+        for group in order:
+            if group in QUAD:
+                drain, gate, source, body = (n(net) for net in QUAD[group])
+                strips = [Strip("n", True, QUAD_W, [QUAD_L] * 2, [source, drain, source], gate, dummies=0)]
             else:
                 # m1 and m3 differ in gate, so each is its own strip; the copies of m3 join its strip
+                body = "vss"
+                strips = []
                 for name in ("m1", "m3"):
-                    columns = [body, drains[name], body]
+                    drain, gate, source, _ = (n(net) for net in QUAD[name])
+                    columns = [source, drain, source]
                     if name == "m3" and copies[index]:
-                        drain, count = copies[index]
-                        columns = [body] + [drain, body] * (count // 2) + columns[1:] + [drain, body] * (count - count // 2)
-                    strips.append(Strip("n", True, QUAD_W, [QUAD_L] * (len(columns) - 1), columns, n(QUAD[name][1]),
-                                        dummies=0))
-                strips += [Strip("n", True, CASCODE_W, [CASCODE_L] * 2, [n(source), n(drain), n(source)], n(gate),
-                                 dummies=0) for drain, gate, source in CASCODES.values()]
+                        copy, count = copies[index]
+                        columns = [source] + [copy, source] * (count // 2) + columns[1:] + \
+                            [copy, source] * (count - count // 2)
+                    strips.append(Strip("n", True, QUAD_W, [QUAD_L] * (len(columns) - 1), columns, gate, dummies=0))
+                for drain, gate, source in CASCODES.values():
+                    strips.append(Strip("n", True, CASCODE_W, [CASCODE_L] * 2, [n(source), n(drain), n(source)],
+                                        n(gate), dummies=0))
                 if index == 1:
                     strips.reverse()
             found, hole = island(canvas, x, y, strips, body)
@@ -162,10 +155,13 @@ def cascode_strips(name, table, width):
     """A cascode as strips of alternating source and drain columns, sources at both ends where the count is even."""
     drain, gate, source, model, w, l, count = table[name]
     polarity = "n" if "nfet" in model else "p"
-    per_strip = count
-    while Strip(polarity, True, w, [l] * per_strip, alternate(drain, source, per_strip), gate).size()[0] > width:
-        per_strip = -(-count // (-(-count // per_strip) + 1))
-        per_strip += per_strip % 2 if per_strip < count else 0
+    pieces = 1
+    while True:
+        per_strip = -(-count // pieces)
+        per_strip += per_strip % 2 if pieces > 1 else 0
+        if Strip(polarity, True, w, [l] * per_strip, alternate(drain, source, per_strip), gate).size()[0] <= width:
+            break
+        pieces += 1
     strips = []
     left = count
     while left:

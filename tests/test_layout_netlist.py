@@ -76,3 +76,35 @@ def test_missing_or_garbled_input_fails(tmp_path):
     with pytest.raises(SystemExit):
         netlist.main(["--schematic", str(CASES / "pair.spice"), "--extracted", str(tmp_path / "none.spice"),
                       "--out", str(tmp_path / "out.spice")])
+
+
+NEST = (CASES / "nest.spice").read_text()
+NEST_MAGIC = (CASES / "nest_magic.spice").read_text()
+
+
+def test_a_subcircuit_keeps_its_instance_and_device_names():
+    merged = netlist.merge(NEST, NEST_MAGIC, "nest", NEST)
+    lines = [line.split() for line in merged.splitlines()]
+    # the stack's inner net n couples to out, so its subcircuit gains out as a port
+    assert ["xs", "in", "vss", "out", "nest_stack"] in lines
+    assert [".subckt", "nest_stack", "in", "vss", "out"] in lines
+    inner = merged.split(".ends nest_stack")[0]
+    top = merged.split(".ends nest_stack")[1]
+    assert devices(inner)["xd"][1:5] == ["in", "in", "n", "vss"]
+    assert devices(inner)["xr"][1:5] == ["n", "in", "vss", "vss"]
+    assert "xo" in devices(top) and "xd" not in devices(top)
+
+
+def test_inner_capacitors_stay_inside():
+    merged = netlist.merge(NEST, NEST_MAGIC, "nest", NEST)
+    inner, top = merged.split(".ends nest_stack")
+    values = sorted(float(words[3]) for name, words in devices(inner).items() if name.startswith("cw"))
+    assert values == pytest.approx([0.2e-15, 0.3e-15])
+    assert [words[1:3] for name, words in devices(top).items() if name.startswith("cw")] == [["in", "vss"]]
+
+
+def test_a_subcircuit_missing_from_the_library_fails():
+    with pytest.raises(netlist.NetlistError, match="no subcircuit stack"):
+        netlist.merge(NEST, NEST_MAGIC, "nest", "")
+    with pytest.raises(netlist.NetlistError, match="no schematic instance"):
+        netlist.merge(NEST, NEST_MAGIC.replace("X1 xs_n in vss", "X1 xs_n vss vss"), "nest", NEST)

@@ -1,0 +1,10 @@
+* a mirror whose diode is a stack in a subcircuit
+.subckt stack in vss
+xd in in n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode
+xr n in vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ its lower half
+.ends stack
+
+.subckt nest vdd vss in out
+xs in vss stack
+xo out in vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bank
+.ends nest
