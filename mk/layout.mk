@@ -21,5 +21,7 @@ build/netlists/%.spice: build/gds/%.gds cells/%.spice cells/squarer.spice layout
 		$(abspath layout/extract.tcl) > extract.log 2>&1
 	python3 layout/netlist.py --schematic cells/$*.spice --extracted build/magic/$*/$*.spice --library cells/squarer.spice --out $@
 
+comma := ,
 layout-png: layout
-	klayout -zz -r tools/plot_layout.py -rd gds=build/gds/squarer.gds -rd out=doc/squarer_layout.png -rd width=600
+	klayout -zz -r tools/plot_layout.py -rd gds=$(subst $() ,$(comma),$(LAYOUT_GDS)) -rd out=doc/pieces_layout.png \
+		-rd width=700
