@@ -12,8 +12,8 @@ $(LAYOUT_GDS) &: layout/draw.py layout/kit.py layout/netlist.py $(LAYOUT_CELLS:%
 
 netlists: $(LAYOUT_NETLISTS)
 
-# magic writes one device a finger; the merge gives each bank back its schematic instance
-# a piece's squarer keeps its instance, of a subcircuit of the piece's own
+# magic writes one device a finger; the merge gives each bank back its schematic instance, and a piece's
+# squarer stays an instance
 build/netlists/%.spice: build/gds/%.gds cells/%.spice cells/squarer.spice layout/extract.tcl layout/netlist.py | $(PYTHON_READY)
 	rm -rf build/magic/$*
 	mkdir -p build/magic/$*
