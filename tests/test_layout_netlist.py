@@ -27,12 +27,12 @@ def test_fingers_merge_into_their_instance():
     bank = merged["xo"]
     assert bank[1:6] == ["out", "in", "vss", "vss", "sky130_fd_pr__nfet_01v8_lvt"]
     assert params(bank)["m"] == "3" and params(bank)["mult"] == "3"
-    # out holds 0.69 um2 for three fingers; vss holds 1.1, with the dropped dummy's, for the bank's three and
-    # the diode's one; in holds 0.4 for the diode and both sides of the kept dummy
+    # out holds 0.69 um2 for three fingers; vss holds 0.8, without the dropped dummy's, for the bank's three and
+    # the diode's one; in holds 0.2 for the diode and both sides of the kept dummy, whose own area is left out
     assert float(params(bank)["ad"]) == pytest.approx(0.69 / 3, rel=1e-5)
-    assert float(params(bank)["as"]) == pytest.approx(1.1 / 4, rel=1e-5)
+    assert float(params(bank)["as"]) == pytest.approx(0.8 / 4, rel=1e-5)
     diode = params(merged["xd"])
-    assert float(diode["ad"]) == pytest.approx(0.4 / 3, rel=1e-5)
+    assert float(diode["ad"]) == pytest.approx(0.2 / 3, rel=1e-5)
 
 
 def test_dummies_on_a_signal_stay_and_dummies_on_the_body_go():
@@ -76,3 +76,35 @@ def test_missing_or_garbled_input_fails(tmp_path):
     with pytest.raises(SystemExit):
         netlist.main(["--schematic", str(CASES / "pair.spice"), "--extracted", str(tmp_path / "none.spice"),
                       "--out", str(tmp_path / "out.spice")])
+
+
+NEST = (CASES / "nest.spice").read_text()
+NEST_MAGIC = (CASES / "nest_magic.spice").read_text()
+
+
+def test_a_subcircuit_keeps_its_instance_and_device_names():
+    merged = netlist.merge(NEST, NEST_MAGIC, "nest", NEST)
+    lines = [line.split() for line in merged.splitlines()]
+    # the stack's inner net n couples to out, so its subcircuit gains out as a port
+    assert ["xs", "in", "vss", "out", "nest_stack"] in lines
+    assert [".subckt", "nest_stack", "in", "vss", "out"] in lines
+    inner = merged.split(".ends nest_stack")[0]
+    top = merged.split(".ends nest_stack")[1]
+    assert devices(inner)["xd"][1:5] == ["in", "in", "n", "vss"]
+    assert devices(inner)["xr"][1:5] == ["n", "in", "vss", "vss"]
+    assert "xo" in devices(top) and "xd" not in devices(top)
+
+
+def test_inner_capacitors_stay_inside():
+    merged = netlist.merge(NEST, NEST_MAGIC, "nest", NEST)
+    inner, top = merged.split(".ends nest_stack")
+    values = sorted(float(words[3]) for name, words in devices(inner).items() if name.startswith("cw"))
+    assert values == pytest.approx([0.2e-15, 0.3e-15])
+    assert [words[1:3] for name, words in devices(top).items() if name.startswith("cw")] == [["in", "vss"]]
+
+
+def test_a_subcircuit_missing_from_the_library_fails():
+    with pytest.raises(netlist.NetlistError, match="no subcircuit stack"):
+        netlist.merge(NEST, NEST_MAGIC, "nest", "")
+    with pytest.raises(netlist.NetlistError, match="no schematic instance"):
+        netlist.merge(NEST, NEST_MAGIC.replace("X1 xs_n in vss", "X1 xs_n vss vss"), "nest", NEST)
