@@ -35,11 +35,11 @@ xra4 nra4 d4r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=6 mult=6 ad=0.29 as=
 xra4c out vcp nra4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode from the bias line
 
 * b term
-xbc1 nb gin vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.992 m=42 mult=42 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 42/60 of the input, shortened: the convex square path takes 0.005 of slope
+xbc1 nb gin vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.99 m=42 mult=42 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 42/60 of the input, shortened: the convex square path takes 0.005 of slope
 xbc2 out gic nb vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=42 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input cascode unit
 
 * c term, 1.421 ua sourced
-xk1 nk vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=7.876 m=35 mult=35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 35 static units, lengthened to give 1.421 ua
+xk1 nk vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=7.875 m=35 mult=35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 35 static units, lengthened to give 1.421 ua
 xk2 out vcp nk vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
 
 .ends piece_inner_neg
