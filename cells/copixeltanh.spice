@@ -16,11 +16,11 @@ xp2 vdd vss vbn vcn vbp vcp gin gic p2 piece_inner_pos
 xp3 vdd vss vbn vcn vbp vcp gin gic p3 piece_outer_pos
 
 * segment controller
-xcl vdd vss vbn vbp vcp clo ql qlb segment_cmp
-xcm vdd vss vbn vbp vcp cmid qm qmb segment_cmp
-xch vdd vss vbn vbp vcp chi qh qhb segment_cmp
+xcl vdd vss vbn vcn vbp clo ql qlb base segment_cmp
+xcm vdd vss vbn vcn vbp cmid qm qmb base_mid segment_cmp
+xch vdd vss vbn vcn vbp chi qh qhb base segment_cmp
 
 * steering and output
-xst vdd vss vbp vcp ql qlb qm qmb qh qhb p0 p1 p2 p3 sum dump steer
+xst vdd vss vbp ql qlb qm qmb qh qhb p0 p1 p2 p3 sum dump base base_mid steer
 xout vdd vss vbn vcn sum dump iout output_mirror
 .ends copixeltanh
