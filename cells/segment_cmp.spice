@@ -31,11 +31,11 @@ xmb qb e3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.5
 * the diode copies a lower steering device at 2 ua and sits on the same source voltage, so a high output
 * puts the piece nodes at the top of the resistor, whatever the corner
 xqs q vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one static unit keeps the low level defined
-xqd q q rq vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ density of a w=4 l=0.5 steering device at 2 ua
-xqr rq base vss sky130_fd_pr__res_high_po_0p35 l=1250 $ 1.25 mohm: 0.3 v high, 0.05 v low
+xqd q q rq vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ density of a steering switch at 1.7 ua
+xqr rq base vss sky130_fd_pr__res_high_po_0p35 l=1100 $ 1.1 mohm: 0.26 v over base when high, 0.04 v when low
 xbs qb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ see xqs
 xbd qb qb rb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ see xqd
-xbr rb base vss sky130_fd_pr__res_high_po_0p35 l=1250 $ see xqr
+xbr rb base vss sky130_fd_pr__res_high_po_0p35 l=1100 $ see xqr
 
 * estimated wire loads
 cw1 c vss 10f

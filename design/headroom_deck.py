@@ -18,7 +18,8 @@ PFET = "msky130_fd_pr__pfet_01v8_lvt"
 SATURATED = []
 for piece in range(4):
     SATURATED.append((f"m4_p{piece}", f"xdut.xp{piece}.xsq.xm4", NFET))
-for name in ("xcl", "xcm", "xch"):
+COMPARATORS = [("xcl", -1.2), ("xcm", 0.0), ("xch", 1.2)]
+for name, _ in COMPARATORS:
     SATURATED.append((f"cmp_{name[2]}_tail", f"xdut.{name}.xs1", NFET))
     SATURATED.append((f"cmp_{name[2]}_input_c", f"xdut.{name}.xm1", NFET))
     SATURATED.append((f"cmp_{name[2]}_input_t", f"xdut.{name}.xm2", NFET))
@@ -102,12 +103,16 @@ def deck():
         for number, (_, name) in enumerate(INPUTS):
             lines.append(f"let {stem}_{name}_v = {stem}[{number}]")
             lines.append(f"print {stem}_{name}_v")
-    # the input device on the output side of a first stage leaves saturation by design once its comparator has
-    # decided, so the least margin is taken over every other device
+    # an input pair leaves saturation by design once its comparator has decided (the first stage's output goes
+    # to a rail, and above x = -1.8 the net current at chi turns, which lifts c to vdd), so each pair counts
+    # at its own breakpoint only; every other device counts at every input
     lines.append("let margin_min_v = 10")
-    for stem in [stem for stem in stems if not stem.endswith("_input_t")]:
-        lines.append(f"if vecmin({stem}) lt margin_min_v")
-        lines.append(f"  let margin_min_v = vecmin({stem})")
+    own_input = {f"cmp_{name[2]}": [x for x, _ in INPUTS].index(breakpoint) for name, breakpoint in COMPARATORS}
+    for stem in stems:
+        comparator = stem.split("_input_")[0]
+        value = f"{stem}[{own_input[comparator]}]" if comparator in own_input else f"vecmin({stem})"
+        lines.append(f"if {value} lt margin_min_v")
+        lines.append(f"  let margin_min_v = {value}")
         lines.append("end")
     lines.append("print margin_min_v")
     lines += [

@@ -1,0 +1,32 @@
+import re
+
+from design import headroom_deck
+
+
+def test_pmos_margin_is_negated():
+    assert headroom_deck.margin("x.m", headroom_deck.PFET).startswith("-(")
+    assert not headroom_deck.margin("x.m", headroom_deck.NFET).startswith("-")
+
+
+def test_input_pairs_count_at_their_own_breakpoint():
+    deck = headroom_deck.deck()
+    inputs = [x for x, _ in headroom_deck.INPUTS]
+    for stem, breakpoint in (("cmp_l", -1.2), ("cmp_m", 0.0), ("cmp_h", 1.2)):
+        for side in ("c", "t"):
+            found = re.findall(rf"if {stem}_input_{side}\[(\d)\] lt margin_min_v", deck)
+            assert found == [str(inputs.index(breakpoint))]
+        assert f"if vecmin({stem}_tail) lt margin_min_v" in deck
+
+
+def test_every_steering_pair_counts_everywhere():
+    deck = headroom_deck.deck()
+    for stem, *_ in headroom_deck.PAIRS:
+        assert f"if vecmin({stem}) lt margin_min_v" in deck
+
+
+def test_pair_judged_by_the_higher_gate():
+    deck = headroom_deck.deck()
+    block = deck[deck.index("if v(xdut.qlb) gt v(xdut.ql)"):]
+    first, second = block.split("  else", 1)
+    assert "xdut.xst.xa0" in first and "xdut.xst.xb0" not in first
+    assert "xdut.xst.xb0" in second.split("  end", 1)[0]
