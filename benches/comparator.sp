@@ -56,40 +56,9 @@ print master
 let isum = -i(vsum)
 
 * a failed measurement keeps the value it had before, so every one starts negative and is counted
-let i_p0 = -1
-let i_p1 = -1
-let i_p2 = -1
-let i_p3 = -1
-let lo_up = -1
-let lo_up_10 = -1
-let lo_up_90 = -1
-let lo_down = -1
-let lo_down_10 = -1
-let lo_down_90 = -1
-let lo_in_rise = -1
-let lo_out_rise = -1
-let lo_in_fall = -1
-let lo_out_fall = -1
-let mid_up = -1
-let mid_up_10 = -1
-let mid_up_90 = -1
-let mid_down = -1
-let mid_down_10 = -1
-let mid_down_90 = -1
-let mid_in_rise = -1
-let mid_out_rise = -1
-let mid_in_fall = -1
-let mid_out_fall = -1
-let hi_up = -1
-let hi_up_10 = -1
-let hi_up_90 = -1
-let hi_down = -1
-let hi_down_10 = -1
-let hi_down_90 = -1
-let hi_in_rise = -1
-let hi_out_rise = -1
-let hi_in_fall = -1
-let hi_out_fall = -1
+foreach name i_p0 i_p1 i_p2 i_p3 lo_up lo_up_10 lo_up_90 lo_down lo_down_10 lo_down_90 lo_in_rise lo_out_rise lo_in_fall lo_out_fall mid_up mid_up_10 mid_up_90 mid_down mid_down_10 mid_down_90 mid_in_rise mid_out_rise mid_in_fall mid_out_fall hi_up hi_up_10 hi_up_90 hi_down hi_down_10 hi_down_90 hi_in_rise hi_out_rise hi_in_fall hi_out_fall
+  let $name = -1
+end
 
 * the summed current away from the handovers: p0, p1, p2 and p3
 meas tran i_p0 find isum at=80u
@@ -98,7 +67,8 @@ meas tran i_p2 find isum at=260u
 meas tran i_p3 find isum at=340u
 
 * on the ramps iin = -5 ua + 25 na/us (t - 20 us) up and 5 ua - 25 na/us (t - 420 us) down, and x is
-* iin / (2 ua master / 1 ua). the switching point is the mean of both ramps, which cancels the lag
+* iin / (2 ua master / 1 ua). the switching point is the mean of both ramps, which cancels the lag. the
+* delay runs on the steps from the copy meeting its threshold (c meets t, whose diodes match) to q meeting qb
 * comparator lo
 let level_10 = i_p0 + 0.1*(i_p1 - i_p0)
 let level_90 = i_p0 + 0.9*(i_p1 - i_p0)
@@ -201,40 +171,9 @@ end
 print width_max_x delay_max_us
 
 let missing_measurements = 0
-let missing_measurements = missing_measurements + (i_p0 le 0)
-let missing_measurements = missing_measurements + (i_p1 le 0)
-let missing_measurements = missing_measurements + (i_p2 le 0)
-let missing_measurements = missing_measurements + (i_p3 le 0)
-let missing_measurements = missing_measurements + (lo_up le 0)
-let missing_measurements = missing_measurements + (lo_up_10 le 0)
-let missing_measurements = missing_measurements + (lo_up_90 le 0)
-let missing_measurements = missing_measurements + (lo_down le 0)
-let missing_measurements = missing_measurements + (lo_down_10 le 0)
-let missing_measurements = missing_measurements + (lo_down_90 le 0)
-let missing_measurements = missing_measurements + (lo_in_rise le 0)
-let missing_measurements = missing_measurements + (lo_out_rise le 0)
-let missing_measurements = missing_measurements + (lo_in_fall le 0)
-let missing_measurements = missing_measurements + (lo_out_fall le 0)
-let missing_measurements = missing_measurements + (mid_up le 0)
-let missing_measurements = missing_measurements + (mid_up_10 le 0)
-let missing_measurements = missing_measurements + (mid_up_90 le 0)
-let missing_measurements = missing_measurements + (mid_down le 0)
-let missing_measurements = missing_measurements + (mid_down_10 le 0)
-let missing_measurements = missing_measurements + (mid_down_90 le 0)
-let missing_measurements = missing_measurements + (mid_in_rise le 0)
-let missing_measurements = missing_measurements + (mid_out_rise le 0)
-let missing_measurements = missing_measurements + (mid_in_fall le 0)
-let missing_measurements = missing_measurements + (mid_out_fall le 0)
-let missing_measurements = missing_measurements + (hi_up le 0)
-let missing_measurements = missing_measurements + (hi_up_10 le 0)
-let missing_measurements = missing_measurements + (hi_up_90 le 0)
-let missing_measurements = missing_measurements + (hi_down le 0)
-let missing_measurements = missing_measurements + (hi_down_10 le 0)
-let missing_measurements = missing_measurements + (hi_down_90 le 0)
-let missing_measurements = missing_measurements + (hi_in_rise le 0)
-let missing_measurements = missing_measurements + (hi_out_rise le 0)
-let missing_measurements = missing_measurements + (hi_in_fall le 0)
-let missing_measurements = missing_measurements + (hi_out_fall le 0)
+foreach name i_p0 i_p1 i_p2 i_p3 lo_up lo_up_10 lo_up_90 lo_down lo_down_10 lo_down_90 lo_in_rise lo_out_rise lo_in_fall lo_out_fall mid_up mid_up_10 mid_up_90 mid_down mid_down_10 mid_down_90 mid_in_rise mid_out_rise mid_in_fall mid_out_fall hi_up hi_up_10 hi_up_90 hi_down hi_down_10 hi_down_90 hi_in_rise hi_out_rise hi_in_fall hi_out_fall
+  let missing_measurements = missing_measurements + ($name le 0)
+end
 print missing_measurements
 .endc
 .end

@@ -7,7 +7,7 @@ xt1 nt vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 m=15 mult=15 ad=0.145 
 xt2 t vcn nt vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
 
 * current to voltage
-xdc c c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for less gm: more signal and less offset per mv
+xdc c c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vsg near 0.68 v at ss, which leaves the input pair and its tail their room
 xdt t t vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xdc
 
 * first stage
@@ -28,13 +28,13 @@ xmq q e4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58
 xmb qb e3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1:1 copy of xe3 into qb
 
 * output levels: a stack of a diode and a resistor on base, fed with 0.24 ua when high and 0.04 ua when low.
-* the diode copies a lower steering device at 2 ua and sits on the same source voltage, so a high output
+* the diode copies a lower steering switch at 3.4 ua and sits on the same source voltage, so a high output
 * puts the piece nodes at the top of the resistor, whatever the corner
 xqs q vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one static unit keeps the low level defined
-xqd q q rq vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ density of a steering switch at 1.7 ua
+xqd q q rq vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=2 mult=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two fingers: the density of a steering switch at 3.4 ua
 xqr rq base vss sky130_fd_pr__res_high_po_0p35 l=1100 $ 1.1 mohm: 0.26 v over base when high, 0.04 v when low
 xbs qb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ see xqs
-xbd qb qb rb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ see xqd
+xbd qb qb rb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=2 mult=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ see xqd
 xbr rb base vss sky130_fd_pr__res_high_po_0p35 l=1100 $ see xqr
 
 * estimated wire loads

@@ -26,11 +26,11 @@ xcr dump vh ndr vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.
 
 * gate level of the dump cascodes: half a comparator output stack on base_mid, the high level of qm
 xhs vh vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 m=3 mult=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.12 ua, half of a comparator load
-xhd vh vh rh vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the width over length of the comparator diode
+xhd vh vh rh vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one finger of the comparator diode
 xhr rh base_mid vss sky130_fd_pr__res_high_po_0p35 l=2200 $ twice the comparator resistor
 
 * levels under the comparator output stacks: 0.96 ua in all, 0.4 ua of it from base_mid
-xbase base vss vss sky130_fd_pr__res_high_po_0p35 l=290 $ 290 kohm: base near 0.28 v, so a high level puts the piece nodes near 0.5 v
+xbase base vss vss sky130_fd_pr__res_high_po_0p35 l=320 $ 320 kohm: base near 0.31 v, so a high level puts the piece nodes near 0.5 v
 xlift base_mid base vss sky130_fd_pr__res_high_po_0p35 l=600 $ 600 kohm: the upper gates 0.24 v above the lower ones, which leaves the lower switches their vds while the upper gates pass their common level
 
 * estimated wire loads
