@@ -36,12 +36,12 @@ xp2 vdd 0 vbn vcn vbp vcp gin gic p2 piece_inner_pos
 xp3 vdd 0 vbn vcn vbp vcp gin gic p3 piece_outer_pos
 
 * segment controller
-xcl vdd 0 vbn vbp vcp clo ql qlb segment_cmp
-xcm vdd 0 vbn vbp vcp cmid qm qmb segment_cmp
-xch vdd 0 vbn vbp vcp chi qh qhb segment_cmp
+xcl vdd 0 vbn vcn vbp clo ql qlb base segment_cmp
+xcm vdd 0 vbn vcn vbp cmid qm qmb base_mid segment_cmp
+xch vdd 0 vbn vcn vbp chi qh qhb base segment_cmp
 
 * steering and output
-xst vdd 0 vbp vcp ql qlb qm qmb qh qhb p0 p1 p2 p3 sum dump steer
+xst vdd 0 vbp ql qlb qm qmb qh qhb p0 p1 p2 p3 sum dump base base_mid steer
 xout vdd 0 vbn vcn sum dump gp_drive gp iout output_mirror
 
 * probes: a voltage in series and a current into the gate line, both silent until a run turns one on
