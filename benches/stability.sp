@@ -42,13 +42,15 @@ xch vdd 0 vbn vcn vbp chi qh qhb base segment_cmp
 
 * steering and output
 xst vdd 0 vbp ql qlb qm qmb qh qhb p0 p1 p2 p3 sum dump base base_mid steer
-xout vdd 0 vbn vcn sum dump gp_drive gp iout output_mirror
+xout vdd 0 vbn sum dump gp_drive gp gd_drive gd iout output_mirror
 
 * probes: a voltage in series and a current into the gate line, both silent until a run turns one on
 vb_gin gin gin_drive dc 0 ac 0
 ib_gin 0 gin dc 0 ac 0
 vb_gp gp gp_drive dc 0 ac 0
 ib_gp 0 gp dc 0 ac 0
+vb_gd gd gd_drive dc 0 ac 0
+ib_gd 0 gd dc 0 ac 0
 
 * output into a transmission gate and diode, as the next stage would take it
 vmo iout tg 0
@@ -65,7 +67,7 @@ set side = low
 foreach bias -5u 5u
   alterparam ibias=$bias
   reset
-  foreach loop gin gp
+  foreach loop gin gp gd
 
     * voltage injection: tv = -v(drive) / v(line)
     alter @vb_{$loop}[acmag] = 1

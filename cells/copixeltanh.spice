@@ -23,5 +23,5 @@ xch vdd vss vbn vcn vbp chi qh qhb base segment_cmp
 
 * steering and output
 xst vdd vss vbp ql qlb qm qmb qh qhb p0 p1 p2 p3 sum dump base base_mid steer
-xout vdd vss vbn vcn sum dump gp gp iout output_mirror
+xout vdd vss vbn sum dump gp gp gd gd iout output_mirror
 .ends copixeltanh

@@ -12,12 +12,15 @@ import sys
 INPUTS = [(-2.5, "xm2p5"), (-1.2, "xm1p2"), (0.0, "x0"), (1.2, "xp1p2"), (2.5, "xp2p5")]
 NFET = "msky130_fd_pr__nfet_01v8_lvt"
 PFET = "msky130_fd_pr__pfet_01v8_lvt"
+PFET_STANDARD = "msky130_fd_pr__pfet_01v8"
 
 # (figure stem, device path, model): M4 of each squarer, and in each segment comparator the tail and both
 # devices of the input pair
 SATURATED = []
 for piece in range(4):
     SATURATED.append((f"m4_p{piece}", f"xdut.xp{piece}.xsq.xm4", NFET))
+    SATURATED.append((f"m4_reference_p{piece}", f"xdut.xp{piece}.xsr.xm4", NFET))
+    SATURATED.append((f"b_copy_p{piece}", f"xdut.xp{piece}.xbc2", NFET))
 COMPARATORS = [("xcl", -1.2), ("xcm", 0.0), ("xch", 1.2)]
 for name, _ in COMPARATORS:
     SATURATED.append((f"cmp_{name[2]}_tail", f"xdut.{name}.xs1", NFET))
@@ -25,6 +28,11 @@ for name, _ in COMPARATORS:
     SATURATED.append((f"cmp_{name[2]}_input_t", f"xdut.{name}.xm2", NFET))
 SATURATED.append(("steer_dump_neg", "xdut.xst.xcl", NFET))
 SATURATED.append(("steer_dump_pos", "xdut.xst.xcr", NFET))
+
+# output mirror: the summing device, its copy and the sink under the follower
+SATURATED.append(("out_sum", "xdut.xout.xd1", PFET_STANDARD))
+SATURATED.append(("out_copy", "xdut.xout.xo1", PFET_STANDARD))
+SATURATED.append(("out_follower_sink", "xdut.xout.xfb1", NFET))
 
 # steering pairs: (figure stem, one switch, its gate, the other switch, its gate); the pair is judged by the
 # switch whose gate is higher, which carries the piece
@@ -73,10 +81,9 @@ xcl ld 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 
 def margin(path, model):
-    """Vds - Vdsat; the pmos model gives both negative."""
+    """|Vds| - |Vdsat|: the lvt pmos model gives both negative, the standard one both positive."""
     device = f"@m.{path}.{model}"
-    sign = "-" if model == PFET else ""
-    return f"{sign}({device}[vds] - {device}[vdsat])"
+    return f"(abs({device}[vds]) - abs({device}[vdsat]))"
 
 
 def deck():
