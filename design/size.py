@@ -1,7 +1,9 @@
-"""Unit counts of the four pieces from the fit and the gm/ID tables, set beside the counts in the cells.
+"""Counts and lengths of the four pieces from the fit and the gm/ID tables, set beside those in the cells.
 
-Counts are of 40 nA static units, of 1/60 of the input mirror, or of 1/8 of the square diode. A signed
-current is positive when the piece sinks it from its output node and negative when it sources it."""
+Counts are of 40 nA static units or of 1/60 of the input mirror; a unit of another length carries its
+count times the unit length over its own. A signed current is positive when the piece sinks it from its
+output node and negative when it sources it. Each piece subtracts the constant 2 a ib of its square term
+with a reference squarer, so the c term carries only 3 uA + 2 uA C less the b term."""
 
 import argparse
 import json
@@ -27,17 +29,14 @@ STANDING = 6e-6
 INPUT_UNITS = 60
 COPY_UNITS = 24
 GAIN = COPY_UNITS / INPUT_UNITS * SCALE
-BIAS = 0.4e-6
-IDEAL = GAIN ** 2 / (8 * BIAS)
-SPARE = 0.08e-6
-DIODE_UNITS = 8
-SQUARER = {"device": "nfet_01v8_lvt", "length": 4.0, "width": 1.0}
+QUAD_FINGERS = 4
+SQUARER = {"device": "nfet_01v8_lvt", "length": 16.0, "width": 0.42 * QUAD_FINGERS}
+UNIT_LENGTH = {"pfet": 8.0, "nfet": 16.0}
 SEGMENTS = {"inner": (0.0, fit.BREAKPOINT), "outer": (fit.BREAKPOINT, fit.END)}
 CORNERS = ("tt", "ss")
 SIZING_CORNER = "tt"
 STEP = 0.01
-TERM = re.compile(r"\b([abc]) term\b")
-SERIES = re.compile(r"\b(\d+) static units in series\b")
+BIAS_RANGE = (0.05e-6, 1.0e-6)
 
 
 class SizingError(RuntimeError):
@@ -85,7 +84,7 @@ def reach(segment):
     return max(stop - fit.CENTRES[segment], fit.CENTRES[segment] - start)
 
 
-def coefficient(curve, segment, centre, bias=BIAS, gain=GAIN, step=STEP):
+def coefficient(curve, segment, centre, bias, gain=GAIN, step=STEP):
     """Least-squares k of i3 + i4 - 2 ib = k u^2 over one segment, and the largest residual, both in A."""
     start, stop = segment
     x = np.linspace(start, stop, round((stop - start) / step) + 1)
@@ -96,8 +95,7 @@ def coefficient(curve, segment, centre, bias=BIAS, gain=GAIN, step=STEP):
 
 
 def squarer_curve(corner, folder=gmid.OUT):
-    # the tables are swept at vds = 0.9 v and the quad's diodes sit at their own vgs, so k leaves out the
-    # drain effect
+    # the tables are swept at vds = 0.9 v and the quad's devices sit lower, so k leaves out the drain effect
     table = gmid.load(SQUARER["device"], corner, Path(folder))
     lengths = sorted(set(table["L"].tolist()))
     length = min(lengths, key=lambda value: abs(value - SQUARER["length"]))
@@ -106,55 +104,67 @@ def squarer_curve(corner, folder=gmid.OUT):
     return Curve(table["vgs"][rows], current), length
 
 
-def constant(piece, n_a, n_b):
-    """Signed static units left for the constant once the a and b terms are in place."""
-    wanted = OFFSET + SCALE * piece["C"]
+def bias_for(curve, segment, centre, wanted):
+    """The ib at which the quad's coefficient k equals wanted, in A."""
+    def miss(bias):
+        return coefficient(curve, segment, centre, bias)[0] - wanted
 
-    # the a term is an nmos copy of the square for A > 0 and a pmos one for A < 0
-    a_part = np.sign(piece["A"]) * n_a / DIODE_UNITS * SPARE
-    b_part = np.sign(piece["B"]) * n_b / INPUT_UNITS * SCALE * (piece["m"] + STANDING / SCALE)
-    return float((wanted - a_part - b_part) / UNIT)
+    # below a quarter of the largest ix the quad turns off
+    start, stop = segment
+    largest = GAIN * max(abs(start - centre), abs(stop - centre))
+    low, high = max(BIAS_RANGE[0], 1.05 * largest / 4), BIAS_RANGE[1]
+    try:
+        if miss(low) * miss(high) > 0:
+            raise SizingError(f"no ib from {low:.3g} to {high:.3g} A gives k = {wanted:.3g} A")
+    except SizingError as problem:
+        raise SizingError(f"segment centred at {centre:g}: {problem}") from None
+    return brentq(miss, low, high, xtol=1e-12)
 
 
-def counts(piece, k):
-    """Exact and used counts of one piece for a squarer coefficient k in A."""
+def exact(piece, a, curve):
+    """Exact signed counts of one piece for its a (copies of i3 + i4) and the squarer curve."""
     m = piece["m"]
-    exact = {
+    name = piece["piece"].split("_")[0]
+    wanted = SCALE * abs(piece["A"]) / a
+    b = abs(piece["B"]) * INPUT_UNITS
+    constant = OFFSET + SCALE * piece["C"] - b / INPUT_UNITS * (STANDING + SCALE * m)
+    return {
         "copy": float(COPY_UNITS),
-        "centring": (COPY_UNITS / INPUT_UNITS * STANDING + GAIN * m) / UNIT,
-        "a": abs(piece["A"]) * SCALE * DIODE_UNITS / k,
-        "b": abs(piece["B"]) * INPUT_UNITS,
+        "centring": -(COPY_UNITS / INPUT_UNITS * STANDING + GAIN * m) / UNIT,
+        "ib": -bias_for(curve, SEGMENTS[name], fit.CENTRES[name], wanted) / UNIT,
+        "b": b,
+        "c": constant / UNIT,
     }
-    used = {name: round(value) for name, value in exact.items()}
-    remaining = constant(piece, used["a"], used["b"])
-    exact["c"] = abs(remaining)
-    used["c"] = int(exact["c"])
-    signs = {"copy": 1, "centring": -1, "a": int(np.sign(piece["A"])), "b": int(np.sign(piece["B"])),
-             "c": int(np.sign(remaining)) or 1}
-    return exact, used, signs
 
 
-def error_pct(term, difference, k, reach):
-    """Peak error over the segment, in % of 2 uA, of a count that is off by difference."""
-    if term == "a":
-        current = abs(difference) / DIODE_UNITS * k * reach ** 2
-    elif term == "b":
+def error_pct(term, difference, piece, reach, wanted):
+    """Peak error over the segment, in % of 2 uA, of a count that is off by difference from wanted."""
+    if term == "b":
         current = abs(difference) / INPUT_UNITS * SCALE * reach
     elif term == "c":
         current = abs(difference) * UNIT
+    elif term == "ib":
+        # the square term goes as 1 / ib in the square-law limit
+        current = SCALE * abs(piece["A"]) * reach ** 2 * abs(difference / wanted)
     else:
         return None
     return 100 * current / SCALE
 
 
+def units(parameters, kind):
+    """Static or input units of one device line: its count, scaled by its length against the unit's."""
+    count = float(parameters.get("m", 1))
+    return count * kind / float(parameters["l"])
+
+
 def netlist(path):
-    """Signed counts of the a, b and c terms, the centring source and the input copy in one piece cell."""
+    """Signed counts of one piece cell: the input copy, centring, ib, b and c, and its a."""
     path = Path(path)
     if not path.is_file():
         raise SizingError(f"{path}: no cell")
     found = {}
     for line in path.read_text().splitlines():
-        body, _, note = line.partition("$")
+        body = line.partition("$")[0]
         words = body.split()
         if not words or not words[0].lower().startswith("x"):
             continue
@@ -162,25 +172,23 @@ def netlist(path):
         if model is None or "fet" not in model:
             continue
         parameters = dict(word.lower().split("=", 1) for word in words if "=" in word)
-        units = float(parameters.get("m", 1))
         sign = 1 if "nfet" in model else -1
-        note = note.strip().lower()
         name = words[0].lower()
-
-        term = TERM.search(note)
-        series = SERIES.search(note)
-        if term:
-            key = term.group(1)
-            found[key] = found.get(key, 0.0) + sign * units
-        elif series:
-            # a stack of n static units passes 1/n of a unit, and its other members point back to the first
-            found["c"] = found.get("c", 0.0) + sign * units / int(series.group(1))
+        static = UNIT_LENGTH["nfet" if sign > 0 else "pfet"]
+        if name == "xic1":
+            found["copy"] = units(parameters, 1.0)
         elif name == "xce1":
-            found["centring"] = sign * units
-        elif name == "xic1":
-            found["copy"] = sign * units
+            found["centring"] = sign * units(parameters, static)
+        elif name == "xib1":
+            found["ib"] = sign * units(parameters, static)
+        elif name == "xbc1":
+            found["b"] = sign * units(parameters, 1.0)
+        elif name == "xk1":
+            found["c"] = sign * units(parameters, static)
+        elif name == "xa3":
+            found["a"] = float(parameters.get("m", 1)) / QUAD_FINGERS
 
-    missing = [key for key in ("copy", "centring", "a", "b", "c") if key not in found]
+    missing = [key for key in ("copy", "centring", "ib", "b", "c", "a") if key not in found]
     if missing:
         raise SizingError(f"{path}: no device for {', '.join(missing)}")
     return found
@@ -192,72 +200,49 @@ def size(fit_path=FIT, gmid_folder=gmid.OUT, cells=CELLS):
         raise SizingError(f"{fit_path}: no fit (make fit)")
     pieces = json.loads(fit_path.read_text())["pieces"]
 
-    # squarer coefficient per segment and corner
-    squarer = {}
+    curves = {}
     for corner in CORNERS:
         try:
-            curve, length = squarer_curve(corner, gmid_folder)
+            curves[corner] = squarer_curve(corner, gmid_folder)
         except FileNotFoundError as problem:
             raise SizingError(str(problem)) from None
-        squarer[corner] = {"length": length}
-        for name, segment in SEGMENTS.items():
-            k, residual = coefficient(curve, segment, fit.CENTRES[name])
-            squarer[corner][name] = {"k": k, "residual": residual}
 
-    # counts per piece
     rows = []
     for piece in pieces:
-        name = piece["piece"].split("_")[0]
-        k = squarer[SIZING_CORNER][name]["k"]
-        exact, used, signs = counts(piece, k)
         cell = netlist(Path(cells) / f"piece_{piece['piece']}.spice")
-        needed = constant(piece, abs(cell["a"]), abs(cell["b"]))
-        rows.append({"piece": piece, "k": k, "reach": reach(name), "exact": exact, "used": used,
-                     "signs": signs, "cell": cell, "needed_c": needed})
-    return squarer, rows
+        name = piece["piece"].split("_")[0]
+        row = {"piece": piece, "a": cell["a"], "reach": reach(name), "cell": cell, "exact": {}}
+        for corner in CORNERS:
+            row["exact"][corner] = exact(piece, cell["a"], curves[corner][0])
+        rows.append(row)
+    return {corner: {"length": curves[corner][1]} for corner in CORNERS}, rows
+
+
+TERMS = ("copy", "centring", "ib", "b", "c")
 
 
 def report(squarer, rows):
-    lines = [f"squarer {SQUARER['device']} W = {SQUARER['width']:g} um, ib = {BIAS * 1e6:.2f} uA, "
-             f"ideal k = {IDEAL * 1e6:.3f} uA"]
+    lines = [f"squarer {SQUARER['device']} W = {SQUARER['width']:g} um, L = {SQUARER['length']:g} um"]
     for corner in CORNERS:
         if squarer[corner]["length"] != SQUARER["length"]:
             lines.append(f"{corner}: no table at L = {SQUARER['length']:g} um, "
                          f"using the nearest, L = {squarer[corner]['length']:g} um")
-    lines.append(f"{'segment':<8} {'corner':<6} {'L':>4} {'k (uA)':>8} {'k/ideal':>8} {'residual %':>10}")
-    for name in SEGMENTS:
-        for corner in CORNERS:
-            entry = squarer[corner][name]
-            peak = entry["k"] * reach(name) ** 2
-            lines.append(f"{name:<8} {corner:<6} {squarer[corner]['length']:>4g} {entry['k'] * 1e6:>8.4f} "
-                         f"{entry['k'] / IDEAL:>8.3f} {100 * entry['residual'] / peak:>10.2f}")
-    lines.append("residual: largest departure from k u^2, in % of k u^2 at the segment end")
-    lines.append("")
-    lines.append(f"counts at {SIZING_CORNER}; + sunk from the node (nmos), - sourced into it (pmos); "
-                 "errors are peak, in % of 2 uA")
-    lines.append("the a term is sunk by an nmos copy of the square for A > 0 (negative pieces) "
-                 "and sourced by a pmos copy for A < 0 (positive pieces)")
-    lines.append(f"{'piece':<10} {'term':<9} {'exact':>8} {'count':>6} {'rest':>6} {'netlist':>8} {'diff':>7} "
-                 f"{'count %':>8} {'netlist %':>9}")
+    lines.append("units: + sunk from the node (nmos), - sourced into it (pmos); ib, centring and c in 40 na units, "
+                 "copy and b in 1/60 of the input")
+    lines.append(f"{'piece':<10} {'a':>5} {'term':<9} " + " ".join(f"{'exact ' + corner:>9}" for corner in CORNERS)
+                 + f" {'cell':>9} {'cell %':>7}")
     for row in rows:
-        label = row["piece"]["piece"]
-        for term in ("copy", "centring", "a", "b", "c", "c|cell"):
-            if term == "c|cell":
-                exact, count, cell = row["needed_c"], None, row["cell"]["c"]
-            else:
-                sign = row["signs"][term]
-                exact, count, cell = sign * row["exact"][term], sign * row["used"][term], row["cell"][term]
-            base = term.split("|")[0]
-            flag = " sign" if count is not None and count * cell < 0 else ""
-            count_text = f"{count:>+6d}" if count is not None else f"{'':>6}"
-            rest_text = signed(exact - count, 6) if count is not None else f"{'':>6}"
-            count_error = error_pct(base, exact - count, row["k"], row["reach"]) if count is not None else None
-            cell_error = error_pct(base, cell - exact, row["k"], row["reach"])
-            lines.append(f"{label:<10} {term:<9} {signed(exact, 8)} {count_text} {rest_text} {signed(cell, 8)} "
-                         f"{signed(cell - exact, 7)} {percent(count_error):>8} {percent(cell_error):>9}{flag}")
-            label = ""
-    lines.append("copy and centring act on the squarer input; c|cell is the constant that the cell's own a and b "
-                 "counts call for")
+        label, a = row["piece"]["piece"], f"{row['a']:.3g}"
+        for term in TERMS:
+            values = [row["exact"][corner][term] for corner in CORNERS]
+            cell = row["cell"][term]
+            wanted = row["exact"][SIZING_CORNER][term]
+            error = error_pct(term, cell - wanted, row["piece"], row["reach"], wanted)
+            lines.append(f"{label:<10} {a:>5} {term:<9} " + " ".join(signed(value, 9) for value in values)
+                         + f" {signed(cell, 9)} {percent(error):>7}")
+            label, a = "", ""
+    lines.append(f"cell %: peak error over the segment of the cell's count against the exact one at {SIZING_CORNER}, "
+                 "in % of 2 uA; ib is set by the quad's own curve, so it departs from the square law")
     return "\n".join(lines)
 
 
@@ -270,35 +255,14 @@ def percent(value):
 
 
 def record(squarer, rows):
-    listed = []
-    for row in rows:
-        signs = row["signs"]
-        listed.append({
-            "piece": row["piece"]["piece"],
-            "m": row["piece"]["m"],
-            "k_ua": row["k"] * 1e6,
-            "exact": {term: signs[term] * value for term, value in row["exact"].items()},
-            "count": {term: signs[term] * value for term, value in row["used"].items()},
-            "c_rest": row["exact"]["c"] - row["used"]["c"],
-            "netlist": row["cell"],
-            "c_for_netlist_a_b": row["needed_c"],
-            "a_rounding_pct": error_pct("a", row["exact"]["a"] - row["used"]["a"], row["k"], row["reach"]),
-        })
     return {
         "unit_na": UNIT * 1e9,
         "sign": "+ sunk from the piece node, - sourced into it",
         "sizing_corner": SIZING_CORNER,
-        "squarer": {
-            "device": SQUARER["device"],
-            "width_um": SQUARER["width"],
-            "bias_ua": BIAS * 1e6,
-            "ideal_k_ua": IDEAL * 1e6,
-            "corners": {corner: {"length_um": entry["length"],
-                                 **{name: {"k_ua": entry[name]["k"] * 1e6, "residual_ua": entry[name]["residual"] * 1e6}
-                                    for name in SEGMENTS}}
-                        for corner, entry in squarer.items()},
-        },
-        "pieces": listed,
+        "squarer": {"device": SQUARER["device"], "width_um": SQUARER["width"],
+                    "length_um": {corner: entry["length"] for corner, entry in squarer.items()}},
+        "pieces": [{"piece": row["piece"]["piece"], "m": row["piece"]["m"], "a": row["a"],
+                    "exact": row["exact"], "cell": row["cell"]} for row in rows],
     }
 
 
