@@ -8,16 +8,16 @@ xo1 iout gp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=10 m=4 mult=4 ad=1.45 as=1.45 
 
 * gate-line followers; each drives its line through a pair of pins (gpf to gp, gdf to gd) that the top joins
 xf gpf sum vdd vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow and long: sum sits about 0.6 v above the gate line, inside the steering window at ss
-xfb1 gpf vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 m=38 mult=38 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1.5 ua: the line falls at this current on a step up. no cascode, because the line sits at 0.27 v at ss and only sets the follower vgs
+xfb1 gpf vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 m=62 mult=62 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2.5 ua: the line falls at this current on a step up, and the follower's gm sets the gate-line pole. no cascode, because the line sits at 0.27 v at ss and only sets the follower vgs
 
 * the summing node is the dominant pole of the follower loop, as the input pin is in input_mirror
-xcc sum vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ about 5 pf: the loop crosses near 1 mhz at x = +2.5, under the gate-line pole
+xcc sum vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ about 3.2 pf: the loop crosses near 1.3 mhz at x = +2.5, under the gate-line pole
 
 * dump side, a copy of the summing side at three times its width: the upper steering pairs see equal drain
 * voltages only if the dump sits at the voltage of the summing node at every corner
 xdd dump gd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 m=4 mult=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three times the w/l of xd1 for three times its current; short, since it needs no matching and a small gate keeps its loop fast
 xfd gdf dump vdd vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xf
-xfdb gdf vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 m=38 mult=38 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xfb1
+xfdb gdf vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 m=38 mult=38 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1.5 ua, enough for the small gate of xdd
 xcd dump vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ as xcc
 
 * estimated wire loads
