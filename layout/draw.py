@@ -29,41 +29,48 @@ INTERIOR = 700          # content to the n-tap ring; keeps every p-well hole 1.0
 SUBSTRATE_RING_GAP = 1000
 
 
-def quad(canvas, router, x0, y0, nets, copies=(None, None)):
-    """The translinear quad in two rows of p-well holes, each device a pair of fingers in each row, placed so
-    that every device's two pairs sit point-symmetric about the centre. m2 and m4 have holes of their own on
-    their sources; m1, m3, their cascodes and the i3 copies of a piece share the hole on vss. copies gives for
-    each row the copies' drain and their number of finger pairs, which flank m3's pair. nets maps the squarer's
-    nets to the drawing's. Returns the holes and the top of the last channel."""
+def quad_hole(canvas, x, y, group, nets, copies, reverse):
+    """One hole of a quad (m2, m4 or the shared one on vss) at (x, y); returns its terminals and the hole."""
     n = lambda net: nets.get(net, net)
+    if group in QUAD:
+        drain, gate, source, body = (n(net) for net in QUAD[group])
+        strips = [Strip("n", True, QUAD_W, [QUAD_L] * 2, [source, drain, source], gate, dummies=0)]
+        return island(canvas, x, y, strips, body)
+
+    # m1 and m3 differ in gate, so each is its own strip; the copies of m3 join its strip
+    strips = []
+    for name in ("m1", "m3"):
+        drain, gate, source, _ = (n(net) for net in QUAD[name])
+        columns = [source, drain, source]
+        if name == "m3" and copies:
+            copy, count = copies
+            columns = [source] + [copy, source] * (count // 2) + columns[1:] + [copy, source] * (count - count // 2)
+        strips.append(Strip("n", True, QUAD_W, [QUAD_L] * (len(columns) - 1), columns, gate, dummies=0))
+    for drain, gate, source in CASCODES.values():
+        strips.append(Strip("n", True, CASCODE_W, [CASCODE_L] * 2, [n(source), n(drain), n(source)], n(gate),
+                            dummies=0))
+    if reverse:
+        strips.reverse()
+    return island(canvas, x, y, strips, "vss")
+
+
+def quad(canvas, router, x0, y0, squarers):
+    """Translinear quads in two rows of p-well holes, each device a pair of fingers in each row. The holes of the
+    second row are those of the first in reverse, so every device of every quad has its two pairs point-symmetric
+    about one centre. m2 and m4 have holes of their own on their sources; m1, m3, their cascodes and the i3
+    copies share the hole on vss. squarers holds for each quad the map of the squarer's nets to the drawing's,
+    and for each row the copies' drain and their number of finger pairs, which flank m3's pair. Returns the
+    holes and the top of the last channel."""
+    first = [(index, group) for index in range(len(squarers)) for group in ("m2", "vss", "m4")]
     holes = []
     y = y0
-    for index, order in enumerate((["m2", "vss", "m4"], ["m4", "vss", "m2"])):
+    for row_index, order in enumerate((first, first[::-1])):
         x = x0
         terminals = []
         top = y
-        for group in order:
-            if group in QUAD:
-                drain, gate, source, body = (n(net) for net in QUAD[group])
-                strips = [Strip("n", True, QUAD_W, [QUAD_L] * 2, [source, drain, source], gate, dummies=0)]
-            else:
-                # m1 and m3 differ in gate, so each is its own strip; the copies of m3 join its strip
-                body = "vss"
-                strips = []
-                for name in ("m1", "m3"):
-                    drain, gate, source, _ = (n(net) for net in QUAD[name])
-                    columns = [source, drain, source]
-                    if name == "m3" and copies[index]:
-                        copy, count = copies[index]
-                        columns = [source] + [copy, source] * (count // 2) + columns[1:] + \
-                            [copy, source] * (count - count // 2)
-                    strips.append(Strip("n", True, QUAD_W, [QUAD_L] * (len(columns) - 1), columns, gate, dummies=0))
-                for drain, gate, source in CASCODES.values():
-                    strips.append(Strip("n", True, CASCODE_W, [CASCODE_L] * 2, [n(source), n(drain), n(source)],
-                                        n(gate), dummies=0))
-                if index == 1:
-                    strips.reverse()
-            found, hole = island(canvas, x, y, strips, body)
+        for index, group in order:
+            nets, copies = squarers[index]
+            found, hole = quad_hole(canvas, x, y, group, nets, copies[row_index], row_index == 1)
             terminals += found
             holes.append(hole)
             x = hole[2] + ISLAND_GAP
@@ -101,53 +108,100 @@ WELL_EDGE = INTERIOR + TAP + 100 + DNWELL_RING + SUBSTRATE_RING_GAP + TAP   # qu
 
 
 def schematic(cell):
-    """Ports and devices of cells/CELL.spice, sizes in nm: {name: (drain, gate, source, model, w, l, m)}."""
+    """Ports, devices and subcircuit instances of cells/CELL.spice: devices as {name: (drain, gate, source, model,
+    w, l, m)} with sizes in nm, instances as {name: (master, nodes)} in the order of the file."""
     _, ports, devices, _ = subcircuit(pathlib.Path(f"cells/{cell}.spice").read_text(), cell)
-    table = {}
+    table, instances = {}, {}
     for name, nodes, model, params in devices:
         if model.startswith("sky130_fd_pr__"):
             size = [round(float(params[key]) * 1000) for key in ("w", "l")]
             table[name] = (nodes[0], nodes[1], nodes[2], model, *size, int(params.get("m", 1)))
-    return ports, table
+        else:
+            instances[name] = (model, nodes)
+    return ports, table, instances
 
 
-def bank_strips(devices, table, source, width):
-    """Mirror devices on one gate and one rail as strips of finger pairs around their drains, the pairs of all
-    devices spread evenly among each other. A device with an odd count has one lone finger, at the start or the
-    end of the bank, beside a dummy on its drain. Strips are cut to fit width."""
+def twins(table, alias):
+    """Pairs of devices alike in model, size, count, source and gate, once the reference squarer's nets are read
+    as the signal squarer's (alias); each maps to the first of its pair."""
+    found = {}
+    for name, (drain, gate, source, model, w, l, count) in table.items():
+        found.setdefault((model, alias.get(gate, gate), source, w, l, count), []).append(name)
+    pairs = {}
+    for names in found.values():
+        if len(names) == 2:
+            pairs[names[0]] = pairs[names[1]] = names[0]
+    return pairs
+
+
+def twin_strip(first, second, table, w, polarity):
+    """Two twins of one odd count n on one gate as one strip of n + 1 drain columns between sources, the twins'
+    drains taking turns, so each has a lone finger at one end, beside a dummy on its drain."""
+    count, l, gate = table[first][6], table[first][5], table[first][1]
+    drains = [table[name][0] for name in (first, second)]
+    columns = [drains[0]]
+    for i in range(1, count + 1):
+        columns += [table[first][2], drains[i % 2]]
+    return Strip(polarity, True, w, [l] * (len(columns) - 1), columns, gate)
+
+
+def bank_strips(devices, table, source, width, twin=None, upper=None):
+    """Mirror devices on one rail as strips of finger pairs around their drains, the pairs of all devices spread
+    evenly among each other and a device's twin beside it. A device with an odd count has one lone finger, at
+    the start or the end of the bank, beside a dummy on its drain; odd twins get a strip of their own in the
+    middle of the bank. Strips are cut to fit width. Gates are on at most two nets, upper the one contacted
+    above."""
+    twin = twin or {}
+    _, _, _, model, w, _, _ = table[devices[0]]
+    polarity = "n" if "nfet" in model else "p"
+    devices = list(devices)
+    odd_twins = []
+    for name in list(devices):
+        other = next((o for o in devices if o != name and twin.get(o) == twin.get(name, "")), None)
+        if other and name < other and table[name][6] % 2:
+            odd_twins.append(twin_strip(name, other, table, w, polarity))
+            devices.remove(name)
+            devices.remove(other)
+
     slots, lones = [], []
     for name in devices:
         pairs = table[name][6] // 2
-        slots += [((j + 0.5) / pairs, name) for j in range(pairs)]
+        slots += [((j + 0.5) / pairs, twin.get(name, name), name) for j in range(pairs)]
         if table[name][6] % 2:
             lones.append(name)
     if len(lones) > 2:
         raise ValueError(f"more than two odd devices in one bank: {lones}")
     units = [(1, lones[0])] if lones else []
-    units += [(2, name) for _, name in sorted(slots)]
+    units += [(2, name) for *_, name in sorted(slots)]
     units += [(1, lones[1])] if len(lones) > 1 else []
 
-    drain, gate, _, model, w, _, _ = table[devices[0]]
-    polarity = "n" if "nfet" in model else "p"
+    def strip(lengths, columns, gates):
+        return Strip(polarity, True, w, lengths, columns, gates, upper=upper)
+
     strips = []
-    columns, lengths = [], []
+    columns, lengths, gates = [], [], []
     for fingers, name in units:
-        d, l = table[name][0], table[name][5]
+        d, g, l = table[name][0], table[name][1], table[name][5]
         if fingers == 2:
-            more_columns, more_lengths = [d, source], [l, l]
+            more = [d, source], [l, l], [g, g]
         else:
-            more_columns, more_lengths = ([d, source], [l]) if not columns else ([d], [l])
+            more = ([d, source], [l], [g]) if not columns else ([d], [l], [g])
         if columns:
-            trial = Strip(polarity, True, w, lengths + more_lengths, columns + more_columns, gate)
-            if trial.size()[0] > width:
-                strips.append(Strip(polarity, True, w, lengths, columns, gate))
-                columns, lengths = [], []
-                more_columns, more_lengths = ([d, source], [l]) if fingers == 1 else (more_columns, more_lengths)
+            if strip(lengths + more[1], columns + more[0], gates + more[2]).size()[0] > width:
+                strips.append(strip(lengths, columns, gates))
+                columns, lengths, gates = [], [], []
+                more = ([d, source], [l], [g]) if fingers == 1 else more
         if not columns:
             columns = [] if fingers == 1 else [source]
-        columns += more_columns
-        lengths += more_lengths
-    strips.append(Strip(polarity, True, w, lengths, columns, gate))
+        columns += more[0]
+        lengths += more[1]
+        gates += more[2]
+    if columns:
+        strips.append(strip(lengths, columns, gates))
+    for found in odd_twins:
+        if found.size()[0] > width:
+            raise ValueError(f"the twins' strip on {found.gate} is wider than {width} nm")
+        strips.insert(len(strips) // 2, found)
     return strips
 
 
@@ -210,35 +264,53 @@ def tap_strip(canvas, x0, x1, y, kind):
 
 
 def piece(cell):
-    ports, table = schematic(cell)
+    ports, table, instances = schematic(cell)
     canvas = Canvas(cell)
     router = Router(canvas)
     rails = {"vss", "vdd"}
 
-    # copies of m3 go into the quad; mirrors share a bank by gate, cascodes stand alone
-    copies = [name for name, device in table.items() if device[1] == "s" and device[2] == "vss"]
+    # the signal squarer comes first, the reference one at ix = 0 after it; the reference's nets are read as the
+    # signal's when devices are set beside their twins
+    _, squarer_ports, _, _ = subcircuit(pathlib.Path("cells/squarer.spice").read_text(), "squarer")
+    squarers = [(name, dict(zip(squarer_ports, nodes))) for name, (master, nodes) in instances.items()
+                if master == "squarer"]
+    signal = squarers[0][1]
+    alias = {net: signal[port] for _, ports_of in squarers[1:] for port, net in ports_of.items()}
+    twin = twins(table, alias)
+
+    # copies of each m3 go into its quad; mirrors share a bank by gate, cascodes stand alone
+    quads = []
+    copies = set()
+    for name, ports_of in squarers:
+        found = [device for device, row in table.items() if row[1] == ports_of["s"] and row[2] == "vss"]
+        copies.update(found)
+        pairs = sum(table[device][6] for device in found) // 2
+        if any(table[device][6] % 2 for device in found) or len({table[device][0] for device in found}) > 1:
+            raise ValueError(f"copies of {name}'s m3 are not one drain in finger pairs: {found}")
+        drain = table[found[0]][0] if found else None
+        nets = dict(ports_of, **{net: f"{name}_{net}" for net in ("m", "n1", "n3")})
+        rows = ((drain, pairs - pairs // 2), (drain, pairs // 2)) if pairs else (None, None)
+        quads.append((nets, rows))
     banks = {}
     cascodes = []
     for name, (drain, gate, source, model, w, l, count) in table.items():
         if name in copies:
             continue
         if source in rails:
-            banks.setdefault((model, gate, w), []).append(name)
+            banks.setdefault((model, alias.get(gate, gate), w), []).append(name)
         else:
             cascodes.append(name)
 
-    # quad first, since its rows set the width
+    # quads first, since their rows set the width
     content_x = WELL_EDGE
-    pairs = sum(table[name][6] for name in copies) // 2
-    drain = table[copies[0]][0] if copies else None
     scratch = Canvas("scratch")
-    holes, _ = quad(scratch, Router(scratch), 0, 0, {}, ((drain, pairs - pairs // 2), (drain, pairs // 2)))
+    holes, _ = quad(scratch, Router(scratch), 0, 0, quads)
     width = max(ROW_WIDTH, max(h[2] for h in holes))
 
     groups = {"n": [], "p": []}
     for (model, gate, w), names in banks.items():
         polarity = "n" if "nfet" in model else "p"
-        groups[polarity] += bank_strips(names, table, "vss" if polarity == "n" else "vdd", width)
+        groups[polarity] += bank_strips(names, table, "vss" if polarity == "n" else "vdd", width, twin, gate)
     for name in cascodes:
         groups["n" if "nfet" in table[name][3] else "p"] += cascode_strips(name, table, width)
 
@@ -248,9 +320,7 @@ def piece(cell):
 
     # quad and pfets in one deep n-well on vdd; the substrate ring of the well shares the ring of the nfets
     quad_y = n_ring_top - TAP + WELL_EDGE
-    nets = {"m": "xsq_m", "n1": "xsq_n1", "n3": "xsq_n3"}
-    holes, quad_top = quad(canvas, router, content_x, quad_y, nets,
-                           ((drain, pairs - pairs // 2), (drain, pairs // 2)))
+    holes, quad_top = quad(canvas, router, content_x, quad_y, quads)
     p_top, p_taps = stack(canvas, router, content_x, quad_top + ROW_GAP, pack(groups["p"], width), True)
 
     # spines right of everything, then the rings around them

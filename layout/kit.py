@@ -37,6 +37,9 @@ DIFF_CONTACT_END = 40    # diffusion enclosure of a contact across the device
 POLY_END = 130
 GATE_CONTACT_UP = 250    # diffusion edge to the gate contact; keeps gate li clear of source-drain li
 POLY_HEAD = GATE_CONTACT_UP + CONTACT + 80
+GATE_CONTACT_DOWN = GATE_CONTACT_UP + CONTACT + 170    # second gate net below, clear of the dummies' heads
+POLY_FOOT = GATE_CONTACT_DOWN + CONTACT + 80
+STUB_PITCH = 500
 LI_END = 80
 IMPLANT = 125
 LVT_ENCLOSURE = 180
@@ -127,37 +130,51 @@ class Terminal:
 
 
 class Strip:
-    """One diffusion of vertical gates on one gate net: columns[i] is the net of column i, lengths[j] the l of the
-    gate between columns j and j + 1. A dummy at each end copies the l of its neighbour, has its gate contacted
-    below and tied in li to its outer column, which carries the net of the column beside it, so every dummy is
-    shorted. Gates are contacted above and joined in li, which runs right to a met1 stub."""
+    """One diffusion of vertical gates: columns[i] is the net of column i, lengths[j] the l of the gate between
+    columns j and j + 1, and gate its net, or a list of one net a gate on at most two nets. A dummy at each end
+    copies the l of its neighbour, has its gate contacted below and tied in li to its outer column, which carries
+    the net of the column beside it, so every dummy is shorted. Gates on the first net are contacted above and
+    joined in li, which runs right to a met1 stub; gates on the second net are contacted further below and joined
+    in li to a second stub."""
 
-    def __init__(self, polarity, lvt, w, lengths, columns, gate, dummies=1):
+    def __init__(self, polarity, lvt, w, lengths, columns, gate, dummies=1, upper=None):
         assert len(columns) == len(lengths) + 1
         self.polarity = polarity
         self.lvt = lvt
         self.w = w
         self.lengths = list(lengths)
         self.columns = list(columns)
-        self.gate = gate
+        self.gate_nets = [gate] * len(self.lengths) if isinstance(gate, str) else list(gate)
+        assert len(self.gate_nets) == len(self.lengths)
+        self.nets_of_gates = sorted(dict.fromkeys(self.gate_nets), key=lambda net: net != upper)
+        assert len(self.nets_of_gates) <= 2, self.nets_of_gates
+        self.gate = self.nets_of_gates[0]
         self.dummies = dummies
 
+    def lower(self):
+        return self.nets_of_gates[1] if len(self.nets_of_gates) > 1 else None
+
     def gates(self):
-        """(l, dummy) of every gate from the left."""
-        ends = [(self.lengths[0], True)] * self.dummies, [(self.lengths[-1], True)] * self.dummies
-        return ends[0] + [(l, False) for l in self.lengths] + ends[1]
+        """(l, dummy, net) of every gate from the left."""
+        ends = ([(self.lengths[0], True, None)] * self.dummies, [(self.lengths[-1], True, None)] * self.dummies)
+        return ends[0] + [(l, False, net) for l, net in zip(self.lengths, self.gate_nets)] + ends[1]
 
     def nets(self):
         return [self.columns[0]] * self.dummies + self.columns + [self.columns[-1]] * self.dummies
 
     def diffusion_width(self):
-        return SD * (len(self.gates()) + 1) + sum(l for l, _ in self.gates())
+        return SD * (len(self.gates()) + 1) + sum(l for l, _, _ in self.gates())
+
+    def below(self):
+        if self.lower():
+            return POLY_FOOT
+        return POLY_HEAD if self.dummies else POLY_END
 
     def size(self):
         """Width and height of the box, and the offset of the diffusion corner from the box corner."""
-        below = POLY_HEAD if self.dummies else POLY_END
-        return (self.diffusion_width() + 300 + STRIP // 2 + LVT_ENCLOSURE, below + self.w + POLY_HEAD,
-                (LVT_ENCLOSURE, below))
+        stubs = STUB_PITCH if self.lower() else 0
+        return (self.diffusion_width() + 300 + stubs + STRIP // 2 + LVT_ENCLOSURE,
+                self.below() + self.w + POLY_HEAD, (LVT_ENCLOSURE, self.below()))
 
     def draw(self, canvas, x0, y0):
         """Draw with the diffusion's lower left corner at (x0, y0); returns the terminals and the box."""
@@ -186,15 +203,21 @@ class Strip:
             terminals.append(Terminal(net, cx, mcuts[0]))
 
         # gates
-        gate_cuts_x = []
+        gate_cuts_x = {net: [] for net in self.nets_of_gates}
+        lower = self.lower()
+        above = (top + GATE_CONTACT_UP, top + GATE_CONTACT_UP + CONTACT)
+        beneath = (y0 - GATE_CONTACT_DOWN - CONTACT, y0 - GATE_CONTACT_DOWN)
         npc = []
-        for j, ((gx0, gx1), (l, dummy)) in enumerate(zip(edges, gates)):
+        for j, ((gx0, gx1), (l, dummy, net)) in enumerate(zip(edges, gates)):
             if dummy:
                 canvas.rect("poly", gx0, y0 - POLY_HEAD, gx1, top + POLY_END)
                 head = (y0 - GATE_CONTACT_UP - CONTACT, y0 - GATE_CONTACT_UP)
+            elif net == lower:
+                canvas.rect("poly", gx0, y0 - POLY_FOOT, gx1, top + POLY_END)
+                head = beneath
             else:
                 canvas.rect("poly", gx0, y0 - POLY_END, gx1, top + POLY_HEAD)
-                head = (top + GATE_CONTACT_UP, top + GATE_CONTACT_UP + CONTACT)
+                head = above
             cuts = spread(gx0 + 50, gx1 - 50, CONTACT, CONTACT_PITCH)
             for cut in cuts:
                 canvas.rect("licon", cut, head[0], cut + CONTACT, head[1])
@@ -207,7 +230,7 @@ class Strip:
                 canvas.rect("li", xa, head[0], xb, head[1])
                 canvas.rect("li", outer - 85, head[0], outer + 85, y0 + w // 2)
             else:
-                gate_cuts_x.append((cuts[0], cuts[-1] + CONTACT))
+                gate_cuts_x[net].append((cuts[0], cuts[-1] + CONTACT))
 
         # one npc over the heads on each side, since narrow gaps between npc are illegal
         for upper in (True, False):
@@ -215,18 +238,23 @@ class Strip:
             runs = []
             for box in sorted(heads):
                 if runs and box[0] - runs[-1][2] < 270:
-                    runs[-1] = (runs[-1][0], runs[-1][1], box[2], box[3])
+                    last = runs[-1]
+                    runs[-1] = (last[0], min(last[1], box[1]), max(last[2], box[2]), max(last[3], box[3]))
                 else:
                     runs.append(box)
             for run in runs:
                 canvas.rect("npc", *run)
 
-        # gate li to a stub right of the device
+        # gate li to a stub right of the device, a second stub beyond it for the lower net
         stub = right + 300
-        head = (top + GATE_CONTACT_UP, top + GATE_CONTACT_UP + CONTACT)
-        canvas.rect("li", gate_cuts_x[0][0] - LI_END, head[0], stub + 85, head[1])
-        canvas.rect("mcon", stub - 85, head[0], stub + 85, head[1])
-        terminals.append(Terminal(self.gate, stub, head[0]))
+        for net, head in ((self.gate, above), (lower, beneath)):
+            if net is None:
+                continue
+            canvas.rect("li", gate_cuts_x[net][0][0] - LI_END, head[0], stub + 85, head[1])
+            canvas.rect("mcon", stub - 85, head[0], stub + 85, head[1])
+            terminals.append(Terminal(net, stub, head[0]))
+            last_stub = stub
+            stub += STUB_PITCH
 
         # implants and threshold
         implant = "nsdm" if self.polarity == "n" else "psdm"
@@ -235,8 +263,7 @@ class Strip:
             canvas.rect("lvtn", x0 - LVT_ENCLOSURE, y0 - LVT_ENCLOSURE, right + LVT_ENCLOSURE,
                         top + LVT_ENCLOSURE)
 
-        bottom = y0 - (POLY_HEAD if self.dummies else POLY_END)
-        box = (x0 - LVT_ENCLOSURE, bottom, stub + STRIP // 2, top + POLY_HEAD)
+        box = (x0 - LVT_ENCLOSURE, y0 - self.below(), last_stub + STRIP // 2, top + POLY_HEAD)
         return terminals, box
 
 

@@ -3,9 +3,9 @@
 Magic writes one device a finger. Every bank is written back as its schematic instance, with its name and
 multipliers, so that probes and mismatch draws stay as in the schematic, and with the junction areas that Magic
 found on each net shared out per finger. A dummy whose body is on another net stays a device. A subcircuit of
-the schematic (the squarer of a piece) keeps its instance, now of a subcircuit CELL_SUBCIRCUIT of its own
-extracted devices, so that probes such as @m.xp0.xsq.xm4 reach the same device; the layout labels its inner
-nets INSTANCE_NET.
+the schematic (a squarer of a piece) keeps its instance, now of a subcircuit CELL_INSTANCE of its own extracted
+devices, so that probes such as @m.xp0.xsq.xm4 reach the same device; the layout labels its inner nets
+INSTANCE_NET.
 """
 
 import argparse
@@ -178,7 +178,8 @@ def merge(schematic_text, extracted_text, cell, library_text=""):
                     f"pd={perimeter[n] / share[n]:.6g} ps={perimeter[n] / share[n]:.6g}")
         body[None].append((f"xdummy{i}", [net, net, net, bulk], f"{model} w={w:g} l={l:g} m={count} {junction}"))
 
-    # a capacitor on an inner net of a subcircuit goes inside it, which gains a port for any other net it needs
+    # a capacitor on an inner net of a subcircuit goes inside it, which gains a port for any other net it needs;
+    # one between the inner nets of two subcircuits stays at the top, and each gains a port for its own net
     inner_of = {}
     for name, _, nodes, inner_ports in instances:
         outer = dict(zip(nodes, inner_ports))
@@ -192,31 +193,36 @@ def merge(schematic_text, extracted_text, cell, library_text=""):
     for a, b, value in capacitors:
         if "#" in a + b:
             raise NetlistError(f"a capacitor touches an unlabelled net: {a} {b}")
-        owner = inner_of.get(a) or inner_of.get(b)
-        if inner_of.get(a, owner) != owner or inner_of.get(b, owner) != owner:
-            raise NetlistError(f"a capacitor joins the inner nets of two subcircuits: {a} {b}")
-        nodes = next(nodes for name, _, nodes, _ in instances if name == owner) if owner else []
+        owners_of = {inner_of[net] for net in (a, b) if net in inner_of}
+        owner = owners_of.pop() if len(owners_of) == 1 else None
         for net in (a, b):
-            if owner and net not in inner_of and net not in nodes and net not in extra[owner]:
-                extra[owner].append(net)
+            holder = owner or inner_of.get(net)
+            if not holder:
+                continue
+            nodes = next(nodes for name, _, nodes, _ in instances if name == holder)
+            if (net not in inner_of or not owner) and net not in nodes and net not in extra[holder]:
+                extra[holder].append(net)
         wiring.setdefault(owner, []).append((a, b, value))
 
     lines = []
     for name, master, nodes, inner_ports in instances:
         local = dict(zip(nodes, inner_ports))
         local.update({net: net[len(name) + 1:] for net, owner in inner_of.items() if owner == name})
+        # a net of the level above may share its name with a port or an inner net here
+        taken = set(local.values())
+        local.update({net: f"outer_{net}" if net in taken else net for net in extra[name] if net not in local})
         rename = lambda net: local.get(net, net)
-        lines.append(f".subckt {cell}_{master} {' '.join(inner_ports + extra[name])}")
+        lines.append(f".subckt {cell}_{name} {' '.join(inner_ports + [rename(net) for net in extra[name]])}")
         for instance, device_nodes, rest in body.get(name, []):
             lines.append(f"{instance} {' '.join(rename(node) for node in device_nodes)} {rest}")
         for i, (a, b, value) in enumerate(wiring.get(name, [])):
             lines.append(f"cw{i} {rename(a)} {rename(b)} {value:.6g}")
-        lines.append(f".ends {cell}_{master}")
+        lines.append(f".ends {cell}_{name}")
     lines.append(f".subckt {cell} {' '.join(ports)}")
     for instance, device_nodes, rest in body[None]:
         lines.append(f"{instance} {' '.join(device_nodes)} {rest}")
     for name, master, nodes, _ in instances:
-        lines.append(f"{name} {' '.join(nodes + extra[name])} {cell}_{master}")
+        lines.append(f"{name} {' '.join(nodes + extra[name])} {cell}_{name}")
     for i, (a, b, value) in enumerate(wiring[None]):
         lines.append(f"cw{i} {a} {b} {value:.6g}")
     lines.append(f".ends {cell}")

@@ -86,10 +86,10 @@ def test_a_subcircuit_keeps_its_instance_and_device_names():
     merged = netlist.merge(NEST, NEST_MAGIC, "nest", NEST)
     lines = [line.split() for line in merged.splitlines()]
     # the stack's inner net n couples to out, so its subcircuit gains out as a port
-    assert ["xs", "in", "vss", "out", "nest_stack"] in lines
-    assert [".subckt", "nest_stack", "in", "vss", "out"] in lines
-    inner = merged.split(".ends nest_stack")[0]
-    top = merged.split(".ends nest_stack")[1]
+    assert ["xs", "in", "vss", "out", "nest_xs"] in lines
+    assert [".subckt", "nest_xs", "in", "vss", "out"] in lines
+    inner = merged.split(".ends nest_xs")[0]
+    top = merged.split(".ends nest_xs")[1]
     assert devices(inner)["xd"][1:5] == ["in", "in", "n", "vss"]
     assert devices(inner)["xr"][1:5] == ["n", "in", "vss", "vss"]
     assert "xo" in devices(top) and "xd" not in devices(top)
@@ -97,7 +97,7 @@ def test_a_subcircuit_keeps_its_instance_and_device_names():
 
 def test_inner_capacitors_stay_inside():
     merged = netlist.merge(NEST, NEST_MAGIC, "nest", NEST)
-    inner, top = merged.split(".ends nest_stack")
+    inner, top = merged.split(".ends nest_xs")
     values = sorted(float(words[3]) for name, words in devices(inner).items() if name.startswith("cw"))
     assert values == pytest.approx([0.2e-15, 0.3e-15])
     assert [words[1:3] for name, words in devices(top).items() if name.startswith("cw")] == [["in", "vss"]]
@@ -108,3 +108,30 @@ def test_a_subcircuit_missing_from_the_library_fails():
         netlist.merge(NEST, NEST_MAGIC, "nest", "")
     with pytest.raises(netlist.NetlistError, match="no schematic instance"):
         netlist.merge(NEST, NEST_MAGIC.replace("X1 xs_n in vss", "X1 xs_n vss vss"), "nest", NEST)
+
+
+TWIN = (CASES / "twin.spice").read_text()
+TWIN_MAGIC = (CASES / "twin_magic.spice").read_text()
+
+
+def test_two_instances_of_one_master_get_a_subcircuit_each():
+    merged = netlist.merge(TWIN, TWIN_MAGIC, "twin", TWIN)
+    lines = [line.split() for line in merged.splitlines()]
+    assert [".subckt", "twin_xs", "in", "vss", "n"] in lines
+    assert ["xs", "in", "vss", "xs_n", "twin_xs"] in lines
+    # the second stack's own n couples to the first one's, and to the net in of the level above, which inside it
+    # would be its port in
+    assert [".subckt", "twin_xt", "in", "vss", "n", "outer_in"] in lines
+    assert ["xt", "ref", "vss", "xt_n", "in", "twin_xt"] in lines
+    inner = merged.split(".ends twin_xs")[1].split(".ends twin_xt")[0]
+    assert devices(inner)["xd"][1:5] == ["in", "in", "n", "vss"]
+    assert devices(inner)["cw0"][1:4] == ["n", "outer_in", "3e-16"]
+
+
+def test_a_capacitor_between_two_instances_stays_at_the_top():
+    merged = netlist.merge(TWIN, TWIN_MAGIC, "twin", TWIN)
+    top = merged.split(".ends twin_xt")[1]
+    assert [words[1:4] for name, words in devices(top).items() if name.startswith("cw")] == \
+        [["xs_n", "xt_n", "4e-16"]]
+    first = merged.split(".ends twin_xs")[0]
+    assert [words[1:4] for name, words in devices(first).items() if name.startswith("cw")] == [["n", "vss", "2e-16"]]
