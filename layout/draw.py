@@ -55,21 +55,22 @@ def quad_hole(canvas, x, y, group, nets, copies, reverse):
 
 
 def quad(canvas, router, x0, y0, squarers):
-    """Translinear quads in two rows of p-well holes, each device a pair of fingers in each row. The holes of the
-    second row are those of the first in reverse, so every device of every quad has its two pairs point-symmetric
-    about one centre. m2 and m4 have holes of their own on their sources; m1, m3, their cascodes and the i3
-    copies share the hole on vss. squarers holds for each quad the map of the squarer's nets to the drawing's,
-    and for each row the copies' drain and their number of finger pairs, which flank m3's pair. Returns the
-    holes and the top of the last channel."""
-    first = [(index, group) for index in range(len(squarers)) for group in ("m2", "vss", "m4")]
+    """Translinear quads in rows of p-well holes, each device a pair of fingers in two rows. Every quad has a row
+    going up and a row coming down in the reverse order of holes, and the rows of the quads nest (ABBA), so the
+    two pairs of every device of every quad sit point-symmetric about one centre. m2 and m4 have holes of their
+    own on their sources; m1, m3, their cascodes and the i3 copies share the hole on vss. squarers holds for
+    each quad the map of the squarer's nets to the drawing's, and for each of its rows the copies' drain and
+    their number of finger pairs, which flank m3's pair. Returns the holes and the top of the last channel."""
+    rows = [(index, 0) for index in range(len(squarers))] + [(index, 1) for index in reversed(range(len(squarers)))]
     holes = []
     y = y0
-    for row_index, order in enumerate((first, first[::-1])):
+    for index, row_index in rows:
+        nets, copies = squarers[index]
+        order = ("m2", "vss", "m4") if row_index == 0 else ("m4", "vss", "m2")
         x = x0
         terminals = []
         top = y
-        for index, group in order:
-            nets, copies = squarers[index]
+        for group in order:
             found, hole = quad_hole(canvas, x, y, group, nets, copies[row_index], row_index == 1)
             terminals += found
             holes.append(hole)
