@@ -190,7 +190,8 @@ def merge(schematic_text, extracted_text, cell, library_text=""):
                         inner_of[node] = name
     extra = {name: [] for name, *_ in instances}
     wiring = {None: []}
-    for a, b, value in capacitors:
+    # Magic writes the capacitors in no fixed order; sorted, the netlist is the same on every build
+    for a, b, value in sorted((min(a, b), max(a, b), value) for a, b, value in capacitors):
         if "#" in a + b:
             raise NetlistError(f"a capacitor touches an unlabelled net: {a} {b}")
         owners_of = {inner_of[net] for net in (a, b) if net in inner_of}

@@ -121,11 +121,11 @@ def test_two_instances_of_one_master_get_a_subcircuit_each():
     assert ["xs", "in", "vss", "xs_n", "twin_xs"] in lines
     # the second stack's own n couples to the first one's, and to the net in of the level above, which inside it
     # would be its port in
-    assert [".subckt", "twin_xt", "in", "vss", "n", "outer_in"] in lines
-    assert ["xt", "ref", "vss", "xt_n", "in", "twin_xt"] in lines
+    assert [".subckt", "twin_xt", "in", "vss", "outer_in", "n"] in lines
+    assert ["xt", "ref", "vss", "in", "xt_n", "twin_xt"] in lines
     inner = merged.split(".ends twin_xs")[1].split(".ends twin_xt")[0]
     assert devices(inner)["xd"][1:5] == ["in", "in", "n", "vss"]
-    assert devices(inner)["cw0"][1:4] == ["n", "outer_in", "3e-16"]
+    assert devices(inner)["cw0"][1:4] == ["outer_in", "n", "3e-16"]
 
 
 def test_a_capacitor_between_two_instances_stays_at_the_top():
@@ -134,4 +134,12 @@ def test_a_capacitor_between_two_instances_stays_at_the_top():
     assert [words[1:4] for name, words in devices(top).items() if name.startswith("cw")] == \
         [["xs_n", "xt_n", "4e-16"]]
     first = merged.split(".ends twin_xs")[0]
-    assert [words[1:4] for name, words in devices(first).items() if name.startswith("cw")] == [["n", "vss", "2e-16"]]
+    assert [words[1:4] for name, words in devices(first).items() if name.startswith("cw")] == [["vss", "n", "2e-16"]]
+
+
+def test_the_order_of_magics_capacitors_does_not_matter():
+    head, rest = TWIN_MAGIC.split("C0 ")
+    capacitors = ("C0 " + rest).splitlines()
+    shuffled = head + "\n".join(capacitors[2::-1] + capacitors[3:]) + "\n"
+    assert shuffled != TWIN_MAGIC
+    assert netlist.merge(TWIN, shuffled, "twin", TWIN) == netlist.merge(TWIN, TWIN_MAGIC, "twin", TWIN)
