@@ -5,8 +5,8 @@ import pathlib
 
 import gdstk
 
-from kit import Canvas, Router, Strip, alternate, island, row, tap_ring, CONTACT, CONTACT_PITCH, DNWELL_RING, \
-    IMPLANT, SPINE, SPINE_PITCH, TAP, spread, um
+from kit import Canvas, Router, Strip, alternate, island, row, snap, tap_ring, CONTACT, CONTACT_PITCH, \
+    DNWELL_RING, IMPLANT, SPINE, SPINE_PITCH, TAP, spread, um
 from netlist import subcircuit
 
 # quad devices, as in cells/squarer.spice: drain, gate, source and body; every one is four fingers of 0.42/16
@@ -56,25 +56,40 @@ def quad_hole(canvas, x, y, group, nets, copies, reverse):
 
 def quad(canvas, router, x0, y0, squarers):
     """Translinear quads in rows of p-well holes, each device a pair of fingers in two rows. Every quad has a row
-    going up and a row coming down in the reverse order of holes, and the rows of the quads nest (ABBA), so the
-    two pairs of every device of every quad sit point-symmetric about one centre. m2 and m4 have holes of their
-    own on their sources; m1, m3, their cascodes and the i3 copies share the hole on vss. squarers holds for
-    each quad the map of the squarer's nets to the drawing's, and for each of its rows the copies' drain and
-    their number of finger pairs, which flank m3's pair. Returns the holes and the top of the last channel."""
+    going up and a row coming down in the reverse order of holes, and the rows of the quads nest (ABBA). Every
+    row is as wide as the widest, with its end holes at the row's ends and its middle hole centred, so the two
+    pairs of every device of every quad sit point-symmetric about one centre even where a row holds more
+    copies than its partner. m2 and m4 have holes of their own on their sources; m1, m3, their cascodes and the
+    i3 copies share the hole on vss. squarers holds for each quad the map of the squarer's nets to the drawing's,
+    and for each of its rows the copies' drain and their number of finger pairs, which flank m3's pair. Returns
+    the holes and the top of the last channel."""
     rows = [(index, 0) for index in range(len(squarers))] + [(index, 1) for index in reversed(range(len(squarers)))]
+    orders = [("m2", "vss", "m4"), ("m4", "vss", "m2")]
+
+    # hole widths first, drawn aside
+    scratch = Canvas("scratch")
+    widths = {}
+    for index, row_index in rows:
+        nets, copies = squarers[index]
+        for group in orders[row_index]:
+            _, hole = quad_hole(scratch, 0, 0, group, nets, copies[row_index], row_index == 1)
+            widths[index, row_index, group] = hole[2]
+    span = max(sum(widths[index, row_index, group] for group in orders[row_index]) + 2 * ISLAND_GAP
+               for index, row_index in rows)
+
     holes = []
     y = y0
     for index, row_index in rows:
         nets, copies = squarers[index]
-        order = ("m2", "vss", "m4") if row_index == 0 else ("m4", "vss", "m2")
-        x = x0
+        first, middle, last = orders[row_index]
+        places = {first: x0, middle: x0 + snap((span - widths[index, row_index, middle]) // 2),
+                  last: x0 + span - widths[index, row_index, last]}
         terminals = []
         top = y
-        for group in order:
-            found, hole = quad_hole(canvas, x, y, group, nets, copies[row_index], row_index == 1)
+        for group in orders[row_index]:
+            found, hole = quad_hole(canvas, places[group], y, group, nets, copies[row_index], row_index == 1)
             terminals += found
             holes.append(hole)
-            x = hole[2] + ISLAND_GAP
             top = max(top, hole[3])
         channel = router.channel(terminals, top + CHANNEL_GAP)
         y = channel.top + ROW_GAP
