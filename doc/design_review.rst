@@ -126,3 +126,92 @@ Second review
      - The step is the change of the transfer error from 5 us before a comparator output crosses the
        middle of its swing to 10 us after, for every crossing in both sweep directions.
      - ``measure.transfer`` and its tests; row breakpoint_step.
+
+Review after the first cut
+--------------------------
+
+The first cut was measured by a whole sign-off run on the schematic, and the revised plan was read by a
+reviewer who had no part in it. Cases 1 to 6 and 12 come from the measured first cut, cases 7 to 11 from the
+reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 32 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1. The inner negative piece read +11.0% of 2 uA at ff and -5.9% at ss while the inner positive piece
+       read -3.7% and +2.0%, so the step at x = 0 was 10.9%. The negative pieces folded the square through
+       another path, with a cascode whose gate was the quad's node g.
+     - blocker
+     - Every piece copies i3 and i4 itself, with one fold each, and every copy and fold is cascoded from
+       vcn or vcp. A reference squarer at ix = 0 in each piece takes the constant 2 a ib of the square term
+       away, with the part of it that moves with corner and supply.
+     - Bench ``piece`` (a, b, c and the error against the fit at every corner); rows transfer_error_corners
+       and breakpoint_step.
+   * - 2. Every one of the 30 mismatch samples missed, by 10.1 to 35.1%; the static units, the output mirror
+       and the quads were small lvt devices.
+     - blocker
+     - Not met. ``design/mismatch.py`` carries each current's Pelgrom sigma through the pieces to the output
+       and gives each breakpoint's sigma in x. The comparators' input diodes and the small input-mirror
+       units dominate; the output mirror moved to standard-vt devices of 200 um2.
+     - ``python3 -m design.mismatch``; row transfer_error_mismatch (pending).
+   * - 3. A full-scale step at ss, -20 C settled in 2.63 us, because the handover of the comparators was
+       timed and took about 1 us.
+     - blocker
+     - segment_cmp is a differential-pair current comparator with a second gain stage and continuous
+       complementary levels; its handover follows a step within about 0.1 us.
+     - Bench ``settle`` at ss, -20 C and 85 C (row settling_time); bench ``comparator``.
+   * - 4. At ss the upper steering pairs sat 0.09 V out of saturation, the lower ones 0.05 V, m4 of the outer
+       negative squarer 0.08 V, and the comparator levels were clipped 60 mV under vdd.
+     - major
+     - The output mirror's gate lines are driven by followers, so the summing node and the dump sit a
+       follower vgs above them (0.96 to 1.13 V at ss); the steering tree is all lvt with a lifted upper
+       gate level. m4 of a squarer outside its segment is out of saturation, and the piece recovers within
+       the settling time.
+     - Bench ``headroom`` at every corner and at ff on 1.62 V; the crossings runs.
+   * - 5. The loop margin was inferred from the closed-loop damping by a second-order formula.
+     - minor
+     - Each follower loop is broken by a double injection, two ac runs, at x = -2.5 and +2.5: the input
+       mirror's gate line and the output mirror's two gate lines.
+     - Row loop_stability (bench ``stability``).
+   * - 6. The start-up kick acted only on a supply rising from 0 V.
+     - major
+     - The start-up senses a stopped core instead of a rising supply.
+     - Bench ``brownout`` (dip to 0.6 V for 10 us), printed at every corner in CI.
+   * - 7. A 1:1 output mirror matched to 0.2 to 0.4% carries 19 to 27 pF on its gate line, which settles
+       too slowly from a diode.
+     - blocker
+     - The gate line is driven by an NMOS follower with a 2.5 uA sink; the devices are 200 um2 each, set by
+       settling and stability, not yet by the matching target.
+     - Bench ``settle``; rows loop_stability and supply_power.
+   * - 8. While a steering pair is half-way the output blends two pieces; a diode-loaded pair made the
+       window 1.1 to 1.45 of x wide.
+     - major
+     - The comparator's second gain stage makes the 10 to 90% width 0.037 to 0.048 of x.
+     - Bench ``comparator`` at every corner; rows transfer_error_typical and _corners.
+   * - 9. A budget taken at fixed x cannot see a comparator offset, which moves the breakpoint.
+     - major
+     - ``design/mismatch.py`` gives each breakpoint's sigma in x from its copy and threshold and the error at
+       the breakpoint moved by 3 sigma. Not met: the comparator's input diodes alone give about 0.4 of x.
+     - ``python3 -m design.mismatch``; row transfer_error_mismatch (pending).
+   * - 10. A flat extraction of unit devices would multiply the simulated device count by about 3.6.
+     - major
+     - The drawn leaves are extracted by Magic and merged back bank by bank into the schematic's instances,
+       keeping Magic's capacitors, so each piece simulates with its schematic's devices.
+     - The whole run's time, stated beside the results table in the README.
+   * - 11. With the core drawn flat and listed in place of its children, no piece would exist extracted on
+       its own.
+     - major
+     - Each piece is a drawn leaf, listed in both configurations; the top stays a schematic level.
+     - Configuration copixeltanh_core (drc, lvs, pex, the layout fault); bench ``piece`` on the extracted
+       pieces.
+   * - 12. The square term was a tenth of 2 ib, so 1% of mismatch on i3, i4 or 2 ib became 11% of the
+       square.
+     - blocker
+     - The squarer works over |ix| up to 2.7 ib within its segment, the copies of i3 and i4 are banks of
+       the quad's own fingers, and the reference squarer supplies 2 ib from a matched quad in the same
+       common-centroid arrangement.
+     - Bench ``piece`` at every corner; ``python3 -m design.mismatch``; row transfer_error_mismatch.
