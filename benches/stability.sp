@@ -13,13 +13,15 @@ iref 0 iref 4u
 rref iref 0 100meg
 cref iref 0 1p
 
-* code 16 and the comparator disabled, as after calibration
-xt4 0 0 vdd vdd trim4 nc4 sky130_fd_sc_hd__conb_1
-xt3 0 0 vdd vdd nc3 trim3 sky130_fd_sc_hd__conb_1
-xt2 0 0 vdd vdd nc2 trim2 sky130_fd_sc_hd__conb_1
-xt1 0 0 vdd vdd nc1 trim1 sky130_fd_sc_hd__conb_1
-xt0 0 0 vdd vdd nc0 trim0 sky130_fd_sc_hd__conb_1
-xten 0 0 vdd vdd nce en sky130_fd_sc_hd__conb_1
+* trim code on pins; the control section finds it by an exhaustive sweep on the trim comparator, as the
+* calibration would, then disables the comparator
+.param b4=1 b3=0 b2=0 b1=0 b0=0 enable=1
+vt4 trim4 0 {b4*vdd}
+vt3 trim3 0 {b3*vdd}
+vt2 trim2 0 {b2*vdd}
+vt1 trim1 0 {b1*vdd}
+vt0 trim0 0 {b0*vdd}
+ven en 0 {enable*vdd}
 
 * bias and trim
 xbias vdd 0 vbp_raw vcp_raw bias
@@ -61,6 +63,42 @@ xcload ld 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 .control
 set num_threads=1
+
+* the highest code at which the comparator still asks for more current; ngspice starts a new plot at every
+* op, so the search keeps its state in variables
+set code = 0
+set k = 0
+repeat 32
+  let bit = floor($k/16) - 2*floor($k/32)
+  alterparam b4 = $&bit
+  let bit = floor($k/8) - 2*floor($k/16)
+  alterparam b3 = $&bit
+  let bit = floor($k/4) - 2*floor($k/8)
+  alterparam b2 = $&bit
+  let bit = floor($k/2) - 2*floor($k/4)
+  alterparam b1 = $&bit
+  let bit = $k - 2*floor($k/2)
+  alterparam b0 = $&bit
+  reset
+  op
+  if v(cmp) gt v(vdd)/2
+    set code = $k
+  end
+  let next = $k + 1
+  set k = "$&next"
+end
+let bit = floor($code/16) - 2*floor($code/32)
+alterparam b4 = $&bit
+let bit = floor($code/8) - 2*floor($code/16)
+alterparam b3 = $&bit
+let bit = floor($code/4) - 2*floor($code/8)
+alterparam b2 = $&bit
+let bit = floor($code/2) - 2*floor($code/4)
+alterparam b1 = $&bit
+let bit = $code - 2*floor($code/2)
+alterparam b0 = $&bit
+alterparam enable = 0
+setplot const
 let worst = 1000
 let worst_fc = 0
 set side = low
@@ -114,6 +152,8 @@ foreach bias -5u 5u
   set side = high
 end
 let phase_margin_deg = worst
+let code = $code
+print code
 let crossover_mhz = worst_fc
 print phase_margin_deg crossover_mhz
 .endc
