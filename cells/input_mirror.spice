@@ -16,8 +16,8 @@ xcc iin vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 3 pf with the 1 pf of the sou
 
 * gate-line follower
 xmf vdd iin gf vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for a low vgs, which keeps the pin under the standing source
-xfb1 nf vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 m=100 mult=100 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 4 ua
-xfb2 gf vcn nf vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=100 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
+xfb1 nf vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 m=80 mult=80 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 3.2 ua: the gate-line pole stays above the loop crossing at x = +2.5
+xfb2 gf vcn nf vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=80 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
 
 * cascode gate line
 xgb1 ng vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 m=25 mult=25 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 ua

@@ -16,7 +16,7 @@ xcc sum vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ about 3.2 pf: the loop crosse
 * dump side, a copy of the summing side at three times its width: the upper steering pairs see equal drain
 * voltages only if the dump sits at the voltage of the summing node at every corner
 xdd dump gd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 m=4 mult=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three times the w/l of xd1 for three times its current; short, since it needs no matching and a small gate keeps its loop fast
-xfd gdf dump vdd vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xf
+xfd gdf dump vdd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the current density of xf at its own bias, so the dump sits at the summing node's voltage
 xfdb gdf vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 m=19 mult=19 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.76 ua, enough for the small gate of xdd
 xcd dump vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ as xcc
 
