@@ -115,11 +115,18 @@ The law then holds to 0.1 to 0.25% of 2 uA over each segment at every corner.
 0.5 uA, which left m4 with 0.14 V against a vdsat of 0.19 V. The i4 diode and its copies are now units of
 1/2.
 
-**Step at x = 0 of 2.3 to 2.5% at ss and ff.** The sum i3 + i4 at ix = 0 moves by +2.2% (ff) and -1.4%
+**Step at x = 0 of 2.3 to 2.5% at ss and ff.** The sum i3 + i4 at ix = 0 moved by +2.2% (ff) and -1.4%
 (ss) of 2 ib against the typical corner, because the drain of m4 follows the supply through the i4 diode
-while m2 is a diode; the convex and concave pieces take that constant with opposite signs. It is not
-mended yet: an m4 cascode from a replica of g leaves no room for the i4 diode at ss unless its gate line is
-driven by a follower. The row breakpoint_step is pending with these figures.
+while m2 is a diode, and the convex and concave pieces take that constant with opposite signs. A cascode on
+m4 from a replica of g leaves no room for the i4 diode at ss. Each piece now has a reference squarer at
+ix = 0 with its own i4 diode, whose 2 a i4 (i3 = i4 there) takes the constant away with its corner
+movement; the step at x = 0 is 0.26% (ss) and 1.06% (ff) in the piece bench.
+
+**Slopes of the concave pieces 2% high.** The drains of m3 and m4 sit at different voltages, so the quad's
+sum i3 + i4 carries an odd part that adds slope to the concave pieces and takes it from the convex ones,
+by 0.014 of B in the inner pieces at every corner. The b copies were set from the piece bench (41 units in
+the inner positive piece, 42 units of l = 0.99 in the inner negative one, l = 1.07 in the outer positive
+one), and each c term again.
 
 **The dc sweep of the piece bench fell back to gmin stepping at every point**, and took minutes. The bench
 ramps the input slowly in a transient instead (1 ms). Its search for the trim code keeps its state in
@@ -139,6 +146,84 @@ x = +2.5, ff. 3.2 pF moves it to 1.2 to 1.5 MHz and 57 to 61 degrees at every co
 injection of the input loop at 1 A while it measured the output loop, which read 180 degrees at 1 Hz. Each
 injection is now switched off after its run.
 
+**3.6% glitch at the handover at x = 0.** The upper steering pairs drain into the summing node and the
+dump directly, and their l = 0.35 switches split by drain voltage while both conduct. With a plain lvt diode
+on the dump, the dump sat 0.1 V under the summing node at tt and 0.3 V over it at ff. The dump now has
+a copy of the summing side (a standard-vt device of three times the w/l behind its own follower at the
+same current density), so the two sit within 12 to 50 mV at every corner; the step at tt fell from 2.9% to
+0.7%.
+
+**Dump loop at 30 degrees.** A dump device of the summing device's length put 5 pF on its gate line. It is
+now 3/2 um fingers, since it needs no matching, and its loop has 75 to 85 degrees.
+
+**Settling 1.98 us at ss, 85 C.** A 5 pF summing-node capacitor slowed the output loop to 0.33 MHz at
+x = -2.5. The follower sink went from 1.5 to 2.5 uA, which lifts the gate-line pole, and the capacitor to
+3.2 pF; settling is 1.23 us and the margin 52 to 56 degrees.
+
+**Mean supply 63 uA at tt.** The second follower and the reference squarers added about 1.5 uA. The dump
+follower runs at 0.76 uA and the input follower at 3.2 uA instead of 4 uA; the mean is 62.1 uA (111.9 uW).
+
+**Stability judged at an untrimmed code.** At ff with the passives high the untrimmed master is 0.84 uA,
+so at code 16 the input device carried 0.04 uA at x = -2.5 and the input loop read 37 degrees. The bench now
+finds the code by an exhaustive sweep on the trim comparator, as the calibration would (57 degrees there).
+
+## Segment controller
+
+These notes come from the comparator and transfer benches on the schematic.
+
+**Second stage stuck at ff, 1.98 V.** The input level of the second gain stage followed vdd, and its tail
+rose above the output levels. The pair currents are now mirrored onto ground-referenced output stacks.
+
+**Lower steering switches out of saturation at x = 0.** At balance the upper gates pass their common level,
+0.13 V under the high level, which left the lower switches at -0.015 V (ss) and -0.028 V (ff at 1.62 V). The
+middle comparator's stacks stand 0.24 V higher (base_mid), and the piece nodes sit lower.
+
+**Dump cascode gate 30 mV low.** The half-current replica diode for vh had another length than the
+comparator's output diode. It is now one finger of the same device, and the error at tt fell from 1.92% to
+1.49%.
+
+**Switching points read with the ramp's lag.** The first comparator bench took one ramp direction and the
+untrimmed master. It now averages an up and a down ramp and scales x by the master current.
+
+## Bias start-up
+
+**Weak bleeder.** Eight pfets in series with their gates on ground started the bias in 10.6 us at ss. One
+pfet gated by the core's own node, fully on only while the core is stopped, replaced them.
+
+**Weak kick.** An nmos follower as the kick lifted the core's node only to about 1 V. An inverter and a pmos
+kick, as in the first start-up, replaced it.
+
+**Model checks at ss.** nfet_01v8 of w = 0.42 with l = 4 or 20, pfet_01v8 of l = 20 and pfet_01v8_hvt of
+l >= 8 stop with "Pclm is not positive". Those sizes are avoided.
+
+**Ringing in the start-up bench.** The raw probe rang by 1.3% at constant node voltages under the
+trapezoidal method; the bench uses gear, as the others do.
+
+## Layout
+
+**p-well of m2 unlabelled.** The li that ties the body to its ring stopped 5 nm short of the column at
+w = 0.42. It runs to mid-diffusion.
+
+**Implant spacing in KLayout.** The first tap strip sat 0.35 um from the ring's implant. No strip is placed
+before the first row next to a ring.
+
+**Junction areas inflated.** Magic gives a shorted dummy the whole diffusion of its net, taps included (43.6
+um2 on s), and the merge added it. Dummies are left out of the area sums.
+
+**Unlabelled unused port.** The inner pieces do not use vbn, which then had no label and failed LVS. An
+unused port gets a met3 pin.
+
+**Third odd bank.** The reference bias added a third odd count to the vbp bank of a piece. Odd twins get a
+strip of their own with alternating drains.
+
+**Capacitors between two squarers.** With two squarers a piece's inner nets couple to each other, which the
+merge refused. Such capacitors stay at the piece level, and each squarer instance gets its own subcircuit.
+
+**Pieces 390 um wide.** The two quads side by side raised the capacitance on s, g and out by 40 to 80%. Four
+nested rows, signal outside and reference inside, brought the width to 214 to 277 um.
+
+**Netlists differed between builds.** Magic writes its capacitors in no fixed order; the merge sorts them.
+
 ## Measurement
 
 **Crossings taken at the wrong level.** The comparator outputs swing to the gate level, not to vdd, and
@@ -147,10 +232,11 @@ the middle of its own swing and reads the error 5 us before and 10 us after each
 
 ## Still failing
 
-The corners are not met yet: at ss the piece nodes and the summing node leave too little room for the
-steering pairs, which leave saturation by up to 0.09 V, and M4 of the outer negative squarer leaves it by
-0.08 V at x = +2.5 (bench headroom, ss, schematic; error 5.9%, step 7.1%). The comparator outputs reach
-1.56 V there, 60 mV under vdd, so the gate level is set by the compliance of the unit sources and not by
-the diode stacks (transfer, ss, schematic), and at ff the trim search lands at code 9 with errors of 11%
-(runs `signoff sim transfer --corner ss|ff`, schematic). Settling takes 2.35 us at tt, because the
-handover of the comparators takes about 1 us. These rows are on the pending list.
+**Mismatch.** Every mismatch sample misses the 5% limit: 16.3 to 20.1% of 2 uA over four samples at tt
+(`signoff sim signoff/copixeltanh.toml transfer --corner tt --samples 4 --schematic`), against 10.1 to 35.1%
+for the first cut. `python3 -m design.mismatch` gives a total sigma of 10 to 12% of 2 uA near x = 0 and
++1.2 at tt, led by the small input-mirror units behind the b and squarer copies (7.1 and 4.6%), the
+standing current (3.5%) and the i4 copies and folds (2.6 to 2.9%), and a sigma of 0.14 to 0.29 of x for the
+breakpoints from the controller copies and thresholds alone. The samples show the breakpoints moved by up
+to 0.7 of x, which the comparators' input diodes and pairs (about 0.4 of x, estimated from their areas)
+explain. The row stays pending; this is the second recorded attempt, the first cut being the first.
