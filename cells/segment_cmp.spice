@@ -36,19 +36,4 @@ xqr rq base vss sky130_fd_pr__res_high_po_0p35 l=1100 $ 1.1 mohm: 0.26 v over ba
 xbs qb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ see xqs
 xbd qb qb rb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=2 mult=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ see xqd
 xbr rb base vss sky130_fd_pr__res_high_po_0p35 l=1100 $ see xqr
-
-* estimated wire loads
-cw1 c vss 10f
-cw2 q vss 10f
-cw3 qb vss 10f
-cw4 t vss 2f
-cw5 nt vss 2f
-cw6 d1 vss 2f
-cw7 o1 vss 2f
-cw8 s1 vss 2f
-cw9 s2 vss 2f
-cw12 e3 vss 2f
-cw13 e4 vss 2f
-cw10 rq vss 2f
-cw11 rb vss 2f
 .ends segment_cmp

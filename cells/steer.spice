@@ -32,20 +32,4 @@ xhr rh base_mid vss sky130_fd_pr__res_high_po_0p35 l=2200 $ twice the comparator
 * levels under the comparator output stacks: 0.96 ua in all, 0.4 ua of it from base_mid
 xbase base vss vss sky130_fd_pr__res_high_po_0p35 l=320 $ 320 kohm: base near 0.31 v, so a high level puts the piece nodes near 0.5 v
 xlift base_mid base vss sky130_fd_pr__res_high_po_0p35 l=600 $ 600 kohm: the upper gates 0.24 v above the lower ones, which leaves the lower switches their vds while the upper gates pass their common level
-
-* estimated wire loads
-cw1 nl vss 2f
-cw2 nr vss 2f
-cw3 ndl vss 2f
-cw4 ndr vss 2f
-cw5 sum vss 10f
-cw6 dump vss 10f
-cw7 p0 vss 10f
-cw8 p1 vss 10f
-cw9 p2 vss 10f
-cw10 p3 vss 10f
-cw11 vh vss 2f
-cw12 rh vss 2f
-cw13 base vss 10f
-cw14 base_mid vss 10f
 .ends steer

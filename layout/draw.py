@@ -5,7 +5,7 @@ import pathlib
 
 import gdstk
 
-from kit import Canvas, Router, Strip, alternate, island, row, snap, tap_ring, CONTACT, CONTACT_PITCH, \
+from kit import Canvas, Meander, Router, Strip, alternate, island, row, snap, tap_ring, CONTACT, CONTACT_PITCH, \
     DNWELL_RING, IMPLANT, SPINE, SPINE_PITCH, TAP, spread, um
 from netlist import subcircuit
 
@@ -124,17 +124,20 @@ WELL_EDGE = INTERIOR + TAP + 100 + DNWELL_RING + SUBSTRATE_RING_GAP + TAP   # qu
 
 
 def schematic(cell):
-    """Ports, devices and subcircuit instances of cells/CELL.spice: devices as {name: (drain, gate, source, model,
-    w, l, m)} with sizes in nm, instances as {name: (master, nodes)} in the order of the file."""
+    """Ports, devices, subcircuit instances and resistors of cells/CELL.spice: devices as {name: (drain, gate,
+    source, model, w, l, m)} with sizes in nm, instances as {name: (master, nodes)} in the order of the file,
+    resistors as {name: (a, b, body, model, l)}."""
     _, ports, devices, _ = subcircuit(pathlib.Path(f"cells/{cell}.spice").read_text(), cell)
-    table, instances = {}, {}
+    table, instances, resistors = {}, {}, {}
     for name, nodes, model, params in devices:
-        if model.startswith("sky130_fd_pr__"):
+        if model.startswith("sky130_fd_pr__res_"):
+            resistors[name] = (*nodes, model, round(float(params["l"]) * 1000))
+        elif model.startswith("sky130_fd_pr__"):
             size = [round(float(params[key]) * 1000) for key in ("w", "l")]
             table[name] = (nodes[0], nodes[1], nodes[2], model, *size, int(params.get("m", 1)))
         else:
             instances[name] = (model, nodes)
-    return ports, table, instances
+    return ports, table, instances, resistors
 
 
 def twins(table, alias):
@@ -280,7 +283,7 @@ def tap_strip(canvas, x0, x1, y, kind):
 
 
 def piece(cell):
-    ports, table, instances = schematic(cell)
+    ports, table, instances, _ = schematic(cell)
     canvas = Canvas(cell)
     router = Router(canvas)
     rails = {"vss", "vdd"}
@@ -364,7 +367,118 @@ def piece(cell):
     return canvas.cell
 
 
-LEAVES = ("piece_outer_neg", "piece_inner_neg", "piece_inner_pos", "piece_outer_pos")
+def chain(table, start, fingers):
+    """One strip of the named fingers from the left, each sharing its left column with the finger before it;
+    start is the net of the first column."""
+    columns, lengths, gates = [start], [], []
+    widths = set()
+    for name in fingers:
+        drain, gate, source, model, w, l, _ = table[name]
+        if columns[-1] not in (drain, source):
+            raise ValueError(f"{name} does not reach column {columns[-1]}")
+        columns.append(source if columns[-1] == drain else drain)
+        lengths.append(l)
+        gates.append(gate)
+        widths.add(w)
+    if len(widths) > 1:
+        raise ValueError(f"fingers of more than one width in one strip: {fingers}")
+    polarity = "n" if "nfet" in table[fingers[0]][3] else "p"
+    return Strip(polarity, True, widths.pop(), lengths, columns, gates)
+
+
+# leaves of plain devices: nfets and resistors in the substrate, pfets in an n-well above them. A chain is one
+# strip of fingers from the net of its first column, a bank the mirror devices on one rail, a meander a
+# resistor in that many legs
+SEGMENT_CMP = {
+    "n": [
+        ("chain", "d1", "xm1 xm2"),
+        ("chain", "e3", "xm3 xm4"),
+        ("chain", "rq", "xqd xqd"),
+        ("chain", "rb", "xbd xbd"),
+        ("cascode", "xt2"),
+        ("bank", "xt1 xs1 xs2"),
+    ],
+    "r": [("meander", "xqr", 56), ("meander", "xbr", 56)],
+    "p": [
+        ("chain", "vdd", "xdc xdc xdt xdt xdt xdt xdc xdc"),
+        ("chain", "d1", "xl1 xl2"),
+        ("chain", "q", "xmq xe4"),
+        ("chain", "e3", "xe3 xmb"),
+        ("chain", "q", "xqs xbs"),
+    ],
+}
+
+# the lower pairs of a side share the drain column on nl or nr, the upper pairs of both sides the one on sum
+STEER = {
+    "n": [
+        ("chain", "ndl", "xb0 xa0 xa1 xb1"),
+        ("chain", "dump", "xbl xal xar xbr"),
+        ("chain", "ndr", "xb2 xa2 xa3 xb3"),
+        ("chain", "ndl", "xcl xcr"),
+        ("chain", "rh", "xhd"),
+    ],
+    "r": [("meander", "xhr", 72), ("meander", "xlift", 20), ("meander", "xbase", 10)],
+    "p": [("bank", "xhs")],
+}
+
+WELL_GAP = 1000         # substrate rows to the n-well, and the n-well to the substrate ring
+NWELL_TAP = 200         # n-well beyond its n-tap ring
+
+
+def leaf(cell, plan):
+    ports, table, _, resistors = schematic(cell)
+    canvas = Canvas(cell)
+    router = Router(canvas)
+    width = ROW_WIDTH
+
+    def strips_of(spec, rail):
+        kind, *args = spec
+        if kind == "chain":
+            return [chain(table, args[0], args[1].split())]
+        if kind == "bank":
+            return bank_strips(args[0].split(), table, rail, width)
+        if kind == "cascode":
+            return cascode_strips(args[0], table, width)
+        a, b, _, _, l = resistors[args[0]]
+        return [Meander((a, b), l, args[1])]
+
+    groups = {kind: [strip for spec in plan[kind] for strip in strips_of(spec, "vdd" if kind == "p" else "vss")]
+              for kind in ("n", "r", "p")}
+
+    # nfets, then the resistors, in the substrate
+    content_x = TAP + WELL_GAP + NWELL_TAP + TAP + INTERIOR
+    n_top, n_taps = stack(canvas, router, content_x, TAP + RING_INSET, pack(groups["n"], width), False)
+    r_top = n_top
+    for strips in pack(groups["r"], width):
+        terminals, box = row(canvas, content_x, r_top + ROW_GAP, strips)
+        r_top = router.channel(terminals, box[3] + CHANNEL_GAP).top
+
+    # pfets in an n-well with its n-tap ring on vdd
+    well_y = r_top + WELL_GAP
+    ntap_y = well_y + NWELL_TAP
+    p_top, p_taps = stack(canvas, router, content_x, ntap_y + TAP + INTERIOR, pack(groups["p"], width), False)
+
+    # spines right of everything, then the rings around them
+    content = canvas.cell.bounding_box()
+    right = router.plan(round(content[1][0] * 1000) + 1000, ring_nets=("vdd", "vss"))
+    ntap = (content_x - INTERIOR - TAP, ntap_y, right + INTERIOR + TAP, p_top + INTERIOR + TAP)
+    tap_ring(canvas, *ntap, "n", metal=True)
+    for y in p_taps:
+        tap_strip(canvas, ntap[0], ntap[2], y, "n")
+    well = (ntap[0] - NWELL_TAP, well_y, ntap[2] + NWELL_TAP, ntap[3] + NWELL_TAP)
+    canvas.rect("nwell", *well)
+    x1, y1 = well[2] + WELL_GAP + TAP, well[3] + WELL_GAP + TAP
+    tap_ring(canvas, 0, 0, x1, y1, "p", metal=True)
+    for y in n_taps:
+        tap_strip(canvas, 0, x1, y, "p")
+    router.ring_taps["vss"] = [TAP // 2]
+    router.ring_taps["vdd"] = [ntap_y + TAP // 2]
+    router.draw(ports)
+    return canvas.cell
+
+
+LEAVES = ("piece_outer_neg", "piece_inner_neg", "piece_inner_pos", "piece_outer_pos", "segment_cmp", "steer")
+PLANS = {"segment_cmp": SEGMENT_CMP, "steer": STEER}
 
 
 def main():
@@ -376,7 +490,7 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     for name in args.cells:
         library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(piece(name))
+        library.add(leaf(name, PLANS[name]) if name in PLANS else piece(name))
         library.write_gds(out / f"{name}.gds")
 
 

@@ -11,6 +11,8 @@ LAYER = {
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),
+    "polyres": (66, 13),
+    "rpm": (86, 20),
     "licon": (66, 44),
     "npc": (95, 20),
     "nsdm": (93, 44),
@@ -440,3 +442,75 @@ def island(canvas, x0, y0, strips, body):
         if terminal.net == body and terminal.y < diffusion + max(strip.w for strip in strips):
             canvas.rect("li", terminal.x - 85, ring_y0 + 60, terminal.x + 85, diffusion + strips[0].w // 2)
     return terminals, (x0, y0, ring_x1 + PTAP_NWELL, ring_y1 + PTAP_NWELL)
+
+
+# res_high_po_0p35 as the kit's cell draws it (nm)
+RES_W = 350
+RES_PITCH = 830          # leg to leg: poly resistor to its own unmarked head at 480 nm
+RES_HEAD = 2080          # end of the body to the end of the poly: the 0.19 x 2 um contact slot and its 80 nm
+RES_SLOT = (190, 2000)
+RES_PSDM = 110
+RES_NPC = 95
+RES_RPM = (460, 200)
+RES_BEND = 350           # length that Magic takes off for every bend
+RES_MARGIN = 220         # beyond the rpm on both sides, so that with STRIP_GAP marker to marker is 840 nm
+
+
+class Meander:
+    """A res_high_po_0p35 bent into legs of equal height, both heads at the top, so both terminals rise to the
+    channel above. Legs and bends are set so that Magic's length of the body is l; lower the leg count to make
+    it taller."""
+
+    def __init__(self, ends, l, legs):
+        assert legs % 2 == 0 and legs >= 2, legs
+        self.ends = ends
+        self.l = l
+        self.legs = legs
+        bends = legs - 1
+        # body along its centre: the two end legs run from the head to the middle of a bend, the inner ones from
+        # bend to bend, and every bend is one pitch across
+        straight = l + RES_BEND * bends - RES_PITCH * bends
+        inner = legs - 2
+        # 2 (h - RES_HEAD - RES_W / 2) + inner (h - RES_W) = straight
+        height = (straight + 2 * RES_HEAD + RES_W + inner * RES_W) / legs
+        self.height = snap(round(height))
+        self.w = RES_W
+
+    def size(self):
+        width = (self.legs - 1) * RES_PITCH + RES_W
+        side = RES_RPM[0] + RES_MARGIN
+        return width + 2 * side, self.height + 2 * RES_RPM[1], (side, RES_RPM[1])
+
+    def draw(self, canvas, x0, y0):
+        top = y0 + self.height
+        lefts = [x0 + i * RES_PITCH for i in range(self.legs)]
+        right = lefts[-1] + RES_W
+        for x in lefts:
+            canvas.rect("poly", x, y0, x + RES_W, top)
+        body = []
+        for i in range(self.legs - 1):
+            y = y0 if i % 2 == 0 else top - RES_W
+            canvas.rect("poly", lefts[i], y, lefts[i + 1] + RES_W, y + RES_W)
+            body.append((lefts[i], y, lefts[i + 1] + RES_W, y + RES_W))
+        for i, x in enumerate(lefts):
+            end = top - RES_HEAD if i in (0, self.legs - 1) else top
+            body.append((x, y0, x + RES_W, end))
+        for box in body:
+            canvas.rect("polyres", *box)
+
+        terminals = []
+        for net, x in zip(self.ends, (lefts[0], lefts[-1])):
+            cx = x + RES_W // 2
+            slot = (top - 80 - RES_SLOT[1], top - 80)
+            canvas.rect("licon", cx - RES_SLOT[0] // 2, slot[0], cx + RES_SLOT[0] // 2, slot[1])
+            canvas.rect("li", x, slot[0] - 80, x + RES_W, top)
+            cuts = spread(slot[0], slot[1], CONTACT, 360)
+            for cut in cuts:
+                canvas.rect("mcon", cx - 85, cut, cx + 85, cut + CONTACT)
+            terminals.append(Terminal(net, cx, cuts[0]))
+
+        canvas.rect("psdm", x0 - RES_PSDM, y0 - RES_PSDM, right + RES_PSDM, top + RES_PSDM)
+        canvas.rect("npc", x0 - RES_NPC, y0 - RES_NPC, right + RES_NPC, top + RES_NPC)
+        canvas.rect("rpm", x0 - RES_RPM[0], y0 - RES_RPM[1], right + RES_RPM[0], top + RES_RPM[1])
+        side = RES_RPM[0] + RES_MARGIN
+        return terminals, (x0 - side, y0 - RES_RPM[1], right + side, top + RES_RPM[1])

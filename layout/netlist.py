@@ -14,6 +14,7 @@ import pathlib
 import sys
 
 TOLERANCE = 1e-3
+RESISTOR_TOLERANCE = 1e-3
 
 
 class NetlistError(Exception):
@@ -100,14 +101,45 @@ def flatten(schematic_text, cell, library_text):
     return ports, flat, instances
 
 
+def is_resistor(model):
+    return model.startswith(KIT + "res_")
+
+
+def resistors(schematic, extracted):
+    """The schematic's resistors, each matched to one drawn resistor on the same nets. A drawn resistor keeps the
+    schematic's length, since the length that Magic reads along a bent body is only checked against it."""
+    wanted = [device for device in schematic if is_resistor(device[2])]
+    found = [device for device in extracted if is_resistor(device[2])]
+    if len(found) != len(wanted):
+        raise NetlistError(f"{len(found)} resistors drawn, {len(wanted)} in the schematic")
+    left = list(wanted)
+    for name, nodes, model, params in found:
+        a, b, bulk = nodes
+        if "#" in "".join(nodes):
+            raise NetlistError(f"{name} touches an unlabelled net: {nodes}")
+        match = next((device for device in left if device[2] == model and device[1][2] == bulk
+                      and sorted(device[1][:2]) == sorted((a, b))), None)
+        if match is None:
+            raise NetlistError(f"{name} {' '.join(nodes)} {model} is in no schematic instance")
+        drawn, meant = number(params["l"]), number(match[3]["l"])
+        if abs(drawn - meant) > RESISTOR_TOLERANCE * meant:
+            raise NetlistError(f"{match[0]}: l={drawn:g} drawn, l={meant:g} in the schematic")
+        left.remove(match)
+    return wanted
+
+
 def merge(schematic_text, extracted_text, cell, library_text=""):
     ports, flat, instances = flatten(schematic_text, cell, library_text)
     schematic = [(f"{owner}/{name}" if owner else name, nodes, model, params)
                  for owner, name, nodes, model, params in flat]
-    owners = [owner for owner, *_ in flat]
+    resistor_owners = {f"{owner}/{name}" if owner else name: owner for owner, name, _, _, _ in flat}
     _, found_ports, extracted, capacitors = subcircuit(extracted_text)
     if sorted(found_ports) != sorted(ports):
         raise NetlistError(f"ports differ: schematic {ports}, layout {found_ports}")
+    kept_resistors = resistors(schematic, extracted)
+    schematic = [device for device in schematic if not is_resistor(device[2])]
+    owners = [owner for owner, _, _, model, _ in flat if not is_resistor(model)]
+    extracted = [device for device in extracted if not is_resistor(device[2])]
 
     # diffusion of every net, whatever device Magic gave it to; a shorted dummy is left out, since Magic gives it
     # the whole of its net, taps of the same implant included
@@ -172,6 +204,9 @@ def merge(schematic_text, extracted_text, cell, library_text=""):
         sizes = " ".join(f"{key}={value}" for key, value in kept.items())
         body.setdefault(owner, []).append((instance.split("/")[-1], [drain, gate, source, bulk],
                                            f"{master} {sizes} {junction}"))
+    for instance, nodes, model, values in kept_resistors:
+        sizes = " ".join(f"{key}={value}" for key, value in values.items())
+        body.setdefault(resistor_owners[instance], []).append((instance.split("/")[-1], nodes, f"{model} {sizes}"))
     for i, ((net, bulk, model, w, l), count) in enumerate(sorted(dummies.items())):
         n = (net, model)
         junction = (f"ad={area[n] / share[n]:.6g} as={area[n] / share[n]:.6g} "

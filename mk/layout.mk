@@ -1,4 +1,4 @@
-LAYOUT_CELLS := piece_outer_neg piece_inner_neg piece_inner_pos piece_outer_pos
+LAYOUT_CELLS := piece_outer_neg piece_inner_neg piece_inner_pos piece_outer_pos segment_cmp steer
 LAYOUT_GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 LAYOUT_NETLISTS := $(LAYOUT_CELLS:%=build/netlists/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
