@@ -367,7 +367,7 @@ def piece(cell):
     return canvas.cell
 
 
-def chain(table, start, fingers):
+def chain(table, start, fingers, dummies=1):
     """One strip of the named fingers from the left, each sharing its left column with the finger before it;
     start is the net of the first column."""
     columns, lengths, gates = [start], [], []
@@ -383,42 +383,44 @@ def chain(table, start, fingers):
     if len(widths) > 1:
         raise ValueError(f"fingers of more than one width in one strip: {fingers}")
     polarity = "n" if "nfet" in table[fingers[0]][3] else "p"
-    return Strip(polarity, True, widths.pop(), lengths, columns, gates)
+    return Strip(polarity, True, widths.pop(), lengths, columns, gates, dummies)
 
 
-# leaves of plain devices: nfets and resistors in the substrate, pfets in an n-well above them. A chain is one
-# strip of fingers from the net of its first column, a bank the mirror devices on one rail, a meander a
-# resistor in that many legs
+# leaves of plain devices: resistors, then nfets, in the substrate, and pfets in an n-well above them. Each group
+# is a list of rows, each packed to the leaf's width; a chain is one strip of fingers from the net of its first
+# column, a bank the mirror devices on one rail, a meander a resistor in that many legs. The comparator's
+# signal path sits next to the n-well with its loads above it, so that its high-impedance nets stay short; the
+# loads and the output mirrors go without dummies, which would load those nets with their gates
 SEGMENT_CMP = {
+    "width": 70000,
+    "r": [[("meander", "xqr", 40), ("meander", "xbr", 40)]],
     "n": [
-        ("chain", "d1", "xm1 xm2"),
-        ("chain", "e3", "xm3 xm4"),
-        ("chain", "rq", "xqd xqd"),
-        ("chain", "rb", "xbd xbd"),
-        ("cascode", "xt2"),
-        ("bank", "xt1 xs1 xs2"),
+        [("bank", "xt1 xs1 xs2")],
+        [("cascode", "xt2")],
+        [("chain", "d1", "xm1 xm2"), ("chain", "e3", "xm3 xm4"), ("chain", "rq", "xqd xqd"),
+         ("chain", "rb", "xbd xbd")],
     ],
-    "r": [("meander", "xqr", 56), ("meander", "xbr", 56)],
-    "p": [
+    "p": [[
+        ("chain", "d1", "xl1 xl2", 0),
+        ("chain", "q", "xmq xe4", 0),
+        ("chain", "e3", "xe3 xmb", 0),
+        ("chain", "q", "xqs xbs", 0),
         ("chain", "vdd", "xdc xdc xdt xdt xdt xdt xdc xdc"),
-        ("chain", "d1", "xl1 xl2"),
-        ("chain", "q", "xmq xe4"),
-        ("chain", "e3", "xe3 xmb"),
-        ("chain", "q", "xqs xbs"),
-    ],
+    ]],
 }
 
 # the lower pairs of a side share the drain column on nl or nr, the upper pairs of both sides the one on sum
 STEER = {
-    "n": [
+    "width": 100000,
+    "r": [[("meander", "xhr", 72), ("meander", "xlift", 20), ("meander", "xbase", 10)]],
+    "n": [[
         ("chain", "ndl", "xb0 xa0 xa1 xb1"),
         ("chain", "dump", "xbl xal xar xbr"),
         ("chain", "ndr", "xb2 xa2 xa3 xb3"),
         ("chain", "ndl", "xcl xcr"),
         ("chain", "rh", "xhd"),
-    ],
-    "r": [("meander", "xhr", 72), ("meander", "xlift", 20), ("meander", "xbase", 10)],
-    "p": [("bank", "xhs")],
+    ]],
+    "p": [[("bank", "xhs")]],
 }
 
 WELL_GAP = 1000         # substrate rows to the n-well, and the n-well to the substrate ring
@@ -429,12 +431,12 @@ def leaf(cell, plan):
     ports, table, _, resistors = schematic(cell)
     canvas = Canvas(cell)
     router = Router(canvas)
-    width = ROW_WIDTH
+    width = plan["width"]
 
     def strips_of(spec, rail):
         kind, *args = spec
         if kind == "chain":
-            return [chain(table, args[0], args[1].split())]
+            return [chain(table, args[0], args[1].split(), *args[2:])]
         if kind == "bank":
             return bank_strips(args[0].split(), table, rail, width)
         if kind == "cascode":
@@ -442,25 +444,27 @@ def leaf(cell, plan):
         a, b, _, _, l = resistors[args[0]]
         return [Meander((a, b), l, args[1])]
 
-    groups = {kind: [strip for spec in plan[kind] for strip in strips_of(spec, "vdd" if kind == "p" else "vss")]
-              for kind in ("n", "r", "p")}
+    def rows_of(kind):
+        rail = "vdd" if kind == "p" else "vss"
+        return [found for group in plan[kind]
+                for found in pack([strip for spec in group for strip in strips_of(spec, rail)], width)]
 
-    # nfets, then the resistors, in the substrate
+    # resistors, then nfets with a tap strip below their first row, in the substrate
     content_x = TAP + WELL_GAP + NWELL_TAP + TAP + INTERIOR
-    n_top, n_taps = stack(canvas, router, content_x, TAP + RING_INSET, pack(groups["n"], width), False)
-    r_top = n_top
-    for strips in pack(groups["r"], width):
-        terminals, box = row(canvas, content_x, r_top + ROW_GAP, strips)
-        r_top = router.channel(terminals, box[3] + CHANNEL_GAP).top
+    y = TAP + RING_INSET
+    for strips in rows_of("r"):
+        terminals, box = row(canvas, content_x, y, strips)
+        y = router.channel(terminals, box[3] + CHANNEL_GAP).top + ROW_GAP
+    n_top, n_taps = stack(canvas, router, content_x, y, rows_of("n"), y > TAP + RING_INSET)
 
     # pfets in an n-well with its n-tap ring on vdd
-    well_y = r_top + WELL_GAP
+    well_y = n_top + WELL_GAP
     ntap_y = well_y + NWELL_TAP
-    p_top, p_taps = stack(canvas, router, content_x, ntap_y + TAP + INTERIOR, pack(groups["p"], width), False)
+    p_top, p_taps = stack(canvas, router, content_x, ntap_y + TAP + INTERIOR, rows_of("p"), False)
 
-    # spines right of everything, then the rings around them
+    # each spine just right of its net's last terminal, so that the short rows keep short tracks; then the rings
     content = canvas.cell.bounding_box()
-    right = router.plan(round(content[1][0] * 1000) + 1000, ring_nets=("vdd", "vss"))
+    right = max(router.plan(content_x, ring_nets=("vdd", "vss")), round(content[1][0] * 1000) + 1000)
     ntap = (content_x - INTERIOR - TAP, ntap_y, right + INTERIOR + TAP, p_top + INTERIOR + TAP)
     tap_ring(canvas, *ntap, "n", metal=True)
     for y in p_taps:
