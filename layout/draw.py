@@ -405,6 +405,7 @@ SEGMENT_CMP = {
         ("chain", "q", "xmq xe4", 0),
         ("chain", "e3", "xe3 xmb", 0),
         ("chain", "q", "xqs xbs", 0),
+    ], [
         ("chain", "vdd", "xdc xdc xdt xdt xdt xdt xdc xdc"),
     ]],
 }
