@@ -82,3 +82,58 @@ def test_the_second_gate_net_is_contacted_below():
     assert stubs["g"].y > 1000 and stubs["h"].y < 0
     assert stubs["h"].x - stubs["g"].x == kit.STUB_PITCH
     assert box[1] == -kit.POLY_FOOT and strip.size()[0] == box[2] - box[0]
+
+
+N = "sky130_fd_pr__nfet_01v8_lvt"
+
+
+def test_a_chain_shares_each_column_with_the_finger_before():
+    table = {
+        "xl1": ("d1", "d1", "vdd", P, 500, 4000, 1),
+        "xl2": ("o1", "d1", "vdd", P, 500, 4000, 1),
+    }
+    strip = draw.chain(table, "d1", ["xl1", "xl2"])
+    assert strip.columns == ["d1", "vdd", "o1"]
+    assert strip.gate_nets == ["d1", "d1"] and strip.polarity == "p"
+    assert draw.chain(table, "o1", ["xl2", "xl1"]).columns == ["o1", "vdd", "d1"]
+
+
+def test_diodes_in_a_chain_sit_common_centroid():
+    table = {
+        "xdc": ("c", "c", "vdd", P, 1000, 2000, 4),
+        "xdt": ("t", "t", "vdd", P, 1000, 2000, 4),
+    }
+    strip = draw.chain(table, "vdd", "xdc xdc xdt xdt xdt xdt xdc xdc".split())
+    count, gates = fingers(strip, "vdd")
+    assert count == {"c": 4, "t": 4} and gates == {"c": {"c"}, "t": {"t"}}
+    centre = lambda net: sum(j for j, gate in enumerate(strip.gate_nets) if gate == net) / 4
+    assert centre("c") == centre("t") == 3.5
+
+
+def test_a_chain_that_breaks_or_mixes_widths_fails():
+    table = {
+        "xm1": ("d1", "c", "s1", N, 1000, 1000, 1),
+        "xm3": ("e3", "o1", "s2", N, 1000, 500, 1),
+        "xs1": ("s1", "vbn", "vss", N, 500, 16000, 4),
+    }
+    with pytest.raises(ValueError, match="does not reach"):
+        draw.chain(table, "d1", ["xm1", "xm3"])
+    with pytest.raises(ValueError, match="more than one width"):
+        draw.chain(table, "d1", ["xm1", "xs1"])
+
+
+def test_a_meander_is_as_long_as_magic_reads_it():
+    # Magic read l=99.99 um from this meander of eight legs 12.905 um high, and 1099.91 um from 40 legs 27.475 um high
+    assert kit.Meander(("a", "b"), 100000, 8).height == 12905
+    assert kit.Meander(("a", "b"), 1100000, 40).height == 27475
+    canvas = kit.Canvas("probe")
+    terminals, box = kit.Meander(("a", "b"), 100000, 8).draw(canvas, 0, 0)
+    assert [t.net for t in terminals] == ["a", "b"]
+    assert terminals[1].x - terminals[0].x == 7 * kit.RES_PITCH
+    assert all(t.y > 12905 - kit.RES_HEAD for t in terminals)
+    assert box[2] - box[0] == kit.Meander(("a", "b"), 100000, 8).size()[0]
+
+
+def test_a_meander_with_its_heads_apart_fails():
+    with pytest.raises(AssertionError):
+        kit.Meander(("a", "b"), 100000, 7)

@@ -143,3 +143,35 @@ def test_the_order_of_magics_capacitors_does_not_matter():
     shuffled = head + "\n".join(capacitors[2::-1] + capacitors[3:]) + "\n"
     assert shuffled != TWIN_MAGIC
     assert netlist.merge(TWIN, shuffled, "twin", TWIN) == netlist.merge(TWIN, TWIN_MAGIC, "twin", TWIN)
+
+
+LEVEL = (CASES / "level.spice").read_text()
+LEVEL_MAGIC = (CASES / "level_magic.spice").read_text()
+
+
+def test_a_bent_resistor_keeps_the_schematic_length():
+    merged = devices(netlist.merge(LEVEL, LEVEL_MAGIC, "level"))
+    assert merged["xr"][1:5] == ["r", "base", "vss", "sky130_fd_pr__res_high_po_0p35"]
+    assert params(merged["xr"]) == {"l": "1100"}
+    assert params(merged["xd"])["w"] == "0.42"
+    values = sorted(float(words[3]) for name, words in merged.items() if name.startswith("cw"))
+    assert values == pytest.approx([0.5e-15, 2e-15])
+
+
+def test_a_resistor_with_its_ends_swapped_still_matches():
+    swapped = LEVEL_MAGIC.replace("X1 r base vss", "X1 base r vss")
+    assert netlist.merge(LEVEL, swapped, "level") == netlist.merge(LEVEL, LEVEL_MAGIC, "level")
+
+
+@pytest.mark.parametrize("broken, says, error", [
+    ("X1 r base vss", "X1 r q vss", "no schematic instance"),
+    ("X1 r base vss", "X1 r base vdd", "no schematic instance"),
+    ("l=1.09975k", "l=550", "l=550 drawn, l=1100"),
+    ("l=1.09975k", "l=2.2k", "l=2200 drawn, l=1100"),
+    ("X1 r base vss", "X1 r a_5_5# vss", "unlabelled"),
+    ("X1 r base vss sky130_fd_pr__res_high_po_0p35 l=1.09975k\n", "", "0 resistors drawn, 1 in the schematic"),
+])
+def test_a_resistor_on_other_nets_or_of_another_length_fails(broken, says, error):
+    assert broken in LEVEL_MAGIC
+    with pytest.raises(netlist.NetlistError, match=error):
+        netlist.merge(LEVEL, LEVEL_MAGIC.replace(broken, says), "level")
