@@ -23,5 +23,5 @@ build/netlists/%.spice: build/gds/%.gds cells/%.spice cells/squarer.spice layout
 
 comma := ,
 layout-png: layout
-	klayout -zz -r tools/plot_layout.py -rd gds=$(subst $() ,$(comma),$(LAYOUT_GDS)) -rd out=doc/pieces_layout.png \
-		-rd width=700
+	klayout -zz -r tools/plot_layout.py -rd gds=$(subst $() ,$(comma),$(LAYOUT_GDS)) -rd out=doc/core_layout.png \
+		-rd width=900 -rd columns=3

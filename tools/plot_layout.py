@@ -1,10 +1,10 @@
-# klayout -zz -r tools/plot_layout.py -rd gds=a.gds,b.gds,c.gds,d.gds -rd out=doc/pieces_layout.png -rd width=700
+# klayout -zz -r tools/plot_layout.py -rd gds=a.gds,b.gds,c.gds -rd out=doc/core_layout.png -rd width=700
 import os
 
 import pya
 
 files = globals().get("gds", "build/gds/piece_outer_neg.gds").split(",")
-out = globals().get("out", "doc/pieces_layout.png")
+out = globals().get("out", "doc/core_layout.png")
 width = int(globals().get("width", "1200"))
 columns = int(globals().get("columns", "2"))
 layers = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
