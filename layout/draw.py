@@ -5,7 +5,7 @@ import pathlib
 
 import gdstk
 
-from kit import Canvas, Router, Strip, alternate, island, row, snap, tap_ring, CONTACT, CONTACT_PITCH, \
+from kit import Canvas, Meander, Router, Strip, alternate, island, row, snap, tap_ring, CONTACT, CONTACT_PITCH, \
     DNWELL_RING, IMPLANT, SPINE, SPINE_PITCH, TAP, spread, um
 from netlist import subcircuit
 
@@ -124,17 +124,20 @@ WELL_EDGE = INTERIOR + TAP + 100 + DNWELL_RING + SUBSTRATE_RING_GAP + TAP   # qu
 
 
 def schematic(cell):
-    """Ports, devices and subcircuit instances of cells/CELL.spice: devices as {name: (drain, gate, source, model,
-    w, l, m)} with sizes in nm, instances as {name: (master, nodes)} in the order of the file."""
+    """Ports, devices, subcircuit instances and resistors of cells/CELL.spice: devices as {name: (drain, gate,
+    source, model, w, l, m)} with sizes in nm, instances as {name: (master, nodes)} in the order of the file,
+    resistors as {name: (a, b, body, model, l)}."""
     _, ports, devices, _ = subcircuit(pathlib.Path(f"cells/{cell}.spice").read_text(), cell)
-    table, instances = {}, {}
+    table, instances, resistors = {}, {}, {}
     for name, nodes, model, params in devices:
-        if model.startswith("sky130_fd_pr__"):
+        if model.startswith("sky130_fd_pr__res_"):
+            resistors[name] = (*nodes, model, round(float(params["l"]) * 1000))
+        elif model.startswith("sky130_fd_pr__"):
             size = [round(float(params[key]) * 1000) for key in ("w", "l")]
             table[name] = (nodes[0], nodes[1], nodes[2], model, *size, int(params.get("m", 1)))
         else:
             instances[name] = (model, nodes)
-    return ports, table, instances
+    return ports, table, instances, resistors
 
 
 def twins(table, alias):
@@ -280,7 +283,7 @@ def tap_strip(canvas, x0, x1, y, kind):
 
 
 def piece(cell):
-    ports, table, instances = schematic(cell)
+    ports, table, instances, _ = schematic(cell)
     canvas = Canvas(cell)
     router = Router(canvas)
     rails = {"vss", "vdd"}
@@ -364,7 +367,123 @@ def piece(cell):
     return canvas.cell
 
 
-LEAVES = ("piece_outer_neg", "piece_inner_neg", "piece_inner_pos", "piece_outer_pos")
+def chain(table, start, fingers, dummies=1):
+    """One strip of the named fingers from the left, each sharing its left column with the finger before it;
+    start is the net of the first column."""
+    columns, lengths, gates = [start], [], []
+    widths = set()
+    for name in fingers:
+        drain, gate, source, model, w, l, _ = table[name]
+        if columns[-1] not in (drain, source):
+            raise ValueError(f"{name} does not reach column {columns[-1]}")
+        columns.append(source if columns[-1] == drain else drain)
+        lengths.append(l)
+        gates.append(gate)
+        widths.add(w)
+    if len(widths) > 1:
+        raise ValueError(f"fingers of more than one width in one strip: {fingers}")
+    polarity = "n" if "nfet" in table[fingers[0]][3] else "p"
+    return Strip(polarity, True, widths.pop(), lengths, columns, gates, dummies)
+
+
+# leaves of plain devices: resistors, then nfets, in the substrate, and pfets in an n-well above them. Each group
+# is a list of rows, each packed to the leaf's width; a chain is one strip of fingers from the net of its first
+# column, a bank the mirror devices on one rail, a meander a resistor in that many legs. The comparator's
+# signal path sits next to the n-well with its loads above it, so that its high-impedance nets stay short; the
+# loads and the output mirrors go without dummies, which would load those nets with their gates
+SEGMENT_CMP = {
+    "width": 70000,
+    "r": [[("meander", "xqr", 40), ("meander", "xbr", 40)]],
+    "n": [
+        [("bank", "xt1 xs1 xs2")],
+        [("cascode", "xt2")],
+        [("chain", "d1", "xm1 xm2"), ("chain", "e3", "xm3 xm4"), ("chain", "rq", "xqd xqd"),
+         ("chain", "rb", "xbd xbd")],
+    ],
+    "p": [[
+        ("chain", "d1", "xl1 xl2", 0),
+        ("chain", "q", "xmq xe4", 0),
+        ("chain", "e3", "xe3 xmb", 0),
+        ("chain", "q", "xqs xbs", 0),
+    ], [
+        ("chain", "vdd", "xdc xdc xdt xdt xdt xdt xdc xdc"),
+    ]],
+}
+
+# the lower pairs of a side share the drain column on nl or nr, the upper pairs of both sides the one on sum
+STEER = {
+    "width": 100000,
+    "r": [[("meander", "xhr", 72), ("meander", "xlift", 20), ("meander", "xbase", 10)]],
+    "n": [[
+        ("chain", "ndl", "xb0 xa0 xa1 xb1"),
+        ("chain", "dump", "xbl xal xar xbr"),
+        ("chain", "ndr", "xb2 xa2 xa3 xb3"),
+        ("chain", "ndl", "xcl xcr"),
+        ("chain", "rh", "xhd"),
+    ]],
+    "p": [[("bank", "xhs")]],
+}
+
+WELL_GAP = 1000         # substrate rows to the n-well, and the n-well to the substrate ring
+NWELL_TAP = 200         # n-well beyond its n-tap ring
+
+
+def leaf(cell, plan):
+    ports, table, _, resistors = schematic(cell)
+    canvas = Canvas(cell)
+    router = Router(canvas)
+    width = plan["width"]
+
+    def strips_of(spec, rail):
+        kind, *args = spec
+        if kind == "chain":
+            return [chain(table, args[0], args[1].split(), *args[2:])]
+        if kind == "bank":
+            return bank_strips(args[0].split(), table, rail, width)
+        if kind == "cascode":
+            return cascode_strips(args[0], table, width)
+        a, b, _, _, l = resistors[args[0]]
+        return [Meander((a, b), l, args[1])]
+
+    def rows_of(kind):
+        rail = "vdd" if kind == "p" else "vss"
+        return [found for group in plan[kind]
+                for found in pack([strip for spec in group for strip in strips_of(spec, rail)], width)]
+
+    # resistors, then nfets with a tap strip below their first row, in the substrate
+    content_x = TAP + WELL_GAP + NWELL_TAP + TAP + INTERIOR
+    y = TAP + RING_INSET
+    for strips in rows_of("r"):
+        terminals, box = row(canvas, content_x, y, strips)
+        y = router.channel(terminals, box[3] + CHANNEL_GAP).top + ROW_GAP
+    n_top, n_taps = stack(canvas, router, content_x, y, rows_of("n"), y > TAP + RING_INSET)
+
+    # pfets in an n-well with its n-tap ring on vdd
+    well_y = n_top + WELL_GAP
+    ntap_y = well_y + NWELL_TAP
+    p_top, p_taps = stack(canvas, router, content_x, ntap_y + TAP + INTERIOR, rows_of("p"), False)
+
+    # each spine just right of its net's last terminal, so that the short rows keep short tracks; then the rings
+    content = canvas.cell.bounding_box()
+    right = max(router.plan(content_x, ring_nets=("vdd", "vss")), round(content[1][0] * 1000) + 1000)
+    ntap = (content_x - INTERIOR - TAP, ntap_y, right + INTERIOR + TAP, p_top + INTERIOR + TAP)
+    tap_ring(canvas, *ntap, "n", metal=True)
+    for y in p_taps:
+        tap_strip(canvas, ntap[0], ntap[2], y, "n")
+    well = (ntap[0] - NWELL_TAP, well_y, ntap[2] + NWELL_TAP, ntap[3] + NWELL_TAP)
+    canvas.rect("nwell", *well)
+    x1, y1 = well[2] + WELL_GAP + TAP, well[3] + WELL_GAP + TAP
+    tap_ring(canvas, 0, 0, x1, y1, "p", metal=True)
+    for y in n_taps:
+        tap_strip(canvas, 0, x1, y, "p")
+    router.ring_taps["vss"] = [TAP // 2]
+    router.ring_taps["vdd"] = [ntap_y + TAP // 2]
+    router.draw(ports)
+    return canvas.cell
+
+
+LEAVES = ("piece_outer_neg", "piece_inner_neg", "piece_inner_pos", "piece_outer_pos", "segment_cmp", "steer")
+PLANS = {"segment_cmp": SEGMENT_CMP, "steer": STEER}
 
 
 def main():
@@ -376,7 +495,7 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     for name in args.cells:
         library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(piece(name))
+        library.add(leaf(name, PLANS[name]) if name in PLANS else piece(name))
         library.write_gds(out / f"{name}.gds")
 
 

@@ -1,4 +1,4 @@
-LAYOUT_CELLS := piece_outer_neg piece_inner_neg piece_inner_pos piece_outer_pos
+LAYOUT_CELLS := piece_outer_neg piece_inner_neg piece_inner_pos piece_outer_pos segment_cmp steer
 LAYOUT_GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 LAYOUT_NETLISTS := $(LAYOUT_CELLS:%=build/netlists/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -23,5 +23,5 @@ build/netlists/%.spice: build/gds/%.gds cells/%.spice cells/squarer.spice layout
 
 comma := ,
 layout-png: layout
-	klayout -zz -r tools/plot_layout.py -rd gds=$(subst $() ,$(comma),$(LAYOUT_GDS)) -rd out=doc/pieces_layout.png \
-		-rd width=700
+	klayout -zz -r tools/plot_layout.py -rd gds=$(subst $() ,$(comma),$(LAYOUT_GDS)) -rd out=doc/core_layout.png \
+		-rd width=900 -rd columns=3
