@@ -3,9 +3,11 @@ import re
 from design import headroom_deck
 
 
-def test_pmos_margin_is_negated():
-    assert headroom_deck.margin("x.m", headroom_deck.PFET).startswith("-(")
-    assert not headroom_deck.margin("x.m", headroom_deck.NFET).startswith("-")
+def test_margin_takes_magnitudes_for_every_model():
+    # the lvt pmos model gives vds and vdsat negative, the standard pmos and the nmos positive
+    for model in (headroom_deck.PFET, headroom_deck.PFET_STANDARD, headroom_deck.NFET):
+        text = headroom_deck.margin("x.m", model)
+        assert text == f"(abs(@m.x.m.{model}[vds]) - abs(@m.x.m.{model}[vdsat]))"
 
 
 def test_input_pairs_count_at_their_own_breakpoint():
