@@ -31,7 +31,7 @@ test: python cosim
 # the main job: the whole circuit at the typical corner, and its curve
 transfer-tt: python cosim
 	signoff sim $(CONFIG) transfer --corner tt --samples 0
-	python3 tools/plot_transfer.py $(TRANSFER_RUN)/transfer.dat --run "signoff sim transfer, tt, schematic" \
+	python3 tools/plot_transfer.py $(TRANSFER_RUN)/transfer.dat --run "signoff sim transfer, tt, drawn leaves extracted" \
 		--start 4105e-6 --stop 8100e-6 --out build/transfer_tt.png
 
 signoff: all

@@ -3,9 +3,12 @@
 copixeltanh is a current-mode tanh activation for the readout of an in-sensor neural-network imager on
 SKY130. A summed pixel-weight current Iin of up to ±5 µA becomes Iout = 3 µA + 2 µA·tanh(Iin / 2 µA). The
 curve is split at x = −1.2, 0 and +1.2 (x = Iin / 2 µA) into four quadratic pieces, each built around an
-up-down MOS translinear squarer in deep n-well. Three current comparators steer the piece of the present
-segment onto the output through NMOS current-steering pairs. A start-up calibration trims the bias against
-a reference current with a 5-bit successive-approximation search.
+up-down MOS translinear squarer in deep n-well, with a reference squarer at zero input that takes the
+constant of the square term away. Three differential-pair current comparators steer the piece of the
+present segment onto the output through NMOS current-steering pairs with continuous levels. The output
+mirror's gate lines are driven by followers. A start-up calibration trims the bias against a reference
+current with a 5-bit successive-approximation search. The four pieces, the comparator and the steering
+tree are drawn by a script and extracted; the blocks around them are schematics.
 
 ```
                                    iref
@@ -33,37 +36,44 @@ a reference current with a 5-bit successive-approximation search.
 
 ## Results
 
-The table below is `spec/table.md` of the latest whole run, `signoff run signoff/copixeltanh.toml` from
-`.ci/run` on a fresh clone of commit df4562e on 2026-12-23, on schematic netlists (no layout is drawn yet).
-Its last line read SIGNOFF OPEN: every row that failed stands on the pending list in `signoff/pending`
-with its figure and reason.
+The table below is `spec/table.md` of the whole run `signoff run signoff/copixeltanh.toml` from `.ci/run`
+on a fresh clone of commit COMMIT on 2026-12-24, which took MINUTES minutes on 8 cores for the whole of
+`.ci/run`. The six drawn leaves (the four pieces, segment_cmp and steer) ran as the project's merged
+extraction of their layouts, with Magic's capacitances; bias, trim, input mirror and output mirror ran as
+schematics with estimated wire loads, which is why signoff labels every row "on the schematic". Its last
+line read SIGNOFF OPEN: the rows that failed stand on the pending list in `signoff/pending` with their
+figures and reasons. The configuration of the drawn core, `signoff/copixeltanh_core.toml`, passed DRC in
+Magic and KLayout, LVS in netgen, extraction, its layout fault, and its row (3.45% of 2 µA at ff, 1.18%
+at tt).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| max \|Iout - 3 uA - 2 uA tanh(Iin / 2 uA)\| over Iin in [-5, 5] uA, slow ramp up and down, after calibration | at most 3 | 2.2408 | % of 2 uA | tt | 2.2408 | 2.2408 | met on the schematic |
-| max transfer error at every corner, extracted core | at most 5 | 11.222 | % of 2 uA | ff | 2.2408 | 11.222 | missed on the schematic |
-| max transfer error in every mismatch sample at every corner, extracted core | at most 5 | 35.149 | % of 2 uA | ss sample 1 | 10.135 | 35.149 | missed on the schematic |
-| output step at x = -1.2, 0 and +1.2, both sweep directions | at most 1.5 | 10.895 | % of 2 uA | ff | 1.1497 | 10.895 | missed on the schematic |
-| full-scale input step, both directions, to within 1% of the final output, extracted core | at most 2 | 2.6348 | us | ss temp=-20 | 2.5097 | 2.6348 | missed on the schematic |
+| max \|Iout - 3 uA - 2 uA tanh(Iin / 2 uA)\| over Iin in [-5, 5] uA, slow ramp up and down, after calibration | at most 3 | 1.1839 | % of 2 uA | tt | 1.1839 | 1.1839 | met on the schematic |
+| max transfer error at every corner, extracted core | at most 5 | 3.4498 | % of 2 uA | ff | 1.1839 | 3.4498 | met on the schematic |
+| max transfer error in every mismatch sample at every corner, extracted core | at most 5 | 40.971 | % of 2 uA | ss sample 1 | 10.865 | 40.971 | missed on the schematic |
+| output step at x = -1.2, 0 and +1.2, both sweep directions | at most 1.5 | 1.0576 | % of 2 uA | ff | 0.68732 | 1.0576 | met on the schematic |
+| full-scale input step, both directions, to within 1% of the final output, extracted core | at most 2 | 1.8282 | us | ss temp=85 | 1.5384 | 1.8282 | met on the schematic |
 | 1 MHz clocks from reset release to done, transistors with the logic | at most 16 | 12 | clock cycles | tt | 12 | 12 | met on the schematic |
 | search result against an exhaustive sweep on the same comparator | at most 1 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| mean supply power over the full-scale sweep | at most 120 | 112.5 | uW | tt | 112.5 | 112.5 | met on the schematic |
+| mean supply power over the full-scale sweep | at most 120 | 111.86 | uW | tt | 111.86 | 111.86 | met on the schematic |
 | difference between the max transfer errors of the model and the transistors at the same corner | at most 1.5 |  | % of 2 uA |  |  |  | not measured |
-| worst phase margin of the gate-line follower loops of the input and output mirrors, at x = -2.5 and +2.5 | at least 45 | 64.867 | degrees | ff | 64.867 | 68.403 | met on the schematic |
-| from the supply reaching its final value to the raw bias current within 1% of its final value, worst of 1 us and 100 us supply ramps | at most 10 | 4.7691 | us | ff | 3.2017 | 4.7691 | met on the schematic |
+| worst phase margin of the gate-line follower loops of the input and output mirrors, at x = -2.5 and +2.5 | at least 45 | 51.908 | degrees | ff | 51.908 | 55.739 | met on the schematic |
+| from the supply reaching its final value to the raw bias current within 1% of its final value, worst of 1 us and 100 us supply ramps | at most 10 | 6.3668 | us | ff | 5.914 | 6.3668 | met on the schematic |
 | self-checking testbench of the search logic against its reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | searches compared, every one of the 32 thresholds at least once | at least 32 | 59 |  | tt | 59 | 59 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | detailed-route violations after the stock OpenROAD flow on sky130_fd_sc_hd | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack of the slow and fast corners, 1 MHz clock, 5% derate | at least 0 | 797.59 | ns | tt | 797.59 | 797.59 | met |
 | worst hold slack of the slow and fast corners, 5% derate | at least 0 | 0.098 | ns | tt | 0.098 | 0.098 | met |
-| max transfer error after a 50 mV supply change, both directions, without recalibration | at most 5 | 11.606 | % of 2 uA | ff | 2.5691 | 11.606 | missed on the schematic (stretch) |
-| small-signal -3 dB bandwidth at x = 0 | at least 2 | 2.7387 | MHz | ss | 2.7387 | 2.7387 | met on the schematic (stretch) |
+| max transfer error after a 50 mV supply change, both directions, without recalibration | at most 5 | 3.7341 | % of 2 uA | ff | 1.3265 | 3.7341 | met on the schematic (stretch) |
+| small-signal -3 dB bandwidth at x = 0 | at least 2 | 1.6174 | MHz | ss | 1.6174 | 1.6174 | missed on the schematic (stretch) |
 
-The main curve at tt, from `make transfer-tt` (schematic; `doc/transfer_tt.png` is a copy of the
-`build/transfer_tt.png` that it writes):
+The main curve at tt, from `make transfer-tt` (`doc/transfer_tt.png` is a copy of the
+`build/transfer_tt.png` that it writes), and the drawn leaves, from `make layout-png`:
 
 ![transfer at tt](doc/transfer_tt.png)
+
+![drawn leaves](doc/core_layout.png)
 
 ## Using it
 
@@ -74,7 +84,8 @@ Two commands do all the set-up and work on a fresh machine with the tools of the
 | `make transfer-tt` | builds the search logic for ngspice, runs the transfer bench at tt (calibration, then the ramp up and down) and plots Iout against the ideal curve in `build/transfer_tt.png` |
 | `make test` | builds the same and runs the tests of the measurement, design and logic code (`python3 -m pytest -q tests`) |
 
-`make all` also builds the gm/ID tables and the fit, and `make signoff` runs the whole sign-off.
+`make all` also builds the gm/ID tables, the fit, the sizing report, the GDS of the drawn leaves and their
+merged extractions, and `make signoff` runs the whole sign-off.
 
 The project needs `signoff`, the sign-off tool of the workplace, for its benches and checks
 (`signoff help`). Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that
@@ -84,9 +95,10 @@ everything that failed is on the pending list, and the design is not finished.
 
 | folder | holds |
 |---|---|
-| `cells/` | one SPICE subcircuit a block; `bias`, `trim_dac` and `trim_cmp` are written by `python3 -m design.trim_netlists` |
+| `cells/` | one SPICE subcircuit a block; `trim_dac` and `trim_cmp` are written by `python3 -m design.trim_netlists` |
 | `benches/` | ngspice decks, one a bench; `headroom.sp` is written by `python3 -m design.headroom_deck` |
-| `design/` | gm/ID tables, the minimax fit, the mirror sizing and the netlist generators |
+| `design/` | gm/ID tables, the minimax fit, the piece sizing, the mismatch budget and the netlist generators |
+| `layout/` | the script that draws the core's leaves, and the merge of Magic's extraction back into the schematic's instances |
 | `rtl/` | the trim search and its d_cosim wrapper |
 | `flow/` | the OpenROAD flow set-up for the trim search |
 | `measure/` | the measurement code that the benches run after ngspice |
@@ -99,3 +111,4 @@ everything that failed is on the pending list, and the design is not finished.
 - `doc/datasheet.md`: pins, operation and measured figures.
 - `doc/design_review.rst`: the findings of the reviews of the plan and what covers each.
 - `doc/failures.md`: each design failure met, its cause and its fix.
+- `doc/corners.md`: the blocks at the crossings of the corners, run once outside CI.

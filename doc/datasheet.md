@@ -2,8 +2,9 @@
 
 copixeltanh turns a summed input current into Iout = 3 µA + 2 µA·tanh(Iin / 2 µA) for inputs of ±5 µA
 (x = Iin / 2 µA = ±2.5). It runs from 1.62 V to 1.98 V on SKY130 and is calibrated once after power-up
-against a 4 µA reference current. This edition describes the first cut, simulated as a schematic with
-junction areas and estimated wire loads; no layout is drawn yet.
+against a 4 µA reference current. This edition describes the second revision. The four pieces, the
+segment comparator and the steering tree are drawn and simulated from their extracted layouts; the bias,
+trim, input mirror and output mirror are schematics with junction areas and estimated wire loads.
 
 ## Pins
 
@@ -26,42 +27,45 @@ disabled by done.
 
 The bias block makes a raw current with a small temperature slope, and the trim mirror scales it by
 (0.75 + code/64) into the master current of 1 µA that biases every block in static units of 40 nA. The
-input mirror adds a standing 6 µA to Iin and copies the sum to the four pieces and to three segment
-comparators. Each piece forms A u² + B u + C of u = x − m, where the square comes from an up-down
-translinear quad whose bodies are tied to their sources. The comparators at x = −1.2, 0 and +1.2 steer
-the piece of the present segment onto the summing node through NMOS current-steering pairs and send the
-others to a dump. The output mirror copies the summing node to iout. Every piece includes 3 µA of
-standing current, so each sinks between 1 µA and 5 µA over its segment.
+bias restarts by itself from any state, a supply dip included. The input mirror adds a standing 6 µA to
+Iin and copies the sum to the four pieces and to three segment comparators; a follower drives its gate
+line.
 
-A handover between two pieces lasts about 1 µs: the new output of a comparator ramps up first, and the
-old one falls only after it has reached the gate level, so both pieces share the output while their values
-agree at the breakpoint.
+Each piece forms A u² + B u + C of u = x − m. Its squarer is an up-down translinear quad in deep n-well,
+with the bodies of m2 and m4 on their sources, worked over |Ix| up to about 2.7 Ib within the segment. The
+convex pieces sink copies of i3 and i4 and the concave pieces source them, and a reference squarer at zero
+input supplies the constant 2 Ib that each piece takes away again. Every piece includes 3 µA of standing
+current, so each sinks between 1 µA and 5 µA over its segment.
+
+The comparators at x = −1.2, 0 and +1.2 turn the controller copy and a 0.6 µA threshold into voltages
+with matched diodes, amplify the difference in two stages and drive a tree of NMOS current-steering pairs
+with complementary continuous levels. A handover takes 0.04 to 0.05 of x and follows a full-scale step
+within about 0.1 µs. The summing node and the dump are each held by a standard-vt PMOS device whose gate
+line is driven by an NMOS follower; the summing device's copy is the output.
 
 ## Measured figures
 
-All figures are from schematic simulations with `signoff sim signoff/copixeltanh.toml BENCH --corner tt
---samples 0` at 1.8 V and 27 °C, run on 2026-12-23, unless a row says otherwise.
+Figures are from the whole sign-off run of the README (commit COMMIT, 2026-12-24), with the six drawn
+leaves extracted and the other blocks as schematics, at tt (1.8 V, 27 °C), ss (1.62 V, −20 °C) and ff
+(1.98 V, 85 °C). The error before calibration is taken on the ramp at code 16.
 
-| figure | value | bench |
-|---|---|---|
-| max transfer error after calibration | 2.24% of 2 µA | transfer |
-| max transfer error before calibration (code 16) | 2.56% of 2 µA | transfer |
-| output step at a breakpoint | 1.15% of 2 µA | transfer |
-| mean supply power over the sweep | 112.5 µW | transfer |
-| code found by the search | 16 | transfer, calibration |
-| clock cycles of the search | 12 | calibration |
-| search against an exhaustive sweep | 0 codes | calibration |
-| bias start-up, worst of 1 µs and 100 µs supply ramps | 3.7 µs | startup |
-| phase margin of the input follower loop, worst of x = ±2.5 | 67° | stability |
-| settling of a full-scale step to 1%, −20 °C and 85 °C | 2.35 µs | settle |
-| error after a 50 mV supply change, no recalibration | 2.34% of 2 µA | supply |
-| small-signal bandwidth at x = 0 | 1.08 MHz | ac |
-| raw bias, master at code 16 | 0.992 µA, 1.000 µA | bias_op |
+| figure | tt | ss | ff | bench |
+|---|---|---|---|---|
+| max transfer error after calibration, % of 2 µA | 1.18 | 1.84 | 3.45 | transfer |
+| max transfer error before calibration, % of 2 µA | 1.18 | 23.3 | 34.2 | transfer |
+| output step at a breakpoint, % of 2 µA | 0.69 | 0.77 | 1.06 | transfer |
+| code found by the search | 16 | 23 | 9 | transfer |
+| mean supply power over the sweep, µW | 111.9 | | | transfer |
+| settling of a full-scale step to 1%, −20 °C and 85 °C, µs | | 1.54, 1.83 | | settle |
+| worst phase margin of the follower loops, degrees | 53.9 | 55.7 | 51.9 | stability |
+| bias start-up, worst of 1 µs and 100 µs ramps, µs | 6.0 | 5.9 | 6.4 | startup |
+| error after a 50 mV supply change, % of 2 µA | 1.33 | 2.20 | 3.73 | supply |
+| small-signal bandwidth at x = 0, MHz | | 1.62 | | ac |
+| worst mismatch sample of ten, % of 2 µA | 38.0 | 41.0 | 32.1 | transfer |
 
-At the slow corner (1.62 V, −20 °C) the error is 5.9% and the step 7.1%; at the fast corner (1.98 V,
-85 °C) the search ends at code 9 and the error is 11% (schematic, same command with `--corner ss` and
-`--corner ff`). The corners, mismatch, settling at the slow corner and the bandwidth are not met yet; the
-pending list in `signoff/pending` gives each with its figure.
+The search takes 12 clocks and lands on the code of an exhaustive sweep at every corner. The mismatch
+samples miss the 5% limit, and the bandwidth misses the 2 MHz stretch target; both stand on the pending
+list in `signoff/pending`. The blocks at the crossings of the corners are in `doc/corners.md`.
 
 ## Limits
 
