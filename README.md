@@ -37,14 +37,14 @@ tree are drawn by a script and extracted; the blocks around them are schematics.
 ## Results
 
 The table below is `spec/table.md` of the whole run `signoff run signoff/copixeltanh.toml` from `.ci/run`
-on a fresh clone of commit COMMIT on 2026-12-24, which took MINUTES minutes on 8 cores for the whole of
+on a fresh clone of commit d00b927 on 2026-12-24, which took 25 minutes on 8 cores for the whole of
 `.ci/run`. The six drawn leaves (the four pieces, segment_cmp and steer) ran as the project's merged
 extraction of their layouts, with Magic's capacitances; bias, trim, input mirror and output mirror ran as
 schematics with estimated wire loads, which is why signoff labels every row "on the schematic". Its last
 line read SIGNOFF OPEN: the rows that failed stand on the pending list in `signoff/pending` with their
 figures and reasons. The configuration of the drawn core, `signoff/copixeltanh_core.toml`, passed DRC in
 Magic and KLayout, LVS in netgen, extraction, its layout fault, and its row (3.45% of 2 µA at ff, 1.18%
-at tt).
+at tt), and ended SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

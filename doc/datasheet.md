@@ -45,7 +45,7 @@ line is driven by an NMOS follower; the summing device's copy is the output.
 
 ## Measured figures
 
-Figures are from the whole sign-off run of the README (commit COMMIT, 2026-12-24), with the six drawn
+Figures are from the whole sign-off run of the README (commit d00b927, 2026-12-24), with the six drawn
 leaves extracted and the other blocks as schematics, at tt (1.8 V, 27 °C), ss (1.62 V, −20 °C) and ff
 (1.98 V, 85 °C). The error before calibration is taken on the ramp at code 16.
 
