@@ -40,7 +40,8 @@ The table below is `spec/table.md` of the whole run `signoff run signoff/copixel
 on a fresh clone of commit d00b927 on 2026-12-24, which took 25 minutes on 8 cores for the whole of
 `.ci/run`. The six drawn leaves (the four pieces, segment_cmp and steer) ran as the project's merged
 extraction of their layouts, with Magic's capacitances; bias, trim, input mirror and output mirror ran as
-schematics with estimated wire loads, which is why signoff labels every row "on the schematic". Its last
+schematics with estimated wire loads, and signoff labels every row of this configuration "on the
+schematic". Its last
 line read SIGNOFF OPEN: the rows that failed stand on the pending list in `signoff/pending` with their
 figures and reasons. The configuration of the drawn core, `signoff/copixeltanh_core.toml`, passed DRC in
 Magic and KLayout, LVS in netgen, extraction, its layout fault, and its row (3.45% of 2 µA at ff, 1.18%
