@@ -18,10 +18,10 @@ xa4 na4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 p
 xa4c out vcp na4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode from the bias line
 xa3 na3 s vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ i3 copy, 1 fingers of the 4 of m3
 xa3c f3 vcn na3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascode from the bias line
-xf3 nf3 f3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fold diode, cascoded so that it sees the vsd of its copy
-xf3c f3 vcp nf3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ its cascode
-xb3 nb3 f3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ folded i3 copy, 1:1
-xb3c out vcp nb3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascode from the bias line
+xf3 nf3 f3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fold diode in the units of the i4 diode: at 0.8 ua, ss -20 c, 0.5/4 units left both fold devices 0.14 v in triode
+xf3c f3 vcp nf3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ its cascode, wide so that its vsg leaves the diode its vsd
+xb3 nb3 f3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ folded i3 copy, 1:1
+xb3c out vcp nb3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode from the bias line
 
 
 * reference squarer at ix = 0: i3 = i4 there, so 2 a i4 of it takes the constant 2 a ib of the square term

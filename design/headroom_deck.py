@@ -21,6 +21,10 @@ for piece in range(4):
     SATURATED.append((f"m4_p{piece}", f"xdut.xp{piece}.xsq.xm4", NFET))
     SATURATED.append((f"m4_reference_p{piece}", f"xdut.xp{piece}.xsr.xm4", NFET))
     SATURATED.append((f"b_copy_p{piece}", f"xdut.xp{piece}.xbc2", NFET))
+    SATURATED.append((f"ib_cascode_p{piece}", f"xdut.xp{piece}.xib2", PFET))
+for piece in (2, 3):
+    SATURATED.append((f"fold_diode_p{piece}", f"xdut.xp{piece}.xf3", PFET))
+    SATURATED.append((f"fold_copy_p{piece}", f"xdut.xp{piece}.xb3", PFET))
 COMPARATORS = [("xcl", -1.2), ("xcm", 0.0), ("xch", 1.2)]
 for name, _ in COMPARATORS:
     SATURATED.append((f"cmp_{name[2]}_tail", f"xdut.{name}.xs1", NFET))

@@ -164,8 +164,8 @@ def main(argv=None):
     return 0
 
 
-# the circuit as drawn: currents after calibration, master 1 ua, 40 na static units. lengths of 6 to
-# 8.55 um are read from the 8 um tables; the areas are the drawn ones
+# the circuit as the cells hold it: currents after calibration, master 1 ua, 40 na static units. lengths
+# off the gm/ID tables are read at the nearest tabulated length
 
 POINTS = (-2.5, -1.2, 0.0, 1.2, 2.5)
 STANDING = 6e-6
@@ -212,12 +212,44 @@ class Piece:
     constant_device: Device
 
 
-PIECES = [
-    Piece("outer_neg", -1.85, (-2.5, -1.2), +1, 23, 0.229e-6, 1, 7, 0.558e-6, Device("nfet_01v8_lvt", 0.5, 16, 14)),
-    Piece("inner_neg", -0.6, (-1.2, 0.0), +1, 48, 0.192e-6, 3, 42, 2.106e-6, Device("pfet_01v8_lvt", 0.5, 8, 53)),
-    Piece("inner_pos", 0.6, (0.0, 1.2), -1, 72, 0.192e-6, 3, 42, 0.262e-6, Device("pfet_01v8_lvt", 0.5, 8, 7)),
-    Piece("outer_pos", 1.85, (1.2, 2.5), -1, 97, 0.229e-6, 1, 7, 4.048e-6, Device("nfet_01v8_lvt", 0.5, 16, 101)),
-]
+CELLS = Path(__file__).resolve().parent.parent / "cells"
+TABLE_LENGTHS = (0.5, 1, 2, 4, 8, 16)
+SHAPES = {"outer_neg": (-1.85, (-2.5, -1.2), +1), "inner_neg": (-0.6, (-1.2, 0.0), +1),
+          "inner_pos": (0.6, (0.0, 1.2), -1), "outer_pos": (1.85, (1.2, 2.5), -1)}
+
+
+def constant_device(path):
+    """The c-term bank of a piece cell as one matched device (its line xk1)."""
+    for line in Path(path).read_text().splitlines():
+        words = line.partition("$")[0].split()
+        if words and words[0].lower() == "xk1":
+            model = next(word for word in words if word.startswith("sky130_fd_pr__"))
+            parameters = dict(word.lower().split("=", 1) for word in words if "=" in word)
+            # a length off the tables is read at the nearest tabulated one, at the same w/l
+            length = float(parameters["l"])
+            nearest = min(TABLE_LENGTHS, key=lambda value: abs(value - length))
+            return Device(gmid.short_name(model), float(parameters["w"]) * nearest / length, nearest,
+                          int(float(parameters.get("m", 1))))
+    raise MismatchError(f"{path}: no c-term bank xk1")
+
+
+def pieces(cells=CELLS):
+    """The four pieces as their cells hold them; the counts come from the same reader as the sizing."""
+    from design import size
+    listed = []
+    for name, (centre, segment, sign) in SHAPES.items():
+        path = Path(cells) / f"piece_{name}.spice"
+        try:
+            found = size.netlist(path)
+        except size.SizingError as problem:
+            raise MismatchError(str(problem)) from None
+        listed.append(Piece(name, centre, segment, sign, round(-found["centring"]), -found["ib"] * size.UNIT,
+                            round(2 * found["a"]), round(found["b"]), abs(found["c"]) * size.UNIT,
+                            constant_device(path)))
+    return listed
+
+
+PIECES = pieces()
 
 
 def active(x):
@@ -268,9 +300,16 @@ def propagated(x, corner, tables=gmid.OUT, models=None):
         ("quad loop offset", a * piece.bias * quad_gm_id * 2 * quad_threshold),
         ("i3 copy", ratio(QUAD, copy3, max(i3, 1e-9), max(a * i3, 1e-9)) * a * i3),
         ("i4 copy", ratio(I4_DIODE, copy4, max(i4, 1e-9), max(a * i4, 1e-9)) * a * i4),
+        # convex pieces fold i4 through nfet banks like the i3 copy, concave ones fold i3 through pfet
+        # banks like the i4 copy
         ("fold of the other term",
-         ratio(copy4, copy4, max(a * i4, 1e-9), max(a * i4, 1e-9)) * a * i4 if piece.sign > 0
-         else ratio(copy3, copy3, max(a * i3, 1e-9), max(a * i3, 1e-9)) * a * i3),
+         ratio(copy3, copy3, max(a * i4, 1e-9), max(a * i4, 1e-9)) * a * i4 if piece.sign > 0
+         else ratio(copy4, copy4, max(a * i3, 1e-9), max(a * i3, 1e-9)) * a * i3),
+        ("reference quad loop offset", a * piece.bias * quad_gm_id * 2 * quad_threshold),
+        ("reference copy 2 a i4", ratio(I4_DIODE, Device("pfet_01v8_lvt", 1, 2, 2 * piece.copies), piece.bias,
+                                        2 * a * piece.bias) * 2 * a * piece.bias if piece.sign > 0
+         else ratio(QUAD, Device("nfet_01v8_lvt", 0.42, 16, 4 * piece.copies), piece.bias, 2 * a * piece.bias)
+         * 2 * a * piece.bias),
         ("c term static units",
          ratio(PMOS_MASTER if piece.constant_device.model.startswith("pfet") else NMOS_MASTER,
                piece.constant_device, MASTER, piece.constant) * piece.constant),

@@ -116,3 +116,16 @@ def test_squarer_currents_follow_the_law():
     assert i3 + i4 == pytest.approx(2 * piece.bias + ix ** 2 / (8 * piece.bias))
     with pytest.raises(mismatch.MismatchError, match="no segment"):
         mismatch.active(3.0)
+
+
+def test_pieces_read_from_the_cells():
+    listed = {piece.name: piece for piece in mismatch.pieces()}
+    assert listed["inner_neg"].centring_units == 48 and listed["outer_pos"].centring_units == 97
+    assert listed["inner_pos"].copies == 3 and listed["outer_neg"].copies == 1
+    assert listed["outer_pos"].constant_device.model == "nfet_01v8_lvt"
+    assert listed["inner_neg"].constant_device.model == "pfet_01v8_lvt"
+
+
+def test_pieces_fail_without_a_cell(tmp_path):
+    with pytest.raises(mismatch.MismatchError, match="no cell"):
+        mismatch.pieces(tmp_path)

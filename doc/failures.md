@@ -167,6 +167,13 @@ follower runs at 0.76 uA and the input follower at 3.2 uA instead of 4 uA; the m
 so at code 16 the input device carried 0.04 uA at x = -2.5 and the input loop read 37 degrees. The bench now
 finds the code by an exhaustive sweep on the trim comparator, as the calibration would (57 degrees there).
 
+**Fold devices of the concave pieces in triode at ss.** A sweep of every device over its piece's range at
+ss, -20 C and the calibrated code showed the fold diode and folded copy of i3 (0.5/4 pfet units, cascoded
+by 0.5/1 units) out of saturation by up to 0.17 V, because at 0.8 uA the narrow cascode's vsg took the unit
+headroom. Both are now 1/2 units with 1/1 cascodes, as the i4 diode, and keep 50 mV or more over the segment;
+the fold stayed accurate before only because both devices sat at one vsd. The wider devices slowed the
+settling at ss, 85 C from 1.83 to 1.89 us (leaves extracted).
+
 ## Segment controller
 
 These notes come from the comparator and transfer benches on the schematic.
