@@ -239,9 +239,12 @@ the middle of its own swing and reads the error 5 us before and 10 us after each
 
 ## Still failing
 
-**Mismatch.** Every mismatch sample misses the 5% limit: 10.9 to 41.0% of 2 uA over the 30 samples of the
-whole sign-off run (17.0 to 38.0% at tt, 17.6 to 41.0% at ss, 10.9 to 32.1% at ff, drawn leaves extracted),
-against 10.1 to 35.1% for the first cut. Four samples at tt on the schematic before the leaves were drawn
+**Mismatch.** Every mismatch sample misses the 5% limit: 9.8 to 70.1% of 2 uA over the 30 samples of the
+whole sign-off run on commit 7b3c1a3 (9.8 to 58.1% at tt, 11.6 to 70.1% at ss, 10.1 to 47.0% at ff, drawn
+leaves extracted), against 10.1 to 35.1% for the first cut. In the worst sample (ss, 7) the middle
+comparator switches at x = +1.24, so the inner negative piece is used up to there. The run on commit d00b927,
+before the fold devices of the concave pieces were widened, gave 10.9 to 41.0%. Whether the wider fold devices or other draws make the difference was not
+separated; the worst sample of this run is set by a comparator offset, which the change did not touch. Four samples at tt on the schematic before the leaves were drawn
 gave 16.3 to 20.1% (`signoff sim signoff/copixeltanh.toml transfer --corner tt --samples 4 --schematic`). `python3 -m design.mismatch` gives a total sigma of 10 to 12% of 2 uA near x = 0 and
 +1.2 at tt, led by the small input-mirror units behind the b and squarer copies (7.1 and 4.6%), the
 standing current (3.5%) and the i4 copies and folds (2.6 to 2.9%), and a sigma of 0.14 to 0.29 of x for the
