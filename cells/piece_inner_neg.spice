@@ -1,7 +1,7 @@
 .subckt piece_inner_neg vdd vss vbn vcn vbp vcp gin gic out
 
 * squarer input, ix = centring - copy
-xic1 nc gin vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=24 mult=24 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.4 of the input, 24 input units
+xic1 nc gin vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=24 mult=24 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.4 of the input, 24 input units
 xic2 s gic nc vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=24 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input cascode unit
 xce1 nce vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 m=48 mult=48 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1.92 ua = 2.4 ua + 0.8 ua m, m = -0.6
 xce2 s vcp nce vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=48 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
@@ -10,13 +10,13 @@ xce2 s vcp nce vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=48 ad=0.145 as=0.145 
 xib1 nib vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=7.18 m=5 mult=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ib = 0.192 ua: five units lengthened so that the a copies give the fitted a
 xib2 g vcp nib vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
 xsq vss vcn s g d4 squarer
-xp4 n4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ i4 diode, two units wide enough that d4 leaves m4 saturated at 2.5 ib, ss -20 c
+xp4 n4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ i4 diode, two units of 1/4: wide enough that d4 leaves m4 saturated at 2.5 ib, ss -20 c, and long for matching (pfet lvt has twice the avt of nfet)
 xp4c d4 vcp n4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascoded as its copies, so both see one vsd
 
 * a term: 3/2 of i3 + i4 sunk from out, i4 folded
 xa3 na3 s vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ i3 copy, 3 fingers of the 4 of m3
 xa3c out vcn na3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascode from the bias line
-xa4 na4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ i4 copy, 3 units of the diode's 2
+xa4 na4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ i4 copy, 3 units of the diode's 2
 xa4c f4 vcp na4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode from the bias line
 xf4 nf4 f4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fold diode, cascoded so that it sees the vds of its copy
 xf4c f4 vcn nf4 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ its cascode
@@ -29,17 +29,17 @@ xb4c out vcn nb4 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=6 ad=0.145 as=0.145
 xrb1 nrb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=7.18 m=5 mult=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ib, as xib1
 xrb2 gr vcp nrb vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
 xsr vss vcn sr gr d4r squarer
-xr4 n4r d4r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xp4
+xr4 n4r d4r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xp4
 xr4c d4r vcp n4r vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xp4c
-xra4 nra4 d4r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 a i4r sourced: twice the units of an i4 copy
+xra4 nra4 d4r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 a i4r sourced: twice the units of an i4 copy
 xra4c out vcp nra4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode from the bias line
 
 * b term
-xbc1 nb gin vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.99 m=42 mult=42 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 42/60 of the input, shortened: the convex square path takes 0.005 of slope
+xbc1 nb gin vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=42 mult=42 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 42/60 of the input, at the input unit's own length: a length off 1 um falls in another model bin, whose ratio moves by up to 4% over the corners
 xbc2 out gic nb vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=42 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input cascode unit
 
-* c term, 1.421 ua sourced
-xk1 nk vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=7.875 m=35 mult=35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 35 static units, lengthened to give 1.421 ua
+* c term, 1.411 ua sourced
+xk1 nk vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=7.93 m=35 mult=35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 35 static units, lengthened to give 1.411 ua: c set at tt a little under the fit, midway in its drift from ss to ff
 xk2 out vcp nk vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
 
 .ends piece_inner_neg

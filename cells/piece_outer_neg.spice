@@ -1,7 +1,7 @@
 .subckt piece_outer_neg vdd vss vbn vcn vbp vcp gin gic out
 
 * squarer input, ix = centring - copy
-xic1 nc gin vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=24 mult=24 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.4 of the input, 24 input units
+xic1 nc gin vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=24 mult=24 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.4 of the input, 24 input units
 xic2 s gic nc vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=24 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input cascode unit
 xce1 nce vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 m=23 mult=23 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.92 ua = 2.4 ua + 0.8 ua m, m = -1.85
 xce2 s vcp nce vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=23 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
@@ -10,7 +10,7 @@ xce2 s vcp nce vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=23 ad=0.145 as=0.145 
 xib1 nib vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=6 m=5 mult=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ib = 0.229 ua: five units lengthened so that the a copies give the fitted a
 xib2 g vcp nib vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
 xsq vss vcn s g d4 squarer
-xp4 n4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ i4 diode, two units wide enough that d4 leaves m4 saturated at 2.5 ib, ss -20 c
+xp4 n4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ i4 diode, two units of 1/2: short, so that d4 leaves m4 saturated at 2.5 ib, ss -20 c (1/4 left 45 mv at x = +2.5)
 xp4c d4 vcp n4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascoded as its copies, so both see one vsd
 
 * a term: 1/2 of i3 + i4 sunk from out, i4 folded
@@ -35,7 +35,7 @@ xra4 nra4 d4r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=2 mult=2 ad=0.29 as=
 xra4c out vcp nra4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode from the bias line
 
 * b term
-xbc1 nb gin vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=7 mult=7 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 7/60 of the input
+xbc1 nb gin vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=7 mult=7 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 7/60 of the input
 xbc2 out gic nb vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=7 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input cascode unit
 
 * c term, 0.828 ua sunk

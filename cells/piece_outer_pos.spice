@@ -1,7 +1,7 @@
 .subckt piece_outer_pos vdd vss vbn vcn vbp vcp gin gic out
 
 * squarer input, ix = centring - copy
-xic1 nc gin vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=24 mult=24 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.4 of the input, 24 input units
+xic1 nc gin vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=24 mult=24 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.4 of the input, 24 input units
 xic2 s gic nc vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=24 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input cascode unit
 xce1 nce vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 m=97 mult=97 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 3.88 ua = 2.4 ua + 0.8 ua m, m = 1.85
 xce2 s vcp nce vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=97 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
@@ -10,7 +10,7 @@ xce2 s vcp nce vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=97 ad=0.145 as=0.145 
 xib1 nib vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=6 m=5 mult=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ib = 0.229 ua: five units lengthened so that the a copies give the fitted a
 xib2 g vcp nib vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
 xsq vss vcn s g d4 squarer
-xp4 n4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ i4 diode, two units wide enough that d4 leaves m4 saturated at 2.5 ib, ss -20 c
+xp4 n4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ i4 diode, two units of 1/2: short, so that d4 leaves m4 saturated at 2.5 ib, ss -20 c (1/4 left 45 mv at x = +2.5)
 xp4c d4 vcp n4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascoded as its copies, so both see one vsd
 
 * a term: 1/2 of i3 + i4 sourced into out, i3 folded
@@ -19,9 +19,9 @@ xa4c out vcp na4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58
 xa3 na3 s vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ i3 copy, 1 fingers of the 4 of m3
 xa3c f3 vcn na3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascode from the bias line
 xf3 nf3 f3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fold diode in the units of the i4 diode: at 0.8 ua, ss -20 c, 0.5/4 units left both fold devices 0.14 v in triode
-xf3c f3 vcp nf3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ its cascode, wide so that its vsg leaves the diode its vsd
+xf3c f3 vcp nf3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ its cascode, wide and short so that its vsg leaves the diode its vsd: l=1 left the diode 44 mv in triode at x = +1.2, ff on 1.62 v
 xb3 nb3 f3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ folded i3 copy, 1:1
-xb3c out vcp nb3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode from the bias line
+xb3c out vcp nb3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode from the bias line, as xf3c so that both see one vsd
 
 
 * reference squarer at ix = 0: i3 = i4 there, so 2 a i4 of it takes the constant 2 a ib of the square term
@@ -35,11 +35,11 @@ xra3 nra3 sr vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 m=4 mult=4 ad=0.121
 xra3c out vcn nra3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascode from the bias line
 
 * b term
-xbc1 nb gin vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1.07 m=7 mult=7 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 7/60 of the input, lengthened: the concave square path adds 0.005 of slope
+xbc1 nb gin vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=7 mult=7 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 7/60 of the input, at the input unit's own length; the concave square path adds 0.005 of slope
 xbc2 out gic nb vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=7 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input cascode unit
 
-* c term, 3.816 ua sunk
-xk1 nk vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=15.93 m=95 mult=95 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 95 static units, lengthened to give 3.816 ua
+* c term, 3.764 ua sunk
+xk1 nk vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16.15 m=95 mult=95 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 95 static units, lengthened to give 3.764 ua: c set at tt midway in its drift from ss to ff
 xk2 out vcn nk vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=95 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
 
 .ends piece_outer_pos

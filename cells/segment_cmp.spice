@@ -7,15 +7,15 @@ xt1 nt vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 m=15 mult=15 ad=0.145 
 xt2 t vcn nt vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
 
 * current to voltage
-xdc c c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vsg near 0.68 v at ss, which leaves the input pair and its tail their room
-xdt t t vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xdc
+xdc c c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=8: four times the area of l=2 and gm/id 9.3 for 14.3 at ss, so the diodes' offset turns into a third of the current; vsg 0.83 v at ss (0.9 v at 1.1 ua) still leaves the pair and its tail their room
+xdt t t vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xdc
 
 * first stage
-xm1 d1 c s1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input pair
-xm2 o1 t s1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see xm1
+xm1 d1 c s1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair: 16 um2 for 1.9 mv of offset, lvt for the headroom under the diodes
+xm2 o1 t s1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ see xm1
 xs1 s1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.16 ua; no cascode, which would leave the pair no room at ss
-xl1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ mirror load
-xl2 o1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ see xl1
+xl1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror load, narrow and long: gm/id 7 for 11 and 3.4 um2, so its offset reaches the pair's gates as 2.3 mv, not 5.6; its pole stays near 60 ns
+xl2 o1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ see xl1
 
 * second stage: o1 against the diode of the mirror, which is where o1 sits at balance. the pair's currents are
 * mirrored onto the outputs, because its own level follows vdd and the outputs' follow ground

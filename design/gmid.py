@@ -22,6 +22,7 @@ DEVICES = {
     "nfet_01v8_lvt": {"polarity": 1, "lengths": [0.5, 1, 2, 4, 8, 16]},
     "pfet_01v8_lvt": {"polarity": -1, "lengths": [0.5, 1, 2, 4, 8, 16]},
     "pfet_01v8": {"polarity": -1, "lengths": [1, 2, 4, 8, 10, 16]},
+    "nfet_01v8": {"polarity": 1, "lengths": [1, 2, 4, 8, 16]},
 }
 CORNERS = {"tt": 27, "ss": -20, "ff": 85}
 WIDTH = 2.0

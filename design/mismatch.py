@@ -188,11 +188,38 @@ def derivative(x):
     return 1 - math.tanh(x) ** 2
 
 
-INPUT_UNIT = Device("nfet_01v8_lvt", 0.5, 1, 60)
+def cell_device(cell, name, cells=None):
+    """One device line of cells/CELL.spice as a Device, its length read at the nearest tabulated one."""
+    path = Path(cells or CELLS_FOLDER) / f"{cell}.spice"
+    for line in path.read_text().splitlines():
+        words = line.partition("$")[0].split()
+        if words and words[0].lower() == name:
+            model = next(word for word in words if word.startswith("sky130_fd_pr__"))
+            parameters = dict(word.lower().split("=", 1) for word in words if "=" in word)
+            length = float(parameters["l"])
+            nearest = min(TABLE_LENGTHS, key=lambda value: abs(value - length))
+            return Device(gmid.short_name(model), float(parameters["w"]) * nearest / length, nearest,
+                          int(float(parameters.get("m", 1))))
+    raise MismatchError(f"{path}: no device {name}")
+
+
+CELLS_FOLDER = Path(__file__).resolve().parent.parent / "cells"
+TABLE_LENGTHS = (0.5, 1, 2, 4, 8, 16)
+# every unit on the input gate line is the input device's unit; the comparator's input stage as drawn
+INPUT_UNIT = cell_device("input_mirror", "xmi")
+CMP_DIODE = cell_device("segment_cmp", "xdc")
+CMP_PAIR = cell_device("segment_cmp", "xm1")
+CMP_LOAD = cell_device("segment_cmp", "xl1")
+CMP_TAIL = 40e-9 * cell_device("segment_cmp", "xs1").mult   # static units of 40 na
+
+
+def gate_line_copy(units):
+    return Device(INPUT_UNIT.model, INPUT_UNIT.w, INPUT_UNIT.l, units)
+
 PMOS_MASTER = Device("pfet_01v8_lvt", 0.5, 8, 25)
 NMOS_MASTER = Device("nfet_01v8_lvt", 0.5, 16, 25)
 QUAD = Device("nfet_01v8_lvt", 0.42, 16, 4)
-I4_DIODE = Device("pfet_01v8_lvt", 1, 2, 2)
+FOLD_PMOS = cell_device("piece_inner_pos", "xf3")
 OUTPUT = Device("pfet_01v8", 5, 10, 4)
 
 
@@ -212,8 +239,7 @@ class Piece:
     constant_device: Device
 
 
-CELLS = Path(__file__).resolve().parent.parent / "cells"
-TABLE_LENGTHS = (0.5, 1, 2, 4, 8, 16)
+CELLS = CELLS_FOLDER
 SHAPES = {"outer_neg": (-1.85, (-2.5, -1.2), +1), "inner_neg": (-0.6, (-1.2, 0.0), +1),
           "inner_pos": (0.6, (0.0, 1.2), -1), "outer_pos": (1.85, (1.2, 2.5), -1)}
 
@@ -281,16 +307,18 @@ def propagated(x, corner, tables=gmid.OUT, models=None):
         return sigma_ratio(reference, copy, reference_current, copy_current, corner, tables, models)
 
     copy3 = Device("nfet_01v8_lvt", 0.42, 16, 2 * piece.copies)
-    copy4 = Device("pfet_01v8_lvt", 1, 2, piece.copies)
+    diode4 = cell_device(f"piece_{piece.name}", "xp4")
+    copy4 = Device(diode4.model, diode4.w, diode4.l, piece.copies)
+    fold4 = Device(FOLD_PMOS.model, FOLD_PMOS.w, FOLD_PMOS.l, piece.copies)
     quad_threshold = constant(QUAD.model, models) / math.sqrt(QUAD.area)
     quad_gm_id = gm_id(QUAD, piece.bias, corner, tables)
     rows = [
         ("standing 6 ua, 25 to 150 master units",
          ratio(PMOS_MASTER, Device("pfet_01v8_lvt", 0.5, 8, 150), MASTER, STANDING) * STANDING * derivative(x)),
         ("input to the squarer copy, 60 to 24",
-         ratio(INPUT_UNIT, Device("nfet_01v8_lvt", 0.5, 1, 24), inflow, COPY_RATIO * inflow) * COPY_RATIO * inflow * slope),
+         ratio(INPUT_UNIT, gate_line_copy(24), inflow, COPY_RATIO * inflow) * COPY_RATIO * inflow * slope),
         ("input to the b copy",
-         ratio(INPUT_UNIT, Device("nfet_01v8_lvt", 0.5, 1, piece.b_units), inflow, inflow * piece.b_units / 60)
+         ratio(INPUT_UNIT, gate_line_copy(piece.b_units), inflow, inflow * piece.b_units / 60)
          * inflow * piece.b_units / 60),
         ("centring source",
          ratio(PMOS_MASTER, Device("pfet_01v8_lvt", 0.5, 8, piece.centring_units), MASTER, centring) * centring * slope),
@@ -299,14 +327,14 @@ def propagated(x, corner, tables=gmid.OUT, models=None):
          * piece.bias * a * abs(2 - ix ** 2 / (8 * piece.bias ** 2))),
         ("quad loop offset", a * piece.bias * quad_gm_id * 2 * quad_threshold),
         ("i3 copy", ratio(QUAD, copy3, max(i3, 1e-9), max(a * i3, 1e-9)) * a * i3),
-        ("i4 copy", ratio(I4_DIODE, copy4, max(i4, 1e-9), max(a * i4, 1e-9)) * a * i4),
+        ("i4 copy", ratio(diode4, copy4, max(i4, 1e-9), max(a * i4, 1e-9)) * a * i4),
         # convex pieces fold i4 through nfet banks like the i3 copy, concave ones fold i3 through pfet
         # banks like the i4 copy
         ("fold of the other term",
          ratio(copy3, copy3, max(a * i4, 1e-9), max(a * i4, 1e-9)) * a * i4 if piece.sign > 0
-         else ratio(copy4, copy4, max(a * i3, 1e-9), max(a * i3, 1e-9)) * a * i3),
+         else ratio(fold4, fold4, max(a * i3, 1e-9), max(a * i3, 1e-9)) * a * i3),
         ("reference quad loop offset", a * piece.bias * quad_gm_id * 2 * quad_threshold),
-        ("reference copy 2 a i4", ratio(I4_DIODE, Device("pfet_01v8_lvt", 1, 2, 2 * piece.copies), piece.bias,
+        ("reference copy 2 a i4", ratio(diode4, Device(diode4.model, diode4.w, diode4.l, 2 * piece.copies), piece.bias,
                                         2 * a * piece.bias) * 2 * a * piece.bias if piece.sign > 0
          else ratio(QUAD, Device("nfet_01v8_lvt", 0.42, 16, 4 * piece.copies), piece.bias, 2 * a * piece.bias)
          * 2 * a * piece.bias),
@@ -318,10 +346,23 @@ def propagated(x, corner, tables=gmid.OUT, models=None):
     return Budget(x, [Contribution(name, 100 * value / SCALE) for name, value in rows])
 
 
+def comparator_shift(corner, tables=gmid.OUT, models=None):
+    """sigma of a breakpoint in x from the comparator's input stage: the offsets of its two matched diodes, of its
+    input pair and of the pair's mirror load (referred to the pair's gates by gm load / gm pair), as a current
+    through the diodes' gm at the threshold."""
+    diodes = math.sqrt(2) * constant(CMP_DIODE.model, models) / math.sqrt(CMP_DIODE.area)
+    pair = math.sqrt(2) * constant(CMP_PAIR.model, models) / math.sqrt(CMP_PAIR.area)
+    half = CMP_TAIL / 2
+    load = (math.sqrt(2) * constant(CMP_LOAD.model, models) / math.sqrt(CMP_LOAD.area)
+            * gm_id(CMP_LOAD, half, corner, tables) / gm_id(CMP_PAIR, half, corner, tables))
+    offset = math.sqrt(diodes ** 2 + pair ** 2 + load ** 2) * gm_id(CMP_DIODE, THRESHOLD, corner, tables) * THRESHOLD
+    return offset / (CONTROL_RATIO * SCALE)
+
+
 def breakpoint_shift(where, corner, tables=gmid.OUT, models=None):
     """sigma of a breakpoint in x from its controller copy and its threshold, before the comparator pair."""
     inflow = input_current(where)
-    copy = sigma_ratio(INPUT_UNIT, Device("nfet_01v8_lvt", 0.5, 1, 6), inflow, CONTROL_RATIO * inflow,
+    copy = sigma_ratio(INPUT_UNIT, gate_line_copy(6), inflow, CONTROL_RATIO * inflow,
                                      corner, tables, models) * CONTROL_RATIO * inflow
     threshold = sigma_ratio(NMOS_MASTER, Device("nfet_01v8_lvt", 0.5, 16, 15), MASTER, THRESHOLD,
                             corner, tables, models) * THRESHOLD
@@ -352,10 +393,12 @@ def breakpoint_error(where, shift):
 def report(corner, tables=gmid.OUT, models=None):
     budgets = [propagated(x, corner, tables, models) for x in POINTS]
     lines = [f"{corner}, avt from {models or models_file()}", table(budgets), "",
-             "breakpoint   sigma of x   error at 3 sigma, % of 2 uA"]
+             "breakpoint   sigma of x: copies and threshold   comparator   total   error at 3 sigma, % of 2 uA"]
+    comparator = comparator_shift(corner, tables, models)
     for where in BREAKPOINTS:
         shift = breakpoint_shift(where, corner, tables, models)
-        lines.append(f"{where:+10.1f} {shift:12.4f} {breakpoint_error(where, 3 * shift):14.3f}")
+        total = math.hypot(shift, comparator)
+        lines.append(f"{where:+10.1f} {shift:32.4f} {comparator:12.4f} {total:7.4f} {breakpoint_error(where, 3 * total):14.3f}")
     return "\n".join(lines)
 
 

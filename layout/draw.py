@@ -153,6 +153,11 @@ def twins(table, alias):
     return pairs
 
 
+def lvt(model):
+    """Whether a kit model is a low-threshold device, drawn under lvtn."""
+    return model.endswith("_lvt")
+
+
 def twin_strip(first, second, table, w, polarity):
     """Two twins of one odd count n on one gate as one strip of n + 1 drain columns between sources, the twins'
     drains taking turns, so each has a lone finger at one end, beside a dummy on its drain."""
@@ -161,7 +166,7 @@ def twin_strip(first, second, table, w, polarity):
     columns = [drains[0]]
     for i in range(1, count + 1):
         columns += [table[first][2], drains[i % 2]]
-    return Strip(polarity, True, w, [l] * (len(columns) - 1), columns, gate)
+    return Strip(polarity, lvt(table[first][3]), w, [l] * (len(columns) - 1), columns, gate)
 
 
 def bank_strips(devices, table, source, width, twin=None, upper=None):
@@ -195,7 +200,7 @@ def bank_strips(devices, table, source, width, twin=None, upper=None):
     units += [(1, lones[1])] if len(lones) > 1 else []
 
     def strip(lengths, columns, gates):
-        return Strip(polarity, True, w, lengths, columns, gates, upper=upper)
+        return Strip(polarity, lvt(model), w, lengths, columns, gates, upper=upper)
 
     strips = []
     columns, lengths, gates = [], [], []
@@ -232,14 +237,14 @@ def cascode_strips(name, table, width):
     while True:
         per_strip = -(-count // pieces)
         per_strip += per_strip % 2 if pieces > 1 else 0
-        if Strip(polarity, True, w, [l] * per_strip, alternate(drain, source, per_strip), gate).size()[0] <= width:
+        if Strip(polarity, lvt(model), w, [l] * per_strip, alternate(drain, source, per_strip), gate).size()[0] <= width:
             break
         pieces += 1
     strips = []
     left = count
     while left:
         fingers = min(per_strip, left)
-        strips.append(Strip(polarity, True, w, [l] * fingers, alternate(drain, source, fingers), gate))
+        strips.append(Strip(polarity, lvt(model), w, [l] * fingers, alternate(drain, source, fingers), gate))
         left -= fingers
     return strips
 
@@ -371,9 +376,10 @@ def chain(table, start, fingers, dummies=1):
     """One strip of the named fingers from the left, each sharing its left column with the finger before it;
     start is the net of the first column."""
     columns, lengths, gates = [start], [], []
-    widths = set()
+    widths, models = set(), set()
     for name in fingers:
         drain, gate, source, model, w, l, _ = table[name]
+        models.add(model)
         if columns[-1] not in (drain, source):
             raise ValueError(f"{name} does not reach column {columns[-1]}")
         columns.append(source if columns[-1] == drain else drain)
@@ -382,8 +388,11 @@ def chain(table, start, fingers, dummies=1):
         widths.add(w)
     if len(widths) > 1:
         raise ValueError(f"fingers of more than one width in one strip: {fingers}")
-    polarity = "n" if "nfet" in table[fingers[0]][3] else "p"
-    return Strip(polarity, True, widths.pop(), lengths, columns, gates, dummies)
+    if len(models) > 1:
+        raise ValueError(f"fingers of more than one model in one strip: {fingers}")
+    model = models.pop()
+    polarity = "n" if "nfet" in model else "p"
+    return Strip(polarity, lvt(model), widths.pop(), lengths, columns, gates, dummies)
 
 
 # leaves of plain devices: resistors, then nfets, in the substrate, and pfets in an n-well above them. Each group

@@ -1,4 +1,4 @@
-GMID_DEVICES := nfet_01v8_lvt pfet_01v8_lvt pfet_01v8
+GMID_DEVICES := nfet_01v8_lvt pfet_01v8_lvt pfet_01v8 nfet_01v8
 GMID_CORNERS := tt ss ff
 GMID_TABLES := $(foreach device,$(GMID_DEVICES),$(foreach corner,$(GMID_CORNERS),build/gmid/$(device)_$(corner).csv))
 

@@ -129,3 +129,15 @@ def test_pieces_read_from_the_cells():
 def test_pieces_fail_without_a_cell(tmp_path):
     with pytest.raises(mismatch.MismatchError, match="no cell"):
         mismatch.pieces(tmp_path)
+
+
+def test_comparator_shift_known_answer(monkeypatch):
+    # diodes of 4 um2 give 5 mV um * sqrt(2) / 2 um = 3.54 mV, the pair and the load of 1 um2 7.07 mV each; the
+    # load's gm/ID equals the pair's in the test table, so it reaches the gates 1:1. 10.6 mV * 20 /V of the 0.6 uA
+    # threshold is 127 nA, and the copy carries 0.1 of 2 uA per x
+    monkeypatch.setattr(mismatch, "CMP_DIODE", Device("nfet_01v8_lvt", 4, 1, 1))
+    monkeypatch.setattr(mismatch, "CMP_PAIR", Device("nfet_01v8_lvt", 1, 1, 1))
+    monkeypatch.setattr(mismatch, "CMP_LOAD", Device("nfet_01v8_lvt", 1, 1, 1))
+    shift = mismatch.comparator_shift("tt", tables=CASES, models=MODELS)
+    assert shift == pytest.approx(math.sqrt(3.5355e-3 ** 2 + 2 * 7.0711e-3 ** 2) * 20 * 0.6e-6 / 0.2e-6, rel=1e-3)
+    assert shift == pytest.approx(0.6364, rel=1e-3)
