@@ -7,7 +7,7 @@ xps1 ns vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 m=150 mult=150 ad=0.14
 xps2 iin vcp ns vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=150 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
 
 * input device, 60 units
-xmi nd gin vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=60 mult=60 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input unit; 60 so that 0.4, 0.1, 0.7 and 0.117 are whole counts; nfet_01v8, whose avt is 0.6 of the lvt's, for every unit on gin
+xmi nd gin vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=60 mult=60 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit; 60 so that 0.4, 0.1, 0.7 and 0.117 are whole counts. nfet_01v8 of 1/1: its threshold spreads 4.5 mv a unit (3.36 mv um times the kit's width factor of 1.35; 1.71 at w = 0.5), against 7.7 mv for an lvt unit of 0.5/1. every unit on gin is this one
 xmc iin gic nd vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=60 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input cascode unit, holds vds of xmi equal to the copies
 
 * input compensation: the pin is the dominant pole of the follower loop, so it is made slow enough that the
@@ -25,11 +25,11 @@ xgb2 gic vcp ng vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=25 ad=0.145 as=0.145
 xgd gic gic vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrow diode: gic about 0.25 v above a cascode vgs
 
 * controller copies, 6 units each
-xcl1 nl gin vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=6 mult=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input unit
+xcl1 nl gin vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
 xcl2 clo gic nl vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input cascode unit
-xcm1 nm gin vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=6 mult=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input unit
+xcm1 nm gin vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
 xcm2 cmid gic nm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input cascode unit
-xch1 nh gin vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=6 mult=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input unit
+xch1 nh gin vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit
 xch2 chi gic nh vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input cascode unit
 
 * threshold shifts of 0.24 ua, 6 static units

@@ -1,7 +1,7 @@
 .subckt piece_inner_neg vdd vss vbn vcn vbp vcp gin gic out
 
 * squarer input, ix = centring - copy
-xic1 nc gin vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=24 mult=24 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.4 of the input, 24 input units
+xic1 nc gin vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=24 mult=24 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.4 of the input, 24 input units
 xic2 s gic nc vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=24 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input cascode unit
 xce1 nce vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 m=48 mult=48 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1.92 ua = 2.4 ua + 0.8 ua m, m = -0.6
 xce2 s vcp nce vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=48 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
@@ -35,7 +35,7 @@ xra4 nra4 d4r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=6 mult=6 ad=0.29 as=
 xra4c out vcp nra4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode from the bias line
 
 * b term
-xbc1 nb gin vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=42 mult=42 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 42/60 of the input, at the input unit's own length: a length off 1 um falls in another model bin, whose ratio moves by up to 4% over the corners
+xbc1 nb gin vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=42 mult=42 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 42/60 of the input, at the input unit's own length: a length off 1 um falls in another model bin, whose ratio moves by up to 4% over the corners
 xbc2 out gic nb vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=42 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input cascode unit
 
 * c term, 1.411 ua sourced

@@ -1,7 +1,7 @@
 .subckt piece_inner_pos vdd vss vbn vcn vbp vcp gin gic out
 
 * squarer input, ix = centring - copy
-xic1 nc gin vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=24 mult=24 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.4 of the input, 24 input units
+xic1 nc gin vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=24 mult=24 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.4 of the input, 24 input units
 xic2 s gic nc vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=24 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input cascode unit
 xce1 nce vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 m=72 mult=72 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2.88 ua = 2.4 ua + 0.8 ua m, m = 0.6
 xce2 s vcp nce vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=72 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
@@ -35,7 +35,7 @@ xra3 nra3 sr vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 m=12 mult=12 ad=0.1
 xra3c out vcn nra3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascode from the bias line
 
 * b term
-xbc1 nb gin vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=41 mult=41 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 41/60 of the input, at the input unit's own length; the concave square path adds 0.014 of slope
+xbc1 nb gin vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=41 mult=41 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 41/60 of the input, at the input unit's own length; the concave square path adds 0.014 of slope
 xbc2 out gic nb vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=41 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input cascode unit
 
 * c term, 0.842 ua sourced

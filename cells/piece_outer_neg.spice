@@ -1,7 +1,7 @@
 .subckt piece_outer_neg vdd vss vbn vcn vbp vcp gin gic out
 
 * squarer input, ix = centring - copy
-xic1 nc gin vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=24 mult=24 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.4 of the input, 24 input units
+xic1 nc gin vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=24 mult=24 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.4 of the input, 24 input units
 xic2 s gic nc vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=24 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input cascode unit
 xce1 nce vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 m=23 mult=23 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.92 ua = 2.4 ua + 0.8 ua m, m = -1.85
 xce2 s vcp nce vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=23 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
@@ -35,7 +35,7 @@ xra4 nra4 d4r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=2 mult=2 ad=0.29 as=
 xra4c out vcp nra4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode from the bias line
 
 * b term
-xbc1 nb gin vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=7 mult=7 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 7/60 of the input
+xbc1 nb gin vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=7 mult=7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 7/60 of the input
 xbc2 out gic nb vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=7 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input cascode unit
 
 * c term, 0.828 ua sunk

@@ -1,8 +1,10 @@
 """Pelgrom budget of the currents in the signal path: python3 -m design.mismatch [--corner tt].
 
-A device's current error is sigma(dI/I) = (gm/ID) * Avt / sqrt(W L mult), with gm/ID from the gm/ID
-tables of design/gmid.py at the device's current density and Avt from the vth0 matching constants of the
-kit's combined models. Each contribution is given in % of 2 uA at one x, before any propagation through
+A device's current error is sigma(dI/I) = (gm/ID) * k * Avt / sqrt(W L mult), with gm/ID from the gm/ID
+tables of design/gmid.py at the device's current density, Avt from the vth0 matching constants of the
+kit's combined models, and k the geometry factor that the kit's device subcircuit applies to the random
+part of its threshold (1 where the random part is added outside that factor; 1.71 for nfet_01v8 of
+w = 0.5, l = 1). Each contribution is given in % of 2 uA at one x, before any propagation through
 the pieces."""
 
 import argparse
@@ -16,6 +18,7 @@ from design import gmid
 
 SCALE = 2e-6
 MODELS = Path("continuous") / "models_global.spice"
+FETS = "models_fet.spice"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -65,6 +68,50 @@ def constant(model, path=None):
     return value
 
 
+def fets_file(models=None):
+    """The kit's device subcircuits, beside the matching constants."""
+    return (Path(models) if models else models_file()).parent / FETS
+
+
+FACTOR = re.compile(rf"swx_vth\*\(({NUMBER})\*8/l\+({NUMBER})\)\*\(({NUMBER})\*7/w\+({NUMBER})\)"
+                    rf"\*\(({NUMBER})\*56/\(w\*l\)\+({NUMBER})\)")
+
+
+def geometry_factor(model, w, l, models=None):
+    """The factor by which the kit's subcircuit of model scales the random part of vth0 at w x l um: the
+    product in its delvto where the random term sits inside swx_vth, and 1 where delvto adds it outside."""
+    path = fets_file(models)
+    if not path.is_file():
+        raise MismatchError(f"{path}: no such file")
+    short = gmid.short_name(model)
+    blocks = re.split(r"(?m)^\.subckt\s+", path.read_text())
+    block = next((b for b in blocks if re.match(rf"sky130_fd_pr__{re.escape(short)}\s", b)), None)
+    if block is None:
+        raise MismatchError(f"{path}: no subcircuit sky130_fd_pr__{short}")
+    block = block.split(".ends")[0].replace("\n+", " ")
+    random = "sw_mm_vth0_sky130_fd_pr__" + short
+    delvto = re.search(r"delvto\s*=\s*\{([^}]*)\}", block)
+    if not delvto:
+        raise MismatchError(f"{path}: sky130_fd_pr__{short} has no delvto")
+    expression = delvto.group(1).replace(" ", "")
+    swx = re.search(r"swx_vth\s*=\s*\{([^}]*)\}", block)
+    if swx and random in swx.group(1) and expression.startswith("swx_vth*"):
+        found = FACTOR.match(expression)
+        if not found:
+            raise MismatchError(f"{path}: delvto of sky130_fd_pr__{short} is not read: {expression}")
+        a, b, c, d, e, f = (float(v) for v in found.groups())
+        return (a * 8 / l + b) * (c * 7 / w + d) * (e * 56 / (w * l) + f)
+    if random in expression:
+        return 1.0
+    raise MismatchError(f"{path}: sky130_fd_pr__{short} has no {random} in its threshold")
+
+
+def threshold_sigma(device, models=None):
+    """sigma of one device's threshold in V."""
+    return (constant(device.model, models) * geometry_factor(device.model, device.w, device.l, models)
+            / math.sqrt(device.area))
+
+
 def gm_id(device, current, corner, tables=gmid.OUT):
     """gm/ID in 1/V at the device's current density, from the table of its length at the corner."""
     try:
@@ -77,8 +124,7 @@ def gm_id(device, current, corner, tables=gmid.OUT):
 
 def sigma_device(device, current, corner, tables=gmid.OUT, models=None):
     """sigma(dI/I) of one device as a fraction."""
-    threshold = constant(device.model, models) / math.sqrt(device.area)
-    return gm_id(device, current, corner, tables) * threshold
+    return gm_id(device, current, corner, tables) * threshold_sigma(device, models)
 
 
 def sigma_ratio(reference, copy, reference_current, copy_current, corner, tables=gmid.OUT, models=None):
@@ -310,7 +356,7 @@ def propagated(x, corner, tables=gmid.OUT, models=None):
     diode4 = cell_device(f"piece_{piece.name}", "xp4")
     copy4 = Device(diode4.model, diode4.w, diode4.l, piece.copies)
     fold4 = Device(FOLD_PMOS.model, FOLD_PMOS.w, FOLD_PMOS.l, piece.copies)
-    quad_threshold = constant(QUAD.model, models) / math.sqrt(QUAD.area)
+    quad_threshold = threshold_sigma(QUAD, models)
     quad_gm_id = gm_id(QUAD, piece.bias, corner, tables)
     rows = [
         ("standing 6 ua, 25 to 150 master units",
@@ -350,10 +396,10 @@ def comparator_shift(corner, tables=gmid.OUT, models=None):
     """sigma of a breakpoint in x from the comparator's input stage: the offsets of its two matched diodes, of its
     input pair and of the pair's mirror load (referred to the pair's gates by gm load / gm pair), as a current
     through the diodes' gm at the threshold."""
-    diodes = math.sqrt(2) * constant(CMP_DIODE.model, models) / math.sqrt(CMP_DIODE.area)
-    pair = math.sqrt(2) * constant(CMP_PAIR.model, models) / math.sqrt(CMP_PAIR.area)
+    diodes = math.sqrt(2) * threshold_sigma(CMP_DIODE, models)
+    pair = math.sqrt(2) * threshold_sigma(CMP_PAIR, models)
     half = CMP_TAIL / 2
-    load = (math.sqrt(2) * constant(CMP_LOAD.model, models) / math.sqrt(CMP_LOAD.area)
+    load = (math.sqrt(2) * threshold_sigma(CMP_LOAD, models)
             * gm_id(CMP_LOAD, half, corner, tables) / gm_id(CMP_PAIR, half, corner, tables))
     offset = math.sqrt(diodes ** 2 + pair ** 2 + load ** 2) * gm_id(CMP_DIODE, THRESHOLD, corner, tables) * THRESHOLD
     return offset / (CONTROL_RATIO * SCALE)
@@ -392,7 +438,8 @@ def breakpoint_error(where, shift):
 
 def report(corner, tables=gmid.OUT, models=None):
     budgets = [propagated(x, corner, tables, models) for x in POINTS]
-    lines = [f"{corner}, avt from {models or models_file()}", table(budgets), "",
+    lines = [f"{corner}, avt from {models or models_file()}, geometry factors from {fets_file(models)}",
+             table(budgets), "",
              "breakpoint   sigma of x: copies and threshold   comparator   total   error at 3 sigma, % of 2 uA"]
     comparator = comparator_shift(corner, tables, models)
     for where in BREAKPOINTS:

@@ -154,15 +154,19 @@ reviewer.
    * - 2. Every one of the 30 mismatch samples missed, by 10.1 to 35.1%; the static units, the output mirror
        and the quads were small lvt devices.
      - blocker
-     - Not met. ``design/mismatch.py`` carries each current's Pelgrom sigma through the pieces to the output
-       and gives each breakpoint's sigma in x. The comparators' input diodes and the small input-mirror
-       units dominate; the output mirror moved to standard-vt devices of 200 um2.
+     - Not met after three recorded attempts. ``design/mismatch.py`` carries each current's Pelgrom sigma,
+       with the kit's width and length factor of nfet_01v8, through the pieces to the output and gives each
+       breakpoint's sigma in x. The output mirror moved to standard-vt devices of 200 um2, the input gate
+       line to nfet_01v8 units of 1/1; the input mirror's copies of the whole input current still lead
+       (6.7 to 7.2% of 2 uA near x = 0 and +1.2), and their area is bounded by the follower's current and
+       the power limit.
      - ``python3 -m design.mismatch``; row transfer_error_mismatch (pending).
    * - 3. A full-scale step at ss, -20 C settled in 2.63 us, because the handover of the comparators was
        timed and took about 1 us.
      - blocker
      - segment_cmp is a differential-pair current comparator with a second gain stage and continuous
-       complementary levels; its handover follows a step within about 0.1 us.
+       complementary levels; its handover follows a full-scale step within 0.22 to 0.47 us with the leaf
+       extracted (bench ``comparator`` at tt, ss and ff on the third revision).
      - Bench ``settle`` at ss, -20 C and 85 C (row settling_time); bench ``comparator``.
    * - 4. At ss the upper steering pairs sat 0.09 V out of saturation, the lower ones 0.05 V, m4 of the outer
        negative squarer 0.08 V, and the comparator levels were clipped 60 mV under vdd.
@@ -190,12 +194,15 @@ reviewer.
    * - 8. While a steering pair is half-way the output blends two pieces; a diode-loaded pair made the
        window 1.1 to 1.45 of x wide.
      - major
-     - The comparator's second gain stage makes the 10 to 90% width 0.037 to 0.048 of x.
+     - The comparator's second gain stage makes the 10 to 90% width 0.011 to 0.016 of x with the leaf
+       extracted (bench ``comparator`` at tt, ss and ff on the third revision).
      - Bench ``comparator`` at every corner; rows transfer_error_typical and _corners.
    * - 9. A budget taken at fixed x cannot see a comparator offset, which moves the breakpoint.
      - major
      - ``design/mismatch.py`` gives each breakpoint's sigma in x from its copy and threshold and the error at
-       the breakpoint moved by 3 sigma. Not met: the comparator's input diodes alone give about 0.4 of x.
+       the breakpoint moved by 3 sigma, counting the comparator's diodes, pair and mirror load read from
+       its cell (0.10 of x at tt, after the third revision enlarged them). Not met: the breakpoints' sigma
+       is 0.13 to 0.21 of x with the controller copies and thresholds.
      - ``python3 -m design.mismatch``; row transfer_error_mismatch (pending).
    * - 10. A flat extraction of unit devices would multiply the simulated device count by about 3.6.
      - major

@@ -141,3 +141,31 @@ def test_comparator_shift_known_answer(monkeypatch):
     shift = mismatch.comparator_shift("tt", tables=CASES, models=MODELS)
     assert shift == pytest.approx(math.sqrt(3.5355e-3 ** 2 + 2 * 7.0711e-3 ** 2) * 20 * 0.6e-6 / 0.2e-6, rel=1e-3)
     assert shift == pytest.approx(0.6364, rel=1e-3)
+
+
+def test_geometry_factor_of_the_kit_subcircuits():
+    # nfet_01v8 scales its random threshold with the corner's geometry product; at w = 0.5, l = 1 that is
+    # (0.064 + 0.992) (0.49 + 0.965) (0.112 + 0.999) = 1.7070
+    assert mismatch.geometry_factor("nfet_01v8", 0.5, 1, MODELS) == pytest.approx(1.056 * 1.455 * 1.111, rel=1e-6)
+    assert mismatch.geometry_factor("nfet_01v8", 0.5, 1, MODELS) == pytest.approx(1.7070, rel=1e-4)
+    # the lvt devices add the random part outside the product
+    assert mismatch.geometry_factor("nfet_01v8_lvt", 0.5, 1, MODELS) == 1.0
+    assert mismatch.geometry_factor("pfet_01v8_lvt", 1, 8, MODELS) == 1.0
+    # a unit twice as wide loses most of the narrow-width part
+    assert mismatch.geometry_factor("nfet_01v8", 1, 1, MODELS) == pytest.approx(1.056 * 1.21 * 1.055, rel=1e-6)
+
+
+def test_geometry_factor_fails_when_not_read(tmp_path):
+    # a subcircuit without the random term, and a missing file, are errors, never a factor of 1
+    with pytest.raises(mismatch.MismatchError, match="has no sw_mm_vth0"):
+        mismatch.geometry_factor("pfet_01v8", 1, 1, MODELS)
+    with pytest.raises(mismatch.MismatchError, match="no subcircuit"):
+        mismatch.geometry_factor("pfet_01v8_hvt", 1, 1, MODELS)
+    with pytest.raises(mismatch.MismatchError, match="no such file"):
+        mismatch.geometry_factor("nfet_01v8", 1, 1, tmp_path / "models_global.spice")
+    garbled = tmp_path / "models_fet.spice"
+    garbled.write_text(".subckt  sky130_fd_pr__nfet_01v8  d g s b\n"
+                       "+ swx_vth = {sw_mm_vth0_sky130_fd_pr__nfet_01v8*AGAUSS(0,1.0,1)}\n"
+                       "+ delvto = {swx_vth*(0.008*8/l+0.992)*(w)}\n.ends\n")
+    with pytest.raises(mismatch.MismatchError, match="is not read"):
+        mismatch.geometry_factor("nfet_01v8", 1, 1, tmp_path / "models_global.spice")

@@ -2,7 +2,7 @@
 
 copixeltanh turns a summed input current into Iout = 3 µA + 2 µA·tanh(Iin / 2 µA) for inputs of ±5 µA
 (x = Iin / 2 µA = ±2.5). It runs from 1.62 V to 1.98 V on SKY130 and is calibrated once after power-up
-against a 4 µA reference current. This edition describes the second revision. The four pieces, the
+against a 4 µA reference current. This edition describes the third revision. The four pieces, the
 segment comparator and the steering tree are drawn and simulated from their extracted layouts; the bias,
 trim, input mirror and output mirror are schematics with junction areas and estimated wire loads.
 
@@ -39,8 +39,8 @@ current, so each sinks between 1 µA and 5 µA over its segment.
 
 The comparators at x = −1.2, 0 and +1.2 turn the controller copy and a 0.6 µA threshold into voltages
 with matched diodes, amplify the difference in two stages and drive a tree of NMOS current-steering pairs
-with complementary continuous levels. A handover takes 0.04 to 0.05 of x and follows a full-scale step
-within about 0.1 µs. The summing node and the dump are each held by a standard-vt PMOS device whose gate
+with complementary continuous levels. A handover takes 0.011 to 0.016 of x and follows a full-scale step
+within 0.22 to 0.47 µs (bench `comparator` at tt, ss and ff, leaf extracted, on the third revision). The summing node and the dump are each held by a standard-vt PMOS device whose gate
 line is driven by an NMOS follower; the summing device's copy is the output.
 
 ## Measured figures

@@ -89,6 +89,19 @@ node makes it the dominant pole; the margin is 67 degrees at tt (run `signoff si
 switched about 0.04 x late on the way up and an inner piece was used beyond its segment. An 8 nA sink on
 each comparator input centres the hysteresis on the breakpoint; the step is 1.15% at tt.
 
+**Gate-line units no better in nfet_01v8 (third revision).** The units on the input gate line moved from
+nfet_01v8_lvt (5.46 mV um) to nfet_01v8 (3.36 mV um) of the same 0.5/1, for a budget 1.6 times smaller.
+The transfer samples did not follow: their breakpoints spread by about 0.4 of x where the budget gave 0.2.
+The kit's nfet_01v8 subcircuit multiplies the random part of its threshold by its width and length
+factor, (0.008 * 8 / l + 0.992) (0.035 * 7 / w + 0.965) (0.001 * 56 / (w l) + 0.999), which is 1.71 at
+0.5/1; the lvt subcircuits add theirs outside that factor. So the unit spread 8.1 mV, not 4.7, worse than
+the lvt unit's 7.7 mV, and the settling at ss, 85 C went from 1.88 to 1.95 us (leaves extracted; the lvt
+gate line on the same commit gave 1.88 us). design/mismatch.py now reads the factor from the kit's device
+subcircuits and fails where it cannot. The units are now 1/1 (factor 1.35, 4.5 mV a unit); the gate line
+holds twice the area, and the follower loop of the input mirror keeps 50.8 degrees at ff with the leaves
+extracted (49.7 on the schematic, against 61.8 there with the 0.5/1 units); the settling at ss, 85 C is
+1.92 us with the leaves extracted.
+
 ## Pieces and squarer (second revision)
 
 Figures in this section are from `signoff sim signoff/copixeltanh.toml piece --corner C` on the schematic,
@@ -127,6 +140,23 @@ sum i3 + i4 carries an odd part that adds slope to the concave pieces and takes 
 by 0.014 of B in the inner pieces at every corner. The b copies were set from the piece bench (41 units in
 the inner positive piece, 42 units of l = 0.99 in the inner negative one, l = 1.07 in the outer positive
 one), and each c term again.
+
+**b copies tuned across a model bin (third revision).** When the input gate line moved to nfet_01v8, the b
+copies kept their tuning lengths (0.99 and 1.07 um against the input unit's 1 um). The kit bins both models
+at l = 1 um, and a copy of l = 1.07 sits in the next bin: against a unit of l = 1 it read +0.4% at tt, +2.2% at
+ss and -1.8% at ff (a throwaway dc deck of 41 units on the gate of 60 input units, not kept in the project), so the outer positive
+piece's c term moved by 0.02 of 2 uA over the corners. Every unit on the gate line is now the input unit
+itself, l = 1, and the slope corrections are left out (0.003 to 0.005 of B); each c term is set at tt
+midway in its drift from ss to ff through the length of its long static units, which stay in one bin and
+track 1/l within 0.05% at every corner.
+
+**Fold diode in triode at ff on 1.62 V.** The headroom bench at ff on 1.62 V put the i3 fold diode of the
+concave pieces 44 mV (outer positive, x = +1.2) and 2 mV (inner positive, x = 0) in triode, at the first
+point of each segment, where a i3 is largest. The diode's vsd is vdd - vcp - vsg of its cascode, and the
+static line's vcp leaves little of it at that density. This stood in the second revision as well (the same
+bench on its commit gives the same figures); the bench had not been run at ff on 1.62 V since the folds were
+judged. The fold cascodes are now l = 0.5, which takes 0.1 to 0.14 V off their vsg; the least margin in a
+segment is then 55 mV (inner positive, x = 0, ff on 1.62 V).
 
 **The dc sweep of the piece bench fell back to gmin stepping at every point**, and took minutes. The bench
 ramps the input slowly in a transient instead (1 ms). Its search for the trim code keeps its state in
@@ -192,6 +222,15 @@ comparator's output diode. It is now one finger of the same device, and the erro
 **Switching points read with the ramp's lag.** The first comparator bench took one ramp direction and the
 untrimmed master. It now averages an up and a down ramp and scales x by the master current.
 
+**Comparator offset under-estimated (third revision).** The budget of the second revision counted the
+controller copies and thresholds and estimated the diodes and pair at about 0.4 of x. The samples moved the
+breakpoints by up to 0.76 of x (tt sample 1 of a transfer run with the leaves extracted, midway through this
+revision with the diodes at 1/4 and the pair at 4/4: the comparator at +1.2 switched at x = 0.44), and the first stage's mirror load, 0.5/4 lvt PMOS at gm/ID 11, added 5.6 mV at the pair's gates, more than
+the diodes. design/mismatch.py now counts the diodes, the pair and the load referred to the pair's gates
+by gm load / gm pair, all read from cells/segment_cmp.spice. The diodes are 1/8 (four units, gm/ID 9.3 at
+ss), the pair 4/4 and the load 0.42/8 (gm/ID 8.5): 0.10 of x at tt from the comparator, 0.13 to 0.20 with the
+controller copies. The delay of the schematic comparator grew from 0.08 to 0.11 us to 0.09 to 0.15 us.
+
 ## Bias start-up
 
 **Weak bleeder.** Eight pfets in series with their gates on ground started the bias in 10.6 us at ss. One
@@ -239,15 +278,54 @@ the middle of its own swing and reads the error 5 us before and 10 us after each
 
 ## Still failing
 
-**Mismatch.** Every mismatch sample misses the 5% limit: 9.8 to 70.1% of 2 uA over the 30 samples of the
-whole sign-off run on commit 7b3c1a3 (9.8 to 58.1% at tt, 11.6 to 70.1% at ss, 10.1 to 47.0% at ff, drawn
-leaves extracted), against 10.1 to 35.1% for the first cut. In the worst sample (ss, 7) the middle
-comparator switches at x = +1.24, so the inner negative piece is used up to there. The run on commit d00b927,
-before the fold devices of the concave pieces were widened, gave 10.9 to 41.0%. Whether the wider fold devices or other draws make the difference was not
-separated; the worst sample of this run is set by a comparator offset, which the change did not touch. Four samples at tt on the schematic before the leaves were drawn
-gave 16.3 to 20.1% (`signoff sim signoff/copixeltanh.toml transfer --corner tt --samples 4 --schematic`). `python3 -m design.mismatch` gives a total sigma of 10 to 12% of 2 uA near x = 0 and
-+1.2 at tt, led by the small input-mirror units behind the b and squarer copies (7.1 and 4.6%), the
-standing current (3.5%) and the i4 copies and folds (2.6 to 2.9%), and a sigma of 0.14 to 0.29 of x for the
-breakpoints from the controller copies and thresholds alone. The samples show the breakpoints moved by up
-to 0.7 of x, which the comparators' input diodes and pairs (about 0.4 of x, estimated from their areas)
-explain. The row stays pending; this is the second recorded attempt, the first cut being the first.
+**Mismatch.** The mismatch samples miss the 5% limit after three recorded attempts, and the row stays
+pending with its best figure.
+
+| attempt | commit | samples | range, % of 2 uA | worst sample |
+|---|---|---|---|---|
+| first cut | e5cf3c2 | 30, schematic | 10.1 to 35.1 | whole pieces moved, tt sample 1 |
+| second revision | 7b3c1a3 | 30, leaves extracted | 9.8 to 70.1 | ss sample 7, middle comparator at x = +1.24 |
+| third revision | this one | 30, leaves extracted | 4.9 to 27.2 | ss sample 8, upper comparator at x = +0.67 |
+
+The third revision's figures are from `signoff sim signoff/copixeltanh.toml transfer --corner C --samples 10`
+at tt, ss and ff with the drawn leaves extracted (5.3 to 26.9% at tt, 8.9 to 27.2% at ss, 4.9 to 23.9% at
+ff, one sample of the thirty within the limit); the whole sign-off run of the README gives the same
+samples. The worst sample is sample 8 at every corner: its upper comparator switches at x = +0.78 (tt),
++0.67 (ss) and +0.94 (ff), so the inner positive piece stops early and the outer one is read from below its
+segment. Over the thirty samples the switching points lie up to 0.43 of x from their nominal places at the
+same corner (upper comparator +0.67 at ss against +1.10 nominal), two to three of the budget's sigmas.
+
+The budget of the third revision (`python3 -m design.mismatch`, tt; sigma in % of 2 uA):
+
+| term | x = -2.5 | -1.2 | 0 | +1.2 | +2.5 |
+|---|---|---|---|---|---|
+| standing 6 uA on the input gate line | 0.09 | 1.07 | 3.52 | 1.07 | 0.09 |
+| input to the squarer copy | 0.13 | 0.45 | 2.38 | 3.16 | 1.25 |
+| input to the b copy | 0.26 | 0.88 | 4.29 | 5.76 | 2.48 |
+| centring source | 0.18 | 0.18 | 1.04 | 1.43 | 0.58 |
+| squarer bias, quad loops, i3 and fold | 0.38 | 0.53 | 0.98 | 0.99 | 0.44 |
+| i4 copy | 0.27 | 1.42 | 1.62 | 1.63 | 1.42 |
+| reference quad and 2 a i4 copy | 1.33 | 1.33 | 1.70 | 0.72 | 0.30 |
+| c term static units | 0.37 | 0.37 | 1.00 | 0.68 | 1.27 |
+| output mirror | 0.38 | 0.46 | 0.77 | 0.98 | 1.01 |
+| total (rss) | 1.55 | 2.54 | 6.74 | 7.20 | 3.61 |
+
+and each breakpoint moves by a sigma of 0.13 (at -1.2), 0.17 (at 0) and 0.21 (at +1.2) of x, 0.10 of it
+from the comparator's diodes, pair and load, for an error at three sigma of 7.3, 15.7 and 14.5% of 2 uA.
+The second revision's budget gave 10.0 to 11.4% near x = 0 and +1.2 and left the comparator's input stage
+out (about 0.4 of x, which the samples showed).
+
+Analysis. The limit, 5% of 2 uA in every sample of every corner, asks for a total sigma near 1.7% at the
+worst x (three sigma), and of the breakpoints below about 0.05 of x. The leading terms are copies of the whole
+input current, the 6 uA that stands on the input gate line included: the b copy (5.8%) and the squarer
+copy (3.2%) take a few units of the input mirror, whose area is set by the follower loop of the gate line.
+The gate line holds twice the area of the second revision now, with the follower at 3.2 uA, crossing at
+about 5.4 MHz at x = +2.5 and 50.8 degrees of margin at ff; shrinking those two terms to a third takes nine
+times the area and, at the same margin, about nine times the follower current, some 29 uA, against the 62.5
+uA mean that the circuit already draws of the 66.7 uA that 120 uW allows at 1.8 V. The breakpoints need
+the comparators' input devices and the controller copies some fifteen times larger in area, with the delay of the
+handover growing with them. The calibration trims one master for the whole circuit and leaves the spread
+of each piece and of each breakpoint as it is; the trim's own step on the master is a
+term the budget does not count. A fourth attempt needs another architecture rather than larger
+devices: a class-AB input that carries no standing current on its gate line, and a trim for each piece and
+breakpoint, which is the programmable-coefficient work that the specification leaves to later.
