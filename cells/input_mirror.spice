@@ -22,7 +22,7 @@ xfb2 gf vcn nf vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=80 ad=0.145 as=0.145 
 * cascode gate line
 xgb1 ng vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 m=25 mult=25 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 ua
 xgb2 gic vcp ng vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=25 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
-xgd gic gic vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrow diode: gic about 0.25 v above a cascode vgs
+xgd gic gic vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrow diode: gic about 0.22 v above a cascode vgs; at l = 4 the b copy cascodes of the concave pieces kept 48 mv at x = +1.2, ff on 1.62 v; l = 3 gives them 86 mv and leaves the units at least 0.11 v at each corner and crossing of the headroom bench
 
 * controller copies, 6 units each
 xcl1 nl gin vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input unit

@@ -31,8 +31,8 @@ First review
      - Every PMOS diode and copy in the signal path is pfet_01v8_lvt. The steering switches are
        pfet_01v8_lvt too.
      - Bench ``headroom``: Vds - Vdsat of M4 in each squarer, of each comparator's threshold source and
-       of the conducting device of each steering pair, at x = -2.5, -1.2, 0, +1.2 and +2.5, and the
-       untrimmed bias at code 16, at every corner.
+       of the conducting device of each steering pair, at x = -2.5, -1.2, 0, +1.2 and +2.5 at the
+       calibrated code, and the raw bias, at every corner.
    * - An error in a piece copy reaches the output 2.69 times at x = 0, so 0.3% of copy mismatch gives about
        4% in the worst of ten samples.
      - blocker

@@ -32,3 +32,24 @@ def test_pair_judged_by_the_higher_gate():
     first, second = block.split("  else", 1)
     assert "xdut.xst.xa0" in first and "xdut.xst.xb0" not in first
     assert "xdut.xst.xb0" in second.split("  end", 1)[0]
+
+
+def test_code_found_before_the_sweep():
+    # the margins are taken at the calibrated code: the search tries all 32 codes on the trim comparator,
+    # sets the one it found and disables the comparator before the first input of the sweep
+    deck = headroom_deck.deck()
+    search = deck.index("repeat 32")
+    chosen = deck.index("alterparam enable = 0")
+    sweep = deck.index("foreach bias")
+    assert search < chosen < sweep
+    assert "sky130_fd_sc_hd__conb_1" not in deck
+    block = deck[search:chosen]
+    for bit in range(5):
+        assert f"alterparam b{bit} = $&bit" in block
+
+
+def test_set_code_takes_each_bit():
+    lines = headroom_deck.set_code("k")
+    assert lines[0] == "let bit = floor($k/16) - 2*floor($k/32)"
+    assert lines[-2] == "let bit = floor($k/1) - 2*floor($k/2)"
+    assert [line.split()[1] for line in lines[1::2]] == ["b4", "b3", "b2", "b1", "b0"]

@@ -13,11 +13,11 @@ read:
 
 Slow and cold at 1.62 V is the ss sign-off corner itself. Each figure below comes from
 
-    signoff sim tests/crossings/crossings.toml BENCH --corner CORNER --samples 0 --schematic
+    signoff sim tests/crossings/crossings.toml BENCH --corner CORNER --samples 0
 
-on commit c51acb7, on the schematic. The piece bench on the extracted pieces differs from the schematic by
-less than 0.02% of 2 uA at tt, ss and ff. The headroom bench at ff_low_supply was run again after the dump
-follower was resized, with the figures given here.
+on the third revision (the commit that carries this text), with the six drawn leaves extracted and the
+other blocks as schematics; signoff labels such runs "on the schematic". The crossings were first run on
+commit c51acb7 on the schematic; the cases found then are kept below.
 
 ## Figures
 
@@ -26,16 +26,20 @@ follower was resized, with the figures given here.
 | bias_op (bias, trim_dac) | untrimmed master at code 16, uA | 1.133 | 0.840 | 1.220 |
 | brownout (bias) | back within 1% after a dip to 0.6 V, us | 3.71 | 3.66 | 2.80 |
 | piece (input_mirror, pieces) | code found on trim_cmp | 9 | 28 | 4 |
-| piece | largest error against the fit, % of 2 uA | 1.31 | 1.64 | 1.65 |
-| piece | step at -1.2 / 0 / +1.2, % of 2 uA | 0.41 / 0.20 / 0.07 | 0.49 / 0.56 / 0.35 | 0.16 / 1.00 / 1.32 |
-| comparator (segment_cmp, steer) | switching points, x | -1.209 / -0.009 / 1.185 | -1.217 / -0.018 / 1.175 | -1.191 / 0.011 / 1.212 |
-| comparator | widest 10 to 90% handover, x | 0.051 | 0.048 | 0.045 |
-| stability (both mirrors) | worst phase margin, degrees | 51.9 | 57.4 | 50.4 |
-| headroom (signal path) | least Vds - Vdsat in a segment, V | 0.058 | 0.083 | 0.062 |
+| piece | largest error against the fit, % of 2 uA | 0.74 | 1.37 | 2.53 |
+| piece | step at -1.2 / 0 / +1.2, % of 2 uA | 0.36 / 0.24 / 0.09 | 0.48 / 0.33 / 0.13 | 0.20 / 0.94 / 0.29 |
+| comparator (segment_cmp, steer) | switching points, x | -1.208 / -0.007 / 1.193 | -1.218 / -0.018 / 1.182 | -1.186 / 0.019 / 1.222 |
+| comparator | widest 10 to 90% handover, x | 0.015 | 0.016 | 0.043 |
+| comparator | longest delay after a full-scale step, us | 0.33 | 0.32 | 0.47 |
+| stability (both mirrors) | worst phase margin, degrees | 49.4 | 53.6 | 48.6 |
+| headroom (signal path) | least Vds - Vdsat in a segment, V | 0.051 | 0.095 | 0.081 |
+| headroom (ib pair of the squarers) | least of the ib sources and cascodes, V | 0.044 | 0.079 | 0.044 |
 
-Every block works at every crossing, and every figure lies within the rows and own limits of the
-sign-off corners: handover within 0.1 of x, 45 degrees of margin, 50 mV of headroom and a restart after the
-dip.
+Every block works at every crossing, and the figures lie within the rows and own limits of the sign-off
+corners (handover within 0.1 of x, 45 degrees of margin, 50 mV of headroom in the signal path, a restart
+after the dip), except the ib sources of the outer pieces' squarers, which keep 44 mV at ff_low_supply and
+ss_passives_low. They stand on the pending list under headroom_bias_cascodes with the ib cascodes, which keep
+37 mV at the ss sign-off corner.
 
 ## Cases found and kept
 
@@ -48,7 +52,12 @@ At ff_low_supply the dump-side switch of the positive upper steering pair kept 4
 dump follower ran at a lower current density than the summing follower. Its device was matched to that
 density (0.058 V after).
 
-M4 of a squarer outside its segment leaves saturation (down to -0.36 V in the outer negative piece at
-x = +2.5, ss_passives_low), because its i4 then reaches several uA. The piece is off the output there, and
-it comes back within the settling time (bench settle, 1.2 us on the schematic and 1.8 us with the leaves
-extracted at ss, 85 C).
+M4 of a squarer outside its segment leaves saturation (down to -0.40 V in the outer negative piece at
+x = +2.5, ss_passives_low, on the third revision), because its i4 then reaches several uA. The piece is off
+the output there, and it comes back within the settling time (bench settle at ss, 85 C: 1.92 us with the
+leaves extracted on the third revision).
+
+The headroom bench held code 16 until the third revision. At ss_passives_low, where the calibration takes
+code 4, it read the ib cascodes of the outer pieces at 4 mV, against 64 mV at the calibrated code. The bench
+now finds its code as the stability bench does, and judges the ib sources as well; the b copy cascodes that
+it then found at 48 mV (ff on 1.62 V) were mended through the input mirror's cascode gate line.

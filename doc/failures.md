@@ -276,6 +276,19 @@ nested rows, signal outside and reference inside, brought the width to 214 to 27
 1 us before a crossing could already lie inside the slow handover. `measure.transfer` cuts each output at
 the middle of its own swing and reads the error 5 us before and 10 us after each crossing.
 
+**Headroom judged at code 16.** The headroom bench held the trim pins at code 16, the untrimmed bias. At
+ss with the passives low the untrimmed master is 1.22 uA and the calibration takes code 4, so the bench
+judged a state 22% above the calibrated one: the ib cascodes of the outer pieces read 4 mV there, and 64 mV
+at code 4. At the ss sign-off corner the calibration takes code 23, above 16, and the bench read 68 mV
+where the calibrated circuit keeps 37. The bench now finds the code by trying all 32 on the trim comparator,
+as the stability bench does, and judges the ib sources and the reference squarers' ib cascodes as well
+(`signoff sim signoff/copixeltanh.toml headroom --corner C`, leaves extracted).
+
+**b copy cascodes at 48 mV.** With the bench at the calibrated code, the b copy cascodes of the concave
+pieces kept 48 mV at x = +1.2, ff on 1.62 V, and the b copy units under them 0.18 V. The cascode gate line
+gic comes from a narrow diode; at l = 3 instead of 4 it sits about 30 mV lower, and the cascodes keep 86 mV
+and the units at least 0.11 V at each corner and crossing of the bench.
+
 ## Still failing
 
 **Mismatch.** The mismatch samples miss the 5% limit after three recorded attempts, and the row stays
