@@ -236,8 +236,13 @@ def derivative(x):
 
 def cell_device(cell, name, cells=None):
     """One device line of cells/CELL.spice as a Device, its length read at the nearest tabulated one."""
-    path = Path(cells or CELLS_FOLDER) / f"{cell}.spice"
-    for line in path.read_text().splitlines():
+    return device_line(Path(cells or CELLS_FOLDER) / f"{cell}.spice", name)
+
+
+def device_line(path, name):
+    """The device NAME of the cell file at PATH as a Device; a length off the tables is read at the nearest
+    tabulated one, at the same w/l."""
+    for line in Path(path).read_text().splitlines():
         words = line.partition("$")[0].split()
         if words and words[0].lower() == name:
             model = next(word for word in words if word.startswith("sky130_fd_pr__"))
@@ -292,17 +297,7 @@ SHAPES = {"outer_neg": (-1.85, (-2.5, -1.2), +1), "inner_neg": (-0.6, (-1.2, 0.0
 
 def constant_device(path):
     """The c-term bank of a piece cell as one matched device (its line xk1)."""
-    for line in Path(path).read_text().splitlines():
-        words = line.partition("$")[0].split()
-        if words and words[0].lower() == "xk1":
-            model = next(word for word in words if word.startswith("sky130_fd_pr__"))
-            parameters = dict(word.lower().split("=", 1) for word in words if "=" in word)
-            # a length off the tables is read at the nearest tabulated one, at the same w/l
-            length = float(parameters["l"])
-            nearest = min(TABLE_LENGTHS, key=lambda value: abs(value - length))
-            return Device(gmid.short_name(model), float(parameters["w"]) * nearest / length, nearest,
-                          int(float(parameters.get("m", 1))))
-    raise MismatchError(f"{path}: no c-term bank xk1")
+    return device_line(path, "xk1")
 
 
 def pieces(cells=CELLS):

@@ -37,28 +37,30 @@ tree are drawn by a script and extracted; the blocks around them are schematics.
 ## Results
 
 The table below is `spec/table.md` of the whole run `signoff run signoff/copixeltanh.toml` from `.ci/run`
-on a fresh clone of commit 7b3c1a3 on 2026-12-24, which took 24 minutes on 8 cores for the whole of
-`.ci/run`. The six drawn leaves (the four pieces, segment_cmp and steer) ran as the project's merged
+on a fresh clone of commit 59fdb30 on 2026-12-24, which took 39 minutes on 8 cores for the whole of
+`.ci/run`, the own benches after the sign-off running one after another. The six drawn leaves (the four pieces, segment_cmp and steer) ran as the project's merged
 extraction of their layouts, with Magic's capacitances; bias, trim, input mirror and output mirror ran as
 schematics with estimated wire loads, and signoff labels every row of this configuration "on the
 schematic". Its last
 line read SIGNOFF OPEN: the rows that failed stand on the pending list in `signoff/pending` with their
 figures and reasons. The configuration of the drawn core, `signoff/copixeltanh_core.toml`, passed DRC in
-Magic and KLayout, LVS in netgen, extraction, its layout fault, and its row (3.45% of 2 µA at ff, 1.36%
-at tt), and ended SIGNOFF PASS.
+Magic and KLayout, LVS in netgen, extraction, its layout fault, and its row (2.75% of 2 µA at ff, 1.00%
+at tt), and ended SIGNOFF PASS. The commits after it changed this text, the datasheet, the failure notes,
+the pending list, a reader in `design/mismatch.py` that now serves two callers, and `.ci/run`, which
+now runs the own benches side by side; no cell, bench or limit.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| max \|Iout - 3 uA - 2 uA tanh(Iin / 2 uA)\| over Iin in [-5, 5] uA, slow ramp up and down, after calibration | at most 3 | 1.3588 | % of 2 uA | tt | 1.3588 | 1.3588 | met on the schematic |
-| max transfer error at every corner, extracted core | at most 5 | 3.4502 | % of 2 uA | ff | 1.3588 | 3.4502 | met on the schematic |
-| max transfer error in every mismatch sample at every corner, extracted core | at most 5 | 70.103 | % of 2 uA | ss sample 7 | 9.8327 | 70.103 | missed on the schematic |
-| output step at x = -1.2, 0 and +1.2, both sweep directions | at most 1.5 | 1.1324 | % of 2 uA | ff | 0.48415 | 1.1324 | met on the schematic |
-| full-scale input step, both directions, to within 1% of the final output, extracted core | at most 2 | 1.892 | us | ss temp=85 | 1.6029 | 1.892 | met on the schematic |
+| max \|Iout - 3 uA - 2 uA tanh(Iin / 2 uA)\| over Iin in [-5, 5] uA, slow ramp up and down, after calibration | at most 3 | 0.99885 | % of 2 uA | tt | 0.99885 | 0.99885 | met on the schematic |
+| max transfer error at every corner, extracted core | at most 5 | 2.7527 | % of 2 uA | ff | 0.99885 | 2.7527 | met on the schematic |
+| max transfer error in every mismatch sample at every corner, extracted core | at most 5 | 26.324 | % of 2 uA | tt sample 8 | 4.9215 | 26.324 | missed on the schematic |
+| output step at x = -1.2, 0 and +1.2, both sweep directions | at most 1.5 | 1.1099 | % of 2 uA | tt | 0.44377 | 1.1099 | met on the schematic |
+| full-scale input step, both directions, to within 1% of the final output, extracted core | at most 2 | 1.9174 | us | ss temp=85 | 1.6107 | 1.9174 | met on the schematic |
 | 1 MHz clocks from reset release to done, transistors with the logic | at most 16 | 12 | clock cycles | tt | 12 | 12 | met on the schematic |
 | search result against an exhaustive sweep on the same comparator | at most 1 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| mean supply power over the full-scale sweep | at most 120 | 112.64 | uW | tt | 112.64 | 112.64 | met on the schematic |
+| mean supply power over the full-scale sweep | at most 120 | 112.48 | uW | tt | 112.48 | 112.48 | met on the schematic |
 | difference between the max transfer errors of the model and the transistors at the same corner | at most 1.5 |  | % of 2 uA |  |  |  | not measured |
-| worst phase margin of the gate-line follower loops of the input and output mirrors, at x = -2.5 and +2.5 | at least 45 | 51.91 | degrees | ff | 51.91 | 55.738 | met on the schematic |
+| worst phase margin of the gate-line follower loops of the input and output mirrors, at x = -2.5 and +2.5 | at least 45 | 49.91 | degrees | ff | 49.91 | 52.386 | met on the schematic |
 | from the supply reaching its final value to the raw bias current within 1% of its final value, worst of 1 us and 100 us supply ramps | at most 10 | 6.3668 | us | ff | 5.914 | 6.3668 | met on the schematic |
 | self-checking testbench of the search logic against its reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | searches compared, every one of the 32 thresholds at least once | at least 32 | 59 |  | tt | 59 | 59 | met |
@@ -66,8 +68,8 @@ at tt), and ended SIGNOFF PASS.
 | detailed-route violations after the stock OpenROAD flow on sky130_fd_sc_hd | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack of the slow and fast corners, 1 MHz clock, 5% derate | at least 0 | 797.59 | ns | tt | 797.59 | 797.59 | met |
 | worst hold slack of the slow and fast corners, 5% derate | at least 0 | 0.098 | ns | tt | 0.098 | 0.098 | met |
-| max transfer error after a 50 mV supply change, both directions, without recalibration | at most 5 | 3.7269 | % of 2 uA | ff | 1.506 | 3.7269 | met on the schematic (stretch) |
-| small-signal -3 dB bandwidth at x = 0 | at least 2 | 1.647 | MHz | ss | 1.647 | 1.647 | missed on the schematic (stretch) |
+| max transfer error after a 50 mV supply change, both directions, without recalibration | at most 5 | 3.0459 | % of 2 uA | ss | 1.186 | 3.0459 | met on the schematic (stretch) |
+| small-signal -3 dB bandwidth at x = 0 | at least 2 | 0.79377 | MHz | ss | 0.79377 | 0.79377 | missed on the schematic (stretch) |
 
 The main curve at tt, from `make transfer-tt` (`doc/transfer_tt.png` is a copy of the
 `build/transfer_tt.png` that it writes), and the drawn leaves, from `make layout-png`:

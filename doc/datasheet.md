@@ -45,27 +45,29 @@ line is driven by an NMOS follower; the summing device's copy is the output.
 
 ## Measured figures
 
-Figures are from the whole sign-off run of the README (commit 7b3c1a3, 2026-12-24), with the six drawn
+Figures are from the whole sign-off run of the README (commit 59fdb30, 2026-12-24), with the six drawn
 leaves extracted and the other blocks as schematics, at tt (1.8 V, 27 °C), ss (1.62 V, −20 °C) and ff
 (1.98 V, 85 °C). The error before calibration is taken on the ramp at code 16.
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| max transfer error after calibration, % of 2 µA | 1.36 | 1.84 | 3.45 | transfer |
-| max transfer error before calibration, % of 2 µA | 1.36 | 23.3 | 34.1 | transfer |
-| output step at a breakpoint, % of 2 µA | 0.48 | 0.78 | 1.13 | transfer |
+| max transfer error after calibration, % of 2 µA | 1.00 | 2.07 | 2.75 | transfer |
+| max transfer error before calibration, % of 2 µA | 1.00 | 24.0 | 34.0 | transfer |
+| output step at a breakpoint, % of 2 µA | 1.11 | 1.07 | 0.44 | transfer |
 | code found by the search | 16 | 23 | 9 | transfer |
-| mean supply power over the sweep, µW | 112.6 | | | transfer |
-| settling of a full-scale step to 1%, −20 °C and 85 °C, µs | | 1.60, 1.89 | | settle |
-| worst phase margin of the follower loops, degrees | 53.9 | 55.7 | 51.9 | stability |
+| mean supply power over the sweep, µW | 112.5 | | | transfer |
+| settling of a full-scale step to 1%, −20 °C and 85 °C, µs | | 1.61, 1.92 | | settle |
+| worst phase margin of the follower loops, degrees | 51.3 | 52.4 | 49.9 | stability |
 | bias start-up, worst of 1 µs and 100 µs ramps, µs | 6.0 | 5.9 | 6.4 | startup |
-| error after a 50 mV supply change, % of 2 µA | 1.51 | 2.23 | 3.73 | supply |
-| small-signal bandwidth at x = 0, MHz | | 1.65 | | ac |
-| worst mismatch sample of ten, % of 2 µA | 58.1 | 70.1 | 47.0 | transfer |
+| error after a 50 mV supply change, % of 2 µA | 1.19 | 3.05 | 3.03 | supply |
+| small-signal bandwidth at x = 0, MHz | | 0.79 | | ac |
+| worst mismatch sample of ten, % of 2 µA | 26.3 | 25.9 | 23.8 | transfer |
 
 The search takes 12 clocks and lands on the code of an exhaustive sweep at every corner. The mismatch
-samples miss the 5% limit, and the bandwidth misses the 2 MHz stretch target; both stand on the pending
-list in `signoff/pending`. The blocks at the crossings of the corners are in `doc/corners.md`.
+samples miss the 5% limit (4.9 to 26.3% over the thirty), and the bandwidth misses the 2 MHz stretch
+target, because x = 0 is the middle breakpoint and its comparator lies in the small-signal path there
+(1.50 MHz at x = +0.1); both stand on the pending list in `signoff/pending`. The blocks at the crossings of
+the corners are in `doc/corners.md`.
 
 ## Limits
 

@@ -298,15 +298,15 @@ pending with its best figure.
 |---|---|---|---|---|
 | first cut | e5cf3c2 | 30, schematic | 10.1 to 35.1 | whole pieces moved, tt sample 1 |
 | second revision | 7b3c1a3 | 30, leaves extracted | 9.8 to 70.1 | ss sample 7, middle comparator at x = +1.24 |
-| third revision | this one | 30, leaves extracted | 4.9 to 27.2 | ss sample 8, upper comparator at x = +0.67 |
+| third revision | 59fdb30 | 30, leaves extracted | 4.9 to 26.3 | tt sample 8, upper comparator at x = +0.79 |
 
-The third revision's figures are from `signoff sim signoff/copixeltanh.toml transfer --corner C --samples 10`
-at tt, ss and ff with the drawn leaves extracted (5.3 to 26.9% at tt, 8.9 to 27.2% at ss, 4.9 to 23.9% at
-ff, one sample of the thirty within the limit); the whole sign-off run of the README gives the same
-samples. The worst sample is sample 8 at every corner: its upper comparator switches at x = +0.78 (tt),
-+0.67 (ss) and +0.94 (ff), so the inner positive piece stops early and the outer one is read from below its
-segment. Over the thirty samples the switching points lie up to 0.43 of x from their nominal places at the
-same corner (upper comparator +0.67 at ss against +1.10 nominal), two to three of the budget's sigmas.
+The third revision's figures are from the whole sign-off run of the README on commit 59fdb30, with the
+drawn leaves extracted: 5.4 to 26.3% at tt, 9.1 to 25.9% at ss and 4.9 to 23.8% at ff, one sample of the
+thirty (ff sample 4) within the limit. The worst sample is sample 8 at every corner: its upper comparator
+switches at x = +0.79 (tt), +0.67 (ss) and +0.95 (ff), so the inner positive piece stops early and the
+outer one is read from below its segment. Over the thirty samples the switching points lie up to 0.44 of x
+from their nominal places at the same corner (upper comparator of sample 5 at ss), two to three of the
+budget's sigmas.
 
 The budget of the third revision (`python3 -m design.mismatch`, tt; sigma in % of 2 uA):
 
@@ -342,3 +342,13 @@ of each piece and of each breakpoint as it is; the trim's own step on the master
 term the budget does not count. A fourth attempt needs another architecture rather than larger
 devices: a class-AB input that carries no standing current on its gate line, and a trim for each piece and
 breakpoint, which is the programmable-coefficient work that the specification leaves to later.
+
+**Bandwidth at x = 0 (stretch).** The small-signal bandwidth at ss fell from 1.65 MHz (sign-off on
+7b3c1a3) to 0.79 MHz (sign-off on 59fdb30), against the 2 MHz stretch target. The ac bench biases the input
+at x = 0, which is the middle breakpoint, so its small signal also passes through the middle comparator and
+its steering pair. The same deck with the input at x = +0.1 gives 1.50 MHz, and commit 67a09d1, with the
+gate line of 0.5/1 units, gives 0.78 MHz at x = 0 (both `signoff sim signoff/copixeltanh.toml ac --corner
+ss`, leaves extracted, the first from a copy of the deck that is not kept), and the same commit with the second revision's
+segment_cmp gives 1.26 MHz. The third revision's comparator input stage, enlarged for matching, takes most
+of the drop, and its other changes (the gate line in nfet_01v8, the i4 banks) the rest, which was not
+separated further. The row stays pending.
