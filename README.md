@@ -38,7 +38,9 @@ tree are drawn by a script and extracted; the blocks around them are schematics.
 
 The table below is `spec/table.md` of the whole run `signoff run signoff/copixeltanh.toml` from `.ci/run`
 on a fresh clone of commit 59fdb30 on 2026-12-24, which took 39 minutes on 8 cores for the whole of
-`.ci/run`, the own benches after the sign-off running one after another. The six drawn leaves (the four pieces, segment_cmp and steer) ran as the project's merged
+`.ci/run`, the own benches after the sign-off running one after another. `.ci/run` on a fresh clone of
+commit 0771157, the same design with the own benches side by side, took 18 minutes (1062 s) on 8 cores
+and gave the same table. The six drawn leaves (the four pieces, segment_cmp and steer) ran as the project's merged
 extraction of their layouts, with Magic's capacitances; bias, trim, input mirror and output mirror ran as
 schematics with estimated wire loads, and signoff labels every row of this configuration "on the
 schematic". Its last
