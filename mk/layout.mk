@@ -25,3 +25,5 @@ comma := ,
 layout-png: layout
 	klayout -zz -r tools/plot_layout.py -rd gds=$(subst $() ,$(comma),$(LAYOUT_GDS)) -rd out=doc/core_layout.png \
 		-rd width=900 -rd columns=3
+	klayout -zz -r tools/plot_layout.py -rd gds=build/gds/piece_inner_pos.gds -rd out=doc/quad_layout.png \
+		-rd width=1200 -rd window=0,9,252,41 -rd only=64/18,64/20,65/20,65/44,66/20

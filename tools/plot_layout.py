@@ -1,4 +1,6 @@
 # klayout -zz -r tools/plot_layout.py -rd gds=a.gds,b.gds,c.gds -rd out=doc/core_layout.png -rd width=700
+# -rd window=left,bottom,right,top (um, in the first cell) draws that box of the first cell alone, and
+# -rd only=64/18,65/20 shows those layers alone
 import os
 
 import pya
@@ -7,6 +9,9 @@ files = globals().get("gds", "build/gds/piece_outer_neg.gds").split(",")
 out = globals().get("out", "doc/core_layout.png")
 width = int(globals().get("width", "1200"))
 columns = int(globals().get("columns", "2"))
+window = globals().get("window")
+if window:
+    files = files[:1]
 layers = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 # every cell in one layout, columns to a row, tops aligned
@@ -34,11 +39,26 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.active_cellview().cell = top
+only = globals().get("only")
+if only:
+    shown = {tuple(int(part) for part in item.split("/")) for item in only.split(",")}
+    layer_iter = view.begin_layers()
+    while not layer_iter.at_end():
+        node = layer_iter.current()
+        node.visible = (node.source_layer, node.source_datatype) in shown
+        layer_iter.next()
 view.max_hier()
-view.zoom_fit()
+if window:
+    # the first cell sits with its top left corner at the origin
+    cell = cells[0].dbbox()
+    left, bottom, right, top_edge = (float(value) for value in window.split(","))
+    box = pya.DBox(left - cell.left, bottom - cell.top, right - cell.left, top_edge - cell.top)
+    view.zoom_box(box)
+else:
+    view.zoom_fit()
+    box = top.dbbox()
 
-# keep the picture's aspect that of the cell
-box = top.dbbox()
+# keep the picture's aspect that of the cell or the window
 height = max(200, int(width * box.height() / box.width()))
 view.save_image(out, width, height)
 print(f"wrote {out} ({width} x {height})")

@@ -80,6 +80,15 @@ The main curve at tt, from `make transfer-tt` (`doc/transfer_tt.png` is a copy o
 
 ![drawn leaves](doc/core_layout.png)
 
+The quads of the inner positive piece, from the same target (`doc/quad_layout.png`, wells, diffusion and
+poly only): four rows of p-well holes in one deep n-well, the signal quad's rows outside and the reference
+quad's inside. In each row m2 and m4 have holes of their own on their sources at the ends, and m1, m3,
+their cascodes and the i3 copies share the middle hole on vss; the return row of each quad holds its holes
+in the reverse order, so both finger pairs of every device sit point-symmetric about one centre. The quad
+fingers carry no dummies; every other strip of the pieces ends in one dummy at each end.
+
+![quads of the inner positive piece](doc/quad_layout.png)
+
 ## Using it
 
 Two commands do all the set-up and work on a fresh machine with the tools of the workplace:

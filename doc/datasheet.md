@@ -63,7 +63,11 @@ leaves extracted and the other blocks as schematics, at tt (1.8 V, 27 °C), ss (
 | small-signal bandwidth at x = 0, MHz | | 0.79 | | ac |
 | worst mismatch sample of ten, % of 2 µA | 26.3 | 25.9 | 23.8 | transfer |
 
-The search takes 12 clocks and lands on the code of an exhaustive sweep at every corner. The mismatch
+The search takes 12 clocks and lands on the code of an exhaustive sweep at every corner. A full-scale
+step from x = −2.5 to +2.5 overshoots: at ss the output peaks at 6.5 µA (85 °C) and 6.0 µA (−20 °C) for
+about 0.4 µs, during the comparators' handover (0.31 to 0.47 µs after a full-scale step at ss, bench
+`comparator`); which piece carries the excess was not recorded. The step down does not overshoot (the waveforms of `signoff sim
+signoff/copixeltanh.toml settle --corner ss` on the same design, leaves extracted). The mismatch
 samples miss the 5% limit (4.9 to 26.3% over the thirty), and the bandwidth misses the 2 MHz stretch
 target, because x = 0 is the middle breakpoint and its comparator lies in the small-signal path there
 (1.50 MHz at x = +0.1); both stand on the pending list in `signoff/pending`. The blocks at the crossings of

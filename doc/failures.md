@@ -99,8 +99,8 @@ the lvt unit's 7.7 mV, and the settling at ss, 85 C went from 1.88 to 1.95 us (l
 gate line on the same commit gave 1.88 us). design/mismatch.py now reads the factor from the kit's device
 subcircuits and fails where it cannot. The units are now 1/1 (factor 1.35, 4.5 mV a unit); the gate line
 holds twice the area, and the follower loop of the input mirror keeps 50.8 degrees at ff with the leaves
-extracted (49.7 on the schematic, against 61.8 there with the 0.5/1 units); the settling at ss, 85 C is
-1.92 us with the leaves extracted.
+extracted (49.7 on the schematic, against 61.8 there with the 0.5/1 units), and 49.9 after the cascode
+diode change below; the settling at ss, 85 C is 1.92 us with the leaves extracted.
 
 ## Pieces and squarer (second revision)
 
@@ -285,9 +285,16 @@ as the stability bench does, and judges the ib sources and the reference squarer
 (`signoff sim signoff/copixeltanh.toml headroom --corner C`, leaves extracted).
 
 **b copy cascodes at 48 mV.** With the bench at the calibrated code, the b copy cascodes of the concave
-pieces kept 48 mV at x = +1.2, ff on 1.62 V, and the b copy units under them 0.18 V. The cascode gate line
+pieces kept 48 mV at x = +1.2, ff on 1.62 V, and the b copy units under them 0.18 V (`signoff sim
+signoff/copixeltanh.toml headroom --corner ff --at vdd=1.62`, leaves extracted). The cascode gate line
 gic comes from a narrow diode; at l = 3 instead of 4 it sits about 30 mV lower, and the cascodes keep 86 mV
 and the units at least 0.11 V at each corner and crossing of the bench.
+
+**CI took 39 minutes.** The whole `.ci/run` on 59fdb30 took 39 minutes against the 30 it aims at: after the
+sign-off, sixteen runs of the own benches went one after another, and the headroom bench now tries 32 codes
+before its sweep. Each ngspice run is one thread, so `.ci/run` now runs them side by side on the machine's
+cores, each in its own folder, and prints their output in a fixed order; the whole run on 0771157 took 18
+minutes and gave the same table.
 
 ## Still failing
 
@@ -333,7 +340,7 @@ worst x (three sigma), and of the breakpoints below about 0.05 of x. The leading
 input current, the 6 uA that stands on the input gate line included: the b copy (5.8%) and the squarer
 copy (3.2%) take a few units of the input mirror, whose area is set by the follower loop of the gate line.
 The gate line holds twice the area of the second revision now, with the follower at 3.2 uA, crossing at
-about 5.4 MHz at x = +2.5 and 50.8 degrees of margin at ff; shrinking those two terms to a third takes nine
+about 5.4 MHz at x = +2.5 and 49.9 degrees of margin at ff; shrinking those two terms to a third takes nine
 times the area and, at the same margin, about nine times the follower current, some 29 uA, against the 62.5
 uA mean that the circuit already draws of the 66.7 uA that 120 uW allows at 1.8 V. The breakpoints need
 the comparators' input devices and the controller copies some fifteen times larger in area, with the delay of the
