@@ -12,7 +12,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all python test transfer-tt signoff clean
 
-all: python cosim gmid fit size layout netlists
+all: python cosim model gmid fit size layout netlists
 
 python: $(PYTHON_READY)
 
@@ -24,6 +24,7 @@ $(PYTHON_READY): requirements.txt
 include mk/logic.mk
 include mk/design.mk
 include mk/layout.mk
+include mk/model.mk
 
 test: python cosim
 	python3 -m pytest -q tests
