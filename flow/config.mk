@@ -11,7 +11,8 @@ export SDC_FILE = $(project_root)/flow/constraint.sdc
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(sky130hd_lib)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(sky130hd_lib)/sky130_fd_sc_hd__ff_n40C_1v95.lib
-export HOLD_SLACK_MARGIN = 0.1
+# hold repair stops near the margin and routing takes a little back, so aim above 0.2 ns
+export HOLD_SLACK_MARGIN = 0.25
 
 # floorplan
 export DIE_AREA = 0 0 60 60
