@@ -3,6 +3,10 @@
 SHELL := /bin/bash
 CONFIG := signoff/copixeltanh.toml
 TRANSFER_RUN := build/signoff/copixeltanh.sim.transfer/spec/transfer/tt
+# the ramp after calibration, the window of the transfer bench's post
+CALIBRATED_RAMP := --start 4105e-6 --stop 8100e-6
+RUN := build/signoff/copixeltanh
+RUN_NAME := whole sign-off run, drawn leaves extracted
 
 VENV := build/venv
 PYTHON_READY := $(VENV)/installed
@@ -10,7 +14,7 @@ PYTHON_READY := $(VENV)/installed
 # recipes and the post scripts of the benches run the venv's python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all python test transfer-tt signoff clean
+.PHONY: all python test transfer-tt plots signoff clean
 
 all: python cosim gmid fit size layout netlists
 
@@ -32,7 +36,11 @@ test: python cosim
 transfer-tt: python cosim
 	signoff sim $(CONFIG) transfer --corner tt --samples 0
 	python3 tools/plot_transfer.py $(TRANSFER_RUN)/transfer.dat --run "signoff sim transfer, tt, drawn leaves extracted" \
-		--start 4105e-6 --stop 8100e-6 --out build/transfer_tt.png
+		$(CALIBRATED_RAMP) --out build/transfer_tt.png
+
+# the datasheet's plots from the run folders of a whole sign-off run
+plots: python
+	python3 tools/plot_datasheet.py $(RUN) --run "$(RUN_NAME)" $(CALIBRATED_RAMP) --out doc
 
 signoff: all
 	signoff run $(CONFIG)

@@ -11,11 +11,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import transfer, wrdata
 
 
-def plot(path, run, out, start=None, stop=None):
+def ramp(path, start=None, stop=None):
+    """x and Iout of the samples of a transfer file between start and stop."""
     data = wrdata.read(path)
     time = wrdata.column(data, "time", path)
     isrc = wrdata.column(data, "isrc", path)
     iout = wrdata.column(data, "iout", path)
+    if (start is not None and start < time[0]) or (stop is not None and stop > time[-1]):
+        raise wrdata.DataError(f"{path}: the data run from {time[0]:g} s to {time[-1]:g} s, short of the window")
     inside = np.ones(time.size, dtype=bool)
     if start is not None:
         inside &= time >= start
@@ -23,8 +26,11 @@ def plot(path, run, out, start=None, stop=None):
         inside &= time <= stop
     if inside.sum() < 2:
         raise wrdata.DataError(f"{path}: fewer than two samples in the window")
-    x = isrc[inside] / transfer.UNIT
-    iout = iout[inside]
+    return isrc[inside] / transfer.UNIT, iout[inside]
+
+
+def plot(path, run, out, start=None, stop=None):
+    x, iout = ramp(path, start, stop)
 
     figure = Figure(figsize=(5, 4.5))
     curve, error = figure.subplots(2, 1, sharex=True, gridspec_kw={"height_ratios": [3, 2]})

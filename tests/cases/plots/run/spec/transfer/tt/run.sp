@@ -1,0 +1,2 @@
+* run at tt, 1.8 V, 27 C
+.end

@@ -98,6 +98,11 @@ Two commands do all the set-up and work on a fresh machine with the tools of the
 | `make transfer-tt` | builds the search logic for ngspice, runs the transfer bench at tt (calibration, then the ramp up and down) and plots Iout against the ideal curve in `build/transfer_tt.png` |
 | `make test` | builds the same and runs the tests of the measurement, design and logic code (`python3 -m pytest -q tests`) |
 
+`make plots` draws the datasheet's plots into `doc/` from the run folders of a whole sign-off run (`RUN`,
+`build/signoff/copixeltanh` unless given; `RUN_NAME` goes into the captions): the transfer at tt, ss and ff
+(`doc/transfer_corners.png`), the error of the mismatch samples (`doc/transfer_mismatch.png`), the full-scale
+step at ss (`doc/step.png`) and the search at tt (`doc/calibration.png`).
+
 `make all` also builds the gm/ID tables, the fit, the sizing report, the GDS of the drawn leaves and their
 merged extractions, and `make signoff` runs the whole sign-off.
 
