@@ -214,7 +214,8 @@ reviewer.
      - major
      - Each piece is a drawn leaf, listed in both configurations; the top stays a schematic level.
      - Configuration copixeltanh_core (drc, lvs, pex, the layout fault); bench ``piece`` on the extracted
-       pieces.
+       pieces; bench ``model``, which runs the piece, comparator and trim benches on the extracted leaves at
+       every corner (row model_agreement).
    * - 12. The square term was a tenth of 2 ib, so 1% of mismatch on i3, i4 or 2 ib became 11% of the
        square.
      - blocker

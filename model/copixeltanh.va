@@ -12,54 +12,54 @@ module copixeltanh(vdd, vss, iin, iout, iref, trim4, trim3, trim2, trim1, trim0,
     branch (vdd, iout) output_port;
 
     // pins
-    parameter real input_level = 0.75 from (0:inf);
+    parameter real input_level = 0.8 from (0:inf);
     parameter real reference_level = 0.75 from (0:inf);
     parameter real logic_width = 0.02 from (0:inf);
     parameter real output_compliance = 0.2 from (0:inf);
 
     // master current of the trim dac, raw bias scaled by bias_scale
     parameter real bias_scale = 1.0 from (0:inf);
-    parameter real master_fixed = 0.745e-6 from (0:inf);
-    parameter real master_bit4 = 0.2557e-6 from [0:inf);
-    parameter real master_bit3 = 0.1279e-6 from [0:inf);
-    parameter real master_bit2 = 0.0639e-6 from [0:inf);
-    parameter real master_bit1 = 0.0320e-6 from [0:inf);
-    parameter real master_bit0 = 0.0160e-6 from [0:inf);
+    parameter real master_fixed = 7.449e-07 from (0:inf);
+    parameter real master_bit4 = 2.548e-07 from [0:inf);
+    parameter real master_bit3 = 1.276e-07 from [0:inf);
+    parameter real master_bit2 = 6.392e-08 from [0:inf);
+    parameter real master_bit1 = 3.194e-08 from [0:inf);
+    parameter real master_bit0 = 1.598e-08 from [0:inf);
 
     // trim comparator: asks for more current while iref exceeds cmp_ratio masters
-    parameter real cmp_ratio = 3.97 from (0:inf);
+    parameter real cmp_ratio = 3.971 from (0:inf);
     parameter real cmp_width = 1e-9 from (0:inf);
 
     // pieces in units of 2 ua at a master of 1 ua, u = x - centre
     parameter real unit = 2e-6 from (0:inf);
     parameter real standing = 1.5;
     parameter real centre0 = -1.85;
-    parameter real a0 = 0.0873;
-    parameter real b0 = 0.1157;
-    parameter real c0 = -0.9510;
+    parameter real a0 = 0.08485;
+    parameter real b0 = 0.1166;
+    parameter real c0 = -0.9522;
     parameter real centre1 = -0.6;
-    parameter real a1 = 0.3132;
-    parameter real b1 = 0.6992;
-    parameter real c1 = -0.5323;
+    parameter real a1 = 0.3153;
+    parameter real b1 = 0.6924;
+    parameter real c1 = -0.5341;
     parameter real centre2 = 0.6;
-    parameter real a2 = -0.3132;
-    parameter real b2 = 0.6992;
-    parameter real c2 = 0.5323;
+    parameter real a2 = -0.3083;
+    parameter real b2 = 0.6927;
+    parameter real c2 = 0.5289;
     parameter real centre3 = 1.85;
-    parameter real a3 = -0.0873;
-    parameter real b3 = 0.1157;
-    parameter real c3 = 0.9510;
+    parameter real a3 = -0.08515;
+    parameter real b3 = 0.1202;
+    parameter real c3 = 0.947;
 
     // comparators: breakpoint and 10 to 90% handover width, in x at a master of 1 ua
-    parameter real break_low = -1.2;
-    parameter real break_mid = 0.0;
-    parameter real break_high = 1.2;
-    parameter real width_low = 0.05 from (0:inf);
-    parameter real width_mid = 0.05 from (0:inf);
-    parameter real width_high = 0.05 from (0:inf);
+    parameter real break_low = -1.203;
+    parameter real break_mid = -0.001017;
+    parameter real break_high = 1.199;
+    parameter real width_low = 0.01136 from (0:inf);
+    parameter real width_mid = 0.01249 from (0:inf);
+    parameter real width_high = 0.01379 from (0:inf);
 
     // output mirror
-    parameter real mirror_gain = 1.0 from (0:inf);
+    parameter real mirror_gain = 1.002 from (0:inf);
 
     real supply, code4, code3, code2, code1, code0, enabled, master, scale, x;
     real u0, u1, u2, u3, p0, p1, p2, p3, h_low, h_mid, h_high, share0, share1, share2, share3, current;

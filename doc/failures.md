@@ -31,6 +31,18 @@ units of 40 nA.
 **Headroom deck did not run.** ngspice has no two-argument `min()`, and `$&vector[index]` failed on vectors
 made in an earlier plot. The generated deck uses `vecmin()` and prints each value through its own `let`.
 
+**Standard cells missing from the model bench.** A command bench gets only the blocks listed in its
+`cell` key, so the comparator deck's tie cells (sky130_fd_sc_hd__conb_1) were unknown in the model bench.
+The model bench lists the tie cell with the blocks.
+
+**Verilog-A branch names rejected.** OpenVAF takes `input` and `output` as keywords, so branches of those
+names did not compile. The model's branches are `input_port`, `output_port` and `reference`.
+
+**Trim results lost between operating points.** Indexed assignments into the const plot fail in ngspice
+("cannot be indexed"), and vectors do not outlive the next `op`. The trim bench writes each code's master
+to `trim.dat` with `echo` as soon as its operating point is solved, and carries the few values it needs
+later in variables.
+
 ## Output and steering
 
 **Output mirror cascode bias at the wrong current.** The cascode-gate diode of output_mirror was fed by a
