@@ -25,7 +25,7 @@ def load_run(folder):
     if len(found) != 1:
         raise DataError(f"{folder}: {len(found)} parameters.json files, one wanted (signoff sim ... model --out)")
     record = json.loads(found[0].read_text())
-    header = found[0].parent / "header.spice"
+    header = (found[0].parent / "header.spice").resolve()
     if not header.is_file():
         raise DataError(f"{header}: no such file")
     return record, header
@@ -47,7 +47,7 @@ def corner_sweeps(runs, work, osdi):
     for corner in CORNERS:
         record, header = load_run(runs / corner)
         parameters, code, vdd = record["parameters"], record["code"], record["vdd"]
-        result = {"vdd": vdd, "code": code}
+        result = {"vdd": vdd, "code": code, "parameters": parameters}
 
         # full resolution at the code of the transistors' search
         result["transfer"] = sweep(work / corner / "transfer", osdi, header, parameters, code, vdd)
@@ -110,11 +110,22 @@ def report(results, command):
             _, before, code, after = result["bias"][index]
             cells += [f"{before:.1f}", f"{code}", f"{after:.2f}"]
         lines.append(f"| {scale:.3f} | " + " | ".join(cells) + " |")
-    lines += ["", "| corner | worst before | worst after |", "|---|---|---|"]
+    lines += [
+        "",
+        "A code of 31 or 0 is the end of the trim. The trim scales the master from its fixed part alone (code 0) to",
+        "the fixed part and all five bits (code 31), so from a corner's own calibrated master it restores a bias",
+        "error only within the reach below, which the corner's own offset from nominal already uses in part.",
+        "",
+        "| corner | worst before | worst after | bias reach of the trim |",
+        "|---|---|---|---|",
+    ]
     for corner, result in results.items():
         before = max(row[1] for row in result["bias"])
         after = max(row[3] for row in result["bias"])
-        lines.append(f"| {corner} | {before:.1f} | {after:.2f} |")
+        parameters, code = result["parameters"], result["code"]
+        low = fit.master_at(parameters, code) / fit.master_at(parameters, 2 ** fit.BITS - 1)
+        high = fit.master_at(parameters, code) / fit.master_at(parameters, 0)
+        lines.append(f"| {corner} | {before:.1f} | {after:.2f} | {low:.3f} to {high:.3f} |")
     lines += [
         "",
         "## Supply change after calibration",
