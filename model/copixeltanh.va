@@ -12,8 +12,8 @@ module copixeltanh(vdd, vss, iin, iout, iref, trim4, trim3, trim2, trim1, trim0,
     branch (vdd, iout) output_port;
 
     // pins
-    parameter real input_level = 0.8 from (0:inf);
-    parameter real reference_level = 0.75 from (0:inf);
+    parameter real input_level = 1.12 from (0:inf);
+    parameter real reference_level = 0.78 from (0:inf);
     parameter real logic_width = 0.02 from (0:inf);
     parameter real output_compliance = 0.2 from (0:inf);
 

@@ -8,7 +8,7 @@ from measure import wrdata
 from tools import plot_datasheet
 
 RUN = Path(__file__).parent / "cases" / "plots" / "run"
-PLOTS = ("transfer_corners.png", "transfer_mismatch.png", "step.png", "calibration.png")
+PLOTS = ("transfer_corners.png", "transfer_mismatch.png", "step.png", "calibration.png", "model.png")
 WINDOW = ["--start", "0", "--stop", "20e-6"]
 
 
@@ -29,7 +29,7 @@ def run(tmp_path):
     return copy
 
 
-def test_writes_the_four_plots(tmp_path):
+def test_writes_every_plot(tmp_path):
     out = tmp_path / "doc"
     assert plot(RUN, out) == 0
     for name in PLOTS:
@@ -62,6 +62,8 @@ BROKEN = {
     "calibration_deck": (lambda run: (run / "spec/calibration/tt/run.sp").unlink(), "run.sp: no such file"),
     "comparator_column": (lambda run: drop_column(run / "spec/calibration/tt/calibration.dat", "cmp"), "no column cmp"),
     "iout_column": (lambda run: drop_column(run / "spec/transfer/tt/transfer.dat", "iout"), "no column iout"),
+    "model_record": (lambda run: (run / "spec/model/ss/parameters.json").unlink(), "parameters.json: no such file"),
+    "model_sweep": (lambda run: (run / "spec/model/ff/sweep/sweep.dat").unlink(), "sweep.dat: no such file"),
 }
 
 

@@ -2,6 +2,7 @@
 
 import argparse
 import io
+import json
 import re
 import sys
 from pathlib import Path
@@ -131,6 +132,27 @@ def load_search(run):
             "decisions": decisions, "release": release, "done": done}
 
 
+def load_model(run):
+    found = []
+    for corner in CORNERS:
+        path = folder(run / "spec" / "model" / corner)
+        record_path = path / "parameters.json"
+        if not record_path.is_file():
+            raise DataError(f"{record_path}: no such file")
+        try:
+            record = json.loads(record_path.read_text())
+            vdd, code = float(record["vdd"]), int(record["code"])
+        except (ValueError, KeyError, TypeError) as problem:
+            raise DataError(f"{record_path}: not a record of the model bench ({problem})") from None
+        curves = {}
+        for name, data_path in (("model", path / "model" / "model.dat"), ("transistors", path / "sweep" / "sweep.dat")):
+            data = wrdata.read(data_path)
+            isrc = wrdata.column(data, "isrc", data_path)
+            curves[name] = (isrc / transfer.UNIT, 100 * transfer.error(isrc, wrdata.column(data, "iout", data_path)))
+        found.append({"corner": corner, "label": f"{corner}, {vdd:g} V, code {code}", **curves})
+    return found
+
+
 # drawing
 
 def draw_corners(corners):
@@ -238,9 +260,27 @@ def draw_search(search):
                     f"{search['cycles']} clocks, cmp at the edges {decisions}")
 
 
-def finish(figure, title, run, out):
+def draw_model(corners):
+    figure = Figure(figsize=SIZE)
+    axes = figure.subplots(1, len(corners), sharey=True)
+    for axis, corner in zip(axes, corners):
+        color = COLORS[corner["corner"]]
+        x, error = corner["transistors"]
+        axis.plot(x, error, color=color, linewidth=1, label=f"transistors, worst {np.abs(error).max():.2f}%")
+        x, error = corner["model"]
+        axis.plot(x, error, color="black", linewidth=0.8, linestyle="--", label=f"model, worst {np.abs(error).max():.2f}%")
+        axis.axhline(0, color="0.6", linewidth=0.8)
+        axis.set_title(corner["label"], fontsize=9)
+        axis.set_xlabel("x = Iin / 2 µA")
+        axis.legend(loc="lower right", fontsize=7)
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("error (% of 2 µA)")
+    return figure, "copixeltanh model against the transistors at the code of the search, bench model"
+
+
+def finish(figure, title, run, out, source="transistor-level circuit"):
     figure.suptitle(title, fontsize=10)
-    figure.text(0.01, 0.012, f"transistor-level circuit, {run}", fontsize=8, color="0.3")
+    figure.text(0.01, 0.012, f"{source}, {run}", fontsize=8, color="0.3")
     figure.tight_layout(rect=(0, 0.035, 1, 1))
 
     # a palette keeps a plot of many thin antialiased lines under 100 kB
@@ -266,6 +306,7 @@ def main(argv=None):
             "transfer_mismatch.png": (draw_samples, load_samples(run, options.start, options.stop)),
             "step.png": (draw_steps, load_steps(run)),
             "calibration.png": (draw_search, load_search(run)),
+            "model.png": (draw_model, load_model(run)),
         }
     except DataError as problem:
         print(f"plot_datasheet: {problem}", file=sys.stderr)
@@ -274,7 +315,8 @@ def main(argv=None):
     options.out.mkdir(parents=True, exist_ok=True)
     for name, (draw, data) in plots.items():
         figure, title = draw(data)
-        finish(figure, title, options.run, options.out / name)
+        source = "behavioural model and transistor-level circuit" if name == "model.png" else "transistor-level circuit"
+        finish(figure, title, options.run, options.out / name, source)
         print(options.out / name)
     return 0
 

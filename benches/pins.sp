@@ -1,0 +1,34 @@
+copixeltanh pins: levels of iin, iref and iout at code 16 for three inputs
+.include ../cells/copixeltanh.spice
+vdd vdd 0 {vdd}
+iin 0 iin -5u
+iref 0 iref 4u
+xt4 0 0 vdd vdd trim4 nc4 sky130_fd_sc_hd__conb_1
+xt3 0 0 vdd vdd nc3 trim3 sky130_fd_sc_hd__conb_1
+xt2 0 0 vdd vdd nc2 trim2 sky130_fd_sc_hd__conb_1
+xt1 0 0 vdd vdd nc1 trim1 sky130_fd_sc_hd__conb_1
+xt0 0 0 vdd vdd nc0 trim0 sky130_fd_sc_hd__conb_1
+ven en 0 {vdd}
+xdut vdd 0 iin iout iref trim4 trim3 trim2 trim1 trim0 en cmp copixeltanh
+vmo iout tg 0
+xtgn tg vdd ld 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtgp tg 0 ld vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xld ld ld 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.control
+set num_threads=1
+op
+let iin_low_v = v(iin)
+let iref_v = v(iref)
+let iout_low_v = v(iout)
+print iin_low_v iref_v iout_low_v
+alter iin dc = 0
+op
+let iin_mid_v = v(iin)
+print iin_mid_v
+alter iin dc = 5u
+op
+let iin_high_v = v(iin)
+let iout_high_v = v(iout)
+print iin_high_v iout_high_v
+.endc
+.end
