@@ -33,8 +33,9 @@ include mk/model.mk
 test: python cosim
 	python3 -m pytest -q tests
 
-# the main job: the whole circuit at the typical corner, and its curve
-transfer-tt: python cosim
+# the main job: the whole circuit at the typical corner, and its curve; the drawn leaves run as their
+# extracted netlists, so the layout is drawn and extracted first
+transfer-tt: python cosim netlists
 	signoff sim $(CONFIG) transfer --corner tt --samples 0
 	python3 tools/plot_transfer.py $(TRANSFER_RUN)/transfer.dat --run "signoff sim transfer, tt, drawn leaves extracted" \
 		$(CALIBRATED_RAMP) --out build/transfer_tt.png
