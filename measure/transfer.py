@@ -136,18 +136,30 @@ def main(argv=None):
     parser.add_argument("--precal", help="dc sweep before calibration, in the run folder")
     parser.add_argument("--precal-window", type=float, nargs=2, metavar=("START", "STOP"),
                         help="window of the ramp file run before calibration, s")
+    parser.add_argument("--precal-steps", action="store_true",
+                        help="also the breakpoint steps and power of the ramp before calibration, which must run "
+                             "up and down inside the window of --precal-window")
     parser.add_argument("--vdd", type=float, help="supply voltage (default $SIGNOFF_VDD)")
     options = parser.parse_args(argv)
+
+    if options.precal_steps and not options.precal_window:
+        parser.error("--precal-steps needs --precal-window")
 
     def compute():
         folder = run_folder(options.dir)
         path = folder / options.data
-        figures = analyse(wrdata.read(path), supply(options.vdd), options.start, options.stop, path)
+        data = wrdata.read(path)
+        vdd = supply(options.vdd)
+        figures = analyse(data, vdd, options.start, options.stop, path)
         if options.precal:
             precal = folder / options.precal
             figures["err_precal_pct"] = precal_error(wrdata.read(precal), precal)
         elif options.precal_window:
-            figures["err_precal_pct"] = precal_error(wrdata.read(path), path, options.precal_window)
+            figures["err_precal_pct"] = precal_error(data, path, options.precal_window)
+        if options.precal_steps:
+            before = analyse(data, vdd, *options.precal_window, path)
+            figures["step_precal_pct"] = before["step_max_pct"]
+            figures["power_precal_uw"] = before["power_uw"]
         return figures
 
     return wrdata.report("measure.transfer", compute)

@@ -268,3 +268,49 @@ def test_precal_window_needs_time():
     del data["time"]
     with pytest.raises(wrdata.DataError, match="no column time"):
         transfer.precal_error(data, "transfer.dat", (HOLD, HOLD + HALF))
+
+
+def two_ramps():
+    """A ramp before calibration followed by the same ramp after it, each with its own step and supply."""
+    time, x, up = ramp()
+    first = columns(time, x, up, idd=np.full_like(time, 40e-6))
+    second = columns(time, x, up, idd=np.full_like(time, 30e-6))
+    moments = crossing_times()
+    span = time[-1] + 0.5e-6
+    for data, key, height in ((first, ("qhi", "down"), 0.008), (second, ("qmid", "up"), 0.003)):
+        data["iout"] += 2e-6 * np.where((time > moments[key] + 3e-6) & (time < moments[key] + 60e-6), height, 0.0)
+    second["time"] = second["time"] + span
+    return {name: np.concatenate([first[name], second[name]]) for name in first}, span
+
+
+@pytest.mark.parametrize("order", ["before larger", "after larger"])
+def test_precal_steps(tmp_path, capsys, order):
+    data, span = two_ramps()
+    if order == "after larger":
+        for name in ("iout", "idd", *THRESHOLDS):
+            half = data[name].size // 2
+            data[name] = np.concatenate([data[name][half:], data[name][:half]])
+    before, after = (0.8, 0.3) if order == "before larger" else (0.3, 0.8)
+    power_before, power_after = (72, 54) if order == "before larger" else (54, 72)
+    code, figures, _ = run(tmp_path, capsys, data, "--start", str(span + HOLD), "--stop", str(span + HOLD + 2 * HALF),
+                           "--precal-window", str(HOLD), str(HOLD + 2 * HALF), "--precal-steps")
+    assert code == 0
+    assert figures["step_precal_pct"] == pytest.approx(before, rel=1e-6)
+    assert figures["step_max_pct"] == pytest.approx(after, rel=1e-6)
+    assert figures["power_precal_uw"] == pytest.approx(power_before, rel=1e-3)
+    assert figures["power_uw"] == pytest.approx(power_after, rel=1e-3)
+
+
+def test_precal_steps_need_both_directions(tmp_path, capsys):
+    data, span = two_ramps()
+    code, figures, error = run(tmp_path, capsys, data, "--start", str(span + HOLD), "--stop", str(span + HOLD + 2 * HALF),
+                               "--precal-window", str(HOLD), str(HOLD + HALF), "--precal-steps")
+    assert code == 1
+    assert figures == {}
+    assert "holds no ramp down" in error
+
+
+def test_precal_steps_need_a_window(tmp_path, capsys):
+    wrdata.write(tmp_path / "transfer.dat", columns(*ramp()))
+    with pytest.raises(SystemExit):
+        transfer.main(["--dir", str(tmp_path), "--vdd", "1.8", "--precal-steps"])
