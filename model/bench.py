@@ -87,39 +87,31 @@ def run_deck(folder, text, name):
     return fit.printed_figures(log)
 
 
-SEARCH = """
+def code_levels(variable, indent=""):
+    """Control lines that put the code held in an ngspice variable on the trim pins."""
+    lines = []
+    for bit in reversed(range(fit.BITS)):
+        weight = 2 ** bit
+        lines.append(f"{indent}let level = {{vdd}} * (floor(${variable}/{weight}) - 2*floor(${variable}/{2 * weight}))")
+        lines.append(f"{indent}alter vt{bit} dc = $&level")
+    return "\n".join(lines)
+
+
+SEARCH = f"""
 * the search keeps the highest code at which the model's comparator still asks for more current
 op
 set code = 0
 set k = 0
 repeat 32
-  let level = {vdd} * (floor($k/16) - 2*floor($k/32))
-  alter vt4 dc = $&level
-  let level = {vdd} * (floor($k/8) - 2*floor($k/16))
-  alter vt3 dc = $&level
-  let level = {vdd} * (floor($k/4) - 2*floor($k/8))
-  alter vt2 dc = $&level
-  let level = {vdd} * (floor($k/2) - 2*floor($k/4))
-  alter vt1 dc = $&level
-  let level = {vdd} * ($k - 2*floor($k/2))
-  alter vt0 dc = $&level
+{code_levels("k", "  ")}
   op
-  if v(cmp) gt {vdd}/2
+  if v(cmp) gt {{vdd}}/2
     set code = $k
   end
   let next = $k + 1
   set k = "$&next"
 end
-let level = {vdd} * (floor($code/16) - 2*floor($code/32))
-alter vt4 dc = $&level
-let level = {vdd} * (floor($code/8) - 2*floor($code/16))
-alter vt3 dc = $&level
-let level = {vdd} * (floor($code/4) - 2*floor($code/8))
-alter vt2 dc = $&level
-let level = {vdd} * (floor($code/2) - 2*floor($code/4))
-alter vt1 dc = $&level
-let level = {vdd} * ($code - 2*floor($code/2))
-alter vt0 dc = $&level
+{code_levels("code")}
 let code = $code
 print code
 """

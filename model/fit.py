@@ -1,13 +1,12 @@
 """Parameters of the behavioural model from the piece, comparator and trim benches."""
 
-import json
 import math
 import re
 from pathlib import Path
 
 import numpy as np
 
-from measure import wrdata
+from measure import piece, wrdata
 from measure.wrdata import DataError
 
 UNIT = 2e-6
@@ -15,12 +14,7 @@ NOMINAL_MASTER = 1e-6
 STANDING = 1.5
 
 # piece, column of the piece bench, segment in x at a master of 1 ua
-PIECES = [
-    ("outer_neg", "ip0", (-2.5, -1.2)),
-    ("inner_neg", "ip1", (-1.2, 0.0)),
-    ("inner_pos", "ip2", (0.0, 1.2)),
-    ("outer_pos", "ip3", (1.2, 2.5)),
-]
+PIECES = piece.PIECES
 COMPARATORS = [("low", "lo"), ("mid", "mid"), ("high", "hi")]
 BITS = 5
 LEAST_POINTS = 10
@@ -68,15 +62,7 @@ def figure(figures, name, path="log"):
 
 def design_pieces(path):
     """Centre and A, B, C of each piece of the design's fit."""
-    path = Path(path)
-    if not path.is_file():
-        raise DataError(f"{path}: no such file (make fit writes it)")
-    try:
-        record = json.loads(path.read_text())
-        listed = {row["piece"]: row for row in record["pieces"]}
-        return {name: {key: float(listed[name][key]) for key in ("m", "A", "B", "C")} for name, _, _ in PIECES}
-    except (ValueError, KeyError, TypeError) as problem:
-        raise DataError(f"{path}: not a fit record ({problem})") from None
+    return {name: dict(zip(("m", "A", "B", "C"), values)) for name, values in piece.load_fit(path).items()}
 
 
 def check_coefficient(label, fitted, wanted):

@@ -36,20 +36,13 @@ tree are drawn by a script and extracted; the blocks around them are schematics.
 
 ## Results
 
-The table below is `spec/table.md` of the whole run `signoff run signoff/copixeltanh.toml` from `.ci/run`
-on a fresh clone of commit 59fdb30 on 2026-12-24, which took 39 minutes on 8 cores for the whole of
-`.ci/run`, the own benches after the sign-off running one after another. `.ci/run` on a fresh clone of
-commit 0771157, the same design with the own benches side by side, took 18 minutes (1062 s) on 8 cores
-and gave the same table. The six drawn leaves (the four pieces, segment_cmp and steer) ran as the project's merged
-extraction of their layouts, with Magic's capacitances; bias, trim, input mirror and output mirror ran as
-schematics with estimated wire loads, and signoff labels every row of this configuration "on the
-schematic". Its last
-line read SIGNOFF OPEN: the rows that failed stand on the pending list in `signoff/pending` with their
-figures and reasons. The configuration of the drawn core, `signoff/copixeltanh_core.toml`, passed DRC in
-Magic and KLayout, LVS in netgen, extraction, its layout fault, and its row (2.75% of 2 µA at ff, 1.00%
-at tt), and ended SIGNOFF PASS. The commits after it changed this text, the datasheet, the failure notes,
-the pending list, a reader in `design/mismatch.py` that now serves two callers, and `.ci/run`, which
-now runs the own benches side by side; no cell, bench or limit.
+The table is `spec/table.md` of `signoff run signoff/copixeltanh.toml` in the whole run of `.ci/run` on a
+fresh clone of commit @@COMMIT on 2026-12-24, which took @@MINUTES minutes on 8 cores. The four pieces, the
+segment comparator and the steering tree ran as their extracted layouts with Magic's capacitances; the
+bias, trim, input mirror and output mirror ran as schematics with estimated wire loads, so signoff labels
+every row "on the schematic". The run ended SIGNOFF OPEN, with the rows that missed on the pending list
+(`signoff/pending`), and the drawn core's own configuration, `signoff/copixeltanh_core.toml`, ended SIGNOFF
+PASS (DRC in Magic and KLayout, LVS in netgen, extraction, its layout fault and its row).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -80,14 +73,8 @@ The main curve at tt, from `make transfer-tt` (`doc/transfer_tt.png` is a copy o
 
 ![drawn leaves](doc/core_layout.png)
 
-The quads of the inner positive piece, from the same target (`doc/quad_layout.png`, wells, diffusion and
-poly only): four rows of p-well holes in one deep n-well, the signal quad's rows outside and the reference
-quad's inside. In each row m2 and m4 have holes of their own on their sources at the ends, and m1, m3,
-their cascodes and the i3 copies share the middle hole on vss; the return row of each quad holds its holes
-in the reverse order, so both finger pairs of every device sit point-symmetric about one centre. The quad
-fingers carry no dummies; every other strip of the pieces ends in one dummy at each end.
-
-![quads of the inner positive piece](doc/quad_layout.png)
+The quads of the inner positive piece, drawn by the same target in `doc/quad_layout.png`, are described in
+the datasheet.
 
 ## Using it
 
@@ -95,13 +82,14 @@ Two commands do all the set-up and work on a fresh machine with the tools of the
 
 | command | does |
 |---|---|
-| `make transfer-tt` | builds the search logic for ngspice, runs the transfer bench at tt (calibration, then the ramp up and down) and plots Iout against the ideal curve in `build/transfer_tt.png` |
+| `make transfer-tt` | builds the search logic for ngspice, draws and extracts the drawn leaves, runs the transfer bench at tt (the ramp at code 16, calibration, then the ramp up and down) and plots Iout against the ideal curve in `build/transfer_tt.png` |
 | `make test` | builds the same and runs the tests of the measurement, design and logic code (`python3 -m pytest -q tests`) |
 
 `make plots` draws the datasheet's plots into `doc/` from the run folders of a whole sign-off run (`RUN`,
 `build/signoff/copixeltanh` unless given; `RUN_NAME` goes into the captions): the transfer at tt, ss and ff
 (`doc/transfer_corners.png`), the error of the mismatch samples (`doc/transfer_mismatch.png`), the full-scale
-step at ss (`doc/step.png`) and the search at tt (`doc/calibration.png`).
+step at ss (`doc/step.png`), the search at tt (`doc/calibration.png`) and the model against the transistors
+(`doc/model.png`).
 
 `make all` also builds the gm/ID tables, the fit, the sizing report, the GDS of the drawn leaves and their
 merged extractions, and `make signoff` runs the whole sign-off.
@@ -118,12 +106,14 @@ everything that failed is on the pending list, and the design is not finished.
 | `benches/` | ngspice decks, one a bench; `headroom.sp` is written by `python3 -m design.headroom_deck` |
 | `design/` | gm/ID tables, the minimax fit, the piece sizing, the mismatch budget and the netlist generators |
 | `layout/` | the script that draws the core's leaves, and the merge of Magic's extraction back into the schematic's instances |
+| `model/` | the behavioural model in Verilog-A, its fit from the block benches, its bench and its long sweeps |
 | `rtl/` | the trim search and its d_cosim wrapper |
 | `flow/` | the OpenROAD flow set-up for the trim search |
 | `measure/` | the measurement code that the benches run after ngspice |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, the logic testbenches, test cases and planted faults |
-| `doc/` | datasheet, design review and design failures |
+| `tools/` | the plots of the README and the datasheet |
+| `doc/` | datasheet, design review, design failures, crossings and model sweeps |
 
 ## Documents
 
@@ -131,3 +121,5 @@ everything that failed is on the pending list, and the design is not finished.
 - `doc/design_review.rst`: the findings of the reviews of the plan and what covers each.
 - `doc/failures.md`: each design failure met, its cause and its fix.
 - `doc/corners.md`: the blocks at the crossings of the corners, run once outside CI.
+- `doc/model_sweeps.md`: the model's sweeps at 10,001 points, over the range of the bias and after a change
+  of the supply, written by `make model-sweeps`.

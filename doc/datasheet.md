@@ -1,80 +1,150 @@
 # copixeltanh datasheet
 
-copixeltanh turns a summed input current into Iout = 3 µA + 2 µA·tanh(Iin / 2 µA) for inputs of ±5 µA
-(x = Iin / 2 µA = ±2.5). It runs from 1.62 V to 1.98 V on SKY130 and is calibrated once after power-up
-against a 4 µA reference current. This edition describes the third revision. The four pieces, the
-segment comparator and the steering tree are drawn and simulated from their extracted layouts; the bias,
-trim, input mirror and output mirror are schematics with junction areas and estimated wire loads.
+copixeltanh is a current-mode tanh activation for the readout of an in-sensor neural-network imager on
+SKY130. It turns a summed input current Iin of ±5 µA into Iout = 3 µA + 2 µA·tanh(Iin / 2 µA), with
+x = Iin / 2 µA over ±2.5, and is calibrated once after power-up against a 4 µA reference current.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vdd | 1.62 | 1.8 | 1.98 | V |
+| temperature | −20 | 27 | 85 | °C |
+| input current Iin, positive into iin | −5 | | 5 | µA |
+| reference current into iref, during calibration | | 4 | | µA |
+| source resistance at iin and iref | 100 | | | MΩ |
+| calibration clock | | 1 | | MHz |
+| output load | a transmission gate into a diode-connected nfet_01v8 with 0.5 pF of MIM | | | |
 
 ## Pins
 
-| pin | direction | function |
-|---|---|---|
-| vdd | supply | 1.62 V to 1.98 V |
-| vss | supply | ground |
-| iin | input | signal current, −5 µA to +5 µA (positive into the pin); the pin sits near 0.8 V |
-| iout | output | 1 µA to 5 µA sourced into the load, a transmission gate into a diode-connected NMOS with 0.5 pF |
-| iref | input | 4 µA reference current for calibration |
-| trim4 ... trim0 | input | trim code from the search logic, trim4 the most significant bit |
-| en | input | high enables the trim comparator; low after calibration |
-| cmp | output | trim comparator decision to the search logic, high while the trimmed bias is below the reference |
+| pin | direction | function | level |
+|---|---|---|---|
+| vdd | supply | positive supply | 1.62 V to 1.98 V |
+| vss | supply | ground | |
+| iin | input | signal current, −5 µA to +5 µA | 0.92 V to 1.27 V |
+| iout | output | Iout, 1 µA to 5 µA sourced into the load | 0.54 V to 1.04 V into the load |
+| iref | input | reference current for calibration | 0.72 V to 0.84 V |
+| trim4 to trim0 | input | trim code, trim4 the most significant bit | logic levels of vdd |
+| en | input | high enables the trim comparator | logic levels of vdd |
+| cmp | output | high while the trimmed bias is below iref / 4 | logic levels of vdd |
 
-The search logic (`rtl/trim_search.sv`) takes clk, rst_n and cmp and gives code[4:0] and done. It tries
-each bit for two clocks of 1 MHz, most significant first, and raises done after 12 clocks. The comparator is
-disabled by done.
+The pin levels come from bench `pins` at code 16 with Iin at −5, 0 and +5 µA, at tt, ss and ff on the
+extracted core; iin sits lowest at ff with −5 µA and highest at ss with +5 µA. The pin's level over the
+source's 100 MΩ is lost from the input, 11 nA (0.56% of 2 µA) at 1.12 V, and is part of the transfer error.
+
+The search logic (`rtl/trim_search.sv`) takes the comparator's decision and drives the trim pins:
+
+| port | direction | function |
+|---|---|---|
+| clk | input | 1 MHz calibration clock |
+| rst_n | input | low resets the search to code 16 |
+| cmp | input | from the comparator |
+| code[4:0] | output | to trim4 to trim0 |
+| done | output | high when the search has finished; its inverse drives en |
+
+## Design
+
+![transfer at tt, ss and ff](transfer_corners.png)
+
+The curve is split at x = −1.2, 0 and +1.2 into four quadratic pieces, fitted minimax with odd symmetry and
+continuity at every breakpoint (0.53% of 2 µA of fitting error). Each piece forms A u² + B u + C of
+u = x − m around an up-down translinear squarer of nfet_01v8_lvt in deep n-well, with the bodies of m2 and m4
+on their sources, worked over |Ix| up to about 2.7 Ib within its segment. Its mirror ratios set A, B and C.
+A reference squarer at zero input supplies the constant 2 Ib that each piece takes away again, and every
+piece carries 3 µA of standing current, so each sinks between 1 µA and 5 µA over its segment.
+
+The input mirror adds a standing 6 µA to Iin and copies the sum to the four pieces and to three segment
+comparators. Each comparator turns its controller copy and a 0.6 µA threshold into voltages on matched
+diodes, amplifies the difference in two stages and drives a tree of NMOS current-steering pairs with
+complementary continuous levels, so that exactly one piece reaches the summing node and the others go to
+the dump. The summing node and the dump are each held by a standard-vt PMOS device whose gate line is driven
+by an NMOS follower, and the copy of the summing device is the output. The input mirror's gate line has a
+follower of its own.
+
+The bias block makes a raw current with a small temperature slope and starts by itself from any state, a
+supply dip included. The trim mirror scales it by (0.75 + code / 64) into the master current of 1 µA, which
+biases every block in static units of 40 nA.
+
+The four pieces, the segment comparator and the steering tree are drawn by `layout/draw.py` and simulated
+from their extracted layouts. The bias, trim, input mirror and output mirror are schematics with junction
+areas and estimated wire loads.
 
 ## Operation
 
-The bias block makes a raw current with a small temperature slope, and the trim mirror scales it by
-(0.75 + code/64) into the master current of 1 µA that biases every block in static units of 40 nA. The
-bias restarts by itself from any state, a supply dip included. The input mirror adds a standing 6 µA to
-Iin and copies the sum to the four pieces and to three segment comparators; a follower drives its gate
-line.
+### Power-up
 
-Each piece forms A u² + B u + C of u = x − m. Its squarer is an up-down translinear quad in deep n-well,
-with the bodies of m2 and m4 on their sources, worked over |Ix| up to about 2.7 Ib within the segment. The
-convex pieces sink copies of i3 and i4 and the concave pieces source them, and a reference squarer at zero
-input supplies the constant 2 Ib that each piece takes away again. Every piece includes 3 µA of standing
-current, so each sinks between 1 µA and 5 µA over its segment.
+The bias reaches 1% of its final current within 6.4 µs of the supply settling, for supply ramps of 1 µs
+and 100 µs, and comes back by itself after a dip. The search logic must be held in reset until then. In
+reset it loads code 16, the untrimmed master, and en is high.
 
-The comparators at x = −1.2, 0 and +1.2 turn the controller copy and a 0.6 µA threshold into voltages
-with matched diodes, amplify the difference in two stages and drive a tree of NMOS current-steering pairs
-with complementary continuous levels. A handover takes 0.011 to 0.016 of x and follows a full-scale step
-within 0.22 to 0.47 µs (bench `comparator` at tt, ss and ff, leaf extracted, on the third revision). The summing node and the dump are each held by a standard-vt PMOS device whose gate
-line is driven by an NMOS follower; the summing device's copy is the output.
+### Calibration
 
-## Measured figures
+iref must carry 4 µA while the search runs. After rst_n is released the logic tries each bit for two
+clocks, most significant first, keeps a bit where cmp is high, and raises done after 12 clocks. done takes
+en low, which turns the trim comparator off, and the code is held until the next reset. The trim comparator
+compares iref with a ×4 replica of the trim mirror.
 
-Figures are from the whole sign-off run of the README (commit 59fdb30, 2026-12-24), with the six drawn
-leaves extracted and the other blocks as schematics, at tt (1.8 V, 27 °C), ss (1.62 V, −20 °C) and ff
-(1.98 V, 85 °C). The error before calibration is taken on the ramp at code 16.
+![calibration at tt](calibration.png)
 
-| figure | tt | ss | ff | bench |
-|---|---|---|---|---|
-| max transfer error after calibration, % of 2 µA | 1.00 | 2.07 | 2.75 | transfer |
-| max transfer error before calibration, % of 2 µA | 1.00 | 24.0 | 34.0 | transfer |
-| output step at a breakpoint, % of 2 µA | 1.11 | 1.07 | 0.44 | transfer |
-| code found by the search | 16 | 23 | 9 | transfer |
-| mean supply power over the sweep, µW | 112.5 | | | transfer |
-| settling of a full-scale step to 1%, −20 °C and 85 °C, µs | | 1.61, 1.92 | | settle |
-| worst phase margin of the follower loops, degrees | 51.3 | 52.4 | 49.9 | stability |
-| bias start-up, worst of 1 µs and 100 µs ramps, µs | 6.0 | 5.9 | 6.4 | startup |
-| error after a 50 mV supply change, % of 2 µA | 1.19 | 3.05 | 3.03 | supply |
-| small-signal bandwidth at x = 0, MHz | | 0.79 | | ac |
-| worst mismatch sample of ten, % of 2 µA | 26.3 | 25.9 | 23.8 | transfer |
+### Normal operation
 
-The search takes 12 clocks and lands on the code of an exhaustive sweep at every corner. A full-scale
-step from x = −2.5 to +2.5 overshoots: at ss the output peaks at 6.5 µA (85 °C) and 6.0 µA (−20 °C) for
-about 0.4 µs, during the comparators' handover (0.31 to 0.47 µs after a full-scale step at ss, bench
-`comparator`); which piece carries the excess was not recorded. The step down does not overshoot (the waveforms of `signoff sim
-signoff/copixeltanh.toml settle --corner ss` on the same design, leaves extracted). The mismatch
-samples miss the 5% limit (4.9 to 26.3% over the thirty), and the bandwidth misses the 2 MHz stretch
-target, because x = 0 is the middle breakpoint and its comparator lies in the small-signal path there
-(1.50 MHz at x = +0.1); both stand on the pending list in `signoff/pending`. The blocks at the crossings of
-the corners are in `doc/corners.md`.
+With the code held, Iout follows Iin. The piece of the present segment reaches the output, and a handover
+at a breakpoint takes 0.011 to 0.016 of x. After a full-scale step the comparators decide within 0.22 to
+0.47 µs, and the output settles to 1% within 2 µs at the slow corner. A rising full-scale step overshoots
+during the handover, to 6.5 µA at ss and 85 °C for about 0.4 µs. The falling step does not overshoot.
 
-## Limits
+![full-scale step at ss](step.png)
 
-The limits are those of the specification: 3% of 2 µA at typical, 5% at every corner and mismatch sample on
-the extracted core, 1.5% step at each breakpoint, settling within 2 µs at the slow corner, calibration
-within 16 clocks and ±1 code, and 120 µW at typical.
+A change of the supply after calibration moves the transfer error by up to about 1% of 2 µA per 50 mV, so
+the circuit should be recalibrated after a larger change of the supply.
+
+## Electrical characteristics
+
+The figures below are from the whole sign-off run named in the README, at tt (1.8 V, 27 °C), ss (1.62 V,
+−20 °C, resistors and capacitors high) and ff (1.98 V, 85 °C, resistors and capacitors low). They come from
+the transistor-level circuit with the four pieces, the segment comparator and the steering tree extracted
+from their layouts and the other blocks as schematics ("extracted core"), or from the behavioural model
+where the source says so. Errors are of Iout − 3 µA against 2 µA·tanh(x), in % of 2 µA. Every row is taken
+after calibration; the column before calibration gives the same figure on the ramp at code 16, run before
+the search in the same bench.
+
+| parameter | tt | ss | ff | before calibration, tt / ss / ff | limit | source | bench |
+|---|---|---|---|---|---|---|---|
+| max transfer error, ramp up and down, % | 1.00 | 2.07 | 2.75 | 1.00 / 24.0 / 34.0 | 3 at tt, 5 | extracted core | transfer |
+| max transfer error, worst of ten mismatch samples, % | 26.3 | 25.9 | 23.8 | @@ / @@ / @@ | 5 | extracted core | transfer |
+| output step at a breakpoint, both directions, % | 1.11 | 1.07 | 0.44 | 1.11 / @@ / @@ | 1.5 | extracted core | transfer |
+| code found by the search | 16 | 23 | 9 | | | extracted core | transfer |
+| mean supply power over the sweep, µW | 112.5 | | | 127.0 | 120 | extracted core | transfer |
+| settling of a full-scale step to 1%, −20 °C / 85 °C, µs | | 1.61 / 1.92 | | not measured | 2 | extracted core | settle |
+| clocks from reset release to done | 12 | 12 | 12 | | 16 | extracted core with the logic | calibration |
+| search result against an exhaustive sweep, codes | 0 | 0 | 0 | | ±1 | extracted core with the logic | calibration |
+| worst phase margin of the follower loops, degrees | 51.3 | 52.4 | 49.9 | | 45 | extracted core | stability |
+| bias start-up, worst of 1 µs and 100 µs ramps, µs | 6.0 | 5.9 | 6.4 | | 10 | schematic | startup |
+| transfer error after a 50 mV supply change, % | 1.19 | 3.05 | 3.03 | | 5 (stretch) | extracted core | supply |
+| small-signal −3 dB bandwidth at x = 0, MHz | | 0.79 | | | 2 (stretch) | extracted core | ac |
+| max transfer error of the model, % | 0.82 | 1.79 | 2.27 | | 3 at tt, 5 | model | model |
+| model against the transistors, difference of max errors, % | 0.15 | 0.47 | 0.32 | | 1.5 | model and extracted core | model |
+
+The ramp before calibration holds the trim comparator on, which adds the 14.5 µW between the two power
+figures at tt. The settling bench steps after calibration only. The mismatch samples and the bandwidth
+miss their limits, and both stand on the pending list (`signoff/pending`). Figures over the whole ±25%
+range of the bias, and at 10,001 points, come from the model and are in `doc/model_sweeps.md`.
+
+![mismatch samples](transfer_mismatch.png)
+
+![model against the transistors](model.png)
+
+## Layout
+
+The six drawn leaves, three a row: the four pieces, the segment comparator and the steering tree.
+
+![drawn leaves](core_layout.png)
+
+The quads of the inner positive piece (wells, diffusion and poly): four rows of p-well holes in one deep
+n-well, the signal quad's rows outside and the reference quad's inside. In each row m2 and m4 have holes of
+their own on their sources at the ends, and m1, m3, their cascodes and the i3 copies share the middle hole
+on vss. The return row of each quad holds its holes in the reverse order, so both finger pairs of every
+device sit point-symmetric about one centre.
+
+![quads of the inner positive piece](quad_layout.png)

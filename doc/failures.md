@@ -308,6 +308,29 @@ before its sweep. Each ngspice run is one thread, so `.ci/run` now runs them sid
 cores, each in its own folder, and prints their output in a fixed order; the whole run on 0771157 took 18
 minutes and gave the same table.
 
+## Build
+
+**The main command failed on a fresh clone.** `make transfer-tt` built the python packages and the search
+logic but not the drawn leaves, whose extracted netlists the transfer bench simulates, so on a fresh clone
+every row of the bench read "there is no file build/netlists/piece_outer_neg.spice". The sessions before
+had always run `make all` first. The target now depends on the extracted netlists, and `.ci/run` runs it on
+its clean checkout before anything else is built, so that a missing prerequisite fails CI.
+
+## Runs of the sign-off
+
+Each whole run below is `.ci/run` on a fresh clone of the commit, with the drawn leaves extracted.
+
+| commit | time on 8 cores | what changed in the run |
+|---|---|---|
+| 59fdb30 | 39 min | the third revision; the own benches one after another |
+| 0771157 | 18 min | the same design, the own benches side by side; the same table |
+| 7682614 | 27 min | the model bench added |
+| ca94098 | 24.4 min | the pins bench added; the same table |
+
+The commits after 59fdb30 up to ca94098 changed the documents, the pending list, a reader in
+`design/mismatch.py`, `.ci/run`, the model and its bench, the pins bench and the flow's hold margin, and no
+cell of the circuit.
+
 ## Still failing
 
 **Mismatch.** The mismatch samples miss the 5% limit after three recorded attempts, and the row stays
