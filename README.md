@@ -37,7 +37,7 @@ tree are drawn by a script and extracted; the blocks around them are schematics.
 ## Results
 
 The table is `spec/table.md` of `signoff run signoff/copixeltanh.toml` in the whole run of `.ci/run` on a
-fresh clone of commit @@COMMIT on 2026-12-24, which took @@MINUTES minutes on 8 cores. The four pieces, the
+fresh clone of commit 71958df on 2026-12-24, which took 24.3 minutes on 8 cores. The four pieces, the
 segment comparator and the steering tree ran as their extracted layouts with Magic's capacitances; the
 bias, trim, input mirror and output mirror ran as schematics with estimated wire loads, so signoff labels
 every row "on the schematic". The run ended SIGNOFF OPEN, with the rows that missed on the pending list
@@ -54,17 +54,19 @@ PASS (DRC in Magic and KLayout, LVS in netgen, extraction, its layout fault and 
 | 1 MHz clocks from reset release to done, transistors with the logic | at most 16 | 12 | clock cycles | tt | 12 | 12 | met on the schematic |
 | search result against an exhaustive sweep on the same comparator | at most 1 | 0 | codes | tt | 0 | 0 | met on the schematic |
 | mean supply power over the full-scale sweep | at most 120 | 112.48 | uW | tt | 112.48 | 112.48 | met on the schematic |
-| difference between the max transfer errors of the model and the transistors at the same corner | at most 1.5 |  | % of 2 uA |  |  |  | not measured |
+| difference between the max transfer errors of the model and the transistors at the same corner | at most 1.5 | 0.46686 | % of 2 uA | ss | 0.15221 | 0.46686 | met on the schematic |
 | worst phase margin of the gate-line follower loops of the input and output mirrors, at x = -2.5 and +2.5 | at least 45 | 49.91 | degrees | ff | 49.91 | 52.386 | met on the schematic |
 | from the supply reaching its final value to the raw bias current within 1% of its final value, worst of 1 us and 100 us supply ramps | at most 10 | 6.3668 | us | ff | 5.914 | 6.3668 | met on the schematic |
 | self-checking testbench of the search logic against its reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | searches compared, every one of the 32 thresholds at least once | at least 32 | 59 |  | tt | 59 | 59 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | detailed-route violations after the stock OpenROAD flow on sky130_fd_sc_hd | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack of the slow and fast corners, 1 MHz clock, 5% derate | at least 0 | 797.59 | ns | tt | 797.59 | 797.59 | met |
-| worst hold slack of the slow and fast corners, 5% derate | at least 0 | 0.098 | ns | tt | 0.098 | 0.098 | met |
+| worst setup slack of the slow and fast corners, 1 MHz clock, 5% derate | at least 0 | 797.61 | ns | tt | 797.61 | 797.61 | met |
+| worst hold slack of the slow and fast corners, 5% derate | at least 0 | 0.3432 | ns | tt | 0.3432 | 0.3432 | met |
 | max transfer error after a 50 mV supply change, both directions, without recalibration | at most 5 | 3.0459 | % of 2 uA | ss | 1.186 | 3.0459 | met on the schematic (stretch) |
 | small-signal -3 dB bandwidth at x = 0 | at least 2 | 0.79377 | MHz | ss | 0.79377 | 0.79377 | missed on the schematic (stretch) |
+| max transfer error of the model's sweep of 10,001 points, its parameters from the block benches at that corner | at most 3 | 0.81665 | % of 2 uA | tt | 0.81665 | 0.81665 | met on the schematic |
+| max transfer error of the model's sweep of 10,001 points at every corner | at most 5 | 2.2725 | % of 2 uA | ff | 0.81665 | 2.2725 | met on the schematic |
 
 The main curve at tt, from `make transfer-tt` (`doc/transfer_tt.png` is a copy of the
 `build/transfer_tt.png` that it writes), and the drawn leaves, from `make layout-png`:

@@ -101,19 +101,19 @@ the circuit should be recalibrated after a larger change of the supply.
 
 ## Electrical characteristics
 
-The figures below are from the whole sign-off run named in the README, at tt (1.8 V, 27 °C), ss (1.62 V,
-−20 °C, resistors and capacitors high) and ff (1.98 V, 85 °C, resistors and capacitors low). They come from
-the transistor-level circuit with the four pieces, the segment comparator and the steering tree extracted
-from their layouts and the other blocks as schematics ("extracted core"), or from the behavioural model
-where the source says so. Errors are of Iout − 3 µA against 2 µA·tanh(x), in % of 2 µA. Every row is taken
-after calibration; the column before calibration gives the same figure on the ramp at code 16, run before
-the search in the same bench.
+The figures below are from the whole run of `.ci/run` on a fresh clone of commit 71958df, at tt (1.8 V, 27
+°C), ss (1.62 V, −20 °C, resistors and capacitors high) and ff (1.98 V, 85 °C, resistors and capacitors
+low). They come from the transistor-level circuit with the four pieces, the segment comparator and the
+steering tree extracted from their layouts and the other blocks as schematics ("extracted core"), or from
+the behavioural model where the source says so. Errors are of Iout − 3 µA against 2 µA·tanh(x), in % of 2
+µA. Every row is taken after calibration; the column before calibration gives the same figure on the ramp at
+code 16, run before the search in the same bench.
 
 | parameter | tt | ss | ff | before calibration, tt / ss / ff | limit | source | bench |
 |---|---|---|---|---|---|---|---|
 | max transfer error, ramp up and down, % | 1.00 | 2.07 | 2.75 | 1.00 / 24.0 / 34.0 | 3 at tt, 5 | extracted core | transfer |
-| max transfer error, worst of ten mismatch samples, % | 26.3 | 25.9 | 23.8 | @@ / @@ / @@ | 5 | extracted core | transfer |
-| output step at a breakpoint, both directions, % | 1.11 | 1.07 | 0.44 | 1.11 / @@ / @@ | 1.5 | extracted core | transfer |
+| max transfer error, worst of ten mismatch samples, % | 26.3 | 25.9 | 23.8 | 31.4 / 48.0 / 62.2 | 5 | extracted core | transfer |
+| output step at a breakpoint, both directions, % | 1.11 | 1.07 | 0.44 | 1.11 / 0.73 / 0.97 | 1.5 | extracted core | transfer |
 | code found by the search | 16 | 23 | 9 | | | extracted core | transfer |
 | mean supply power over the sweep, µW | 112.5 | | | 127.0 | 120 | extracted core | transfer |
 | settling of a full-scale step to 1%, −20 °C / 85 °C, µs | | 1.61 / 1.92 | | not measured | 2 | extracted core | settle |
@@ -124,12 +124,15 @@ the search in the same bench.
 | transfer error after a 50 mV supply change, % | 1.19 | 3.05 | 3.03 | | 5 (stretch) | extracted core | supply |
 | small-signal −3 dB bandwidth at x = 0, MHz | | 0.79 | | | 2 (stretch) | extracted core | ac |
 | max transfer error of the model, % | 0.82 | 1.79 | 2.27 | | 3 at tt, 5 | model | model |
-| model against the transistors, difference of max errors, % | 0.15 | 0.47 | 0.32 | | 1.5 | model and extracted core | model |
+| model against the transistors, difference of max errors, % | 0.15 | 0.47 | 0.31 | | 1.5 | model and extracted core | model |
 
-The ramp before calibration holds the trim comparator on, which adds the 14.5 µW between the two power
-figures at tt. The settling bench steps after calibration only. The mismatch samples and the bandwidth
-miss their limits, and both stand on the pending list (`signoff/pending`). Figures over the whole ±25%
-range of the bias, and at 10,001 points, come from the model and are in `doc/model_sweeps.md`.
+The ramp before calibration runs with en high, so the trim comparator draws current as well, and the two
+power figures at tt differ by 14.5 µW at the same code. Over the mismatch samples the calibration does not
+always lower the error, because it trims one master for the whole circuit and leaves the spread of each
+piece and breakpoint as it is (tt sample 8 reads 21.0% before and 26.3% after). The settling bench steps
+after calibration only. The mismatch samples and the bandwidth miss their limits, and both stand on the
+pending list (`signoff/pending`). Figures over the whole ±25% range of the bias, and at 10,001 points, come
+from the model and are in `doc/model_sweeps.md`.
 
 ![mismatch samples](transfer_mismatch.png)
 

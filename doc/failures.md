@@ -326,8 +326,10 @@ Each whole run below is `.ci/run` on a fresh clone of the commit, with the drawn
 | 0771157 | 18 min | the same design, the own benches side by side; the same table |
 | 7682614 | 27 min | the model bench added |
 | ca94098 | 24.4 min | the pins bench added; the same table |
+| 71958df | 24.3 min | `make transfer-tt` first on the clean checkout, the steps and power before calibration printed; the same table |
 
-The commits after 59fdb30 up to ca94098 changed the documents, the pending list, a reader in
+The commit after 71958df changed only the README, the datasheet and its plots, these notes and the text of
+the pending list. The commits after 59fdb30 up to ca94098 changed the documents, the pending list, a reader in
 `design/mismatch.py`, `.ci/run`, the model and its bench, the pins bench and the flow's hold margin, and no
 cell of the circuit.
 
