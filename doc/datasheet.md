@@ -30,7 +30,7 @@ x = Iin / 2 µA over ±2.5, and is calibrated once after power-up against a 4 µ
 | cmp | output | high while the trimmed bias is below iref / 4 | logic levels of vdd |
 
 The pin levels come from bench `pins` at code 16 with Iin at −5, 0 and +5 µA, at tt, ss and ff on the
-extracted core; iin sits lowest at ff with −5 µA and highest at ss with +5 µA. The pin's level over the
+extracted core, in the run of the electrical characteristics below; iin sits lowest at ff with −5 µA and highest at ss with +5 µA. The pin's level over the
 source's 100 MΩ is lost from the input, 11 nA (0.56% of 2 µA) at 1.12 V, and is part of the transfer error.
 
 The search logic (`rtl/trim_search.sv`) takes the comparator's decision and drives the trim pins:
@@ -48,7 +48,7 @@ The search logic (`rtl/trim_search.sv`) takes the comparator's decision and driv
 ![transfer at tt, ss and ff](transfer_corners.png)
 
 The curve is split at x = −1.2, 0 and +1.2 into four quadratic pieces, fitted minimax with odd symmetry and
-continuity at every breakpoint (0.53% of 2 µA of fitting error). Each piece forms A u² + B u + C of
+continuity at every breakpoint (0.53% of 2 µA of fitting error, `python3 -m design.fit`). Each piece forms A u² + B u + C of
 u = x − m around an up-down translinear squarer of nfet_01v8_lvt in deep n-well, with the bodies of m2 and m4
 on their sources, worked over |Ix| up to about 2.7 Ib within its segment. Its mirror ratios set A, B and C.
 A reference squarer at zero input supplies the constant 2 Ib that each piece takes away again, and every
@@ -71,6 +71,9 @@ from their extracted layouts. The bias, trim, input mirror and output mirror are
 areas and estimated wire loads.
 
 ## Operation
+
+The figures of this section come from the run of the electrical characteristics below, whose table gives
+the source of each.
 
 ### Power-up
 
