@@ -11,6 +11,8 @@ vdd vdd 0 {vdd}
 * at 860 us
 iin 0 isn pwl(0 -5u 20u -5u 420u 5u 820u -5u 840u -5u 840.005u 5u 860u 5u 860.005u -5u)
 vsn isn iin 0
+rin iin 0 100meg
+cin iin 0 1p
 
 * code 16
 xt4 0 0 vdd vdd trim4 nc4 sky130_fd_sc_hd__conb_1

@@ -2,7 +2,11 @@ copixeltanh pins: levels of iin, iref and iout at code 16 for three inputs
 .include ../cells/copixeltanh.spice
 vdd vdd 0 {vdd}
 iin 0 iin -5u
+rin iin 0 100meg
+cin iin 0 1p
 iref 0 iref 4u
+rref iref 0 100meg
+cref iref 0 1p
 xt4 0 0 vdd vdd trim4 nc4 sky130_fd_sc_hd__conb_1
 xt3 0 0 vdd vdd nc3 trim3 sky130_fd_sc_hd__conb_1
 xt2 0 0 vdd vdd nc2 trim2 sky130_fd_sc_hd__conb_1
@@ -14,6 +18,7 @@ vmo iout tg 0
 xtgn tg vdd ld 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtgp tg 0 ld vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xld ld ld 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcl ld 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 .control
 set num_threads=1
 op

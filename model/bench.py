@@ -126,6 +126,8 @@ def model_deck(osdi, header, code, card, vdd, search=False):
 .include {header}
 
 vdd vdd 0 {vdd}
+* no source resistance: the pieces and breakpoints are fitted against the source current of benches that
+* have 100 meg at the pin, so the model already holds that loss
 iin 0 isn 0
 vsn isn iin 0
 iref 0 iref 4u
@@ -142,6 +144,7 @@ vmo iout tg 0
 xtgn tg vdd ld 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtgp tg 0 ld vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xld ld ld 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcl ld 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 .control
 pre_osdi {osdi}

@@ -1,5 +1,7 @@
 import re
 
+import pytest
+
 from design import headroom_deck
 
 
@@ -53,3 +55,29 @@ def test_set_code_takes_each_bit():
     assert lines[0] == "let bit = floor($k/16) - 2*floor($k/32)"
     assert lines[-2] == "let bit = floor($k/1) - 2*floor($k/2)"
     assert [line.split()[1] for line in lines[1::2]] == ["b4", "b3", "b2", "b1", "b0"]
+
+
+def test_piece_devices_come_from_the_cells():
+    stems = {stem: (path, inside) for stem, path, _, inside in headroom_deck.PIECE_DEVICES}
+    assert stems["p2_p4c"] == ("xdut.xp2.xp4c", [2, 3])
+    assert stems["p0_f4"] == ("xdut.xp0.xf4", [0, 1])
+    assert stems["p3_sr_m4"] == ("xdut.xp3.xsr.xm4", [3, 4])
+    assert stems["p1_sq_m1c"][1] == [1, 2]
+    models = {stem: model for stem, _, model, _ in headroom_deck.PIECE_DEVICES}
+    assert models["p3_k1"] == headroom_deck.NFET
+    assert models["p3_ce1"] == headroom_deck.PFET
+    assert models["p0_ic1"] == headroom_deck.NFET_STANDARD
+
+
+def test_piece_devices_count_over_their_own_segment_only():
+    deck = headroom_deck.deck()
+    assert "let p2_p4c_v = p2_p4c[2]\nif p2_p4c[3] lt p2_p4c_v\n" in deck
+    assert "p2_p4c[0] lt" not in deck and "p2_p4c[4] lt" not in deck
+    assert "if p2_p4c_v lt margin_min_v" in deck
+
+
+def test_a_piece_without_devices_fails(tmp_path):
+    for cell in headroom_deck.PIECE_CELLS + ["squarer"]:
+        (tmp_path / f"{cell}.spice").write_text(".subckt x a b\n.ends\n")
+    with pytest.raises(ValueError, match="piece_outer_neg: no devices or no squarer read"):
+        headroom_deck.piece_devices(tmp_path)

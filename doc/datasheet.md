@@ -95,7 +95,9 @@ compares iref with a ×4 replica of the trim mirror.
 With the code held, Iout follows Iin. The piece of the present segment reaches the output, and a handover
 at a breakpoint takes 0.011 to 0.016 of x. After a full-scale step the comparators decide within 0.22 to
 0.47 µs, and the output settles to 1% within 2 µs at the slow corner. A rising full-scale step overshoots
-during the handover, to 6.5 µA at ss and 85 °C for about 0.4 µs. The falling step does not overshoot.
+to 6.5 µA at ss and 85 °C for about 0.4 µs. In that time the middle comparator has already chosen the positive
+side and the upper one has not yet handed over, so the inner positive piece, read far above its segment,
+carries the output. The falling step does not overshoot.
 
 ![full-scale step at ss](step.png)
 
@@ -134,7 +136,8 @@ power figures at tt differ by 14.5 µW at the same code. Over the mismatch sampl
 always lower the error, because it trims one master for the whole circuit and leaves the spread of each
 piece and breakpoint as it is (tt sample 8 reads 21.0% before and 26.3% after). The settling bench steps
 after calibration only. The mismatch samples and the bandwidth miss their limits, and both stand on the
-pending list (`signoff/pending`). Figures over the whole ±25% range of the bias, and at 10,001 points, come
+pending list (`signoff/pending`). So does the headroom of the pieces: at ff the cascoded PMOS diodes of the
+pieces are out of saturation by up to 0.17 V within their segments (bench `headroom`). Figures over the whole ±25% range of the bias, and at 10,001 points, come
 from the model and are in `doc/model_sweeps.md`.
 
 ![mismatch samples](transfer_mismatch.png)
@@ -151,6 +154,7 @@ The quads of the inner positive piece (wells, diffusion and poly): four rows of 
 n-well, the signal quad's rows outside and the reference quad's inside. In each row m2 and m4 have holes of
 their own on their sources at the ends, and m1, m3, their cascodes and the i3 copies share the middle hole
 on vss. The return row of each quad holds its holes in the reverse order, so both finger pairs of every
-device sit point-symmetric about one centre.
+device sit point-symmetric about one centre. The quad fingers carry no dummies, and every other strip of the
+pieces ends in one dummy at each end.
 
 ![quads of the inner positive piece](quad_layout.png)

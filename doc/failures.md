@@ -302,6 +302,14 @@ signoff/copixeltanh.toml headroom --corner ff --at vdd=1.62`, leaves extracted).
 gic comes from a narrow diode; at l = 3 instead of 4 it sits about 30 mV lower, and the cascodes keep 86 mV
 and the units at least 0.11 V at each corner and crossing of the bench.
 
+**Benches without the source impedance.** The pins and comparator benches drove iin and iref from ideal
+current sources, where the other benches have the 100 Mohm and 1 pF of the specification's source, and the
+pins bench loaded the output without the 0.5 pF of MIM. Both now have them. The pin levels moved by under
+1 mV and the comparator's switching points by under 0.01 of x (`signoff sim signoff/copixeltanh.toml pins`
+and the model bench, which runs the comparator bench, at tt, ss and ff); the model's figures did not move.
+The model's own dc deck keeps an ideal source, because the pieces and breakpoints are fitted against the
+source current of benches that have the 100 Mohm, so the model already holds that loss.
+
 **CI took 39 minutes.** The whole `.ci/run` on 59fdb30 took 39 minutes against the 30 it aims at: after the
 sign-off, sixteen runs of the own benches went one after another, and the headroom bench now tries 32 codes
 before its sweep. Each ngspice run is one thread, so `.ci/run` now runs them side by side on the machine's
@@ -372,6 +380,33 @@ from the comparator's diodes, pair and load, for an error at three sigma of 7.3,
 The second revision's budget gave 10.0 to 11.4% near x = 0 and +1.2 and left the comparator's input stage
 out (about 0.4 of x, which the samples showed).
 
+The same budget at each corner beside the samples of the sign-off in `.ci/run` on 71958df (the same design
+as 59fdb30) follows. The budget is evaluated at the nominal master (`python3 -m design.mismatch --corner C`),
+not at each corner's own code, and it does not count the calibrated master's spread. That spread is given
+below as its own term from the samples: the master after calibration over the ten samples of each corner,
+times (3 uA + 2 uA·(tanh x − x·sech² x)) / 2 uA. The samples' worst is the largest error of the ten samples
+within 0.05 of x on the calibrated ramp. Sigma and errors are in % of 2 uA.
+
+| corner | figure | x = -2.5 | -1.2 | 0 | +1.2 | +2.5 |
+|---|---|---|---|---|---|---|
+| tt, code 16 | budget sigma | 1.55 | 2.54 | 6.74 | 7.20 | 3.61 |
+| | calibrated master, sigma 1.19% | 0.69 | 1.23 | 1.78 | 2.34 | 2.88 |
+| | samples' worst of ten | 1.8 | 7.9 | 17.4 | 13.0 | 6.7 |
+| ss, code 23 | budget sigma | 1.76 | 2.90 | 7.59 | 7.94 | 3.98 |
+| | calibrated master, sigma 1.31% | 0.76 | 1.35 | 1.97 | 2.58 | 3.17 |
+| | samples' worst of ten | 2.6 | 8.8 | 20.4 | 11.5 | 6.1 |
+| ff, code 9 | budget sigma | 1.37 | 2.24 | 5.92 | 6.37 | 3.22 |
+| | calibrated master, sigma 1.19% | 0.69 | 1.23 | 1.78 | 2.34 | 2.88 |
+| | samples' worst of ten | 2.1 | 7.5 | 18.0 | 10.0 | 6.7 |
+
+The master after calibration lies between 0.988 and 1.023 uA at tt, 0.979 and 1.024 uA at ss and 0.980 and
+1.020 uA at ff, with codes from 10 to 21, 15 to 29 and 4 to 12. Within 0.05 of x = 0 and +1.2 the samples
+read the breakpoints' handover, which the budget's 3-sigma error of the breakpoints (15.7 and 14.5% at tt)
+covers. At x = -2.5 and +2.5, away from the breakpoints, the worst of ten samples is 1.1 to 1.6 times the
+budget's sigma with the master term added in quadrature, which ten draws give, so the samples show no term
+there larger than the budget and the master term together. At x = +2.5 the calibrated master, which the
+budget leaves out, is larger than any of the budget's own terms (the b copy, 2.48% at tt).
+
 Analysis. The limit, 5% of 2 uA in every sample of every corner, asks for a total sigma near 1.7% at the
 worst x (three sigma), and of the breakpoints below about 0.05 of x. The leading terms are copies of the whole
 input current, the 6 uA that stands on the input gate line included: the b copy (5.8%) and the squarer
@@ -386,6 +421,31 @@ of each piece and of each breakpoint as it is; the trim's own step on the master
 term the budget does not count. A fourth attempt needs another architecture rather than larger
 devices: a class-AB input that carries no standing current on its gate line, and a trim for each piece and
 breakpoint, which is the programmable-coefficient work that the specification leaves to later.
+
+**Cascoded PMOS diodes of the pieces out of saturation.** The headroom bench judged a chosen list of devices
+(the squarers' m4, the b copies, the ib pairs, the folds of the concave pieces, the comparators' input pairs
+and the steering pairs), and every listed device kept its 50 mV. A sweep of every MOS of the circuit over 101
+inputs at ss (code 23) and at ff on 1.62 V (code 9), with the drawn leaves extracted, showed pieces whose
+cascoded pfet_01v8_lvt diodes have no room within their own segment. It was a copy of the headroom deck
+that was not kept. The bench now judges every device of each piece and its two squarers over the piece's
+own segment, and gives the same figures. In mV of Vds − Vdsat, worst over the four pieces
+(`signoff sim signoff/copixeltanh.toml headroom --corner C`, leaves extracted):
+
+| device | tt | ss | ff | ff on 1.62 V |
+|---|---|---|---|---|
+| i4 diode xp4 | −13 | 26 | −64 | −62 |
+| its cascode xp4c | above 50 | above 50 | −106 | −106 |
+| i4 copy xa4 | −6 | 27 | −53 | −55 |
+| fold cascode xf3c of the concave pieces | 1 | above 50 | −172 | −174 |
+| reference i4 cascode xr4c | above 50 | above 50 | −10 | −11 |
+
+A diode and its cascode of pfet_01v8_lvt must share one gate-source voltage, and the shared cascode line vcp
+gives the cascode the same gate voltage as the static sources' cascodes. The low threshold of the lvt PMOS
+at ff and 85 C leaves less than the two saturation voltages, so the supply does not matter (ff at 1.98 V and
+at 1.62 V read alike). The copies sit at the same levels as their diodes, so part of the error cancels. How
+much of the transfer error at ff (2.75%) this costs was not measured. The fix needs a cascode gate for the
+diode stacks of its own, a few hundred mV below vcp, or standard-vt diodes. It changes the drawn pieces and
+was not made in the third revision. The row stays pending as headroom_piece_devices.
 
 **Bandwidth at x = 0 (stretch).** The small-signal bandwidth at ss fell from 1.65 MHz (sign-off on
 7b3c1a3) to 0.79 MHz (sign-off on 59fdb30), against the 2 MHz stretch target. The ac bench biases the input
