@@ -24,4 +24,4 @@ model-sweeps: all
 		echo "$$corner $${corner}_low --at vdd=$$(python3 -c "print(round($$vdd - 0.05, 3))")"; \
 	done | xargs -P $$(nproc) -L 1 bash -c \
 		'signoff sim $(CONFIG) model --corner $$0 --samples 0 --out $(MODEL_RUNS)/$$1 "$${@:2}" > $(MODEL_RUNS)/$$1.log 2>&1 || { cat $(MODEL_RUNS)/$$1.log; exit 1; }'
-	python3 -m model.sweeps $(MODEL_RUNS) --out doc/model_sweeps.md
+	python3 -m model.sweeps $(MODEL_RUNS) --out doc/model_sweeps.md --commit "$$(git describe --always --dirty)"

@@ -75,13 +75,14 @@ def corner_sweeps(runs, work, osdi):
     return results
 
 
-def report(results, command):
+def report(results, command, commit=None):
     lines = [
         "# Model sweeps",
         "",
         "These figures come from the behavioural model (model/copixeltanh.va), whose parameters were fitted from",
         "the piece, comparator and trim benches on the transistors with the drawn leaves extracted, one model bench",
-        f"run per corner and supply. They were made by `{command}`, which writes this file.",
+        f"run per corner and supply. They were made by `{command}`"
+        + (f" on commit {commit}" if commit else "") + ", which writes this file.",
         "",
         "## Transfer at full resolution",
         "",
@@ -149,6 +150,7 @@ def main(argv=None):
     parser.add_argument("--work", default="build/model/sweeps")
     parser.add_argument("--out", default="doc/model_sweeps.md")
     parser.add_argument("--command", default="make model-sweeps")
+    parser.add_argument("--commit", help="the commit the runs were made on, named in the text")
     options = parser.parse_args(argv)
     try:
         osdi = Path(options.osdi).resolve()
@@ -158,7 +160,7 @@ def main(argv=None):
     except DataError as problem:
         print(f"model.sweeps: {problem}", file=sys.stderr)
         return 1
-    Path(options.out).write_text(report(results, options.command))
+    Path(options.out).write_text(report(results, options.command, options.commit))
     print(f"model.sweeps: wrote {options.out}")
     return 0
 
