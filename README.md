@@ -37,7 +37,7 @@ tree are drawn by a script and extracted; the blocks around them are schematics.
 ## Results
 
 The table is `spec/table.md` of `signoff run signoff/copixeltanh.toml` in the whole run of `.ci/run` on a
-fresh clone of commit 71958df on 2026-12-24, which took 24.3 minutes on 8 cores. The four pieces, the
+fresh clone of commit 80cb7d6 on 2026-12-24, which took 29.3 minutes on 8 cores. The four pieces, the
 segment comparator and the steering tree ran as their extracted layouts with Magic's capacitances; the
 bias, trim, input mirror and output mirror ran as schematics with estimated wire loads, so signoff labels
 every row "on the schematic". The run ended SIGNOFF OPEN, with the rows that missed on the pending list

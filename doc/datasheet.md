@@ -106,7 +106,7 @@ the circuit should be recalibrated after a larger change of the supply.
 
 ## Electrical characteristics
 
-The figures below are from the whole run of `.ci/run` on a fresh clone of commit 71958df, at tt (1.8 V, 27
+The figures below are from the whole run of `.ci/run` on a fresh clone of commit 80cb7d6, at tt (1.8 V, 27
 °C), ss (1.62 V, −20 °C, resistors and capacitors high) and ff (1.98 V, 85 °C, resistors and capacitors
 low). They come from the transistor-level circuit with the four pieces, the segment comparator and the
 steering tree extracted from their layouts and the other blocks as schematics ("extracted core"), or from

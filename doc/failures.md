@@ -335,9 +335,10 @@ Each whole run below is `.ci/run` on a fresh clone of the commit, with the drawn
 | 7682614 | 27 min | the model bench added |
 | ca94098 | 24.4 min | the pins bench added; the same table |
 | 71958df | 24.3 min | `make transfer-tt` first on the clean checkout, the steps and power before calibration printed; the same table |
+| 80cb7d6 | 29.3 min | the headroom bench judges every device of the pieces, and the pins and comparator benches have the source impedance; the same table |
 
-The commit after 71958df changed only the README, the datasheet and its plots, these notes and the text of
-the pending list. The commits after 59fdb30 up to ca94098 changed the documents, the pending list, a reader in
+The commits after 80cb7d6 changed the README, the datasheet and its plots, these notes, and the model
+sweeps with their generator, which now names its commit. The commits after 59fdb30 up to ca94098 changed the documents, the pending list, a reader in
 `design/mismatch.py`, `.ci/run`, the model and its bench, the pins bench and the flow's hold margin, and no
 cell of the circuit.
 

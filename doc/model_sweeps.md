@@ -2,7 +2,7 @@
 
 These figures come from the behavioural model (model/copixeltanh.va), whose parameters were fitted from
 the piece, comparator and trim benches on the transistors with the drawn leaves extracted, one model bench
-run per corner and supply. They were made by `make model-sweeps`, which writes this file.
+run per corner and supply. They were made by `make model-sweeps` on commit 7f75f46, which writes this file.
 
 ## Transfer at full resolution
 
