@@ -9,10 +9,13 @@ gmid: $(GMID_TABLES)
 $(GMID_TABLES) &: design/gmid.py measure/wrdata.py | $(PYTHON_READY)
 	python3 -m design.gmid --out build/gmid
 
-fit: build/fit.json
+fit: build/fit.json build/fit_halves.json
 
 build/fit.json: design/fit.py | $(PYTHON_READY)
 	python3 -m design.fit --out $@
+
+build/fit_halves.json: design/fit.py | $(PYTHON_READY)
+	python3 -m design.fit --ranges halves --out $@
 
 size: build/fit.json $(GMID_TABLES)
 	python3 -m design.size

@@ -56,3 +56,49 @@ def test_record(tmp_path, capsys):
     assert record["max_error_pct"] == pytest.approx(100 * FITTED["max_error"])
     assert [row["piece"] for row in record["pieces"]] == ["outer_neg", "inner_neg", "inner_pos", "outer_pos"]
     assert "fit_error_pct = 0.53" in capsys.readouterr().out
+
+
+HALVES = fit.fit(ranges=fit.HALVES, centres=fit.HALVES_CENTRES)
+
+
+def test_overlapped_fit():
+    assert 100 * FITTED["max_error"] == pytest.approx(0.534, abs=0.002)
+    assert 100 * HALVES["max_error_in_ranges"] == pytest.approx(0.62, abs=0.01)
+    assert 100 * HALVES["max_error"] == pytest.approx(0.62, abs=0.01)
+    assert HALVES["max_error"] > FITTED["max_error"]
+
+    # each piece holds the fit's error over its whole range, past the breakpoint too
+    for name, bounds in fit.HALVES.items():
+        x = np.linspace(*bounds, 2001)
+        assert np.abs(fit.value(name, x, HALVES) - np.tanh(x)).max() <= HALVES["max_error"] + 1e-9
+    assert fit.value("inner", np.array([0.0]), HALVES)[0] == pytest.approx(0, abs=1e-12)
+    sides = fit.value("inner", 1.2, HALVES), fit.value("outer", 1.2, HALVES)
+    assert sides[0] == pytest.approx(sides[1], abs=1e-9)
+
+
+def test_handover_step():
+    assert 100 * fit.handover_step(HALVES, 1.1, 1.5) == pytest.approx(0.709, abs=0.005)
+    assert 100 * fit.handover_step(HALVES, 1.2, 1.5) == pytest.approx(0.33, abs=0.01)
+    assert fit.handover_step(HALVES, 1.2, 1.2 + 1e-6) == pytest.approx(0, abs=1e-6)
+
+    # a handover late in the overlap costs the inner piece's error beyond 1.2, early the outer's
+    late = fit.approximation(np.array([1.45]), HALVES, handover=1.5)[0] - np.tanh(1.45)
+    early = fit.approximation(np.array([1.15]), HALVES, handover=1.1)[0] - np.tanh(1.15)
+    assert abs(late) <= HALVES["max_error"] + 1e-9
+    assert abs(early) <= HALVES["max_error"] + 1e-9
+
+
+def test_halves_record(tmp_path, capsys):
+    out = tmp_path / "fit_halves.json"
+    assert fit.main(["--ranges", "halves", "--out", str(out)]) == 0
+    record = json.loads(out.read_text())
+    assert record["ranges"] == {"inner": [0.0, 1.5], "outer": [1.1, 2.5]}
+    assert [row["m"] for row in record["pieces"]] == [-1.8, -0.75, 0.75, 1.8]
+    printed = capsys.readouterr().out
+    assert "step_in_overlap_pct = 0.70" in printed
+    assert "fit_error_pct = 0.62" in printed
+
+
+def test_unknown_ranges():
+    with pytest.raises(SystemExit):
+        fit.main(["--ranges", "thirds"])
