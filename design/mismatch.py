@@ -196,252 +196,334 @@ def budget(x, corner, mirrors, tables=gmid.OUT, models=None):
     return Budget(x, [Contribution(mirror.name, mirror.sigma_pct(x, corner, tables, models)) for mirror in mirrors])
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m design.mismatch")
-    parser.add_argument("--corner", choices=gmid.CORNERS, default="tt")
-    parser.add_argument("--tables", type=Path, default=gmid.OUT)
-    parser.add_argument("--models", type=Path)
-    options = parser.parse_args(argv)
-    try:
-        print(report(options.corner, options.tables, options.models))
-    except (MismatchError, RuntimeError) as problem:
-        print(f"design.mismatch: {problem}", file=sys.stderr)
-        return 1
-    return 0
+# the fourth revision as planned: the input split into halves, two pieces a half with the overlapped fit,
+# one handover a half, a static 3 ua beside the mirrors that add one half and take the other away. the
+# devices below are the plan that the cells follow; lengths past the gm/ID tables are read at 16 um with
+# the same w/l
 
-
-# the circuit as the cells hold it: currents after calibration, master 1 ua, 40 na static units. lengths
-# off the gm/ID tables are read at the nearest tabulated length
-
-POINTS = (-2.5, -1.2, 0.0, 1.2, 2.5)
-STANDING = 6e-6
-MASTER = 1e-6
-COPY_RATIO = 0.4
-CONTROL_RATIO = 0.1
-THRESHOLD = 0.6e-6
-BREAKPOINTS = (-1.2, 0.0, 1.2)
-
-
-def input_current(x):
-    return STANDING + SCALE * x
-
-
-def output_current(x):
-    return 3e-6 + SCALE * math.tanh(x)
-
-
-def derivative(x):
-    return 1 - math.tanh(x) ** 2
-
-
-def cell_device(cell, name, cells=None):
-    """One device line of cells/CELL.spice as a Device, its length read at the nearest tabulated one."""
-    return device_line(Path(cells or CELLS_FOLDER) / f"{cell}.spice", name)
-
-
-def device_line(path, name):
-    """The device NAME of the cell file at PATH as a Device; a length off the tables is read at the nearest
-    tabulated one, at the same w/l."""
-    for line in Path(path).read_text().splitlines():
-        words = line.partition("$")[0].split()
-        if words and words[0].lower() == name:
-            model = next(word for word in words if word.startswith("sky130_fd_pr__"))
-            parameters = dict(word.lower().split("=", 1) for word in words if "=" in word)
-            length = float(parameters["l"])
-            nearest = min(TABLE_LENGTHS, key=lambda value: abs(value - length))
-            return Device(gmid.short_name(model), float(parameters["w"]) * nearest / length, nearest,
-                          int(float(parameters.get("m", 1))))
-    raise MismatchError(f"{path}: no device {name}")
-
-
-CELLS_FOLDER = Path(__file__).resolve().parent.parent / "cells"
 TABLE_LENGTHS = (0.5, 1, 2, 4, 8, 16)
-# every unit on the input gate line is the input device's unit; the comparator's input stage as drawn
-INPUT_UNIT = cell_device("input_mirror", "xmi")
-CMP_DIODE = cell_device("segment_cmp", "xdc")
-CMP_PAIR = cell_device("segment_cmp", "xm1")
-CMP_LOAD = cell_device("segment_cmp", "xl1")
-CMP_TAIL = 40e-9 * cell_device("segment_cmp", "xs1").mult   # static units of 40 na
+POINTS = (-2.5, -1.2, 0.0, 1.2, 2.5)
+HANDOVER = 1.3
+HALF_LINE = 0.4 * SCALE
+UNIT_CURRENT = HALF_LINE / 10
+KEEP_ALIVE = 0.3e-6
+OUTPUT_STATIC = 3e-6
+MASTER = 1e-6
+IREF = 4e-6
+TRIM_FIXED = 0.75
+TRIM_STEP = 1 / 64
+LIMIT = 5.0
 
+# codes that the transfer bench found at each corner on the third revision, whose bias and trim stay
+CODES = {"tt": 16, "ss": 23, "ff": 9}
+# systematic error beside the residual that the plan allows, until the transfer bench of the halves runs
+ALLOWANCE = {-2.5: 1.0, -1.2: 1.0, 0.0: 1.0, 1.2: 1.0, 2.5: 0.8}
+# mismatch sigma that the plan allows at tt, % of 2 ua; breakpoint sigma in x; calibrated master sigma
+TARGETS = {-2.5: 1.1, -1.2: 1.0, 0.0: 0.9, 1.2: 0.8, 2.5: 0.7}
+BREAKPOINT_TARGET = 0.045
+MASTER_TARGET = 0.15
 
-def gate_line_copy(units):
-    return Device(INPUT_UNIT.model, INPUT_UNIT.w, INPUT_UNIT.l, units)
-
-PMOS_MASTER = Device("pfet_01v8_lvt", 0.5, 8, 25)
-NMOS_MASTER = Device("nfet_01v8_lvt", 0.5, 16, 25)
-QUAD = Device("nfet_01v8_lvt", 0.42, 16, 4)
-FOLD_PMOS = cell_device("piece_inner_pos", "xf3")
-OUTPUT = Device("pfet_01v8", 5, 10, 4)
+UNIT = Device("nfet_01v8", 1, 24)
+QUAD = Device("nfet_01v8_lvt", 0.42, 32, 16)
+I4_UNIT = Device("pfet_01v8", 2, 16)
 
 
 @dataclass(frozen=True)
-class Piece:
-    """One piece as drawn: its centre, segment, counts and the sign of its a term (+1 sinks the square)."""
+class PiecePlan:
+    """One piece of a half: its fitted range and centre in u, the half-line units of its squarer input and b
+    copies, its squarer bias, and its static banks (centring source, squarer biases, constant sink)."""
 
     name: str
-    centre: float
-    segment: tuple
-    sign: int
-    centring_units: int
-    bias: float
-    copies: int
+    ix_units: int
     b_units: int
-    constant: float
-    constant_device: Device
+    bias: float
+    centring_bank: Device
+    bias_bank: Device
+    constant_bank: Device
 
 
-CELLS = CELLS_FOLDER
-SHAPES = {"outer_neg": (-1.85, (-2.5, -1.2), +1), "inner_neg": (-0.6, (-1.2, 0.0), +1),
-          "inner_pos": (0.6, (0.0, 1.2), -1), "outer_pos": (1.85, (1.2, 2.5), -1)}
+PLAN = {
+    "inner": PiecePlan("inner", 12, 15, 0.24e-6, Device("pfet_01v8", 1, 28, 8), Device("pfet_01v8", 1, 40, 4),
+                       Device("nfet_01v8", 1, 48, 2)),
+    "outer": PiecePlan("outer", 12, 3, 0.24e-6, Device("pfet_01v8", 2, 22, 8), Device("pfet_01v8", 1, 40, 4),
+                       Device("nfet_01v8", 1, 48, 8)),
+}
+SPLITTER_POSITIVE = Device(UNIT.model, UNIT.w, UNIT.l, 25)
+SPLITTER_NEGATIVE = Device("pfet_01v8", 2, 16, 25)
+SPLITTER_FOLD_COPY = Device("pfet_01v8", 2, 16, 10)
+SPLITTER_FOLD = Device(UNIT.model, UNIT.w, UNIT.l, 10)
+OUTPUT_STATIC_BANK = Device("pfet_01v8", 2, 40, 16)
+OUTPUT_ADD = Device("pfet_01v8", 2, 40, 16)
+OUTPUT_FOLD = Device("nfet_01v8", 2, 40, 8)
+KEEP_ALIVE_BANK = Device("pfet_01v8", 1, 40, 2)
+COMPARE_COPY = Device(UNIT.model, UNIT.w, UNIT.l, 16)
+COMPARE_THRESHOLD = Device("nfet_01v8", 1, 40, 8)
+TRIM_SIDE = Device("nfet_01v8", 2, 64, 16)
 
 
-def constant_device(path):
-    """The c-term bank of a piece cell as one matched device (its line xk1)."""
-    return device_line(path, "xk1")
+def fitted_halves():
+    from design import fit
+    return fit.fit(ranges=fit.HALVES, centres=fit.HALVES_CENTRES)
 
 
-def pieces(cells=CELLS):
-    """The four pieces as their cells hold them; the counts come from the same reader as the sizing."""
-    from design import size
-    listed = []
-    for name, (centre, segment, sign) in SHAPES.items():
-        path = Path(cells) / f"piece_{name}.spice"
-        try:
-            found = size.netlist(path)
-        except size.SizingError as problem:
-            raise MismatchError(str(problem)) from None
-        listed.append(Piece(name, centre, segment, sign, round(-found["centring"]), -found["ib"] * size.UNIT,
-                            round(2 * found["a"]), round(found["b"]), abs(found["c"]) * size.UNIT,
-                            constant_device(path)))
-    return listed
+FIT = fitted_halves()
 
 
-PIECES = pieces()
+def tabulated(device):
+    """The device as the gm/ID tables hold it: the nearest tabulated length at the same w/l."""
+    nearest = min(TABLE_LENGTHS, key=lambda value: abs(math.log(value / device.l)))
+    return Device(device.model, device.w * nearest / device.l, nearest, device.mult)
 
 
-def active(x):
-    for piece in PIECES:
-        low, high = piece.segment
-        if low <= x <= high:
-            return piece
-    raise MismatchError(f"x = {x:g} lies in no segment")
+def own_sigma(device, current, corner, tables=gmid.OUT, models=None):
+    """sigma(dI/I) of one bank at its current; a bank that carries nothing adds nothing."""
+    if current <= 1e-12:
+        return 0.0
+    return gm_id(tabulated(device), current, corner, tables) * threshold_sigma(device, models)
 
 
-def squarer_currents(piece, x):
-    """Ix into the squarer and its i3 and i4 by the square law."""
-    ix = COPY_RATIO * SCALE * (piece.centre - x)
-    root = math.sqrt(piece.bias) + ix / (4 * math.sqrt(piece.bias))
-    i3 = max(root, 0.0) ** 2
-    return ix, i3, i3 - ix
+def units(count):
+    return Device(UNIT.model, UNIT.w, UNIT.l, count)
 
 
-def propagated(x, corner, tables=gmid.OUT, models=None):
-    """Each current's sigma carried to the output at x, in % of 2 uA, for the piece that owns x."""
-    piece = active(x)
-    a = piece.copies / 2
-    ix, i3, i4 = squarer_currents(piece, x)
-    slope = a * abs(ix) / (4 * piece.bias)
-    inflow = input_current(x)
-    centring = COPY_RATIO * (STANDING + SCALE * piece.centre)
+class Half:
+    """The currents of one half at its u, by the ideal laws, in A."""
 
-    def ratio(reference, copy, reference_current, copy_current):
-        return sigma_ratio(reference, copy, reference_current, copy_current, corner, tables, models)
+    def __init__(self, piece, u):
+        self.piece = piece
+        self.u = u
+        coefficients = FIT[piece.name]
+        self.centre = FIT["centres"][piece.name]
+        self.square = -coefficients["A"] * SCALE
+        self.slope = coefficients["B"] * SCALE
+        self.kx = piece.ix_units * UNIT_CURRENT
+        self.a = self.square * 8 * piece.bias / self.kx ** 2
+        self.centring = self.kx * self.centre
+        self.ix = self.kx * u - self.centring
+        self.constant = (coefficients["C"] - coefficients["B"] * self.centre) * SCALE
+        root = math.sqrt(piece.bias) + self.ix / (4 * math.sqrt(piece.bias))
+        self.i3 = max(root, 0.0) ** 2
+        self.i4 = self.i3 - self.ix
+        # d(value)/d(ix): the square term is taken away
+        self.gain_ix = -self.a * self.ix / (4 * piece.bias)
 
-    copy3 = Device("nfet_01v8_lvt", 0.42, 16, 2 * piece.copies)
-    diode4 = cell_device(f"piece_{piece.name}", "xp4")
-    copy4 = Device(diode4.model, diode4.w, diode4.l, piece.copies)
-    fold4 = Device(FOLD_PMOS.model, FOLD_PMOS.w, FOLD_PMOS.l, piece.copies)
-    quad_threshold = threshold_sigma(QUAD, models)
-    quad_gm_id = gm_id(QUAD, piece.bias, corner, tables)
-    rows = [
-        ("standing 6 ua, 25 to 150 master units",
-         ratio(PMOS_MASTER, Device("pfet_01v8_lvt", 0.5, 8, 150), MASTER, STANDING) * STANDING * derivative(x)),
-        ("input to the squarer copy, 60 to 24",
-         ratio(INPUT_UNIT, gate_line_copy(24), inflow, COPY_RATIO * inflow) * COPY_RATIO * inflow * slope),
-        ("input to the b copy",
-         ratio(INPUT_UNIT, gate_line_copy(piece.b_units), inflow, inflow * piece.b_units / 60)
-         * inflow * piece.b_units / 60),
-        ("centring source",
-         ratio(PMOS_MASTER, Device("pfet_01v8_lvt", 0.5, 8, piece.centring_units), MASTER, centring) * centring * slope),
-        ("squarer bias ib",
-         ratio(PMOS_MASTER, Device("pfet_01v8_lvt", 0.5, 8, 5), MASTER, piece.bias)
-         * piece.bias * a * abs(2 - ix ** 2 / (8 * piece.bias ** 2))),
-        ("quad loop offset", a * piece.bias * quad_gm_id * 2 * quad_threshold),
-        ("i3 copy", ratio(QUAD, copy3, max(i3, 1e-9), max(a * i3, 1e-9)) * a * i3),
-        ("i4 copy", ratio(diode4, copy4, max(i4, 1e-9), max(a * i4, 1e-9)) * a * i4),
-        # convex pieces fold i4 through nfet banks like the i3 copy, concave ones fold i3 through pfet
-        # banks like the i4 copy
-        ("fold of the other term",
-         ratio(copy3, copy3, max(a * i4, 1e-9), max(a * i4, 1e-9)) * a * i4 if piece.sign > 0
-         else ratio(fold4, fold4, max(a * i3, 1e-9), max(a * i3, 1e-9)) * a * i3),
-        ("reference quad loop offset", a * piece.bias * quad_gm_id * 2 * quad_threshold),
-        ("reference copy 2 a i4", ratio(diode4, Device(diode4.model, diode4.w, diode4.l, 2 * piece.copies), piece.bias,
-                                        2 * a * piece.bias) * 2 * a * piece.bias if piece.sign > 0
-         else ratio(QUAD, Device("nfet_01v8_lvt", 0.42, 16, 4 * piece.copies), piece.bias, 2 * a * piece.bias)
-         * 2 * a * piece.bias),
-        ("c term static units",
-         ratio(PMOS_MASTER if piece.constant_device.model.startswith("pfet") else NMOS_MASTER,
-               piece.constant_device, MASTER, piece.constant) * piece.constant),
-        ("output mirror 1:1", ratio(OUTPUT, OUTPUT, output_current(x), output_current(x)) * output_current(x)),
+    @property
+    def value(self):
+        return self.constant + self.slope * self.u - self.a * self.ix ** 2 / (8 * self.piece.bias)
+
+
+def piece_rows(half, corner, tables=gmid.OUT, models=None):
+    """Each current of the active piece carried to its value, in A (sigma)."""
+    piece, bias = half.piece, half.piece.bias
+
+    def sigma(device, current):
+        return own_sigma(device, current, corner, tables, models)
+
+    quad_loop = half.a * bias * gm_id(tabulated(QUAD), bias, corner, tables) * 2 * threshold_sigma(QUAD, models)
+    i4_diode = Device(I4_UNIT.model, I4_UNIT.w, I4_UNIT.l, 4)
+    copies = max(1, round(4 * half.a))
+    i4_copy = Device(I4_UNIT.model, I4_UNIT.w, I4_UNIT.l, copies)
+    i3_copy = Device(QUAD.model, QUAD.w, QUAD.l, copies * QUAD.mult // 4)
+    square_common = abs(2 - half.ix ** 2 / (8 * bias ** 2))
+    return [
+        ("squarer input copy", abs(half.gain_ix) * half.kx * half.u * sigma(units(piece.ix_units), half.kx * half.u)),
+        ("centring source", abs(half.gain_ix) * half.centring * sigma(piece.centring_bank, half.centring)),
+        ("squarer bias", half.a * square_common * bias * sigma(piece.bias_bank, bias)),
+        ("quad loop", quad_loop),
+        ("i3 copy", half.a * half.i3 * math.hypot(sigma(QUAD, half.i3), sigma(i3_copy, half.a * half.i3))),
+        ("i4 copy", half.a * half.i4 * math.hypot(sigma(i4_diode, half.i4), sigma(i4_copy, half.a * half.i4))),
+        ("fold of i3", half.a * half.i3 * math.sqrt(2) * sigma(i4_copy, half.a * half.i3)),
+        ("reference bias", 2 * half.a * bias * sigma(piece.bias_bank, bias)),
+        ("reference quad loop", quad_loop),
+        ("reference copy", 2 * half.a * bias * math.hypot(sigma(QUAD, bias),
+                                                           sigma(Device(QUAD.model, QUAD.w, QUAD.l, 2 * copies * QUAD.mult // 4),
+                                                                 2 * half.a * bias))),
+        ("b copy", half.slope * half.u * sigma(units(piece.b_units), half.slope * half.u)),
+        ("constant sink", half.constant * sigma(piece.constant_bank, half.constant)),
     ]
+
+
+def active_piece(u, handover=HANDOVER):
+    return PLAN["inner"] if u <= handover else PLAN["outer"]
+
+
+def half_gain_sigma(negative, u, corner, tables=gmid.OUT, models=None):
+    """sigma(dI/I) of a half line against the input: the conveyor side, and for the negative half its fold."""
+    current = SCALE * u
+    first = own_sigma(SPLITTER_NEGATIVE if negative else SPLITTER_POSITIVE, current, corner, tables, models)
+    if not negative:
+        return first
+    folded = HALF_LINE * u
+    return math.sqrt(first ** 2 + own_sigma(SPLITTER_FOLD_COPY, folded, corner, tables, models) ** 2
+                     + own_sigma(SPLITTER_FOLD, folded, corner, tables, models) ** 2)
+
+
+def trim_sigma(corner, tables=gmid.OUT, models=None):
+    """sigma of the calibrated master against iref / 4: the comparator's iref diode and its master copy."""
+    side = own_sigma(TRIM_SIDE, IREF, corner, tables, models)
+    return math.sqrt(2) * side
+
+
+def residual(code):
+    """Half a step of the trim at a code, as a fraction of the calibrated master."""
+    return TRIM_STEP / 2 / (TRIM_FIXED + code * TRIM_STEP)
+
+
+def output_rows(value_on, negative, corner, tables=gmid.OUT, models=None):
+    """The output's static source, the mirror of the active half and the keep-alive units, in A (sigma)."""
+    carried = value_on + KEEP_ALIVE
+    add = math.sqrt(2) * own_sigma(OUTPUT_ADD, carried, corner, tables, models)
+    if negative:
+        add = math.hypot(add, math.sqrt(2) * own_sigma(OUTPUT_FOLD, carried, corner, tables, models))
+    keep = own_sigma(KEEP_ALIVE_BANK, KEEP_ALIVE, corner, tables, models) * KEEP_ALIVE
+    return [
+        ("output static 3 ua", OUTPUT_STATIC * own_sigma(OUTPUT_STATIC_BANK, OUTPUT_STATIC, corner, tables, models)),
+        ("output mirror of the active half", carried * add),
+        ("keep-alive units, three", math.sqrt(3) * keep),
+    ]
+
+
+def master_weight(x, handover=HANDOVER):
+    """The output's part that scales with the master, in A: the static 3 ua and every static of the piece."""
+    u = abs(x)
+    half = Half(active_piece(u, handover), u)
+    statics = (half.constant + half.gain_ix * -half.centring
+               - half.a * (2 * half.piece.bias - half.ix ** 2 / (8 * half.piece.bias))
+               + 2 * half.a * half.piece.bias)
+    return OUTPUT_STATIC + math.copysign(1, x or 1) * statics
+
+
+def evaluate(x, corner, tables=gmid.OUT, models=None, handover=HANDOVER):
+    """The budget at x: one half active, the other dumped, in % of 2 uA."""
+    u = abs(x)
+    negative = x < 0
+    half = Half(active_piece(u, handover), u)
+    rows = [(f"piece: {name}", value)
+            for name, value in piece_rows(half, corner, tables, models)]
+    derivative = half.gain_ix * half.kx + half.slope
+    rows.append(("half-line gain", abs(derivative) * u * half_gain_sigma(negative, u, corner, tables, models)))
+    rows += output_rows(half.value, negative, corner, tables, models)
+    rows.append(("calibrated master", abs(master_weight(x, handover)) * trim_sigma(corner, tables, models)))
     return Budget(x, [Contribution(name, 100 * value / SCALE) for name, value in rows])
 
 
-def comparator_shift(corner, tables=gmid.OUT, models=None):
-    """sigma of a breakpoint in x from the comparator's input stage: the offsets of its two matched diodes, of its
-    input pair and of the pair's mirror load (referred to the pair's gates by gm load / gm pair), as a current
-    through the diodes' gm at the threshold."""
-    diodes = math.sqrt(2) * threshold_sigma(CMP_DIODE, models)
-    pair = math.sqrt(2) * threshold_sigma(CMP_PAIR, models)
-    half = CMP_TAIL / 2
-    load = (math.sqrt(2) * threshold_sigma(CMP_LOAD, models)
-            * gm_id(CMP_LOAD, half, corner, tables) / gm_id(CMP_PAIR, half, corner, tables))
-    offset = math.sqrt(diodes ** 2 + pair ** 2 + load ** 2) * gm_id(CMP_DIODE, THRESHOLD, corner, tables) * THRESHOLD
-    return offset / (CONTROL_RATIO * SCALE)
+def inner_zero(corner, tables=gmid.OUT, models=None):
+    """sigma of an inner piece's value at u = 0, % of 2 uA: what a half puts on the output when it is on at
+    x = 0, or when it is left on while the other half works."""
+    half = Half(PLAN["inner"], 0.0)
+    return 100 * math.sqrt(sum(value ** 2 for _, value in piece_rows(half, corner, tables, models))) / SCALE
 
 
-def breakpoint_shift(where, corner, tables=gmid.OUT, models=None):
-    """sigma of a breakpoint in x from its controller copy and its threshold, before the comparator pair."""
-    inflow = input_current(where)
-    copy = sigma_ratio(INPUT_UNIT, gate_line_copy(6), inflow, CONTROL_RATIO * inflow,
-                                     corner, tables, models) * CONTROL_RATIO * inflow
-    threshold = sigma_ratio(NMOS_MASTER, Device("nfet_01v8_lvt", 0.5, 16, 15), MASTER, THRESHOLD,
-                            corner, tables, models) * THRESHOLD
-    return math.hypot(copy, threshold) / (CONTROL_RATIO * SCALE)
+def comparator_terms(corner, tables=gmid.OUT, models=None):
+    """sigma of the handover in x from each part: the comparator's half-line copy and its threshold at u = 1.3,
+    and its input stage as the third revision's segment_cmp draws it."""
+    from design import mismatch_segments as segments
+    threshold = COMPARE_COPY.mult * UNIT_CURRENT * HANDOVER
+    stage = segments.comparator_shift(corner, tables, models) * segments.CONTROL_RATIO * SCALE / segments.THRESHOLD
+    return {"copy": HANDOVER * own_sigma(COMPARE_COPY, threshold, corner, tables, models),
+            "threshold": HANDOVER * own_sigma(COMPARE_THRESHOLD, threshold, corner, tables, models),
+            "input stage": HANDOVER * stage}
 
 
-def fitted_piece(piece, x):
-    """The fitted polynomial of a piece at x, in units of 2 uA; the fit record is read from build/fit.json."""
+def comparator_offset(corner, tables=gmid.OUT, models=None):
+    return math.sqrt(sum(value ** 2 for value in comparator_terms(corner, tables, models).values()))
+
+
+def planned_devices():
+    """Every bank of the plan with the current it carries at full scale (or at its one operating point)."""
+    listed = [("half-line unit", UNIT, 2.5 * UNIT_CURRENT, 10),
+              ("splitter, positive side", SPLITTER_POSITIVE, 2.5 * SCALE, 10),
+              ("splitter, negative side", SPLITTER_NEGATIVE, 2.5 * SCALE, 10),
+              ("splitter, fold copy", SPLITTER_FOLD_COPY, 2.5 * HALF_LINE, 10),
+              ("splitter, fold diode", SPLITTER_FOLD, 2.5 * HALF_LINE, 10),
+              ("quad device", QUAD, PLAN["inner"].bias, None),
+              ("i4 unit", I4_UNIT, PLAN["inner"].bias, None)]
+    for piece in PLAN.values():
+        half = Half(piece, 0.0)
+        listed += [(f"{piece.name}: centring source", piece.centring_bank, half.centring, 8),
+                   (f"{piece.name}: squarer bias", piece.bias_bank, piece.bias, 8),
+                   (f"{piece.name}: constant sink", piece.constant_bank, half.constant, 8)]
+    listed += [("output static 3 ua", OUTPUT_STATIC_BANK, OUTPUT_STATIC, 8),
+               ("output mirror, adding", OUTPUT_ADD, SCALE + KEEP_ALIVE, None),
+               ("output fold, taking away", OUTPUT_FOLD, SCALE + KEEP_ALIVE, None),
+               ("keep-alive unit", KEEP_ALIVE_BANK, KEEP_ALIVE, 8),
+               ("comparator copy", COMPARE_COPY, COMPARE_COPY.mult * UNIT_CURRENT * 2.5, 10),
+               ("comparator threshold", COMPARE_THRESHOLD, COMPARE_COPY.mult * UNIT_CURRENT * HANDOVER, 8),
+               ("trim comparator side", TRIM_SIDE, IREF, 8)]
+    return listed
+
+
+def device_table(corner, tables=gmid.OUT):
+    lines = [f"{'bank':<28} {'device':<34} {'current':>9} {'gm/ID':>6} {'rule':>5} {'area, um2':>10}"]
+    for name, device, current, rule in planned_devices():
+        value = gm_id(tabulated(device), current, corner, tables)
+        shape = f"{device.model} {device.w:g}/{device.l:g} x{device.mult}"
+        flag = "" if rule is None else f"{rule:5d}" + (" over" if value > rule else "")
+        lines.append(f"{name:<28} {shape:<34} {current * 1e6:7.3f}ua {value:6.1f} {flag:>5} {device.area:10.0f}")
+    return "\n".join(lines)
+
+
+def handover_error(shift):
+    """The fit's error, % of 2 uA, where a handover moved by shift reads a piece outside its range."""
     from design import fit
-    coefficients = fit.fit()
-    side = "inner" if "inner" in piece.name else "outer"
-    mirror = 1 if piece.centre > 0 else -1
-    a, b, c = (coefficients[side][key] for key in "ABC")
-    u = mirror * x - abs(piece.centre)
-    return mirror * (a * u * u + b * u + c)
-
-
-def breakpoint_error(where, shift):
-    """Error in % of 2 uA while the wrong neighbour is steered, at the breakpoint moved by shift."""
-    left = next(piece for piece in PIECES if abs(piece.segment[1] - where) < 1e-9)
-    right = next(piece for piece in PIECES if abs(piece.segment[0] - where) < 1e-9)
     worst = 0.0
-    for x in (where - shift, where + shift):
-        worst = max(worst, abs(fitted_piece(left, x) - fitted_piece(right, x)))
+    for x in (HANDOVER - shift, HANDOVER + shift):
+        for name in ("inner", "outer"):
+            worst = max(worst, abs(float(fit.value(name, x, FIT)) - math.tanh(x)))
     return 100 * worst
 
 
-def report(corner, tables=gmid.OUT, models=None):
-    budgets = [propagated(x, corner, tables, models) for x in POINTS]
-    lines = [f"{corner}, avt from {models or models_file()}, geometry factors from {fets_file(models)}",
-             table(budgets), "",
-             "breakpoint   sigma of x: copies and threshold   comparator   total   error at 3 sigma, % of 2 uA"]
-    comparator = comparator_shift(corner, tables, models)
-    for where in BREAKPOINTS:
-        shift = breakpoint_shift(where, corner, tables, models)
-        total = math.hypot(shift, comparator)
-        lines.append(f"{where:+10.1f} {shift:32.4f} {comparator:12.4f} {total:7.4f} {breakpoint_error(where, 3 * total):14.3f}")
+def report(corner, code=None, tables=gmid.OUT, models=None):
+    code = CODES[corner] if code is None else code
+    budgets = [evaluate(x, corner, tables, models) for x in POINTS]
+    shift = comparator_offset(corner, tables, models)
+    moved = [evaluate(math.copysign(HANDOVER + step * 3 * shift, sign), corner, tables, models,
+                      handover=HANDOVER + (3 * shift if step < 0 else -3 * shift))
+             for sign in (-1, 1) for step in (-1, 1)]
+    lines = [f"{corner} at code {code}, avt from {models or models_file()}, geometry factors from {fets_file(models)}",
+             table(budgets), ""]
+    lines.append(f"{'x':>8} {'residual':>9} {'systematic':>11} {'3 sigma':>8} {'sum':>6}  {'limit':>5}  "
+                 f"{'sigma':>6} {'plan':>5}")
+    worst = 0.0
+    half_step = residual(code)
+    for budget in budgets + moved:
+        x = budget.x
+        allowed = ALLOWANCE.get(round(x, 1), max(ALLOWANCE.values()))
+        systematic = allowed if x in ALLOWANCE else max(allowed, handover_error(3 * shift))
+        rest = 100 * half_step * abs(master_weight(x)) / SCALE
+        total = rest + systematic + 3 * budget.total
+        worst = max(worst, total)
+        target = TARGETS.get(x)
+        lines.append(f"{x:+8.3f} {rest:9.3f} {systematic:11.3f} {3 * budget.total:8.3f} {total:6.2f}  {LIMIT:5.1f}  "
+                     f"{budget.total:6.3f} {'' if target is None else f'{target:5.2f}'}")
+    lines.append("")
+    lines.append(f"residual = +-{100 * half_step:.3f}% of the master at code {code}")
+    lines.append(f"calibrated_master_sigma_pct = {100 * trim_sigma(corner, tables, models):.3f} (plan {MASTER_TARGET})")
+    terms = ", ".join(f"{name} {value:.4f}" for name, value in comparator_terms(corner, tables, models).items())
+    lines.append(f"handover_sigma_x = {shift:.4f} (plan {BREAKPOINT_TARGET}): {terms}")
+    lines.append(f"inner_zero_sigma_pct = {inner_zero(corner, tables, models):.3f}: one half on the output at x = 0 "
+                 f"when the splitter's sign steers, {math.sqrt(2) * inner_zero(corner, tables, models):.3f} when both "
+                 f"inner pieces stay on below the handover")
+    lines.append(f"worst_sum_pct = {worst:.2f}")
+    lines += ["", device_table(corner, tables)]
     return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m design.mismatch")
+    parser.add_argument("--corner", choices=gmid.CORNERS, default="tt")
+    parser.add_argument("--code", type=int, help="the trim code at that corner (default: the transfer bench's)")
+    parser.add_argument("--tables", type=Path, default=gmid.OUT)
+    parser.add_argument("--models", type=Path)
+    options = parser.parse_args(argv)
+    if options.code is not None and not 0 <= options.code <= 31:
+        parser.error("the code is five bits")
+    try:
+        print(report(options.corner, options.code, options.tables, options.models))
+    except (MismatchError, RuntimeError, ValueError) as problem:
+        print(f"design.mismatch: {problem}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from design import mismatch
+from design import mismatch_segments as segments
 from design.mismatch import Budget, Contribution, Device, Mirror
 
 CASES = Path(__file__).parent / "cases" / "mismatch"
@@ -95,31 +96,31 @@ def test_main_fails_without_models(capsys):
 
 def test_neighbours_part_quadratically_at_zero():
     # the inner pieces mirror each other, so their gap grows as 2 a shift^2 about x = 0
-    assert mismatch.breakpoint_error(0.0, 0.0) == pytest.approx(0, abs=1e-6)
-    small = mismatch.breakpoint_error(0.0, 0.05)
-    large = mismatch.breakpoint_error(0.0, 0.1)
+    assert segments.breakpoint_error(0.0, 0.0) == pytest.approx(0, abs=1e-6)
+    small = segments.breakpoint_error(0.0, 0.05)
+    large = segments.breakpoint_error(0.0, 0.1)
     assert large == pytest.approx(4 * small, rel=0.02)
     assert large == pytest.approx(100 * 2 * 0.3132 * 0.1 ** 2, rel=0.02)
 
 
 def test_neighbours_part_linearly_at_the_outer_breakpoints():
     # the slopes of the outer and inner pieces differ by about 0.094 at x = 1.2
-    assert mismatch.breakpoint_error(1.2, 0.01) == pytest.approx(100 * 0.094 * 0.01, rel=0.05)
-    assert mismatch.breakpoint_error(-1.2, 0.1) == pytest.approx(mismatch.breakpoint_error(1.2, 0.1), rel=1e-9)
+    assert segments.breakpoint_error(1.2, 0.01) == pytest.approx(100 * 0.094 * 0.01, rel=0.05)
+    assert segments.breakpoint_error(-1.2, 0.1) == pytest.approx(segments.breakpoint_error(1.2, 0.1), rel=1e-9)
 
 
 def test_squarer_currents_follow_the_law():
-    piece = mismatch.PIECES[2]
-    ix, i3, i4 = mismatch.squarer_currents(piece, piece.centre - 0.5)
+    piece = segments.PIECES[2]
+    ix, i3, i4 = segments.squarer_currents(piece, piece.centre - 0.5)
     assert ix == pytest.approx(0.4e-6)
     assert i3 - i4 == pytest.approx(ix)
     assert i3 + i4 == pytest.approx(2 * piece.bias + ix ** 2 / (8 * piece.bias))
     with pytest.raises(mismatch.MismatchError, match="no segment"):
-        mismatch.active(3.0)
+        segments.active(3.0)
 
 
 def test_pieces_read_from_the_cells():
-    listed = {piece.name: piece for piece in mismatch.pieces()}
+    listed = {piece.name: piece for piece in segments.pieces()}
     assert listed["inner_neg"].centring_units == 48 and listed["outer_pos"].centring_units == 97
     assert listed["inner_pos"].copies == 3 and listed["outer_neg"].copies == 1
     assert listed["outer_pos"].constant_device.model == "nfet_01v8_lvt"
@@ -128,17 +129,17 @@ def test_pieces_read_from_the_cells():
 
 def test_pieces_fail_without_a_cell(tmp_path):
     with pytest.raises(mismatch.MismatchError, match="no cell"):
-        mismatch.pieces(tmp_path)
+        segments.pieces(tmp_path)
 
 
 def test_comparator_shift_known_answer(monkeypatch):
     # diodes of 4 um2 give 5 mV um * sqrt(2) / 2 um = 3.54 mV, the pair and the load of 1 um2 7.07 mV each; the
     # load's gm/ID equals the pair's in the test table, so it reaches the gates 1:1. 10.6 mV * 20 /V of the 0.6 uA
     # threshold is 127 nA, and the copy carries 0.1 of 2 uA per x
-    monkeypatch.setattr(mismatch, "CMP_DIODE", Device("nfet_01v8_lvt", 4, 1, 1))
-    monkeypatch.setattr(mismatch, "CMP_PAIR", Device("nfet_01v8_lvt", 1, 1, 1))
-    monkeypatch.setattr(mismatch, "CMP_LOAD", Device("nfet_01v8_lvt", 1, 1, 1))
-    shift = mismatch.comparator_shift("tt", tables=CASES, models=MODELS)
+    monkeypatch.setattr(segments, "CMP_DIODE", Device("nfet_01v8_lvt", 4, 1, 1))
+    monkeypatch.setattr(segments, "CMP_PAIR", Device("nfet_01v8_lvt", 1, 1, 1))
+    monkeypatch.setattr(segments, "CMP_LOAD", Device("nfet_01v8_lvt", 1, 1, 1))
+    shift = segments.comparator_shift("tt", tables=CASES, models=MODELS)
     assert shift == pytest.approx(math.sqrt(3.5355e-3 ** 2 + 2 * 7.0711e-3 ** 2) * 20 * 0.6e-6 / 0.2e-6, rel=1e-3)
     assert shift == pytest.approx(0.6364, rel=1e-3)
 
@@ -169,3 +170,61 @@ def test_geometry_factor_fails_when_not_read(tmp_path):
                        "+ delvto = {swx_vth*(0.008*8/l+0.992)*(w)}\n.ends\n")
     with pytest.raises(mismatch.MismatchError, match="is not read"):
         mismatch.geometry_factor("nfet_01v8", 1, 1, tmp_path / "models_global.spice")
+
+
+# the fourth revision's plan
+
+def test_half_follows_the_fitted_pieces():
+    from design import fit
+    for name, bounds in fit.HALVES.items():
+        for u in (bounds[0], sum(bounds) / 2, bounds[1]):
+            half = mismatch.Half(mismatch.PLAN[name], u)
+            assert half.value / mismatch.SCALE == pytest.approx(float(fit.value(name, u, mismatch.FIT)), abs=1e-9)
+    zero = mismatch.Half(mismatch.PLAN["inner"], 0.0)
+    assert zero.value == pytest.approx(0, abs=1e-15)
+    # the squarer stays within three times its bias over the fitted ranges
+    for name, bounds in fit.HALVES.items():
+        for u in bounds:
+            assert abs(mismatch.Half(mismatch.PLAN[name], u).ix) <= 3 * mismatch.PLAN[name].bias * (1 + 1e-9)
+
+
+def test_residual_at_the_codes():
+    assert 100 * mismatch.residual(16) == pytest.approx(0.781, abs=1e-3)
+    assert 100 * mismatch.residual(9) == pytest.approx(0.877, abs=1e-3)
+    assert 100 * mismatch.residual(4) == pytest.approx(0.962, abs=1e-3)
+    assert mismatch.residual(31) < mismatch.residual(0)
+
+
+def test_master_weight_has_the_output_static_and_the_pieces():
+    # at x = 0 only the static 3 ua and the inner piece's statics, which sum to its zero, scale with the master
+    assert mismatch.master_weight(0.0) == pytest.approx(3e-6, abs=1e-12)
+    # the positive half adds its statics and the negative half takes them away
+    up, down = mismatch.master_weight(2.5), mismatch.master_weight(-2.5)
+    assert up - 3e-6 == pytest.approx(3e-6 - down, rel=1e-9)
+    assert up > 3e-6 > down
+
+
+def test_own_sigma_of_nothing_is_nothing():
+    assert mismatch.own_sigma(mismatch.UNIT, 0.0, "tt") == 0.0
+
+
+def test_tabulated_keeps_the_aspect():
+    long = mismatch.tabulated(Device("nfet_01v8", 1, 48, 2))
+    assert long.l == 16 and long.w * 48 == pytest.approx(16) and long.mult == 2
+    assert mismatch.tabulated(Device("nfet_01v8", 1, 4, 1)) == Device("nfet_01v8", 1, 4, 1)
+
+
+def test_report_at_each_corner_code(capsys):
+    assert mismatch.main(["--corner", "ff", "--code", "9"]) == 0
+    printed = capsys.readouterr().out
+    assert "ff at code 9" in printed and "residual = +-0.877%" in printed
+    for x in ("-2.500", "-1.200", "+0.000", "+1.200", "+2.500"):
+        assert any(line.split()[:1] == [x] for line in printed.splitlines())
+    assert "worst_sum_pct = " in printed and "handover_sigma_x = " in printed
+    with pytest.raises(SystemExit):
+        mismatch.main(["--corner", "tt", "--code", "32"])
+
+
+def test_report_fails_without_models(tmp_path, capsys):
+    assert mismatch.main(["--models", str(tmp_path / "none.spice")]) == 1
+    assert "no such file" in capsys.readouterr().err
