@@ -1,0 +1,99 @@
+* class-ab current conveyor: a pmos and an nmos follower share their sources at the pin, and a replica stack
+* sets their gates, so the pin stays at m while the followers hand the input on to the two half lines
+.subckt splitter vdd vss vbn vcn vbp vcp iin hp hpc hn hnc sp sn base
+
+* level of the pin
+xms1 nms vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 m=5 mult=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.2 ua
+xms2 m vcp nms vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
+xmr m r vss sky130_fd_pr__res_high_po_0p35 l=60 $ lifts m about 30 mv above a unit vgs
+xmd r r vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one half-line unit at its full-scale current, so m follows hp at x = +2.5 over the corners
+
+* replica stack of the followers
+xbt gn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 80 na sets q
+xrn gn gn m vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of xxn
+xrp gp gp m vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of xxp
+xbb gp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 80 na; no cascode, gp sits under 0.1 v at ss
+
+* followers at the pin. at ss the one that conducts full scale runs in triode (xxn keeps 40 mv of vds at
+* x = -2.5); its current still equals the input, so only the pin level moves
+xxp hp gp iin vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so the pin moves little between q and 5 ua
+xxn gq gn iin vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ see xxp
+
+* positive half line, the diode of 25 units
+xmn nmn hp vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=25 mult=25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-line unit; 25 for a gain of 0.4 onto 10 units
+xmnc hp hpc nmn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit cascode; its drain closes the diode
+
+* negative side, a cascoded pmos diode and its copy
+xmp nmp gq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 m=25 mult=25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 200 na a unit at full scale, gm/id 5.5 to 6.3 for the pmos matching constant
+xmpc gq vpc nmp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode; its drain closes the diode
+xmf nmf gq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 m=25 mult=25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 copy: a fold of 0.4 onto a diode of 10 units would double the nmos ratio error and slow hn
+xmfc hn vpc nmf vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode
+
+* negative half line, the diode of 25 units
+xhn nhn hn vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=25 mult=25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-line unit, as xmn
+xhnc hn hnc nhn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit cascode; its drain closes the diode
+
+* cascode gate lines
+xcp1 ncp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 m=5 mult=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.2 ua
+xcp2 hpc vcp ncp vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
+xcpd hpc hpc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrow diode: hpc about 0.25 v above the cascode vgs at full scale
+xcn1 ncn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 m=5 mult=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.2 ua
+xcn2 hnc vcp ncn vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
+xcnd hnc hnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ see xcpd
+xvp vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long diode: xmp keeps about 0.45 v of vsd
+xvn1 nvn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 m=5 mult=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.2 ua
+xvn2 vpc vcn nvn vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
+
+* sign: the pin rises above m when the positive side conducts
+xm1 d1 m s1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair, as in segment_cmp
+xm2 o1 iin s1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ see xm1
+xs1 s1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.16 ua
+xl1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror load
+xl2 o1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ see xl1
+xm3 e3 o1 s2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output pair
+xm4 e4 d1 s2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see xm3
+xs2 s2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 m=5 mult=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.2 ua
+xe3 e3 e3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ short, for a fast mirror pole
+xe4 e4 e4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ see xe3
+xmq sp e4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1:1 copy of xe4 into sp
+xmb sn e3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1:1 copy of xe3 into sn
+
+* output levels of segment_cmp: 0.24 ua high, 0.04 ua low, through a diode and a resistor onto base
+xqs sp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one static unit keeps the low level defined
+xqd sp sp rq vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=2 mult=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the density of a steering switch
+xqr rq base vss sky130_fd_pr__res_high_po_0p35 l=1100 $ as in segment_cmp
+xbs sn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ see xqs
+xbd sn sn rb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=2 mult=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ see xqd
+xbr rb base vss sky130_fd_pr__res_high_po_0p35 l=1100 $ see xqr
+
+* estimated wire loads
+cw1 iin vss 10f
+cw2 hp vss 10f
+cw3 hn vss 10f
+cw4 hpc vss 10f
+cw5 hnc vss 10f
+cw6 gq vss 10f
+cw7 sp vss 10f
+cw8 sn vss 10f
+cw9 m vss 10f
+cw10 gn vss 2f
+cw11 gp vss 2f
+cw12 nmn vss 2f
+cw13 nmp vss 2f
+cw14 nmf vss 2f
+cw15 nhn vss 2f
+cw16 vpc vss 2f
+cw17 r vss 2f
+cw18 nms vss 2f
+cw19 d1 vss 2f
+cw20 o1 vss 2f
+cw21 s1 vss 2f
+cw22 s2 vss 2f
+cw23 e3 vss 2f
+cw24 e4 vss 2f
+cw25 rq vss 2f
+cw26 rb vss 2f
+cw27 ncp vss 2f
+cw28 ncn vss 2f
+cw29 nvn vss 2f
+.ends splitter
