@@ -1,6 +1,6 @@
 * class-ab current conveyor: a pmos and an nmos follower share their sources at the pin, and a replica stack
 * sets their gates, so the pin stays at m while the followers hand the input on to the two half lines
-.subckt splitter vdd vss vbn vcn vbp vcp iin hp hpc hn hnc sp sn base
+.subckt splitter vdd vss vbn vcn vbp vcp iin hp hpc hn hnc
 
 * level of the pin
 xms1 nms vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 m=5 mult=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.2 ua
@@ -44,28 +44,6 @@ xvp vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=
 xvn1 nvn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 m=5 mult=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.2 ua
 xvn2 vpc vcn nvn vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
 
-* sign: the pin rises above m when the positive side conducts
-xm1 d1 m s1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair, as in segment_cmp
-xm2 o1 iin s1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ see xm1
-xs1 s1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.16 ua
-xl1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror load
-xl2 o1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ see xl1
-xm3 e3 o1 s2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output pair
-xm4 e4 d1 s2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see xm3
-xs2 s2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 m=5 mult=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.2 ua
-xe3 e3 e3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ short, for a fast mirror pole
-xe4 e4 e4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ see xe3
-xmq sp e4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1:1 copy of xe4 into sp
-xmb sn e3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1:1 copy of xe3 into sn
-
-* output levels of segment_cmp: 0.24 ua high, 0.04 ua low, through a diode and a resistor onto base
-xqs sp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one static unit keeps the low level defined
-xqd sp sp rq vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=2 mult=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the density of a steering switch
-xqr rq base vss sky130_fd_pr__res_high_po_0p35 l=1100 $ as in segment_cmp
-xbs sn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ see xqs
-xbd sn sn rb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=2 mult=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ see xqd
-xbr rb base vss sky130_fd_pr__res_high_po_0p35 l=1100 $ see xqr
-
 * estimated wire loads
 cw1 iin vss 10f
 cw2 hp vss 10f
@@ -73,8 +51,6 @@ cw3 hn vss 10f
 cw4 hpc vss 10f
 cw5 hnc vss 10f
 cw6 gq vss 10f
-cw7 sp vss 10f
-cw8 sn vss 10f
 cw9 m vss 10f
 cw10 gn vss 2f
 cw11 gp vss 2f
@@ -85,14 +61,6 @@ cw15 nhn vss 2f
 cw16 vpc vss 2f
 cw17 r vss 2f
 cw18 nms vss 2f
-cw19 d1 vss 2f
-cw20 o1 vss 2f
-cw21 s1 vss 2f
-cw22 s2 vss 2f
-cw23 e3 vss 2f
-cw24 e4 vss 2f
-cw25 rq vss 2f
-cw26 rb vss 2f
 cw27 ncp vss 2f
 cw28 ncn vss 2f
 cw29 nvn vss 2f
