@@ -198,8 +198,8 @@ def budget(x, corner, mirrors, tables=gmid.OUT, models=None):
 
 # the fourth revision as planned: the input split into halves, two pieces a half with the overlapped fit,
 # one handover a half, a static 3 ua beside the mirrors that add one half and take the other away. the
-# devices below are the plan that the cells follow; lengths past the gm/ID tables are read at 16 um with
-# the same w/l
+# devices below are the plan that the cells follow. the kit's models stop at l = 20, so a longer device is
+# drawn as two in series; lengths past the gm/ID tables are read at 16 um with the same w/l
 
 TABLE_LENGTHS = (0.5, 1, 2, 4, 8, 16)
 POINTS = (-2.5, -1.2, 0.0, 1.2, 2.5)
@@ -207,6 +207,7 @@ HANDOVER = 1.3
 HALF_LINE = 0.4 * SCALE
 UNIT_CURRENT = HALF_LINE / 10
 KEEP_ALIVE = 0.3e-6
+QUIESCENT = 0.1e-6
 OUTPUT_STATIC = 3e-6
 MASTER = 1e-6
 IREF = 4e-6
@@ -252,10 +253,10 @@ SPLITTER_POSITIVE = Device(UNIT.model, UNIT.w, UNIT.l, 25)
 SPLITTER_NEGATIVE = Device("pfet_01v8", 2, 16, 25)
 SPLITTER_FOLD_COPY = Device("pfet_01v8", 2, 16, 10)
 SPLITTER_FOLD = Device(UNIT.model, UNIT.w, UNIT.l, 10)
-OUTPUT_STATIC_BANK = Device("pfet_01v8", 2, 40, 16)
-OUTPUT_ADD = Device("pfet_01v8", 2, 40, 16)
-OUTPUT_FOLD = Device("nfet_01v8", 2, 40, 8)
-KEEP_ALIVE_BANK = Device("pfet_01v8", 1, 40, 2)
+OUTPUT_STATIC_BANK = Device("pfet_01v8", 1, 40, 50)
+OUTPUT_ADD = Device("pfet_01v8", 2, 40, 8)
+OUTPUT_FOLD = Device("nfet_01v8_lvt", 2, 40, 8)
+KEEP_ALIVE_BANK = Device("nfet_01v8", 1, 40, 2)
 COMPARE_COPY = Device(UNIT.model, UNIT.w, UNIT.l, 16)
 COMPARE_THRESHOLD = Device("nfet_01v8", 1, 40, 8)
 TRIM_SIDE = Device("nfet_01v8", 2, 64, 16)
@@ -394,12 +395,15 @@ def master_weight(x, handover=HANDOVER):
 
 
 def evaluate(x, corner, tables=gmid.OUT, models=None, handover=HANDOVER):
-    """The budget at x: one half active, the other dumped, in % of 2 uA."""
+    """The budget at x, in % of 2 uA: the half that x drives, and below the handover the other half's inner
+    piece at u = 0, which stays on the output so that the splitter's quiescent current cancels."""
     u = abs(x)
     negative = x < 0
     half = Half(active_piece(u, handover), u)
     rows = [(f"piece: {name}", value)
             for name, value in piece_rows(half, corner, tables, models)]
+    other = inner_zero(corner, tables, models) * SCALE / 100 if u <= handover else 0.0
+    rows.append(("other half's inner piece at u = 0", other))
     derivative = half.gain_ix * half.kx + half.slope
     rows.append(("half-line gain", abs(derivative) * u * half_gain_sigma(negative, u, corner, tables, models)))
     rows += output_rows(half.value, negative, corner, tables, models)
@@ -474,6 +478,7 @@ def handover_error(shift):
 
 
 def report(corner, code=None, tables=gmid.OUT, models=None):
+    from design import fit
     code = CODES[corner] if code is None else code
     budgets = [evaluate(x, corner, tables, models) for x in POINTS]
     shift = comparator_offset(corner, tables, models)
@@ -501,9 +506,13 @@ def report(corner, code=None, tables=gmid.OUT, models=None):
     lines.append(f"calibrated_master_sigma_pct = {100 * trim_sigma(corner, tables, models):.3f} (plan {MASTER_TARGET})")
     terms = ", ".join(f"{name} {value:.4f}" for name, value in comparator_terms(corner, tables, models).items())
     lines.append(f"handover_sigma_x = {shift:.4f} (plan {BREAKPOINT_TARGET}): {terms}")
-    lines.append(f"inner_zero_sigma_pct = {inner_zero(corner, tables, models):.3f}: one half on the output at x = 0 "
-                 f"when the splitter's sign steers, {math.sqrt(2) * inner_zero(corner, tables, models):.3f} when both "
-                 f"inner pieces stay on below the handover")
+    zero = inner_zero(corner, tables, models)
+    quiescent = 100 * 2 * float(fit.value("inner", QUIESCENT / SCALE, FIT))
+    lines.append(f"inner_zero_sigma_pct = {zero:.3f}")
+    lines.append(f"both inner pieces on below the handover: {math.sqrt(2) * zero:.3f}% sigma at x = 0, and the "
+                 f"quiescent current of both halves cancels")
+    lines.append(f"one half on the output by the splitter's sign: {zero:.3f}% sigma at x = 0, and a step of "
+                 f"{quiescent:.2f}% at x = 0 from a quiescent current of {QUIESCENT * 1e9:.0f} na a side")
     lines.append(f"worst_sum_pct = {worst:.2f}")
     lines += ["", device_table(corner, tables)]
     return "\n".join(lines)
