@@ -56,10 +56,12 @@ First review
        and ``step_max_pct`` at each crossing.
    * - The search samples 1 us after each code change, but the master lines settle in 1.4 to 5 us.
      - major
-     - trim_cmp holds a x4 replica of the switched units in its own small node; the master lines follow
-       only after done.
+     - While en is high, trim_cmp steers the trim mirror's own output into its small summing node against
+       iref / 4, and a replica of the trim mirror holds the master lines. The output returns to the master
+       lines after done.
      - Bench ``calibration`` at every corner: the search against an exhaustive sweep of 32 codes on the
-       same comparator.
+       same comparator. Bench ``trim_step``: the compared current settles within 1 nA after each code
+       change.
    * - A nominal master falls between codes 15 and 16, and a 1 uA reference at 0.5 to 0.9 V loses 5 to 9 nA
        in its 100 MOhm source.
      - major
