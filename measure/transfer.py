@@ -42,9 +42,11 @@ def crossings(time, level, threshold):
     return t0 + (t1 - t0) * v0 / (v0 - v1)
 
 
-def analyse(data, vdd, start=None, stop=None, path="transfer.dat"):
+def analyse(data, vdd, start=None, stop=None, path="transfer.dat", comparators=COMPARATORS):
+    if not comparators:
+        raise DataError("no comparator output to find the breakpoints by")
     columns = {name: wrdata.column(data, name, path)
-               for name in ("time", "isrc", "iout", *COMPARATORS, "idd")}
+               for name in ("time", "isrc", "iout", *comparators, "idd")}
     time = columns["time"]
     check_time(time, path)
     if vdd is None or not vdd > 0:
@@ -75,7 +77,7 @@ def analyse(data, vdd, start=None, stop=None, path="transfer.dat"):
     # error just before each decision and after the output has settled
     full_error = error(columns["isrc"], columns["iout"])
     steps = []
-    for name in COMPARATORS:
+    for name in comparators:
         # the outputs swing to the steering gate level, not to vdd, so each is cut at the middle of its swing
         level = columns[name][inside]
         found = crossings(t, level, 0.5 * (level.min() + level.max()))
@@ -140,6 +142,8 @@ def main(argv=None):
                         help="also the breakpoint steps and power of the ramp before calibration, which must run "
                              "up and down inside the window of --precal-window")
     parser.add_argument("--vdd", type=float, help="supply voltage (default $SIGNOFF_VDD)")
+    parser.add_argument("--comparators", nargs="+", default=list(COMPARATORS),
+                        help="columns of the comparator outputs whose crossings mark the breakpoints")
     options = parser.parse_args(argv)
 
     if options.precal_steps and not options.precal_window:
@@ -150,14 +154,14 @@ def main(argv=None):
         path = folder / options.data
         data = wrdata.read(path)
         vdd = supply(options.vdd)
-        figures = analyse(data, vdd, options.start, options.stop, path)
+        figures = analyse(data, vdd, options.start, options.stop, path, options.comparators)
         if options.precal:
             precal = folder / options.precal
             figures["err_precal_pct"] = precal_error(wrdata.read(precal), precal)
         elif options.precal_window:
             figures["err_precal_pct"] = precal_error(data, path, options.precal_window)
         if options.precal_steps:
-            before = analyse(data, vdd, *options.precal_window, path)
+            before = analyse(data, vdd, *options.precal_window, path, options.comparators)
             figures["step_precal_pct"] = before["step_max_pct"]
             figures["power_precal_uw"] = before["power_uw"]
         return figures

@@ -314,3 +314,22 @@ def test_precal_steps_need_a_window(tmp_path, capsys):
     wrdata.write(tmp_path / "transfer.dat", columns(*ramp()))
     with pytest.raises(SystemExit):
         transfer.main(["--dir", str(tmp_path), "--vdd", "1.8", "--precal-steps"])
+
+
+def test_halves_read_two_comparators(tmp_path, capsys):
+    # the halves have no middle comparator: its column is left out, and a step is read at the two handovers
+    time, x, up = ramp()
+    data = columns(time, x, up, error=bump(x, up, 1.25, 0.004))
+    del data["qmid"]
+    code, figures, _ = run(tmp_path, capsys, data, *WINDOW, "--comparators", "qlo", "qhi")
+    assert code == 0
+    assert figures["crossings"] == 4
+    assert figures["step_max_pct"] > 0.1
+    code, _, error = run(tmp_path, capsys, data, *WINDOW)
+    assert code != 0 and "qmid" in error
+
+
+def test_no_comparator_fails():
+    time, x, up = ramp()
+    with pytest.raises(wrdata.DataError, match="no comparator"):
+        transfer.analyse(columns(time, x, up), VDD, comparators=())
