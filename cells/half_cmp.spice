@@ -3,13 +3,15 @@
 .subckt half_cmp vdd vss vbn vcn vbp vsn vsnc h hc q qb qm qmb base base_mid
 
 * half-line copy, 1.664 ua at u = 1.3
-xc1 nc h vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 half-line units
+xc1a c1_1 h vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 half-line units
+xc1b nc h c1_1 vss sky130_fd_pr__nfet_01v8 w=1 l=12 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment of xc1
 xc2 c hc nc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-line cascode unit
 
 * threshold
-xt1a nt_mid vsn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight static units of two 1/20 in series, about 1.664 ua
-xt1b nt vsn nt_mid vss sky130_fd_pr__nfet_01v8 w=1 l=20 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ upper half of xt1a: the kit's models stop at l = 20
-xt2 t vsnc nt vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static unit cascode
+xt1a t1_1 vsn vss vss sky130_fd_pr__nfet_01v8 w=1 l=15.58 m=9 mult=9 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nine static units shortened from three segments of 16 to give 1.664 ua
+xt1b t1_2 vsn t1_1 vss sky130_fd_pr__nfet_01v8 w=1 l=15.58 m=9 mult=9 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment of xt1
+xt1c nt vsn t1_2 vss sky130_fd_pr__nfet_01v8 w=1 l=15.58 m=9 mult=9 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment of xt1
+xt2 t vsnc nt vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=9 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static unit cascode
 
 * current to voltage
 xdc c c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three times the third revision's diode for three times its current, at the same density

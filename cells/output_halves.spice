@@ -6,7 +6,7 @@
 * static 3 ua
 xs1a s1_mid vsp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 m=50 mult=50 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 50 static units of 60 na: gm/id 7.5, 2000 um2 for 0.1% of the 3 ua
 xs1b ns vsp s1_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=20 m=50 mult=50 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ upper half of xs1a: the kit's models stop at l = 20
-xs2 iout vspc ns vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=50 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static unit cascode
+xs2 iout vspc ns vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=50 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static unit cascode
 
 * positive half, added
 xdpa dp_mid gpp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 640 um2 at gm/id 5.5 for 2.3 ua: 0.18% of ratio, and the gate line stays near 7 pf with its copy
@@ -37,15 +37,18 @@ xcf fold vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf, the fold's loop pole
 
 * keep-alive: equal static units in both summing nodes, so the 0.36 ua that each adds cancels at iout; the one
 * in sum_n keeps the fold on too. the dump gets its own
-xkp1a kp1_mid vsn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two static units of two 1/20 in series
-xkp1b nkp vsn kp1_mid vss sky130_fd_pr__nfet_01v8 w=1 l=20 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ upper half of xkp1a: the kit's models stop at l = 20
-xkp2 sum_p vsnc nkp vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static unit cascode
-xkn1a kn1_mid vsn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xkp1
-xkn1b nkn vsn kn1_mid vss sky130_fd_pr__nfet_01v8 w=1 l=20 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ upper half of xkn1a: the kit's models stop at l = 20
-xkn2 sum_n vsnc nkn vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static unit cascode
-xkd1a kd1_mid vsn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xkp1
-xkd1b nkd vsn kd1_mid vss sky130_fd_pr__nfet_01v8 w=1 l=20 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ upper half of xkd1a: the kit's models stop at l = 20
-xkd2 dump vsnc nkd vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static unit cascode
+xkp1a kp_1 vsn vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two static units, 0.36 ua
+xkp1b kp_2 vsn kp_1 vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment of xkp1
+xkp1c nkp vsn kp_2 vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment of xkp1
+xkp2 sum_p vsnc nkp vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static unit cascode
+xkn1a kn_1 vsn vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xkp1
+xkn1b kn_2 vsn kn_1 vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment of xkn1
+xkn1c nkn vsn kn_2 vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment of xkn1
+xkn2 sum_n vsnc nkn vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static unit cascode
+xkd1a kd_1 vsn vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xkp1
+xkd1b kd_2 vsn kd_1 vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment of xkd1
+xkd1c nkd vsn kd_2 vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment of xkd1
+xkd2 dump vsnc nkd vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static unit cascode
 
 * dump, held at the level of the summing nodes: the steering pairs see equal drain voltages only then
 xdd dump gd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 m=6 mult=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ carries up to three pieces and its keep-alive, 6.5 ua; short, since it needs no matching
