@@ -1,4 +1,4 @@
-copixeltanh splitter: half lines, pin level and sign levels over the input range, recovery and full-scale steps
+copixeltanh splitter: half lines and pin level over the input range, recovery and full-scale steps
 .include ../cells/bias.spice
 .include ../cells/trim_dac.spice
 .include ../cells/splitter.spice
@@ -6,11 +6,13 @@ copixeltanh splitter: half lines, pin level and sign levels over the input range
 
 * stand-in for the pieces and the comparator of one half: 45 units and their cascodes from a pmos diode
 .subckt half_load vdd vss h hc drain diode
-xu drain_u h vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=45 mult=45 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xua u_1 h vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 m=45 mult=45 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xub drain_u h u_1 vss sky130_fd_pr__nfet_01v8 w=1 l=12 m=45 mult=45 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc drain hc drain_u vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=45 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd diode diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cw1 drain vss 10f
 cw2 drain_u vss 2f
+cw3 u_1 vss 2f
 .ends half_load
 
 vdd vdd 0 {vdd}
@@ -31,20 +33,15 @@ xt2 0 0 vdd vdd nc2 trim2 sky130_fd_sc_hd__conb_1
 xt1 0 0 vdd vdd nc1 trim1 sky130_fd_sc_hd__conb_1
 xt0 0 0 vdd vdd nc0 trim0 sky130_fd_sc_hd__conb_1
 xbias vdd 0 vbp_raw vcp_raw bias
-xdac vdd 0 vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 vbn vcn vbp vcp trim_dac
+xdac vdd 0 vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 vcn vbn vcn vbp vcp trim_dac
 
-xdut vdds 0 vbn vcn vbp vcp iin hp hpc hn hnc sp sn base splitter
+xdut vdds 0 vbn vcn vbp vcp iin hp hpc hn hnc splitter
 
 * half-line loads, each through its ammeter
 xlp vdd 0 hp hpc drain_p diode_p half_load
 vlp diode_p drain_p 0
 xln vdd 0 hn hnc drain_n diode_n half_load
 vln diode_n drain_n 0
-
-* base node as the steering tree holds it: 0.96 ua into 320 kohm, 0.68 ua of it from the other comparators
-xbf nbf vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 m=17 mult=17 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xbfc base vcp nbf vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=17 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xbase base 0 0 sky130_fd_pr__res_high_po_0p35 l=320
 
 .control
 set num_threads=1
@@ -87,7 +84,6 @@ meas dc hn_p005 find iminus at=0.1u
 meas dc hn_p12 find iminus at=2.4u
 meas dc hn_p25 find iminus at=5u
 meas dc sup0 find i(vsup) at=0
-meas dc sw when v(sp)=v(sn)
 let q_na_plus = 1e9 * qp / 0.4
 let q_na_minus = 1e9 * qn / 0.4
 print q_na_plus q_na_minus
@@ -107,14 +103,6 @@ let half_error_minus_p12 = 100 * (hn_p12 / 0.4) / 2u
 let half_error_minus_p25 = 100 * (hn_p25 / 0.4) / 2u
 print half_error_plus_m25 half_error_plus_m12 half_error_plus_m005 half_error_plus_p005 half_error_plus_p12 half_error_plus_p25
 print half_error_minus_m25 half_error_minus_m12 half_error_minus_m005 half_error_minus_p005 half_error_minus_p12 half_error_minus_p25
-
-* sign levels
-let sign_switch_x = sw / 2u
-meas dc sp_high find v(sp) at=5u
-meas dc sp_low find v(sp) at=-5u
-meas dc sn_high find v(sn) at=-5u
-meas dc sn_low find v(sn) at=5u
-print sign_switch_x sp_high sp_low sn_high sn_low
 
 * supply of the block at x = 0 and its worst over the sweep
 let supply_ua = -1e6 * sup0
