@@ -225,3 +225,60 @@ reviewer.
        the quad's own fingers, and the reference squarer supplies 2 ib from a matched quad in the same
        common-centroid arrangement.
      - Bench ``piece`` at every corner; ``python3 -m design.mismatch``; row transfer_error_mismatch.
+
+Third review
+------------
+
+The third revision was measured by a whole sign-off run, its netlists and the plot of its thirty mismatch
+samples were read, and the plan was revised so that the signal path runs in two halves. The revised plan
+was read by a reviewer who had no part in it. Cases 1 to 4 come from the reviewer, case 5 from the samples.
+The fourth revision exists as a first cut of schematic cells (splitter, piece_inner, piece_outer,
+half_cmp, steer_halves, output_halves and the top halves); the signed-off circuit is still the third
+revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 32 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1. The off half is never off: its inner piece at u = 0 is a near-zero sum of currents near 1 uA, and
+       its two quad loops put about 1.0% of 2 uA (sigma) on the output. At x = 0 both inner zeros are on the
+       output.
+     - blocker
+     - The inner piece is centred on its squarer input, so its zero is a sum of smaller currents, and its
+       quads are four times the third revision's area. Both inner pieces stay on the output below the
+       handovers, because one half alone would carry the splitter's quiescent current; a half goes to the
+       dump while the other half is past its handover. The budget counts the other half's zero below the
+       handover (0.49% sigma at tt).
+     - ``python3 -m design.mismatch`` (row "other half's inner piece at u = 0", ``inner_zero_sigma_pct``);
+       bench ``piece_halves`` (``inner_zero_pct``); bench ``transfer_halves``.
+   * - 2. A half that turns on starts from cut-off, its summing node at vdd and its mirror gate at the rail,
+       and the fold that takes the negative sum away idles at zero.
+     - blocker
+     - output_halves keeps 0.36 uA in each summing node and in the dump from equal static units; the one in
+       the negative summing node keeps the fold on as well, and the two in the summing nodes cancel at iout.
+     - Bench ``transfer_halves`` at tt, ss and ff. The settling of the halves is not measured yet (pending
+       row halves_settling_stability).
+   * - 3. The trim's step is 1/64 of the untrimmed master, so the residual depends on the corner's code:
+       +-0.88% at ff (code 9), +-0.96% at ss with the passives low (code 4).
+     - major
+     - The budget is evaluated at each corner at its own code.
+     - ``python3 -m design.mismatch --corner C --code N``. The crossings are not run on the halves yet.
+   * - 4. Three sigma of a breakpoint at 0.07 of x is more than the +-0.20 overlap about u = 1.3.
+     - major
+     - The fit overlaps the pieces, inner over [0, 1.5] and outer over [1.1, 2.5]; half_cmp has an input pair
+       of 36 um2 and a half-line copy of 16 units. The budget gives the handover a sigma of 0.038 to 0.051 of x
+       with the third revision's comparator input stage, and evaluates the error at 1.3 +- 3 sigma.
+     - ``python3 -m design.fit --ranges halves`` and its tests; ``python3 -m design.mismatch``
+       (``handover_sigma_x``). A comparator bench on half_cmp is not built yet.
+   * - 5. The calibrated master spread by sigma 1.1 to 1.2% over the samples, because the trim comparator
+       compared iref with a x4 replica of the trim mirror.
+     - blocker
+     - While en is high the trim mirror's own output is compared with iref / 4, and a replica holds the
+       master lines; the iref diode and its quarter are long stacks in strong inversion (sigma 0.08%).
+     - Bench ``trim_step``; ``master_ua`` of bench ``transfer`` over the samples of row
+       transfer_error_mismatch; ``python3 -m design.mismatch`` (calibrated master).
+

@@ -78,6 +78,18 @@ The main curve at tt, from `make transfer-tt` (`doc/transfer_tt.png` is a copy o
 The quads of the inner positive piece, drawn by the same target in `doc/quad_layout.png`, are described in
 the datasheet.
 
+### Fourth revision, first cut
+
+The mismatch row misses in the circuit above, and the fourth revision runs the signal path in halves. A
+class-AB splitter parts the input into two half lines with no standing current, each half runs an inner
+and an outer piece of an overlapped fit with one handover comparator at u = 1.3, and the output adds a
+static 3 µA, the positive half's sum and, through a fold, minus the negative half's sum. Its cells are
+schematics (`cells/halves.spice` and the cells it names), not yet drawn, modelled or signed off. Its
+mismatch budget is `python3 -m design.mismatch`. The bench `transfer_halves` on commit 4b867b7
+(`signoff sim signoff/copixeltanh.toml transfer_halves`, schematic) reads 2.82, 3.11 and 5.23% of 2 µA
+after calibration at tt, ss and ff, with 88.5 µW at tt, and 3.8 to 10.2% over ten mismatch samples at tt.
+What it still misses is on the pending list and in `doc/failures.md`.
+
 ## Using it
 
 Two commands do all the set-up and work on a fresh machine with the tools of the workplace:

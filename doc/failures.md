@@ -342,6 +342,46 @@ sweeps with their generator, which now names its commit. The commits after 59fdb
 `design/mismatch.py`, `.ci/run`, the model and its bench, the pins bench and the flow's hold margin, and no
 cell of the circuit.
 
+## Fourth revision, halves (first cut, schematic)
+
+**Devices longer than 20 um did not simulate.** The plan of `design/mismatch.py` gave half-line units,
+quads and static units lengths of 24 to 48 um, and ngspice stopped with "could not find a valid modelname":
+the kit's binned models of nfet_01v8, pfet_01v8 and their lvt types end at l = 20 um. Every longer device is
+drawn as two or three devices of one gate in series (a half-line unit is two nfet_01v8 of w=1 l=12), and
+the budget keeps the whole length for its area.
+
+**One half on the output carried the splitter's quiescent current.** The budget first chose to steer only the
+half that the splitter's sign named, which leaves one inner zero on the output at x = 0. With the splitter's
+class-AB followers, each half line carries its quiescent current q at x = 0 (50 to 100 nA referred to the
+input), so the active half read u = q / 2 uA rather than 0, and the output stepped by 2 g(q) at the sign
+change: 4.7% of 2 uA at ff on a testbench with the real splitter and stand-in pieces (a deck in the working
+tree that was not kept). Both inner pieces now stay on the output below the handovers, so the two halves'
+q cancel in g(u+) - g(u-), and a half leaves the output only while the other half is past its handover.
+Each handover comparator has a second output stack on base_mid for that. The sign stage of the splitter
+was removed. `python3 -m design.mismatch` prints both choices.
+
+**The fold that takes the negative half away sat in triode at ss.** The nfet fold diode of output_halves
+was driven by an nfet_01v8_lvt follower from the fold node, which put the fold node a threshold and a
+follower Vgs above ground, 1.44 V at ss, and left the pmos copy that feeds it 0.18 V of Vsd: the negative
+half was taken away 30% short at x = -2.5. The fold diode and its copy are nfet_01v8_lvt now, the follower
+runs in weak inversion (w = 20, l = 0.5), and both diode and copy are cascoded from vcn so that the copy's
+drain does not follow iout. The fold node sits at 1.1 to 1.3 V.
+
+**The splitter has no loop.** The plan holds the pin with an amplifier loop biased by the specification's
+6 uA. Three first attempts failed: an amplifier driving the half lines inside the pin's loop needed over
+10 pF of compensation for the 6 pF gate lines, a slow loop trimming the pin level leaked displacement
+current through the pin's 1 pF for about 1 us after each step, and a fast loop could not beat the pin's own
+pole at q = 0.1 uA (about 0.9 MHz). The pin is held open loop by a pmos and an nmos follower whose gates a
+replica stack sets (q of 51 to 103 nA a side), it moves from 0.53 to 0.97 V over the input, and the 6 uA is
+not used. The half line that turns on settles in 0.7 to 1.4 us (`signoff sim signoff/copixeltanh.toml
+splitter`, schematic), against well under 1 us that the 2 us of the whole circuit wants.
+
+**Piece diodes of standard-vt pmos left m4 no room.** A pfet_01v8 i4 diode puts d4 near 1.62 - 1.19 = 0.43 V
+at ss, under the quad's s node, so m4 cannot saturate. The i4 diode, the fold diode and the reference diode
+of each piece take their gate one lvt follower's Vgs below their drain. Those follower loops rang on the first
+ramp (the run took six minutes); a series RC of about 1 pF of MIM and 200 to 600 kohm on each high node
+damps them. Their loop margin was not measured.
+
 ## Still failing
 
 **Mismatch.** The mismatch samples miss the 5% limit after three recorded attempts, and the row stays
@@ -352,6 +392,7 @@ pending with its best figure.
 | first cut | e5cf3c2 | 30, schematic | 10.1 to 35.1 | whole pieces moved, tt sample 1 |
 | second revision | 7b3c1a3 | 30, leaves extracted | 9.8 to 70.1 | ss sample 7, middle comparator at x = +1.24 |
 | third revision | 59fdb30 | 30, leaves extracted | 4.9 to 26.3 | tt sample 8, upper comparator at x = +0.79 |
+| fourth revision, first cut | 4b867b7 | 10 at tt only, schematic | 3.8 to 10.2 | tt sample 8, at x = -1.26 by the negative half's handover |
 
 The third revision's figures are from the whole sign-off run of the README on commit 59fdb30, with the
 drawn leaves extracted: 5.4 to 26.3% at tt, 9.1 to 25.9% at ss and 4.9 to 23.8% at ff, one sample of the
@@ -422,6 +463,30 @@ of each piece and of each breakpoint as it is; the trim's own step on the master
 term the budget does not count. A fourth attempt needs another architecture rather than larger
 devices: a class-AB input that carries no standing current on its gate line, and a trim for each piece and
 breakpoint, which is the programmable-coefficient work that the specification leaves to later.
+
+The fourth attempt is the fourth revision's first cut, the signal path in halves, simulated as a schematic with
+`signoff sim signoff/copixeltanh.toml transfer_halves --corner tt --samples 10` on 4b867b7 (a row of the
+working tree that was not kept gave the bench its samples; the calibrated ramp, 4105 to 8100 us). Eight of the
+ten samples miss, from 3.8 to 10.2% of 2 uA, against 5.4 to 26.3% of the third revision at tt; the nominal run
+reads 2.82% at tt, 3.11% at ss and 5.23% at ff. The mismatch was not run at ss and ff. The budget of the
+fourth revision (`python3 -m design.mismatch --corner tt`, code 16) beside the worst of the ten samples within
+0.05 of each x, in % of 2 uA:
+
+| figure | x = -2.5 | -1.2 | 0 | +1.2 | +2.5 |
+|---|---|---|---|---|---|
+| budget sigma | 0.45 | 0.82 | 0.72 | 0.78 | 0.45 |
+| residual at code 16, bound | 0.34 | 0.81 | 1.17 | 1.53 | 2.01 |
+| nominal error of the bench at tt | 0.8 | 0.5 | 2.6 | 0.6 | 0.7 |
+| samples' worst of ten | 5.7 | 5.3 | 7.5 | 5.5 | 7.4 |
+
+The samples are two to three times what the budget with its residual and the nominal error allows, away from
+the handovers too. The block benches point at the terms that the budget holds too small: five samples of
+bench `piece_halves` at tt spread the outer piece's worst error by sigma 1.09% of 2 uA against 0.32% in the
+budget, and five samples of bench `splitter` spread the positive half's gain about three times wider than
+its Pelgrom figure. Neither cause was found. The worst samples (8, 1, 4, 10) miss within 0.04 of the
+handovers at u = 1.26 to 1.29, where the budget's handover sigma (0.044 of x) reads the third revision's
+comparator input stage, not half_cmp's. Near x = 0 the nominal run lags by about 9 us (2.2% each way on the
+ramp), because the half lines run at the splitter's quiescent current there. The row stays pending.
 
 **Cascoded PMOS diodes of the pieces out of saturation.** The headroom bench judged a chosen list of devices
 (the squarers' m4, the b copies, the ib pairs, the folds of the concave pieces, the comparators' input pairs
