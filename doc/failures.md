@@ -382,6 +382,16 @@ of each piece take their gate one lvt follower's Vgs below their drain. Those fo
 ramp (the run took six minutes); a series RC of about 1 pF of MIM and 200 to 600 kohm on each high node
 damps them. Their loop margin was not measured.
 
+**A trim comparator on the trim mirror's own output moved the model at ff.** The comparator was changed to
+compare the trim mirror's own output with iref / 4 plus half a step, with a replica of the trim mirror holding
+the master lines while en is high. Over ten samples at tt the calibrated master spread by sigma 0.52% (0.988
+to 1.003 uA) against 1.19% before, and the search matched the exhaustive sweep at tt, ss and ff. In the whole
+run of `.ci/run` on a fresh clone of ef7b3ea the trim mirror's fixed part read 1.07% higher at ff than before
+and the calibrated master came out at 1.0135 uA at code 9, 1.35% over iref / 4 where half a step is 0.88%.
+The model then read 4.27% at x = 2.38 against 2.58% worst of the transistors, so model_agreement missed at ff
+(1.69% of 2 uA against 1.5). The cause of the offset at ff was not found in the session, and the change was
+reverted; it stays in the history of main (merge 116ded2).
+
 ## Still failing
 
 **Mismatch.** The mismatch samples miss the 5% limit after three recorded attempts, and the row stays
