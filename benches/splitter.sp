@@ -66,7 +66,7 @@ print sum_error_pct sum_error_cell_pct pin_v_min pin_v_max pin_loss_pct
 
 * a failed measurement keeps its old value, so each starts negative and is counted
 let missing_measurements = 0
-foreach name qp qn hp_m25 hp_m12 hp_m005 hp_p005 hp_p12 hp_p25 hn_m25 hn_m12 hn_m005 hn_p005 hn_p12 hn_p25 sup0 sw sp_high sp_low sn_high sn_low unit_vds_plus unit_vds_minus load_vds_plus load_vds_minus
+foreach name qp qn hp_m25 hp_m12 hp_m005 hp_p005 hp_p12 hp_p25 hn_m25 hn_m12 hn_m005 hn_p005 hn_p12 hn_p25 sup0 unit_vds_plus unit_vds_minus load_vds_plus load_vds_minus
   let $name = -1
 end
 meas dc qp find iplus at=0
@@ -115,7 +115,7 @@ meas dc unit_vds_minus find v(xdut.nhn) at=-5u
 meas dc load_vds_plus find v(xlp.drain_u) at=5u
 meas dc load_vds_minus find v(xln.drain_u) at=-5u
 
-foreach name qp qn hp_m25 hp_m12 hp_m005 hp_p005 hp_p12 hp_p25 hn_m25 hn_m12 hn_m005 hn_p005 hn_p12 hn_p25 sup0 sw sp_high sp_low sn_high sn_low unit_vds_plus unit_vds_minus load_vds_plus load_vds_minus
+foreach name qp qn hp_m25 hp_m12 hp_m005 hp_p005 hp_p12 hp_p25 hn_m25 hn_m12 hn_m005 hn_p005 hn_p12 hn_p25 sup0 unit_vds_plus unit_vds_minus load_vds_plus load_vds_minus
   let missing_measurements = missing_measurements + ($name eq -1)
 end
 print missing_measurements

@@ -392,6 +392,12 @@ The model then read 4.27% at x = 2.38 against 2.58% worst of the transistors, so
 (1.69% of 2 uA against 1.5). The cause of the offset at ff was not found in the session, and the change was
 reverted; it stays in the history of main (merge 116ded2).
 
+**The splitter bench counted five measurements that no longer exist.** When the sign stage was taken out of
+the splitter, its measurements left the deck but stayed in the list that the deck checks for failed
+measurements, so every run printed missing_measurements = 5 (in .ci/run on 51e19bd too) and nothing read it.
+The list now holds only the deck's own measurements, and the count reads 0 (`signoff sim
+signoff/copixeltanh.toml splitter --corner tt`, schematic).
+
 ## Still failing
 
 **Mismatch.** The mismatch samples miss the 5% limit after three recorded attempts, and the row stays
