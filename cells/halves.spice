@@ -6,8 +6,8 @@
 * bias and trim
 xbias vdd vss vbp_raw vcp_raw bias
 xdac vdd vss vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 vbn vcn vbp vcp trim_dac
-xcmp vdd vss vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 iref en cmp trim_cmp
-xlines vdd vss vbn vcn vbp vcp vsp vspc vsn vsnc static_lines
+xcmp vdd vss vsnc iref en cal cmp line_cmp
+xlines vdd vss vbp_raw vcp_raw vbn vcn vbp vcp en cal vsp vspc vsn vsnc static_lines
 
 * halves
 xsplit vdd vss vbn vcn vbp vcp iin hp hpc hn hnc splitter
