@@ -2,7 +2,7 @@ GMID_DEVICES := nfet_01v8_lvt pfet_01v8_lvt pfet_01v8 nfet_01v8
 GMID_CORNERS := tt ss ff
 GMID_TABLES := $(foreach device,$(GMID_DEVICES),$(foreach corner,$(GMID_CORNERS),build/gmid/$(device)_$(corner).csv))
 
-.PHONY: gmid fit size
+.PHONY: gmid fit size budget dcmatch
 
 gmid: $(GMID_TABLES)
 
@@ -20,3 +20,11 @@ build/fit_halves.json: design/fit.py | $(PYTHON_READY)
 size: build/fit.json $(GMID_TABLES)
 	python3 -m design.size
 
+
+budget: | $(PYTHON_READY)
+	for corner in tt ss ff; do python3 -m design.mismatch --corner $$corner || exit 1; done
+
+# about two minutes on one thread: a dc sweep of 440 devices at each of 13 inputs
+dcmatch: | $(PYTHON_READY)
+	mkdir -p build/dcmatch
+	python3 -m design.dcmatch --corner tt | tee build/dcmatch/tt.txt

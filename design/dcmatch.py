@@ -1,0 +1,304 @@
+"""Linear mismatch of the halves from their own netlists: each kit MOS in turn gets its one-sigma threshold
+shift as a source in series with its gate, and the change of iout is read from a dc sweep that steps
+through the devices.
+
+Sigma comes from the kit's delvto expression of each device type, evaluated for the device's w, l and mult,
+so a device drawn with m=N mult=N counts as one draw of the whole area, as in the mismatch samples. The bias,
+the trim DAC and the trim comparator are left out: the calibration sets the master they make, and the spread
+of the calibrated master is a term of its own in design/mismatch.py."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+from design import gmid
+from measure import wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
+OUT = ROOT / "build" / "dcmatch"
+TOP = "halves"
+FULL_SCALE = 2e-6
+CORNERS = {"tt": (1.8, 27, 16, "typical"), "ss": (1.62, -20, 23, "high"), "ff": (1.98, 85, 9, "low")}
+POINTS = (-2.5, -2.0, -1.6, -1.2, -0.8, -0.4, 0.0, 0.4, 0.8, 1.2, 1.6, 2.0, 2.5)
+MOS = re.compile(r"sky130_fd_pr__([np]fet_01v8(?:_lvt|_hvt)?)$")
+SKIP = ("trim_cmp", "trim_dac", "bias")
+
+
+def parameters(words):
+    values = {}
+    for word in words:
+        if "=" in word:
+            key, value = word.split("=", 1)
+            values[key.lower()] = value
+    return values
+
+
+def read_cells(folder=CELLS):
+    """Subcircuit name -> list of element lines (continuations joined, comments dropped)."""
+    cells = {}
+    for path in sorted(Path(folder).glob("*.spice")):
+        joined = []
+        for raw in path.read_text().splitlines():
+            line = raw.split("$")[0].rstrip()
+            if not line.strip() or line.lstrip().startswith("*"):
+                continue
+            if line.startswith("+") and joined:
+                joined[-1] += " " + line[1:]
+            else:
+                joined.append(line)
+        current = None
+        for line in joined:
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                current = words[1]
+                cells[current] = {"ports": words[2:], "lines": []}
+            elif words[0].lower() == ".ends":
+                current = None
+            elif current:
+                cells[current]["lines"].append(line)
+    return cells
+
+
+def model_of(words):
+    plain = [word for word in words[1:] if "=" not in word]
+    return plain[-1], plain[:-1]
+
+
+class DcmatchError(RuntimeError):
+    pass
+
+
+def sigma_table(folder=None):
+    """Device type -> function (w, l, mult) giving the one-sigma threshold shift in volts."""
+    folder = Path(folder) if folder else gmid.kit() / "continuous"
+    constants = {}
+    for line in (folder / "models_global.spice").read_text().splitlines():
+        found = re.match(r"\+\s*(sw_mm_vth0_\S+)\s*=\s*([-0-9.eE+]+)", line)
+        if found:
+            constants[found.group(1)] = float(found.group(2))
+    text = (folder / "models_fet.spice").read_text()
+    table = {}
+    for device in ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"):
+        found = re.search(rf"^\.subckt\s+sky130_fd_pr__{device}\s", text, re.M)
+        if not found:
+            raise DcmatchError(f"no subcircuit sky130_fd_pr__{device} in {folder}")
+        end = text.find(".ends", found.start())
+        body = text[found.start():end if end > 0 else None]
+        swx = re.search(r"swx_vth\s*=\s*\{([^}]*)\}", body)
+        delvto = re.search(r"^\+\s*delvto\s*=\s*\{([^}]*)\}", body, re.M)
+        if not delvto:
+            raise DcmatchError(f"no delvto in sky130_fd_pr__{device}")
+        expression = delvto.group(1)
+        if swx:
+            expression = expression.replace("swx_vth", f"({swx.group(1)})")
+        expression = expression.replace("AGAUSS(0,1.0,1)", "1")
+        missing = [name for name in re.findall(r"\bsw_mm_vth0_\w+", expression) if name not in constants]
+        if missing:
+            raise DcmatchError(f"no matching constant {missing[0]} in models_global.spice")
+        expression = re.sub(r"\bsw_mm_vth0_\w+", lambda m: repr(constants[m.group(0)]), expression)
+        expression = re.sub(r"\bsw_\w+", "0", expression)
+        expression = expression.replace("mismatch_factor", "1").replace("MC_MM_SWITCH", "1")
+        table[device] = compile(expression, device, "eval")
+    return lambda device, w, l, mult: abs(eval(table[device], {"sqrt": math.sqrt},
+                                                {"w": w, "l": l, "mult": mult}))
+
+
+def number(text):
+    scale = {"u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "m": 1e-3, "k": 1e3}
+    text = text.lower()
+    if text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    return float(text)
+
+
+def devices(cells, top=TOP, skip=SKIP, models=None):
+    """Every kit MOS below top, numbered from 1, with the cell copy that holds its gate source."""
+    sigma = sigma_table(models)
+    found = []
+
+    def walk(cell, path):
+        for line in cells[cell]["lines"]:
+            words = line.split()
+            if not words[0].lower().startswith("x"):
+                continue
+            model, _ = model_of(words)
+            kind = MOS.search(model)
+            if kind:
+                values = parameters(words)
+                w, l = number(values["w"]), number(values["l"])
+                mult = number(values.get("mult", "1"))
+                found.append({"index": len(found) + 1, "copy": copy_name(cell, path), "name": words[0],
+                              "path": ".".join(path + [words[0]]), "cell": cell, "type": kind.group(1),
+                              "w": w, "l": l, "mult": mult, "sigma": sigma(kind.group(1), w, l, mult)})
+            elif model in cells and model not in skip:
+                walk(model, path + [words[0]])
+
+    walk(top, ["xdut"])
+    return found
+
+
+def copy_name(cell, path):
+    return "__".join([cell, *path])
+
+
+def gate_sources(cells, found, top=TOP, skip=SKIP):
+    """A copy of every cell instance below top, with a source in series with each MOS gate that steps to
+    its device's sigma while the global node sel equals the device's number."""
+    by_copy = {}
+    for device in found:
+        by_copy.setdefault(device["copy"], {})[device["name"]] = device
+    lines = [".global sel"]
+
+    def emit(cell, path):
+        name = copy_name(cell, path)
+        lines.append(f".subckt {name} {' '.join(cells[cell]['ports'])}")
+        children = []
+        for line in cells[cell]["lines"]:
+            words = line.split()
+            model, nodes = model_of(words)
+            if words[0].lower().startswith("x") and MOS.search(model):
+                device = by_copy[name][words[0]]
+                gate = nodes[1]
+                inner = f"{gate}__mm_{words[0]}"
+                words[2] = inner
+                lines.append(" ".join(words))
+                lines.append(f"bmm_{words[0]} {inner} {gate} v = abs(v(sel) - {device['index']}) < 0.5 ? "
+                             f"{device['sigma']:.6e} : 0")
+            elif words[0].lower().startswith("x") and model in cells and model not in skip:
+                position = len(words) - 1 - words[::-1].index(model)
+                words[position] = copy_name(model, path + [words[0]])
+                lines.append(" ".join(words))
+                children.append((model, path + [words[0]]))
+            else:
+                lines.append(line)
+        lines.append(f".ends {name}")
+        for child in children:
+            emit(*child)
+
+    emit(top, ["xdut"])
+    for cell in (name for name in skip if name in cells):
+        lines.append(f".subckt {cell} {' '.join(cells[cell]['ports'])}")
+        lines += cells[cell]["lines"]
+        lines.append(f".ends {cell}")
+    return "\n".join(lines) + "\n"
+
+
+def header(corner):
+    """The kit's section for the corner's process, with the resistors and capacitors of its own corner."""
+    _, _, _, passives = CORNERS[corner]
+    short = {"typical": "nom"}.get(passives, passives)
+    params, includes = gmid.section(corner)
+    files = [path.parent / path.name.replace("res_nom", f"res_{short}").replace("cap_nom", f"cap_{short}")
+             for path in includes]
+    files.append(gmid.kit() / "rescap" / f"res_{passives}__cap_{passives}.spice")
+    return [*params, *[f".include {path}" for path in files]]
+
+
+def deck(corner, netlist, count, points):
+    vdd, temp, code, _ = CORNERS[corner]
+    lines = [f"linear mismatch of {TOP} at {corner}", *header(corner)]
+    lines += [
+        f".include {netlist}",
+        f".temp {temp}",
+        ".option abstol=1e-15",
+        f"vdd vdd 0 {vdd}",
+        *[f"vt{bit} trim{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(5)],
+        "ven en 0 0",
+        "iref 0 iref 4u",
+        "rref iref 0 100meg",
+        "iin 0 iin 0",
+        "rin iin 0 100meg",
+        "vsel sel 0 0",
+        "xdut vdd 0 iin iout iref trim4 trim3 trim2 trim1 trim0 en cmp " + copy_name(TOP, ["xdut"]),
+        "vmo iout ld 0",
+        "xld ld ld 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save i(vmo)",
+    ]
+    for index, x in enumerate(points):
+        lines += [f"alter iin dc = {x * FULL_SCALE:.6e}", f"dc vsel 0 {count} 1", "let iout = i(vmo)",
+                  f"wrdata shift{index}.dat iout", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(corner, points=POINTS, out=OUT):
+    """Per x and device, the change of iout in % of 2 uA at the corner's code."""
+    cells = read_cells()
+    found = devices(cells)
+    work = Path(out) / corner
+    work.mkdir(parents=True, exist_ok=True)
+    netlist = work / "cells_gate_sources.spice"
+    netlist.write_text(gate_sources(cells, found))
+    path = work / "dcmatch.sp"
+    path.write_text(deck(corner, netlist.resolve(), len(found), points))
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True)
+    (work / "dcmatch.log").write_text(result.stdout + result.stderr)
+    if result.returncode:
+        raise DcmatchError(f"ngspice failed on {path}")
+    sweeps = [wrdata.read(work / f"shift{index}.dat") for index in range(len(points))]
+    return (found, *shifts(found, sweeps, points))
+
+
+def shifts(found, sweeps, points):
+    """The first point of each sweep is the nominal one, point n has device n shifted."""
+    table, nominal = {}, {}
+    for x, rows in zip(points, sweeps):
+        iout = rows.get("iout")
+        if iout is None or len(iout) != len(found) + 1:
+            raise DcmatchError(f"x = {x}: {len(iout or [])} points for {len(found)} devices and the nominal one")
+        nominal[x] = iout[0]
+        table[x] = {device["path"]: 100 * (iout[device["index"]] - iout[0]) / FULL_SCALE for device in found}
+    return table, nominal
+
+
+def group_of(path):
+    parts = path.split(".")
+    return ".".join(parts[1:-1]) or parts[-1]
+
+
+def report(found, table, nominal, points, top=12):
+    print("x      nominal iout, uA   sigma, % of 2 uA   largest terms (% of 2 uA)")
+    for x in points:
+        terms = sorted(table[x].items(), key=lambda item: -abs(item[1]))
+        total = math.sqrt(sum(value ** 2 for value in table[x].values()))
+        largest = "  ".join(f"{path} {value:+.2f}" for path, value in terms[:4])
+        print(f"{x:+5.1f}  {nominal[x] * 1e6:9.4f}   {total:6.2f}   {largest}")
+    print()
+    print("group sigma, % of 2 uA, at each x")
+    groups = sorted({group_of(device["path"]) for device in found})
+    print("group".ljust(16) + "".join(f"{x:+7.1f}" for x in points))
+    for group in groups:
+        row = [math.sqrt(sum(value ** 2 for path, value in table[x].items() if group_of(path) == group))
+               for x in points]
+        if max(row) >= 0.05:
+            print(group.ljust(16) + "".join(f"{value:7.2f}" for value in row))
+    print()
+    print(f"largest {top} devices over all x (sigma of vt in mV, worst term in % of 2 uA)")
+    worst = {device["path"]: max(abs(table[x][device["path"]]) for x in points) for device in found}
+    by_path = {device["path"]: device for device in found}
+    for path, value in sorted(worst.items(), key=lambda item: -item[1])[:top]:
+        device = by_path[path]
+        print(f"{path:28s} {device['type']:14s} w={device['w']:g} l={device['l']:g} mult={device['mult']:g}"
+              f"  {device['sigma'] * 1e3:5.2f} mV  {value:5.2f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", choices=CORNERS, default="tt")
+    options = parser.parse_args(argv)
+    found, table, nominal = run(options.corner)
+    report(found, table, nominal, POINTS)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -398,6 +398,30 @@ measurements, so every run printed missing_measurements = 5 (in .ci/run on 51e19
 The list now holds only the deck's own measurements, and the count reads 0 (`signoff sim
 signoff/copixeltanh.toml splitter --corner tt`, schematic).
 
+**The static lines carried the master's spread past the calibration.** Ten samples of the halves missed by two to
+three times the budget, and the block benches showed the outer piece and the positive half spreading about three
+times their Pelgrom figures. `python3 -m design.dcmatch --corner tt` (schematic, code 16) shifts the threshold
+of each of the 440 MOS of the halves' signal path by its own sigma from the kit's models, one at a time in a
+dc sweep, and reads iout at 13 inputs. It gives a sigma of 2.1 to 3.5% of 2 uA, and the static lines alone
+2.4 to 3.4%: vsp is made by three master units of nfet_01v8_lvt (w=0.5 l=16, 1.1 mV) into a diode of two
+static units, which moves iout by 3.24% at x = +1.2, and vsn by nine master units of pfet_01v8_lvt (1.8 mV),
+1.23% at |x| of 1.6 and more. Every static current of the circuit follows these two copies, and the trim
+comparator reads a replica of the master, so the calibration does not see them. Without the static lines the
+halves read 0.5 to 0.7%, near the budget's 0.45 to 0.82%. The budget of `design/mismatch.py` treats the static
+lines as exact copies of the master and has no term for them.
+
+A first fix, on branch rev4-line (commit abaea99, not on main), lets the calibration measure the copy itself:
+line_cmp compares the current of the master units that make vsn, steered to it while en is high, with 9/25 of
+iref, vsp is copied from vsn by static units, and a stand-in copy holds vsn while calibrating. The linear
+mismatch after calibration falls to 0.6 to 1.1% of 2 uA at tt (the same tool with the calibration's ratio
+taken out). Three things failed on the way. An lvt pmos switch with its source at vdd leaked 5 nA into vsn
+at tt, so the switches are standard-vt. Without the stand-in the lines fell while en was high and the ramp
+after calibration started 19.6% off. At ff the search ends on code 7 where the dc comparison gives 8 (a
+copy 1.7% low), the transfer reads 8.2% of 2 uA, and with the stand-in on the untrimmed line the output
+oscillated (a relaxation of about 1.5 us) on the rising ramp below x = -0.8 (`signoff sim
+signoff/copixeltanh.toml transfer_halves --corner ff`, schematic, on the branch). Neither cause was found in
+the session, so main keeps the trim comparator on the replica.
+
 ## Still failing
 
 **Mismatch.** The mismatch samples miss the 5% limit after three recorded attempts, and the row stays
@@ -499,7 +523,9 @@ The samples are two to three times what the budget with its residual and the nom
 the handovers too. The block benches point at the terms that the budget holds too small: five samples of
 bench `piece_halves` at tt spread the outer piece's worst error by sigma 1.09% of 2 uA against 0.32% in the
 budget, and five samples of bench `splitter` spread the positive half's gain about three times wider than
-its Pelgrom figure. Neither cause was found. The worst samples (8, 1, 4, 10) miss within 0.04 of the
+its Pelgrom figure. Both come from the static lines, which every static current of the pieces and the
+output follows: `python3 -m design.dcmatch --corner tt` gives them 2.4 to 3.4% of 2 uA, more than the rest of
+the halves together (0.5 to 0.7%), and the budget has no term for them (Fourth revision, halves, above). The worst samples (8, 1, 4, 10) miss within 0.04 of the
 handovers at u = 1.26 to 1.29, where the budget's handover sigma (0.044 of x) reads the third revision's
 comparator input stage, not half_cmp's. Near x = 0 the nominal run lags by about 9 us (2.2% each way on the
 ramp), because the half lines run at the splitter's quiescent current there. The row stays pending.
