@@ -181,7 +181,7 @@ def gate_sources(cells, found, top=TOP, skip=SKIP):
             emit(*child)
 
     emit(top, ["xdut"])
-    for cell in skip:
+    for cell in (name for name in skip if name in cells):
         lines.append(f".subckt {cell} {' '.join(cells[cell]['ports'])}")
         lines += cells[cell]["lines"]
         lines.append(f".ends {cell}")
@@ -303,7 +303,7 @@ def report(found, table, nominal, points, top=12):
         terms = sorted(table[x].items(), key=lambda item: -abs(item[1]))
         total = math.sqrt(sum(value ** 2 for value in table[x].values()))
         largest = "  ".join(f"{path} {value:+.2f}" for path, value in terms[:4])
-        print(f"{x:+5.1f}  {-nominal[x] * 1e6:9.4f}   {total:6.2f}   {largest}")
+        print(f"{x:+5.1f}  {nominal[x] * 1e6:9.4f}   {total:6.2f}   {largest}")
     print()
     print("group sigma, % of 2 uA, at each x")
     groups = sorted({group_of(device["path"]) for device in found})
