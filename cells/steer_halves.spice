@@ -10,21 +10,21 @@
 * that much vds whatever the corner and the current
 
 * positive half
-xa2 np qpb p2 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ short for little load on the comparator, wide for about 0.1 v of vdsat at 2 ua
-xb2 ndp qp p2 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as xa2
-xa3 np qp p3 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as xa2
-xb3 ndp qpb p3 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as xa2
-xsp sum_p qnmb np vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as xa2
-xdp dump qnm np vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as xa2
+xa2 np qpb p2 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=2.8 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 67 um2 for 0.67 mv of vt: the two pairs of a half hand over together only as far as their offsets agree, and w=3 l=0.35 left 4 to 9% glitches in the samples; w/l kept for about 0.1 v of vdsat at 2 ua
+xb2 ndp qp p2 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=2.8 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same as xa2
+xa3 np qp p3 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=2.8 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same as xa2
+xb3 ndp qpb p3 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=2.8 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same as xa2
+xsp sum_p qnmb np vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ short for little load on the other comparator; it moves a half that carries only its quiescent current
+xdp dump qnm np vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as xsp
 xcp dump vh ndp vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ holds ndp at the level of np, so both sides of a lower pair see one vds
 
 * negative half
-xa1 nn qnb p1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as xa2
-xb1 ndn qn p1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as xa2
-xa0 nn qn p0 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as xa2
-xb0 ndn qnb p0 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as xa2
-xsn sum_n qpmb nn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as xa2
-xdn dump qpm nn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as xa2
+xa1 nn qnb p1 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=2.8 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same as xa2
+xb1 ndn qn p1 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=2.8 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same as xa2
+xa0 nn qn p0 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=2.8 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same as xa2
+xb0 ndn qnb p0 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=2.8 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same as xa2
+xsn sum_n qpmb nn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as xsp
+xdn dump qpm nn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as xsp
 xcn dump vh ndn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as xcp
 
 * gate level of the dump cascodes: half a comparator output stack on base_mid, the high level of an upper output
