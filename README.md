@@ -85,10 +85,12 @@ class-AB splitter parts the input into two half lines with no standing current, 
 and an outer piece of an overlapped fit with one handover comparator at u = 1.3, and the output adds a
 static 3 µA, the positive half's sum and, through a fold, minus the negative half's sum. Its cells are
 schematics (`cells/halves.spice` and the cells it names), not yet drawn, modelled or signed off. Its
-mismatch budget is `python3 -m design.mismatch`. In the whole run of `.ci/run` on a fresh clone of 51e19bd
-(26.7 minutes on 8 cores, the results table above unchanged) the bench `transfer_halves` read 2.81, 3.11 and
-4.43% of 2 µA after calibration at tt, ss and ff, schematic, with 88.5 µW at tt. Ten mismatch samples at tt on
-4b867b7, which had another trim comparator, read 3.8 to 10.2%.
+trim comparator, `line_cmp`, reads the master copy that makes the static lines. Its mismatch budget is
+`python3 -m design.mismatch`, and `python3 -m design.dcmatch` gives the linear mismatch of its own netlists
+after calibration (both run in `.ci/run`). On commit 8f2c1fe, with `signoff sim signoff/copixeltanh.toml
+transfer_halves --corner C` as schematics, the transfer read 3.02, 3.04 and 3.69% of 2 µA after calibration at
+tt, ss and ff (codes 16, 23 and 8), with 90.3 µW at tt, and ten mismatch samples at each corner read 2.5 to
+6.0%, four of the thirty over the limit, all at x = 0.
 What it still misses is on the pending list and in `doc/failures.md`.
 
 ## Using it

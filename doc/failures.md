@@ -410,17 +410,34 @@ comparator reads a replica of the master, so the calibration does not see them. 
 halves read 0.5 to 0.7%, near the budget's 0.45 to 0.82%. The budget of `design/mismatch.py` treats the static
 lines as exact copies of the master and has no term for them.
 
-A first fix, on branch rev4-line (commit abaea99, not on main), lets the calibration measure the copy itself:
-line_cmp compares the current of the master units that make vsn, steered to it while en is high, with 9/25 of
-iref, vsp is copied from vsn by static units, and a stand-in copy holds vsn while calibrating. The linear
-mismatch after calibration falls to 0.6 to 1.1% of 2 uA at tt (the same tool with the calibration's ratio
-taken out). Three things failed on the way. An lvt pmos switch with its source at vdd leaked 5 nA into vsn
-at tt, so the switches are standard-vt. Without the stand-in the lines fell while en was high and the ramp
-after calibration started 19.6% off. At ff the search ends on code 7 where the dc comparison gives 8 (a
-copy 1.7% low), the transfer reads 8.2% of 2 uA, and with the stand-in on the untrimmed line the output
-oscillated (a relaxation of about 1.5 us) on the rising ramp below x = -0.8 (`signoff sim
-signoff/copixeltanh.toml transfer_halves --corner ff`, schematic, on the branch). Neither cause was found in
-the session, so main keeps the trim comparator on the replica.
+The fix lets the calibration measure the copy itself. line_cmp compares the current of the eighteen master
+units that make vsn, steered to it while en is high, with 9/50 of iref, vsp is copied from vsn by static
+units, and a stand-in copy on the untrimmed line holds vsn while calibrating. The linear mismatch after
+calibration falls to 0.6 to 1.2% of 2 uA at tt (`python3 -m design.dcmatch --corner tt`, which now takes out
+the calibration's ratio). The copy units of line_cmp are half a trim step shorter than its diode's, so that
+the search ends on the nearest code rather than the one below. Four things failed on the way:
+
+- An lvt pmos switch with its source at vdd leaked 5 nA into vsn at tt, so the switches are standard-vt.
+- Without the stand-in the lines fell while en was high, and the ramp after calibration started 19.6% off.
+- At ff the search ended on code 7 where the dc comparison gives 8. The output followers' bias hung on vbn as
+  144 master units, about 10 pF, which slowed the master lines to a time constant near 0.5 us, so the
+  comparator decided on lines that had not settled. The followers now take their bias from a local line,
+  vfl, made by three static pfet units into a short diode, and the lines settle in about 0.15 us.
+- At ff the output oscillated on the rising ramp below x = -0.4, already while calibrating at x = -2.5
+  (`signoff sim signoff/copixeltanh.toml dev_osc --corner ff`, a probe deck that was not kept). The fold
+  moved between 0.15 and 1.3 V with a period near 6 us. With the followers' new bias the fold loop of
+  output_halves had lost its margin; 120 kohm behind a fold capacitor of 2.3 pF, which the settling work
+  chose for the loop margin at ff, stops it.
+
+**Handover glitches from the steering pairs' offsets.** With the static lines calibrated, ten samples at tt
+read 3.1 to 9.0% of 2 uA, and the worst point of most samples was a glitch of 4 to 9% lasting about 4 us at
+a handover (sample 8 at x = +1.29, for example). Each piece of a half has its own steering pair, so during a
+handover the inner piece's share of the output and the outer piece's share add up to one only as far as the
+two pairs' offsets agree. At w=3 l=0.35 an lvt switch has 5.3 mV of threshold sigma, so the two pairs differ by
+about 10.6 mV, which in weak inversion, at a slope near 1/(4 n UT), leaves some 8% of a piece off the output
+in mid-handover. The dc sweep of design/dcmatch.py does not see this, since none of its points lies inside a
+handover. The lower pairs are now w=24 l=2.8, 0.67 mV, with the same w/l, and the glitches are gone: ten
+samples at tt read 2.9 to 6.0% of 2 uA, with the worst points near x = 0 (Still failing).
 
 ## Still failing
 
@@ -433,6 +450,7 @@ pending with its best figure.
 | second revision | 7b3c1a3 | 30, leaves extracted | 9.8 to 70.1 | ss sample 7, middle comparator at x = +1.24 |
 | third revision | 59fdb30 | 30, leaves extracted | 4.9 to 26.3 | tt sample 8, upper comparator at x = +0.79 |
 | fourth revision, first cut | 4b867b7 | 10 at tt only, schematic | 3.8 to 10.2 | tt sample 8, at x = -1.26 by the negative half's handover |
+| fourth revision, calibrated static lines | 8f2c1fe | 30, schematic | 2.5 to 6.0 | tt sample 9, at x = 0 |
 
 The third revision's figures are from the whole sign-off run of the README on commit 59fdb30, with the
 drawn leaves extracted: 5.4 to 26.3% at tt, 9.1 to 25.9% at ss and 4.9 to 23.8% at ff, one sample of the
@@ -529,6 +547,40 @@ the halves together (0.5 to 0.7%), and the budget has no term for them (Fourth r
 handovers at u = 1.26 to 1.29, where the budget's handover sigma (0.044 of x) reads the third revision's
 comparator input stage, not half_cmp's. Near x = 0 the nominal run lags by about 9 us (2.2% each way on the
 ramp), because the half lines run at the splitter's quiescent current there. The row stays pending.
+
+The fourth attempt continued on 8f2c1fe, with the static lines calibrated through line_cmp and the lower
+steering pairs enlarged (Fourth revision, halves, above), again as a schematic with `signoff sim
+signoff/copixeltanh.toml transfer_halves --corner C --samples 10` for tt, ss and ff. The nominal runs read
+3.02 / 3.04 / 3.69% of 2 uA at tt / ss / ff at codes 16 / 23 / 8. Twenty-six of the thirty samples hold the
+limit: 2.9 to 6.0% at tt, 3.0 to 5.2% at ss and 2.5 to 5.2% at ff, one, two and one missing. The budget of
+`python3 -m design.mismatch --corner C` at each corner's own code beside the worst of the ten samples within
+0.05 of each x, and the nominal run's error within 0.05 of each x on both ramps, in % of 2 uA:
+
+| corner | figure | x = -2.5 | -1.2 | 0 | +1.2 | +2.5 |
+|---|---|---|---|---|---|---|
+| tt, code 16 | budget: residual, systematic allowance and 3 sigma | 2.84 | 4.34 | 4.33 | 4.88 | 4.17 |
+| | nominal error of the bench | 1.0 | 0.7 | 3.0 | 0.5 | 0.6 |
+| | samples' worst of ten | 2.5 | 2.7 | 6.0 | 3.0 | 3.8 |
+| ss, code 23 | budget | 2.97 | 4.51 | 4.43 | 4.96 | 4.11 |
+| | nominal error of the bench | 1.9 | 0.9 | 3.0 | 1.1 | 1.3 |
+| | samples' worst of ten | 3.5 | 3.2 | 5.2 | 3.6 | 3.7 |
+| ff, code 8 | budget | 2.74 | 4.21 | 4.28 | 4.86 | 4.29 |
+| | nominal error of the bench | 0.7 | 0.6 | 3.7 | 2.3 | 3.1 |
+| | samples' worst of ten | 2.3 | 2.7 | 5.2 | 4.2 | 4.0 |
+
+Away from x = 0 the samples lie within the budget, except at x = -2.5 at ss (3.5 against 2.97), where the
+nominal error alone is 1.9% against the allowance of 1.0%. All four misses lie within 0.02 of x = 0, and the term
+that the samples show larger than the budget is not a mismatch term: the nominal error there is 3.0 to 3.7%,
+against the budget's systematic allowance of 1.0%, and the samples add their spread on top of it. It is the
+lag of the half lines on the slow ramp. A probe of the currents at tt, code 16, with the input ramped over
++-0.6 uA at the bench's rate (a deck that was not kept), found the class-AB followers themselves without lag,
+the positive half-line diode 9 nA behind its follower at x = 0, and the negative half-line diode, behind the
+pmos diode and its copy, 16 nA behind on the rising ramp and 27 nA on the falling one. Each half line carries
+83 units of 24 um2 and runs at the quiescent 80 nA there, so its time constant is near 2 us, and the negative
+side has two such poles in series. The inner pieces' outputs then differ by 31 to 43 nA from their values on a
+dc sweep, 1.6 to 2.2% of 2 uA. A fix needs the half lines to be driven faster near zero current (a follower
+on each half-line diode, for which the pin leaves the pmos side no room as drawn, or fewer and smaller
+copies on the lines) or a larger quiescent current than the plan's 0.1 uA a side. The row stays pending.
 
 **Cascoded PMOS diodes of the pieces out of saturation.** The headroom bench judged a chosen list of devices
 (the squarers' m4, the b copies, the ib pairs, the folds of the concave pieces, the comparators' input pairs
