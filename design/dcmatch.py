@@ -14,6 +14,7 @@ import tempfile
 from pathlib import Path
 
 from design import gmid
+from layout.netlist import number
 from measure import wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -106,14 +107,6 @@ def sigma_table(folder=None):
         table[device] = compile(expression, device, "eval")
     return lambda device, w, l, mult: abs(eval(table[device], {"sqrt": math.sqrt},
                                                 {"w": w, "l": l, "mult": mult}))
-
-
-def number(text):
-    scale = {"u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "m": 1e-3, "k": 1e3}
-    text = text.lower()
-    if text[-1] in scale:
-        return float(text[:-1]) * scale[text[-1]]
-    return float(text)
 
 
 def devices(cells, top=TOP, skip=SKIP, models=None):

@@ -278,6 +278,10 @@ revision.
      - Not fixed in the signed-off circuit. A first cut that compared the trim mirror's own output with
        iref / 4 while a replica held the master lines brought the spread at tt to sigma 0.52%, but left the
        calibrated master 1.35% high at ff and moved the model's agreement there to 1.69% of 2 uA, so it was
-       taken out again (doc/failures.md). The budget of the halves holds the plan's comparator as its own
-       term.
-     - ``python3 -m design.mismatch`` (calibrated master); pending row trim_reads_master.
+       taken out again (doc/failures.md). In the halves the calibration reads the master copy that makes
+       the static lines, since every static current follows it: line_cmp compares those eighteen master
+       units, steered to it while en is high, with 9/50 of iref. The budget of the halves holds the plan's
+       comparator as its own term.
+     - ``python3 -m design.mismatch`` (calibrated master); ``python3 -m design.dcmatch`` (the halves' linear
+       mismatch after calibration, in ``.ci/run`` at tt); bench ``transfer_halves`` with ten samples at tt, ss
+       and ff on 8f2c1fe (doc/failures.md, Still failing); pending row trim_reads_master.
