@@ -41,6 +41,26 @@ after the dip), except the ib sources of the outer pieces' squarers, which keep 
 ss_passives_low. They stand on the pending list under headroom_bias_cascodes with the ib cascodes, which keep
 37 mV at the ss sign-off corner.
 
+## Fourth revision
+
+The halves were run once at the crossings with their own transfer bench, which calibrates at each crossing's
+own code, on commit 5130317 as schematics:
+
+    signoff sim tests/crossings/crossings.toml transfer_halves --corner CORNER --samples 0
+
+| figure | ff_low_supply | ff_passives_high | ss_passives_low |
+|---|---|---|---|
+| code found by line_cmp | 9 | 28 | 4 |
+| master after calibration, uA | 1.0019 | 1.0042 | 0.9980 |
+| largest transfer error after calibration, % of 2 uA | 2.85 | 3.36 | 3.38 |
+| at x | +0.01 | +0.01 | +0.03 |
+| largest step at a handover, % of 2 uA | 0.04 | 0.10 | 0.36 |
+| mean supply power, uW | 82.1 | 100.7 | 80.7 |
+
+The largest error lies at x = 0 at every crossing, from the lag of the half lines that the sign-off corners
+show as well (doc/failures.md, Still failing). Headroom, settling and loop margins of the halves were not run
+at the crossings.
+
 ## Cases found and kept
 
 The stability bench read 37 degrees at ff_passives_high when it ran at code 16, because the untrimmed master
