@@ -80,7 +80,7 @@ cref iref 0 1p
 xbias vdd 0 vbp_raw vcp_raw bias
 xdac vdd 0 vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 vbn vcn vbp vcp trim_dac
 xcmp vdd 0 vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 iref en cmp trim_cmp
-xlines vdd 0 vbn vcn vbp vcp 0 0 vsp vspc vsn vsnc static_lines
+xlines vdd 0 vbp_raw vcp_raw vbn vcn vbp vcp 0 0 vsp vspc vsn vsnc static_lines
 
 * half line: ten units as a diode, 0.8 ua per unit of u
 iin 0 hin pwl(0 0 20u 0 270u 0.2u 1270u 2.06u)
