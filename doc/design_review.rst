@@ -271,7 +271,9 @@ revision.
        of 36 um2 and a half-line copy of 16 units. The budget gives the handover a sigma of 0.038 to 0.051 of x
        with the third revision's comparator input stage, and evaluates the error at 1.3 +- 3 sigma.
      - ``python3 -m design.fit --ranges halves`` and its tests; ``python3 -m design.mismatch``
-       (``handover_sigma_x``). A comparator bench on half_cmp is not built yet.
+       (``handover_sigma_x``); bench ``comparator_halves`` at tt, ss and ff in ``.ci/run`` (switching
+       points +1.302 to +1.308 and -1.292 to -1.299 of x at code 16 on 53b1dce, schematic, 10 to 90% within
+       0.012 of x).
    * - 5. The calibrated master spread by sigma 1.1 to 1.2% over the samples, because the trim comparator
        compared iref with a x4 replica of the trim mirror.
      - blocker
