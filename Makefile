@@ -14,7 +14,7 @@ PYTHON_READY := $(VENV)/installed
 # recipes and the post scripts of the benches run the venv's python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all python test transfer-tt plots signoff clean
+.PHONY: all python test transfer-tt plots plots-halves signoff clean
 
 all: python cosim model gmid fit size layout netlists
 
@@ -43,6 +43,11 @@ transfer-tt: python cosim netlists
 # the datasheet's plots from the run folders of a whole sign-off run
 plots: python
 	python3 tools/plot_datasheet.py $(RUN) --run "$(RUN_NAME)" $(CALIBRATED_RAMP) --out doc
+
+# the fourth revision's mismatch plot from three run folders of signoff sim transfer_halves --samples 10,
+# one a corner (HALVES_RUNS), named in the caption by HALVES_RUN_NAME
+plots-halves: python
+	python3 tools/plot_halves.py $(HALVES_RUNS) --run "$(HALVES_RUN_NAME)" $(CALIBRATED_RAMP) --out doc/halves_mismatch.png
 
 signoff: all
 	signoff run $(CONFIG)

@@ -76,8 +76,8 @@ def load_corners(run, start, stop):
     return found
 
 
-def load_samples(run, start, stop):
-    bench = folder(run / "spec" / "transfer")
+def load_samples(run, start, stop, bench="transfer"):
+    bench = folder(run / "spec" / bench)
     named = [(SAMPLE.fullmatch(path.name), path) for path in bench.iterdir() if path.is_dir()]
     named = sorted(((sample_order(match["corner"]), match["corner"], int(match["number"])), path)
                    for match, path in named if match)
@@ -177,7 +177,7 @@ def draw_corners(corners):
     return figure, "copixeltanh transfer after calibration, ramp up and down, at tt, ss and ff"
 
 
-def draw_samples(samples):
+def draw_samples(samples, name="copixeltanh"):
     figure = Figure(figsize=SIZE)
     axis = figure.subplots()
     for corner in dict.fromkeys(sample["corner"] for sample in samples):
@@ -195,7 +195,7 @@ def draw_samples(samples):
     axis.set_ylabel("error (% of 2 µA)")
     axis.legend(loc="best", fontsize=7)
     axis.grid(alpha=0.3)
-    return figure, f"copixeltanh transfer error after calibration, {len(samples)} mismatch samples"
+    return figure, f"{name} transfer error after calibration, {len(samples)} mismatch samples"
 
 
 def draw_steps(runs):

@@ -90,7 +90,7 @@ trim comparator, `line_cmp`, reads the master copy that makes the static lines. 
 after calibration (both run in `.ci/run`). On commit 8f2c1fe, with `signoff sim signoff/copixeltanh.toml
 transfer_halves --corner C` as schematics, the transfer read 3.02, 3.04 and 3.69% of 2 µA after calibration at
 tt, ss and ff (codes 16, 23 and 8), with 90.3 µW at tt, and ten mismatch samples at each corner read 2.5 to
-6.0%, four of the thirty over the limit, all at x = 0.
+6.0%, four of the thirty over the limit, all at x = 0 (`doc/halves_mismatch.png`, from those runs).
 What it still misses is on the pending list and in `doc/failures.md`.
 
 ## Using it
@@ -107,6 +107,9 @@ Two commands do all the set-up and work on a fresh machine with the tools of the
 (`doc/transfer_corners.png`), the error of the mismatch samples (`doc/transfer_mismatch.png`), the full-scale
 step at ss (`doc/step.png`), the search at tt (`doc/calibration.png`) and the model against the transistors
 (`doc/model.png`).
+`make plots-halves HALVES_RUNS="A B C" HALVES_RUN_NAME=...` draws the fourth revision's mismatch samples into
+`doc/halves_mismatch.png` from the run folders of `signoff sim signoff/copixeltanh.toml transfer_halves
+--corner C --samples 10 --out FOLDER`, one a corner.
 
 `make all` also builds the gm/ID tables, the fit, the sizing report, the GDS of the drawn leaves and their
 merged extractions, and `make signoff` runs the whole sign-off.
