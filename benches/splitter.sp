@@ -6,8 +6,8 @@ copixeltanh splitter: half lines and pin level over the input range, recovery an
 
 * stand-in for the pieces and the comparator of one half: 45 units and their cascodes from a pmos diode
 .subckt half_load vdd vss h hc drain diode
-xua u_1 h vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 m=45 mult=45 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xub drain_u h u_1 vss sky130_fd_pr__nfet_01v8 w=1 l=12 m=45 mult=45 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xua u_1 h vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=12 m=45 mult=45 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xub drain_u h u_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=12 m=45 mult=45 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xc drain hc drain_u vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=45 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd diode diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cw1 drain vss 10f

@@ -3,8 +3,8 @@
 .subckt half_cmp vdd vss vbn vcn vbp vsn vsnc h hc q qb qm qmb base base_mid
 
 * half-line copy, 1.664 ua at u = 1.3
-xc1a c1_1 h vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 half-line units
-xc1b nc h c1_1 vss sky130_fd_pr__nfet_01v8 w=1 l=12 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment of xc1
+xc1a c1_1 h vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=12 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 16 half-line units
+xc1b nc h c1_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=12 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ segment of xc1
 xc2 c hc nc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-line cascode unit
 
 * threshold

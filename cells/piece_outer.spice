@@ -3,8 +3,8 @@
 * units longer than the kit's models allow (20 um) are series segments of one gate
 
 * squarer input, ix = centring - copy
-xic1a ic1_1 h vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 12 half-line units, kx = 0.96 ua per unit of u
-xic1b nic h ic1_1 vss sky130_fd_pr__nfet_01v8 w=1 l=12 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment of xic1
+xic1a ic1_1 h vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=12 m=12 mult=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 12 half-line units, kx = 0.96 ua per unit of u
+xic1b nic h ic1_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=12 m=12 mult=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ segment of xic1
 xic2 s hc nic vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-line cascode unit
 xce1a ce1_1 vsp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 m=29 mult=29 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.74 ua, 29 static units: the square is centred at m = 1.8125, where 3 b units give the fitted slope within 0.0012
 xce1b nce vsp ce1_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 m=29 mult=29 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment of xce1
@@ -65,8 +65,8 @@ xra3b nra3 sr ra3_1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 m=16 mult=16 ad=
 xra3c out vcn nra3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one per four fingers
 
 * b term, 0.24 ua per unit of u
-xbc1a bc1_1 h vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 half-line units: slope 0.120, which the centre at 1.8125 turns into the fitted 0.124 at 1.8
-xbc1b nb h bc1_1 vss sky130_fd_pr__nfet_01v8 w=1 l=12 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment of xbc1
+xbc1a bc1_1 h vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=12 m=3 mult=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 3 half-line units: slope 0.120, which the centre at 1.8125 turns into the fitted 0.124 at 1.8
+xbc1b nb h bc1_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=12 m=3 mult=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ segment of xbc1
 xbc2 out hc nb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-line cascode unit
 
 * constant, 1.468 ua sunk

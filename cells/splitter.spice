@@ -1,4 +1,4 @@
-* class-ab current conveyor; a half-line unit is two nfet_01v8 of w=1 l=12 in series, since the kit's models
+* class-ab current conveyor; a half-line unit is two nfet_01v8 of w=0.5 l=12 in series, since the kit's models
 * stop at l = 20: a pmos and an nmos follower share their sources at the pin, and a replica stack
 * sets their gates, so the pin stays at m while the followers hand the input on to the two half lines
 .subckt splitter vdd vss vbn vcn vbp vcp iin hp hpc hn hnc
@@ -7,8 +7,8 @@
 xms1 nms vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 m=5 mult=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.2 ua
 xms2 m vcp nms vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
 xmr m r vss sky130_fd_pr__res_high_po_0p35 l=60 $ lifts m about 30 mv above a unit vgs
-xmda r_1 r vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one half-line unit at its full-scale current, so m follows hp at x = +2.5 over the corners
-xmdb r r r_1 vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment of xmd
+xmda r_1 r vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one half-line unit at its full-scale current, so m follows hp at x = +2.5 over the corners
+xmdb r r r_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ segment of xmd
 
 * replica stack of the followers
 xbt gn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 80 na sets q
@@ -22,8 +22,8 @@ xxp hp gp iin vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 p
 xxn gq gn iin vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ see xxp
 
 * positive half line, the diode of 25 units
-xmna mn_1 hp vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 m=25 mult=25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-line unit; 25 for a gain of 0.4 onto 10 units
-xmnb nmn hp mn_1 vss sky130_fd_pr__nfet_01v8 w=1 l=12 m=25 mult=25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment of xmn
+xmna mn_1 hp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=12 m=25 mult=25 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half-line unit; 25 for a gain of 0.4 onto 10 units
+xmnb nmn hp mn_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=12 m=25 mult=25 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ segment of xmn
 xmnc hp hpc nmn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit cascode; its drain closes the diode
 
 * negative side, a cascoded pmos diode and its copy
@@ -33,8 +33,8 @@ xmf nmf gq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 m=25 mult=25 ad=0.29 as=
 xmfc hn vpc nmf vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode
 
 * negative half line, the diode of 25 units
-xhna hn_1 hn vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 m=25 mult=25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-line unit, as xmn
-xhnb nhn hn hn_1 vss sky130_fd_pr__nfet_01v8 w=1 l=12 m=25 mult=25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment of xhn
+xhna hn_1 hn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=12 m=25 mult=25 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half-line unit, as xmn
+xhnb nhn hn hn_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=12 m=25 mult=25 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ segment of xhn
 xhnc hn hnc nhn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit cascode; its drain closes the diode
 
 * cascode gate lines

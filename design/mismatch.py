@@ -224,7 +224,7 @@ TARGETS = {-2.5: 1.1, -1.2: 1.0, 0.0: 0.9, 1.2: 0.8, 2.5: 0.7}
 BREAKPOINT_TARGET = 0.045
 MASTER_TARGET = 0.15
 
-UNIT = Device("nfet_01v8", 1, 24)
+UNIT = Device("nfet_01v8", 0.5, 24)
 QUAD = Device("nfet_01v8_lvt", 0.42, 32, 16)
 I4_UNIT = Device("pfet_01v8", 2, 16)
 

@@ -87,8 +87,8 @@ iin 0 hin pwl(0 0 20u 0 270u 0.2u 1270u 2.06u)
 rin hin 0 100meg
 cin hin 0 1p
 vhalf hin h 0
-xhua nhu h 0 0 sky130_fd_pr__nfet_01v8 w=1 l=12 m=10 mult=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhub nh h nhu 0 sky130_fd_pr__nfet_01v8 w=1 l=12 m=10 mult=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhua nhu h 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=12 m=10 mult=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhub nh h nhu 0 sky130_fd_pr__nfet_01v8 w=0.5 l=12 m=10 mult=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xhuc h hc nh 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhcs nhcs vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xhcsc hc vcp nhcs vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
