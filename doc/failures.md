@@ -580,7 +580,13 @@ pmos diode and its copy, 16 nA behind on the rising ramp and 27 nA on the fallin
 side has two such poles in series. The inner pieces' outputs then differ by 31 to 43 nA from their values on a
 dc sweep, 1.6 to 2.2% of 2 uA. A fix needs the half lines to be driven faster near zero current (a follower
 on each half-line diode, for which the pin leaves the pmos side no room as drawn, or fewer and smaller
-copies on the lines) or a larger quiescent current than the plan's 0.1 uA a side. The row stays pending.
+copies on the lines) or a larger quiescent current than the plan's 0.1 uA a side. Two probes at tt on 698c285
+with the same deck read the lag as half the difference between the ramps at x = 0: 2.13% of 2 uA as built,
+1.97% with the pmos diode and its copy at half their length, and 1.15% with q doubled to 160 nA. The lag
+follows q, and the pmos side's capacitance hardly matters, so the nmos half lines with their 83 units are
+the slow nodes. The plan keeps q at 0.1 uA for the off side's term 2|A|·(q / 2 uA)², which is 0.41% at
+160 nA; q was not raised, since the plan's limit on it stands. The row stays pending
+(`doc/halves_mismatch.png`).
 
 **Cascoded PMOS diodes of the pieces out of saturation.** The headroom bench judged a chosen list of devices
 (the squarers' m4, the b copies, the ib pairs, the folds of the concave pieces, the comparators' input pairs
