@@ -451,6 +451,7 @@ pending with its best figure.
 | third revision | 59fdb30 | 30, leaves extracted | 4.9 to 26.3 | tt sample 8, upper comparator at x = +0.79 |
 | fourth revision, first cut | 4b867b7 | 10 at tt only, schematic | 3.8 to 10.2 | tt sample 8, at x = -1.26 by the negative half's handover |
 | fourth revision, calibrated static lines | 8f2c1fe | 30, schematic | 2.5 to 6.0 | tt sample 9, at x = 0 |
+| fourth revision, half lines at half width | 2e817cf | 30, schematic | 1.6 to 5.03 | ff sample 1, at x = +1.29 |
 
 The third revision's figures are from the whole sign-off run of the README on commit 59fdb30, with the
 drawn leaves extracted: 5.4 to 26.3% at tt, 9.1 to 25.9% at ss and 4.9 to 23.8% at ff, one sample of the
@@ -585,8 +586,35 @@ with the same deck read the lag as half the difference between the ramps at x = 
 1.97% with the pmos diode and its copy at half their length, and 1.15% with q doubled to 160 nA. The lag
 follows q, and the pmos side's capacitance hardly matters, so the nmos half lines with their 83 units are
 the slow nodes. The plan keeps q at 0.1 uA for the off side's term 2|A|·(q / 2 uA)², which is 0.41% at
-160 nA; q was not raised, since the plan's limit on it stands. The row stays pending
-(`doc/halves_mismatch.png`).
+160 nA; q was not raised, since the plan's limit on it stands.
+
+The half-line units were then halved in width, w=0.5 l=24 (two segments of l = 12), which halves the
+capacitance of every half line at the same unit counts and keeps gm/ID at 6.6 at full scale, under the plan's
+10. The same probe read the lag at 1.36%, and the transfer after calibration fell to 1.64 / 1.99 / 3.13% of
+2 uA at tt / ss / ff (codes 16 / 23 / 8, 2e817cf, schematic). At ff the rest is the trim's residual: the
+search ends on code 8, where the master copy lies 0.94% under its target and code 9 would put it 0.88% over,
+and the static 3 uA and both halves follow it. The budget of `python3 -m design.mismatch` with the narrower
+unit gives at most 4.95% at tt (x = +1.2). Ten samples at each corner now read 1.7 to 4.6% at tt, 2.5 to 4.5%
+at ss and 1.6 to 5.03% at ff: twenty-nine of the thirty hold the limit, and the one that misses, ff sample 1,
+sits at -4.35% in the inner piece's range below the positive handover and adds a glitch of 0.7 points in
+mid-handover. The worst of the ten samples within 0.05 of each x, beside the budget and the nominal run, in %
+of 2 uA:
+
+| corner | figure | x = -2.5 | -1.2 | 0 | +1.2 | +2.5 |
+|---|---|---|---|---|---|---|
+| tt, code 16 | budget | 2.88 | 4.41 | 4.33 | 4.95 | 4.21 |
+| | nominal error of the bench | 1.0 | 0.7 | 1.6 | 0.5 | 0.6 |
+| | samples' worst of ten | 2.4 | 2.6 | 4.6 | 3.1 | 3.7 |
+| ss | nominal error of the bench | 1.9 | 0.9 | 2.0 | 1.1 | 1.2 |
+| | samples' worst of ten | 3.5 | 3.2 | 4.5 | 3.6 | 3.7 |
+| ff | nominal error of the bench | 0.7 | 0.5 | 3.1 | 2.3 | 3.0 |
+| | samples' worst of ten | 2.3 | 2.6 | 4.4 | 4.4 | 4.2 |
+
+Larger lower steering pairs, w=34 l=4, were tried against the remaining glitch and made it worse: ten samples at
+ff read 2.2 to 5.6%, ff sample 1 at -5.59% at x = +1.29, and the half comparator's delay at ss rose from 0.85 to
+1.45 us (bench comparator_halves). The glitch then is mostly the time that the slower gates take to cross,
+not the pairs' offsets, and the pairs stay at w=24 l=2.8. The row stays pending with its best figure, 5.03%,
+ff sample 1 (`doc/halves_mismatch.png`).
 
 **Cascoded PMOS diodes of the pieces out of saturation.** The headroom bench judged a chosen list of devices
 (the squarers' m4, the b copies, the ib pairs, the folds of the concave pieces, the comparators' input pairs
