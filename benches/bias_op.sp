@@ -5,7 +5,7 @@ vbias_supply vdd vdd_bias 0
 vdac_supply vdd vdd_dac 0
 
 xbias vdd_bias 0 vbp_raw vcp_raw bias
-xdac vdd_dac 0 vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 vbn vcn vbp vcp trim_dac
+xdac vdd_dac 0 vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 vcn vbn vcn vbp vcp trim_dac
 
 * code 16 from tie cells
 xtie4 0 0 vdd vdd trim4 nc4 sky130_fd_sc_hd__conb_1

@@ -6,7 +6,7 @@ bias and trim_dac through a supply dip to 0.6 v for 10 us, code 16 held
 vdd vdd 0 pwl(0 0 1u {vdd} 40u {vdd} 41u 0.6 51u 0.6 52u {vdd})
 
 xbias vdd 0 vbp_raw vcp_raw bias
-xdac vdd 0 vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 vbn vcn vbp vcp trim_dac
+xdac vdd 0 vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 vcn vbn vcn vbp vcp trim_dac
 
 * code 16 from tie cells, held through the dip as after calibration
 xtie4 0 0 vdd vdd trim4 nc4 sky130_fd_sc_hd__conb_1

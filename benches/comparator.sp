@@ -22,7 +22,7 @@ xt1 0 0 vdd vdd nc1 trim1 sky130_fd_sc_hd__conb_1
 xt0 0 0 vdd vdd nc0 trim0 sky130_fd_sc_hd__conb_1
 
 xbias vdd 0 vbp_raw vcp_raw bias
-xdac vdd 0 vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 vbn vcn vbp vcp trim_dac
+xdac vdd 0 vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 vcn vbn vcn vbp vcp trim_dac
 xin vdd 0 vbn vcn vbp vcp iin gin gin gic clo cmid chi input_mirror
 
 xcl vdd 0 vbn vcn vbp clo ql qlb base segment_cmp

@@ -21,8 +21,8 @@ iref 0 iref 4u
 rref iref 0 100meg
 
 xbias vdd 0 vbp_raw vcp_raw bias
-xdac vdd 0 vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 vbn vcn vbp vcp trim_dac
-xcmp vdd 0 vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 iref en cmp trim_cmp
+xdac vdd 0 vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 dac vbn vcn vbp vcp trim_dac
+xcmp vdd 0 vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 dac vcn iref en cmp trim_cmp
 xin vdd 0 vbn vcn vbp vcp iin gin gin gic clo cmid chi input_mirror
 
 * comparator inputs and piece nodes held
@@ -68,7 +68,9 @@ repeat 32
   set k = "$&next"
 end
 
-* slow ramp at that code; dc sweeps fell back to gmin stepping at every point
+* slow ramp at that code with the comparator off, so that the dac feeds the master; dc sweeps fell back
+* to gmin stepping at every point
+alter ven dc = 0
 let level = $vsup * (floor($code/16) - 2*floor($code/32))
 alter vt4 dc = $&level
 let level = $vsup * (floor($code/8) - 2*floor($code/16))

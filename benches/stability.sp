@@ -25,8 +25,8 @@ ven en 0 {enable*vdd}
 
 * bias and trim
 xbias vdd 0 vbp_raw vcp_raw bias
-xdac vdd 0 vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 vbn vcn vbp vcp trim_dac
-xcmp vdd 0 vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 iref en cmp trim_cmp
+xdac vdd 0 vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 dac vbn vcn vbp vcp trim_dac
+xcmp vdd 0 vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 dac vcn iref en cmp trim_cmp
 
 * input distribution, its follower loop broken at gin
 xin vdd 0 vbn vcn vbp vcp iin gin_drive gin gic clo cmid chi input_mirror

@@ -5,7 +5,7 @@ bias and trim_dac start-up from supply ramps of 1 us and 100 us
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 
 xbias vdd 0 vbp_raw vcp_raw bias
-xdac vdd 0 vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 vbn vcn vbp vcp trim_dac
+xdac vdd 0 vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 vcn vbn vcn vbp vcp trim_dac
 
 * code 16 from tie cells
 xtie4 0 0 vdd vdd trim4 nc4 sky130_fd_sc_hd__conb_1

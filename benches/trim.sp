@@ -17,8 +17,8 @@ iramp 0 iref pwl(0 0 20u 0 220u 2u 420u 0)
 rref iref 0 100meg
 
 xbias vdd 0 vbp_raw vcp_raw bias
-xdac vdd 0 vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 vbn vcn vbp vcp trim_dac
-xcmp vdd 0 vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 iref en cmp trim_cmp
+xdac vdd 0 vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 dac vbn vcn vbp vcp trim_dac
+xcmp vdd 0 vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 dac vcn iref en cmp trim_cmp
 
 * output mirror with the summing and dump nodes sunk as the steering tree sinks them, into the transfer
 * bench's load
@@ -51,9 +51,15 @@ repeat 32
   let level = $vsup * ($k - 2*floor($k/2))
   alter vt0 dc = $&level
   op
-  let master = @m.xdac.xmn.msky130_fd_pr__nfet_01v8_lvt[id]
   let asks_more = v(cmp) gt $vsup/2
-  echo "$k $&master $&asks_more" >> trim.dat
+  set asks = "$&asks_more"
+
+  * the master is read with the comparator off, when the dac itself feeds it
+  alter ven dc = 0
+  op
+  let master = @m.xdac.xmn.msky130_fd_pr__nfet_01v8_lvt[id]
+  alter ven dc = $vsup
+  echo "$k $&master $asks" >> trim.dat
   if $k eq 0
     set master_first = "$&master"
   end
@@ -63,7 +69,7 @@ repeat 32
   if $k eq 31
     set master_last = "$&master"
   end
-  if v(cmp) gt $vsup/2
+  if $asks eq 1
     set code = $k
     set master_code = "$&master"
   end
@@ -87,6 +93,7 @@ let level = $vsup * (floor($code/2) - 2*floor($code/4))
 alter vt1 dc = $&level
 let level = $vsup * ($code - 2*floor($code/2))
 alter vt0 dc = $&level
+alter ven dc = 0
 alter iref dc = 3u
 alter isum dc = 1u
 op
@@ -104,6 +111,7 @@ let mirror_gain = ($high - $low) / 4e-6
 let mirror_offset_na = 1e9 * ($middle - mirror_gain * 3e-6)
 print mirror_gain mirror_offset_na
 
+alter ven dc = $vsup
 tran 1u 420u 0 1u
 let up = -1
 let down = -1

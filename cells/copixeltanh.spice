@@ -4,8 +4,8 @@
 
 * bias and trim
 xbias vdd vss vbp_raw vcp_raw bias
-xdac vdd vss vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 vbn vcn vbp vcp trim_dac
-xcmp vdd vss vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 iref en cmp trim_cmp
+xdac vdd vss vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 dac vbn vcn vbp vcp trim_dac
+xcmp vdd vss vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 dac vcn iref en cmp trim_cmp
 
 * input distribution
 xin vdd vss vbn vcn vbp vcp iin gin gin gic clo cmid chi input_mirror

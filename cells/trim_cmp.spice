@@ -1,5 +1,5 @@
 * written by design/trim_netlists.py; edit that script, not this file
-.subckt trim_cmp vdd vss vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 iref en cmp
+.subckt trim_cmp vdd vss vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 dac vcn iref en cmp
 
 * enable
 xinvenn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -7,9 +7,13 @@ xinvenp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 xmtn cas en vcp_raw vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes vcp_raw when enabled, no pmos so that nothing leaks onto it
 xmtoff cas en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ standard vt, so that its leakage stays off vcp_raw when hot
 
+* the dac itself is compared while enabled, and the master runs on the replica meanwhile
+xmsm vcn en dac vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dac into the master when disabled, wide for 1.25 ua
+xmsc sum en_b dac vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dac onto sum while enabled
+
 * switch gates, all off when disabled
 * every replica path then has an off switch in series with its off cascode, which keeps
-* the leakage of the lvt cascodes out of the supply when hot.
+* the leakage of the lvt cascodes off vcn when hot.
 xinv4n trim4_b trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xinv4p trim4_b trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ standard vt for low leakage when hot
 xnin4n1 in4_b trim4 nin4_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -61,223 +65,98 @@ xnout0n2 nout0_mid en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 xnout0p1 out0_b trim0_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as xinvenp
 xnout0p2 out0_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as xinvenp
 
-* x4 replica of the master, fixed part
-xmf1 mf1_top vbp_raw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.92 l=8 ad=0.8468 as=0.8468 pd=6.42 ps=6.42 $ 0.75 iraw, width trimmed at tt
-xmf1_c fixed_out cas mf1_top vdd sky130_fd_pr__pfet_01v8_lvt w=2.92 l=1 ad=0.8468 as=0.8468 pd=6.42 ps=6.42 $ cascode
-xmf2 mf2_top vbp_raw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.92 l=8 ad=0.8468 as=0.8468 pd=6.42 ps=6.42 $ same as xmf1
-xmf2_c fixed_out cas mf2_top vdd sky130_fd_pr__pfet_01v8_lvt w=2.92 l=1 ad=0.8468 as=0.8468 pd=6.42 ps=6.42 $ same as xmf1_c
-xmf3 mf3_top vbp_raw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.92 l=8 ad=0.8468 as=0.8468 pd=6.42 ps=6.42 $ same as xmf1
-xmf3_c fixed_out cas mf3_top vdd sky130_fd_pr__pfet_01v8_lvt w=2.92 l=1 ad=0.8468 as=0.8468 pd=6.42 ps=6.42 $ same as xmf1_c
-xmf4 mf4_top vbp_raw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.92 l=8 ad=0.8468 as=0.8468 pd=6.42 ps=6.42 $ same as xmf1
-xmf4_c fixed_out cas mf4_top vdd sky130_fd_pr__pfet_01v8_lvt w=2.92 l=1 ad=0.8468 as=0.8468 pd=6.42 ps=6.42 $ same as xmf1_c
-xmfen sum en_b fixed_out vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable switch, wide for 3 ua
+* replica of the dac into vcn
+xmf mf_top vbp_raw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.92 l=8 ad=0.8468 as=0.8468 pd=6.42 ps=6.42 $ 0.75 iraw, width trimmed at tt
+xmf_c fixed_out cas mf_top vdd sky130_fd_pr__pfet_01v8_lvt w=2.92 l=1 ad=0.8468 as=0.8468 pd=6.42 ps=6.42 $ cascode
+xmfen vcn en_b fixed_out vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable switch, wide for 0.75 ua
+xmu16_1 mu16_top vbp_raw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.91 l=8 ad=0.2639 as=0.2639 pd=2.4 ps=2.4 $ single element, width trimmed at tt for 16 lsb
+xmu16_c mu16_out cas mu16_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.91 l=1 ad=0.2639 as=0.2639 pd=2.4 ps=2.4 $ cascode
+xmu16_on vcn in4_b mu16_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers the unit in
+xmu16_off vss out4_b mu16_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dumps it while enabled
+xmu8_1 mu8_s1 vbp_raw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.93 l=8 ad=0.2697 as=0.2697 pd=2.44 ps=2.44 $ two in series, width trimmed at tt for 8 lsb
+xmu8_2 mu8_top vbp_raw mu8_s1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.93 l=8 ad=0.2697 as=0.2697 pd=2.44 ps=2.44 $ same as xmu8_1
+xmu8_c mu8_out cas mu8_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.93 l=1 ad=0.2697 as=0.2697 pd=2.44 ps=2.44 $ cascode
+xmu8_on vcn in3_b mu8_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers the unit in
+xmu8_off vss out3_b mu8_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dumps it while enabled
+xmu4_1 mu4_s1 vbp_raw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.95 l=8 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ four in series, width trimmed at tt for 4 lsb
+xmu4_2 mu4_s2 vbp_raw mu4_s1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.95 l=8 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ same as xmu4_1
+xmu4_3 mu4_s3 vbp_raw mu4_s2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.95 l=8 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ same as xmu4_1
+xmu4_4 mu4_top vbp_raw mu4_s3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.95 l=8 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ same as xmu4_1
+xmu4_c mu4_out cas mu4_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.95 l=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ cascode
+xmu4_on vcn in2_b mu4_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers the unit in
+xmu4_off vss out2_b mu4_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dumps it while enabled
+xmu2_1 mu2_s1 vbp_raw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ eight in series, width trimmed at tt for 2 lsb
+xmu2_2 mu2_s2 vbp_raw mu2_s1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1
+xmu2_3 mu2_s3 vbp_raw mu2_s2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1
+xmu2_4 mu2_s4 vbp_raw mu2_s3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1
+xmu2_5 mu2_s5 vbp_raw mu2_s4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1
+xmu2_6 mu2_s6 vbp_raw mu2_s5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1
+xmu2_7 mu2_s7 vbp_raw mu2_s6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1
+xmu2_8 mu2_top vbp_raw mu2_s7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1
+xmu2_c mu2_out cas mu2_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ cascode
+xmu2_on vcn in1_b mu2_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers the unit in
+xmu2_off vss out1_b mu2_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dumps it while enabled
+xmu1_1 mu1_s1 vbp_raw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ sixteen in series, width trimmed at tt for 1 lsb
+xmu1_2 mu1_s2 vbp_raw mu1_s1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmu1_3 mu1_s3 vbp_raw mu1_s2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmu1_4 mu1_s4 vbp_raw mu1_s3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmu1_5 mu1_s5 vbp_raw mu1_s4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmu1_6 mu1_s6 vbp_raw mu1_s5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmu1_7 mu1_s7 vbp_raw mu1_s6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmu1_8 mu1_s8 vbp_raw mu1_s7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmu1_9 mu1_s9 vbp_raw mu1_s8 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmu1_10 mu1_s10 vbp_raw mu1_s9 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmu1_11 mu1_s11 vbp_raw mu1_s10 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmu1_12 mu1_s12 vbp_raw mu1_s11 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmu1_13 mu1_s13 vbp_raw mu1_s12 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmu1_14 mu1_s14 vbp_raw mu1_s13 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmu1_15 mu1_s15 vbp_raw mu1_s14 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmu1_16 mu1_top vbp_raw mu1_s15 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmu1_c mu1_out cas mu1_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=1 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ cascode
+xmu1_on vcn in0_b mu1_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers the unit in
+xmu1_off vss out0_b mu1_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dumps it while enabled
 
-* x4 replica, binary units
-xmu16_1_1 mu16_1_top vbp_raw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.91 l=8 ad=0.2639 as=0.2639 pd=2.4 ps=2.4 $ single element, width trimmed at tt for 16 lsb
-xmu16_1_c mu16_1_out cas mu16_1_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.91 l=1 ad=0.2639 as=0.2639 pd=2.4 ps=2.4 $ cascode
-xmu16_1_on sum in4_b mu16_1_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers the unit in
-xmu16_1_off vss out4_b mu16_1_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dumps it while enabled
-xmu16_2_1 mu16_2_top vbp_raw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.91 l=8 ad=0.2639 as=0.2639 pd=2.4 ps=2.4 $ same as xmu16_1_1
-xmu16_2_c mu16_2_out cas mu16_2_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.91 l=1 ad=0.2639 as=0.2639 pd=2.4 ps=2.4 $ same as xmu16_1_c
-xmu16_2_on sum in4_b mu16_2_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmu16_1_on
-xmu16_2_off vss out4_b mu16_2_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmu16_1_on
-xmu16_3_1 mu16_3_top vbp_raw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.91 l=8 ad=0.2639 as=0.2639 pd=2.4 ps=2.4 $ same as xmu16_1_1
-xmu16_3_c mu16_3_out cas mu16_3_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.91 l=1 ad=0.2639 as=0.2639 pd=2.4 ps=2.4 $ same as xmu16_1_c
-xmu16_3_on sum in4_b mu16_3_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmu16_1_on
-xmu16_3_off vss out4_b mu16_3_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmu16_1_on
-xmu16_4_1 mu16_4_top vbp_raw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.91 l=8 ad=0.2639 as=0.2639 pd=2.4 ps=2.4 $ same as xmu16_1_1
-xmu16_4_c mu16_4_out cas mu16_4_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.91 l=1 ad=0.2639 as=0.2639 pd=2.4 ps=2.4 $ same as xmu16_1_c
-xmu16_4_on sum in4_b mu16_4_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmu16_1_on
-xmu16_4_off vss out4_b mu16_4_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmu16_1_on
-xmu8_1_1 mu8_1_s1 vbp_raw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.93 l=8 ad=0.2697 as=0.2697 pd=2.44 ps=2.44 $ two in series, width trimmed at tt for 8 lsb
-xmu8_1_2 mu8_1_top vbp_raw mu8_1_s1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.93 l=8 ad=0.2697 as=0.2697 pd=2.44 ps=2.44 $ same as xmu8_1_1
-xmu8_1_c mu8_1_out cas mu8_1_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.93 l=1 ad=0.2697 as=0.2697 pd=2.44 ps=2.44 $ cascode
-xmu8_1_on sum in3_b mu8_1_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers the unit in
-xmu8_1_off vss out3_b mu8_1_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dumps it while enabled
-xmu8_2_1 mu8_2_s1 vbp_raw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.93 l=8 ad=0.2697 as=0.2697 pd=2.44 ps=2.44 $ same as xmu8_1_1
-xmu8_2_2 mu8_2_top vbp_raw mu8_2_s1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.93 l=8 ad=0.2697 as=0.2697 pd=2.44 ps=2.44 $ same as xmu8_1_1
-xmu8_2_c mu8_2_out cas mu8_2_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.93 l=1 ad=0.2697 as=0.2697 pd=2.44 ps=2.44 $ same as xmu8_1_c
-xmu8_2_on sum in3_b mu8_2_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmu16_1_on
-xmu8_2_off vss out3_b mu8_2_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmu16_1_on
-xmu8_3_1 mu8_3_s1 vbp_raw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.93 l=8 ad=0.2697 as=0.2697 pd=2.44 ps=2.44 $ same as xmu8_1_1
-xmu8_3_2 mu8_3_top vbp_raw mu8_3_s1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.93 l=8 ad=0.2697 as=0.2697 pd=2.44 ps=2.44 $ same as xmu8_1_1
-xmu8_3_c mu8_3_out cas mu8_3_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.93 l=1 ad=0.2697 as=0.2697 pd=2.44 ps=2.44 $ same as xmu8_1_c
-xmu8_3_on sum in3_b mu8_3_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmu16_1_on
-xmu8_3_off vss out3_b mu8_3_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmu16_1_on
-xmu8_4_1 mu8_4_s1 vbp_raw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.93 l=8 ad=0.2697 as=0.2697 pd=2.44 ps=2.44 $ same as xmu8_1_1
-xmu8_4_2 mu8_4_top vbp_raw mu8_4_s1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.93 l=8 ad=0.2697 as=0.2697 pd=2.44 ps=2.44 $ same as xmu8_1_1
-xmu8_4_c mu8_4_out cas mu8_4_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.93 l=1 ad=0.2697 as=0.2697 pd=2.44 ps=2.44 $ same as xmu8_1_c
-xmu8_4_on sum in3_b mu8_4_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmu16_1_on
-xmu8_4_off vss out3_b mu8_4_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmu16_1_on
-xmu4_1_1 mu4_1_s1 vbp_raw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.95 l=8 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ four in series, width trimmed at tt for 4 lsb
-xmu4_1_2 mu4_1_s2 vbp_raw mu4_1_s1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.95 l=8 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ same as xmu4_1_1
-xmu4_1_3 mu4_1_s3 vbp_raw mu4_1_s2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.95 l=8 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ same as xmu4_1_1
-xmu4_1_4 mu4_1_top vbp_raw mu4_1_s3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.95 l=8 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ same as xmu4_1_1
-xmu4_1_c mu4_1_out cas mu4_1_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.95 l=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ cascode
-xmu4_1_on sum in2_b mu4_1_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers the unit in
-xmu4_1_off vss out2_b mu4_1_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dumps it while enabled
-xmu4_2_1 mu4_2_s1 vbp_raw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.95 l=8 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ same as xmu4_1_1
-xmu4_2_2 mu4_2_s2 vbp_raw mu4_2_s1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.95 l=8 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ same as xmu4_1_1
-xmu4_2_3 mu4_2_s3 vbp_raw mu4_2_s2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.95 l=8 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ same as xmu4_1_1
-xmu4_2_4 mu4_2_top vbp_raw mu4_2_s3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.95 l=8 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ same as xmu4_1_1
-xmu4_2_c mu4_2_out cas mu4_2_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.95 l=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ same as xmu4_1_c
-xmu4_2_on sum in2_b mu4_2_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmu16_1_on
-xmu4_2_off vss out2_b mu4_2_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmu16_1_on
-xmu4_3_1 mu4_3_s1 vbp_raw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.95 l=8 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ same as xmu4_1_1
-xmu4_3_2 mu4_3_s2 vbp_raw mu4_3_s1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.95 l=8 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ same as xmu4_1_1
-xmu4_3_3 mu4_3_s3 vbp_raw mu4_3_s2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.95 l=8 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ same as xmu4_1_1
-xmu4_3_4 mu4_3_top vbp_raw mu4_3_s3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.95 l=8 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ same as xmu4_1_1
-xmu4_3_c mu4_3_out cas mu4_3_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.95 l=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ same as xmu4_1_c
-xmu4_3_on sum in2_b mu4_3_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmu16_1_on
-xmu4_3_off vss out2_b mu4_3_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmu16_1_on
-xmu4_4_1 mu4_4_s1 vbp_raw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.95 l=8 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ same as xmu4_1_1
-xmu4_4_2 mu4_4_s2 vbp_raw mu4_4_s1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.95 l=8 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ same as xmu4_1_1
-xmu4_4_3 mu4_4_s3 vbp_raw mu4_4_s2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.95 l=8 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ same as xmu4_1_1
-xmu4_4_4 mu4_4_top vbp_raw mu4_4_s3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.95 l=8 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ same as xmu4_1_1
-xmu4_4_c mu4_4_out cas mu4_4_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.95 l=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ same as xmu4_1_c
-xmu4_4_on sum in2_b mu4_4_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmu16_1_on
-xmu4_4_off vss out2_b mu4_4_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmu16_1_on
-xmu2_1_1 mu2_1_s1 vbp_raw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ eight in series, width trimmed at tt for 2 lsb
-xmu2_1_2 mu2_1_s2 vbp_raw mu2_1_s1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1_1
-xmu2_1_3 mu2_1_s3 vbp_raw mu2_1_s2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1_1
-xmu2_1_4 mu2_1_s4 vbp_raw mu2_1_s3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1_1
-xmu2_1_5 mu2_1_s5 vbp_raw mu2_1_s4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1_1
-xmu2_1_6 mu2_1_s6 vbp_raw mu2_1_s5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1_1
-xmu2_1_7 mu2_1_s7 vbp_raw mu2_1_s6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1_1
-xmu2_1_8 mu2_1_top vbp_raw mu2_1_s7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1_1
-xmu2_1_c mu2_1_out cas mu2_1_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ cascode
-xmu2_1_on sum in1_b mu2_1_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers the unit in
-xmu2_1_off vss out1_b mu2_1_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dumps it while enabled
-xmu2_2_1 mu2_2_s1 vbp_raw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1_1
-xmu2_2_2 mu2_2_s2 vbp_raw mu2_2_s1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1_1
-xmu2_2_3 mu2_2_s3 vbp_raw mu2_2_s2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1_1
-xmu2_2_4 mu2_2_s4 vbp_raw mu2_2_s3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1_1
-xmu2_2_5 mu2_2_s5 vbp_raw mu2_2_s4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1_1
-xmu2_2_6 mu2_2_s6 vbp_raw mu2_2_s5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1_1
-xmu2_2_7 mu2_2_s7 vbp_raw mu2_2_s6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1_1
-xmu2_2_8 mu2_2_top vbp_raw mu2_2_s7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1_1
-xmu2_2_c mu2_2_out cas mu2_2_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1_c
-xmu2_2_on sum in1_b mu2_2_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmu16_1_on
-xmu2_2_off vss out1_b mu2_2_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmu16_1_on
-xmu2_3_1 mu2_3_s1 vbp_raw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1_1
-xmu2_3_2 mu2_3_s2 vbp_raw mu2_3_s1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1_1
-xmu2_3_3 mu2_3_s3 vbp_raw mu2_3_s2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1_1
-xmu2_3_4 mu2_3_s4 vbp_raw mu2_3_s3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1_1
-xmu2_3_5 mu2_3_s5 vbp_raw mu2_3_s4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1_1
-xmu2_3_6 mu2_3_s6 vbp_raw mu2_3_s5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1_1
-xmu2_3_7 mu2_3_s7 vbp_raw mu2_3_s6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1_1
-xmu2_3_8 mu2_3_top vbp_raw mu2_3_s7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1_1
-xmu2_3_c mu2_3_out cas mu2_3_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1_c
-xmu2_3_on sum in1_b mu2_3_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmu16_1_on
-xmu2_3_off vss out1_b mu2_3_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmu16_1_on
-xmu2_4_1 mu2_4_s1 vbp_raw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1_1
-xmu2_4_2 mu2_4_s2 vbp_raw mu2_4_s1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1_1
-xmu2_4_3 mu2_4_s3 vbp_raw mu2_4_s2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1_1
-xmu2_4_4 mu2_4_s4 vbp_raw mu2_4_s3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1_1
-xmu2_4_5 mu2_4_s5 vbp_raw mu2_4_s4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1_1
-xmu2_4_6 mu2_4_s6 vbp_raw mu2_4_s5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1_1
-xmu2_4_7 mu2_4_s7 vbp_raw mu2_4_s6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1_1
-xmu2_4_8 mu2_4_top vbp_raw mu2_4_s7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1_1
-xmu2_4_c mu2_4_out cas mu2_4_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1_c
-xmu2_4_on sum in1_b mu2_4_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmu16_1_on
-xmu2_4_off vss out1_b mu2_4_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmu16_1_on
-xmu1_1_1 mu1_1_s1 vbp_raw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ sixteen in series, width trimmed at tt for 1 lsb
-xmu1_1_2 mu1_1_s2 vbp_raw mu1_1_s1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_1_3 mu1_1_s3 vbp_raw mu1_1_s2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_1_4 mu1_1_s4 vbp_raw mu1_1_s3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_1_5 mu1_1_s5 vbp_raw mu1_1_s4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_1_6 mu1_1_s6 vbp_raw mu1_1_s5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_1_7 mu1_1_s7 vbp_raw mu1_1_s6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_1_8 mu1_1_s8 vbp_raw mu1_1_s7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_1_9 mu1_1_s9 vbp_raw mu1_1_s8 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_1_10 mu1_1_s10 vbp_raw mu1_1_s9 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_1_11 mu1_1_s11 vbp_raw mu1_1_s10 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_1_12 mu1_1_s12 vbp_raw mu1_1_s11 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_1_13 mu1_1_s13 vbp_raw mu1_1_s12 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_1_14 mu1_1_s14 vbp_raw mu1_1_s13 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_1_15 mu1_1_s15 vbp_raw mu1_1_s14 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_1_16 mu1_1_top vbp_raw mu1_1_s15 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_1_c mu1_1_out cas mu1_1_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=1 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ cascode
-xmu1_1_on sum in0_b mu1_1_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers the unit in
-xmu1_1_off vss out0_b mu1_1_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dumps it while enabled
-xmu1_2_1 mu1_2_s1 vbp_raw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_2_2 mu1_2_s2 vbp_raw mu1_2_s1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_2_3 mu1_2_s3 vbp_raw mu1_2_s2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_2_4 mu1_2_s4 vbp_raw mu1_2_s3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_2_5 mu1_2_s5 vbp_raw mu1_2_s4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_2_6 mu1_2_s6 vbp_raw mu1_2_s5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_2_7 mu1_2_s7 vbp_raw mu1_2_s6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_2_8 mu1_2_s8 vbp_raw mu1_2_s7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_2_9 mu1_2_s9 vbp_raw mu1_2_s8 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_2_10 mu1_2_s10 vbp_raw mu1_2_s9 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_2_11 mu1_2_s11 vbp_raw mu1_2_s10 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_2_12 mu1_2_s12 vbp_raw mu1_2_s11 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_2_13 mu1_2_s13 vbp_raw mu1_2_s12 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_2_14 mu1_2_s14 vbp_raw mu1_2_s13 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_2_15 mu1_2_s15 vbp_raw mu1_2_s14 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_2_16 mu1_2_top vbp_raw mu1_2_s15 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_2_c mu1_2_out cas mu1_2_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=1 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_c
-xmu1_2_on sum in0_b mu1_2_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmu16_1_on
-xmu1_2_off vss out0_b mu1_2_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmu16_1_on
-xmu1_3_1 mu1_3_s1 vbp_raw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_3_2 mu1_3_s2 vbp_raw mu1_3_s1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_3_3 mu1_3_s3 vbp_raw mu1_3_s2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_3_4 mu1_3_s4 vbp_raw mu1_3_s3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_3_5 mu1_3_s5 vbp_raw mu1_3_s4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_3_6 mu1_3_s6 vbp_raw mu1_3_s5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_3_7 mu1_3_s7 vbp_raw mu1_3_s6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_3_8 mu1_3_s8 vbp_raw mu1_3_s7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_3_9 mu1_3_s9 vbp_raw mu1_3_s8 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_3_10 mu1_3_s10 vbp_raw mu1_3_s9 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_3_11 mu1_3_s11 vbp_raw mu1_3_s10 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_3_12 mu1_3_s12 vbp_raw mu1_3_s11 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_3_13 mu1_3_s13 vbp_raw mu1_3_s12 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_3_14 mu1_3_s14 vbp_raw mu1_3_s13 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_3_15 mu1_3_s15 vbp_raw mu1_3_s14 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_3_16 mu1_3_top vbp_raw mu1_3_s15 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_3_c mu1_3_out cas mu1_3_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=1 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_c
-xmu1_3_on sum in0_b mu1_3_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmu16_1_on
-xmu1_3_off vss out0_b mu1_3_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmu16_1_on
-xmu1_4_1 mu1_4_s1 vbp_raw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_4_2 mu1_4_s2 vbp_raw mu1_4_s1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_4_3 mu1_4_s3 vbp_raw mu1_4_s2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_4_4 mu1_4_s4 vbp_raw mu1_4_s3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_4_5 mu1_4_s5 vbp_raw mu1_4_s4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_4_6 mu1_4_s6 vbp_raw mu1_4_s5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_4_7 mu1_4_s7 vbp_raw mu1_4_s6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_4_8 mu1_4_s8 vbp_raw mu1_4_s7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_4_9 mu1_4_s9 vbp_raw mu1_4_s8 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_4_10 mu1_4_s10 vbp_raw mu1_4_s9 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_4_11 mu1_4_s11 vbp_raw mu1_4_s10 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_4_12 mu1_4_s12 vbp_raw mu1_4_s11 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_4_13 mu1_4_s13 vbp_raw mu1_4_s12 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_4_14 mu1_4_s14 vbp_raw mu1_4_s13 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_4_15 mu1_4_s15 vbp_raw mu1_4_s14 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_4_16 mu1_4_top vbp_raw mu1_4_s15 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_1
-xmu1_4_c mu1_4_out cas mu1_4_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=1 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1_c
-xmu1_4_on sum in0_b mu1_4_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmu16_1_on
-xmu1_4_off vss out0_b mu1_4_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmu16_1_on
-
-* half a replica lsb sunk beside iref, so that the search ends on the nearest code
-xmh_1 mh_s1 vbp_raw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same stack as the 2 lsb unit
-xmh_2 mh_s2 vbp_raw mh_s1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1_1
-xmh_3 mh_s3 vbp_raw mh_s2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1_1
-xmh_4 mh_s4 vbp_raw mh_s3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1_1
-xmh_5 mh_s5 vbp_raw mh_s4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1_1
-xmh_6 mh_s6 vbp_raw mh_s5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1_1
-xmh_7 mh_s7 vbp_raw mh_s6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1_1
-xmh_8 mh_top vbp_raw mh_s7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=8 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ same as xmu2_1_1
-xmh_c half_out cas mh_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ cascode
+* half an lsb sunk beside iref, so that the search ends on the nearest code
+xmh_1 mh_s1 vbp_raw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same stack as the 1 lsb unit
+xmh_2 mh_s2 vbp_raw mh_s1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmh_3 mh_s3 vbp_raw mh_s2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmh_4 mh_s4 vbp_raw mh_s3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmh_5 mh_s5 vbp_raw mh_s4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmh_6 mh_s6 vbp_raw mh_s5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmh_7 mh_s7 vbp_raw mh_s6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmh_8 mh_s8 vbp_raw mh_s7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmh_9 mh_s9 vbp_raw mh_s8 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmh_10 mh_s10 vbp_raw mh_s9 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmh_11 mh_s11 vbp_raw mh_s10 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmh_12 mh_s12 vbp_raw mh_s11 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmh_13 mh_s13 vbp_raw mh_s12 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmh_14 mh_s14 vbp_raw mh_s13 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmh_15 mh_s15 vbp_raw mh_s14 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmh_16 mh_top vbp_raw mh_s15 vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=8 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ same as xmu1_1
+xmh_c half_out cas mh_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.965 l=1 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 $ cascode
 xmhen half_gate en_b half_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable switch
-xmhd half_gate half_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode of the half lsb
-xmhs sum half_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1:1 copy sinks it from sum
+xmhd1 half_gate half_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two diodes against one copy halve it, large so that the half lsb holds to 3%
+xmhd2 half_gate half_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xmhd1
+xmhs sum half_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xmhd1
 
-* iref diode and copy
-xmr ref_mid ref_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ large for matching at 4 ua
+* iref diode and its quarter
+* both are long stacks in strong inversion, which keeps the 4:1 ratio within 0.1% (sigma);
+* a wider device at the same area would sit nearer weak inversion and match worse.
+xmr_1 mr_s1 ref_gate vss vss sky130_fd_pr__nfet_01v8 w=6 l=16 m=4 mult=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ in series, four units of the quarter
+xmr_2 mr_s2 ref_gate mr_s1 vss sky130_fd_pr__nfet_01v8 w=6 l=16 m=4 mult=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as xmr_1
+xmr_3 mr_s3 ref_gate mr_s2 vss sky130_fd_pr__nfet_01v8 w=6 l=16 m=4 mult=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as xmr_1
+xmr_4 mr_s4 ref_gate mr_s3 vss sky130_fd_pr__nfet_01v8 w=6 l=16 m=4 mult=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as xmr_1
+xmr_5 mr_s5 ref_gate mr_s4 vss sky130_fd_pr__nfet_01v8 w=6 l=16 m=4 mult=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as xmr_1
+xmr_6 ref_mid ref_gate mr_s5 vss sky130_fd_pr__nfet_01v8 w=6 l=16 m=4 mult=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as xmr_1
 xmrc ref_gate iref ref_mid vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode
 xrr iref ref_gate vss sky130_fd_pr__res_high_po_0p35 l=60 $ keeps the pin low, so the 100 mohm source loses little
-xmrcopy copy_mid ref_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1:1 copy sinks iref from sum
-xmrcopyc sum iref copy_mid vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode
+xmq_1 mq_s1 ref_gate vss vss sky130_fd_pr__nfet_01v8 w=6 l=16 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one unit, sinks iref / 4 from sum
+xmq_2 mq_s2 ref_gate mq_s1 vss sky130_fd_pr__nfet_01v8 w=6 l=16 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as xmq_1
+xmq_3 mq_s3 ref_gate mq_s2 vss sky130_fd_pr__nfet_01v8 w=6 l=16 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as xmq_1
+xmq_4 mq_s4 ref_gate mq_s3 vss sky130_fd_pr__nfet_01v8 w=6 l=16 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as xmq_1
+xmq_5 mq_s5 ref_gate mq_s4 vss sky130_fd_pr__nfet_01v8 w=6 l=16 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as xmq_1
+xmq_6 copy_mid ref_gate mq_s5 vss sky130_fd_pr__nfet_01v8 w=6 l=16 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as xmq_1
+xmqc sum iref copy_mid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode at the density of xmrc
 
 * current comparator
 * sum is held near the trip point of the amplifier by the two followers, so that a small
@@ -300,200 +179,109 @@ xmnor4 cmp amp_b nor_mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=
 * estimated wire loads
 cw1 vbp_raw vss 10f
 cw2 vcp_raw vss 10f
-cw3 iref vss 10f
-cw4 cmp vss 10f
-cw5 en_b vss 2f
-cw6 cas vss 2f
-cw7 trim4_b vss 2f
-cw8 in4_b vss 2f
-cw9 nin4_mid vss 2f
-cw10 out4_b vss 2f
-cw11 nout4_mid vss 2f
-cw12 trim3_b vss 2f
-cw13 in3_b vss 2f
-cw14 nin3_mid vss 2f
-cw15 out3_b vss 2f
-cw16 nout3_mid vss 2f
-cw17 trim2_b vss 2f
-cw18 in2_b vss 2f
-cw19 nin2_mid vss 2f
-cw20 out2_b vss 2f
-cw21 nout2_mid vss 2f
-cw22 trim1_b vss 2f
-cw23 in1_b vss 2f
-cw24 nin1_mid vss 2f
-cw25 out1_b vss 2f
-cw26 nout1_mid vss 2f
-cw27 trim0_b vss 2f
-cw28 in0_b vss 2f
-cw29 nin0_mid vss 2f
-cw30 out0_b vss 2f
-cw31 nout0_mid vss 2f
-cw32 sum vss 2f
-cw33 fixed_out vss 2f
-cw34 mf1_top vss 2f
-cw35 mf2_top vss 2f
-cw36 mf3_top vss 2f
-cw37 mf4_top vss 2f
-cw38 mu16_1_top vss 2f
-cw39 mu16_1_out vss 2f
-cw40 mu16_2_top vss 2f
-cw41 mu16_2_out vss 2f
-cw42 mu16_3_top vss 2f
-cw43 mu16_3_out vss 2f
-cw44 mu16_4_top vss 2f
-cw45 mu16_4_out vss 2f
-cw46 mu8_1_s1 vss 2f
-cw47 mu8_1_top vss 2f
-cw48 mu8_1_out vss 2f
-cw49 mu8_2_s1 vss 2f
-cw50 mu8_2_top vss 2f
-cw51 mu8_2_out vss 2f
-cw52 mu8_3_s1 vss 2f
-cw53 mu8_3_top vss 2f
-cw54 mu8_3_out vss 2f
-cw55 mu8_4_s1 vss 2f
-cw56 mu8_4_top vss 2f
-cw57 mu8_4_out vss 2f
-cw58 mu4_1_s1 vss 2f
-cw59 mu4_1_s2 vss 2f
-cw60 mu4_1_s3 vss 2f
-cw61 mu4_1_top vss 2f
-cw62 mu4_1_out vss 2f
-cw63 mu4_2_s1 vss 2f
-cw64 mu4_2_s2 vss 2f
-cw65 mu4_2_s3 vss 2f
-cw66 mu4_2_top vss 2f
-cw67 mu4_2_out vss 2f
-cw68 mu4_3_s1 vss 2f
-cw69 mu4_3_s2 vss 2f
-cw70 mu4_3_s3 vss 2f
-cw71 mu4_3_top vss 2f
-cw72 mu4_3_out vss 2f
-cw73 mu4_4_s1 vss 2f
-cw74 mu4_4_s2 vss 2f
-cw75 mu4_4_s3 vss 2f
-cw76 mu4_4_top vss 2f
-cw77 mu4_4_out vss 2f
-cw78 mu2_1_s1 vss 2f
-cw79 mu2_1_s2 vss 2f
-cw80 mu2_1_s3 vss 2f
-cw81 mu2_1_s4 vss 2f
-cw82 mu2_1_s5 vss 2f
-cw83 mu2_1_s6 vss 2f
-cw84 mu2_1_s7 vss 2f
-cw85 mu2_1_top vss 2f
-cw86 mu2_1_out vss 2f
-cw87 mu2_2_s1 vss 2f
-cw88 mu2_2_s2 vss 2f
-cw89 mu2_2_s3 vss 2f
-cw90 mu2_2_s4 vss 2f
-cw91 mu2_2_s5 vss 2f
-cw92 mu2_2_s6 vss 2f
-cw93 mu2_2_s7 vss 2f
-cw94 mu2_2_top vss 2f
-cw95 mu2_2_out vss 2f
-cw96 mu2_3_s1 vss 2f
-cw97 mu2_3_s2 vss 2f
-cw98 mu2_3_s3 vss 2f
-cw99 mu2_3_s4 vss 2f
-cw100 mu2_3_s5 vss 2f
-cw101 mu2_3_s6 vss 2f
-cw102 mu2_3_s7 vss 2f
-cw103 mu2_3_top vss 2f
-cw104 mu2_3_out vss 2f
-cw105 mu2_4_s1 vss 2f
-cw106 mu2_4_s2 vss 2f
-cw107 mu2_4_s3 vss 2f
-cw108 mu2_4_s4 vss 2f
-cw109 mu2_4_s5 vss 2f
-cw110 mu2_4_s6 vss 2f
-cw111 mu2_4_s7 vss 2f
-cw112 mu2_4_top vss 2f
-cw113 mu2_4_out vss 2f
-cw114 mu1_1_s1 vss 2f
-cw115 mu1_1_s2 vss 2f
-cw116 mu1_1_s3 vss 2f
-cw117 mu1_1_s4 vss 2f
-cw118 mu1_1_s5 vss 2f
-cw119 mu1_1_s6 vss 2f
-cw120 mu1_1_s7 vss 2f
-cw121 mu1_1_s8 vss 2f
-cw122 mu1_1_s9 vss 2f
-cw123 mu1_1_s10 vss 2f
-cw124 mu1_1_s11 vss 2f
-cw125 mu1_1_s12 vss 2f
-cw126 mu1_1_s13 vss 2f
-cw127 mu1_1_s14 vss 2f
-cw128 mu1_1_s15 vss 2f
-cw129 mu1_1_top vss 2f
-cw130 mu1_1_out vss 2f
-cw131 mu1_2_s1 vss 2f
-cw132 mu1_2_s2 vss 2f
-cw133 mu1_2_s3 vss 2f
-cw134 mu1_2_s4 vss 2f
-cw135 mu1_2_s5 vss 2f
-cw136 mu1_2_s6 vss 2f
-cw137 mu1_2_s7 vss 2f
-cw138 mu1_2_s8 vss 2f
-cw139 mu1_2_s9 vss 2f
-cw140 mu1_2_s10 vss 2f
-cw141 mu1_2_s11 vss 2f
-cw142 mu1_2_s12 vss 2f
-cw143 mu1_2_s13 vss 2f
-cw144 mu1_2_s14 vss 2f
-cw145 mu1_2_s15 vss 2f
-cw146 mu1_2_top vss 2f
-cw147 mu1_2_out vss 2f
-cw148 mu1_3_s1 vss 2f
-cw149 mu1_3_s2 vss 2f
-cw150 mu1_3_s3 vss 2f
-cw151 mu1_3_s4 vss 2f
-cw152 mu1_3_s5 vss 2f
-cw153 mu1_3_s6 vss 2f
-cw154 mu1_3_s7 vss 2f
-cw155 mu1_3_s8 vss 2f
-cw156 mu1_3_s9 vss 2f
-cw157 mu1_3_s10 vss 2f
-cw158 mu1_3_s11 vss 2f
-cw159 mu1_3_s12 vss 2f
-cw160 mu1_3_s13 vss 2f
-cw161 mu1_3_s14 vss 2f
-cw162 mu1_3_s15 vss 2f
-cw163 mu1_3_top vss 2f
-cw164 mu1_3_out vss 2f
-cw165 mu1_4_s1 vss 2f
-cw166 mu1_4_s2 vss 2f
-cw167 mu1_4_s3 vss 2f
-cw168 mu1_4_s4 vss 2f
-cw169 mu1_4_s5 vss 2f
-cw170 mu1_4_s6 vss 2f
-cw171 mu1_4_s7 vss 2f
-cw172 mu1_4_s8 vss 2f
-cw173 mu1_4_s9 vss 2f
-cw174 mu1_4_s10 vss 2f
-cw175 mu1_4_s11 vss 2f
-cw176 mu1_4_s12 vss 2f
-cw177 mu1_4_s13 vss 2f
-cw178 mu1_4_s14 vss 2f
-cw179 mu1_4_s15 vss 2f
-cw180 mu1_4_top vss 2f
-cw181 mu1_4_out vss 2f
-cw182 mh_s1 vss 2f
-cw183 mh_s2 vss 2f
-cw184 mh_s3 vss 2f
-cw185 mh_s4 vss 2f
-cw186 mh_s5 vss 2f
-cw187 mh_s6 vss 2f
-cw188 mh_s7 vss 2f
-cw189 mh_top vss 2f
-cw190 half_out vss 2f
-cw191 half_gate vss 2f
-cw192 ref_mid vss 2f
-cw193 ref_gate vss 2f
-cw194 copy_mid vss 2f
-cw195 amp_vdd vss 2f
-cw196 amp vss 2f
-cw197 amp_b vss 2f
-cw198 nor_mid vss 2f
+cw3 dac vss 10f
+cw4 vcn vss 10f
+cw5 iref vss 10f
+cw6 cmp vss 10f
+cw7 en_b vss 2f
+cw8 cas vss 2f
+cw9 sum vss 2f
+cw10 trim4_b vss 2f
+cw11 in4_b vss 2f
+cw12 nin4_mid vss 2f
+cw13 out4_b vss 2f
+cw14 nout4_mid vss 2f
+cw15 trim3_b vss 2f
+cw16 in3_b vss 2f
+cw17 nin3_mid vss 2f
+cw18 out3_b vss 2f
+cw19 nout3_mid vss 2f
+cw20 trim2_b vss 2f
+cw21 in2_b vss 2f
+cw22 nin2_mid vss 2f
+cw23 out2_b vss 2f
+cw24 nout2_mid vss 2f
+cw25 trim1_b vss 2f
+cw26 in1_b vss 2f
+cw27 nin1_mid vss 2f
+cw28 out1_b vss 2f
+cw29 nout1_mid vss 2f
+cw30 trim0_b vss 2f
+cw31 in0_b vss 2f
+cw32 nin0_mid vss 2f
+cw33 out0_b vss 2f
+cw34 nout0_mid vss 2f
+cw35 fixed_out vss 2f
+cw36 mf_top vss 2f
+cw37 mu16_top vss 2f
+cw38 mu16_out vss 2f
+cw39 mu8_s1 vss 2f
+cw40 mu8_top vss 2f
+cw41 mu8_out vss 2f
+cw42 mu4_s1 vss 2f
+cw43 mu4_s2 vss 2f
+cw44 mu4_s3 vss 2f
+cw45 mu4_top vss 2f
+cw46 mu4_out vss 2f
+cw47 mu2_s1 vss 2f
+cw48 mu2_s2 vss 2f
+cw49 mu2_s3 vss 2f
+cw50 mu2_s4 vss 2f
+cw51 mu2_s5 vss 2f
+cw52 mu2_s6 vss 2f
+cw53 mu2_s7 vss 2f
+cw54 mu2_top vss 2f
+cw55 mu2_out vss 2f
+cw56 mu1_s1 vss 2f
+cw57 mu1_s2 vss 2f
+cw58 mu1_s3 vss 2f
+cw59 mu1_s4 vss 2f
+cw60 mu1_s5 vss 2f
+cw61 mu1_s6 vss 2f
+cw62 mu1_s7 vss 2f
+cw63 mu1_s8 vss 2f
+cw64 mu1_s9 vss 2f
+cw65 mu1_s10 vss 2f
+cw66 mu1_s11 vss 2f
+cw67 mu1_s12 vss 2f
+cw68 mu1_s13 vss 2f
+cw69 mu1_s14 vss 2f
+cw70 mu1_s15 vss 2f
+cw71 mu1_top vss 2f
+cw72 mu1_out vss 2f
+cw73 mh_s1 vss 2f
+cw74 mh_s2 vss 2f
+cw75 mh_s3 vss 2f
+cw76 mh_s4 vss 2f
+cw77 mh_s5 vss 2f
+cw78 mh_s6 vss 2f
+cw79 mh_s7 vss 2f
+cw80 mh_s8 vss 2f
+cw81 mh_s9 vss 2f
+cw82 mh_s10 vss 2f
+cw83 mh_s11 vss 2f
+cw84 mh_s12 vss 2f
+cw85 mh_s13 vss 2f
+cw86 mh_s14 vss 2f
+cw87 mh_s15 vss 2f
+cw88 mh_top vss 2f
+cw89 half_out vss 2f
+cw90 half_gate vss 2f
+cw91 ref_mid vss 2f
+cw92 ref_gate vss 2f
+cw93 mr_s1 vss 2f
+cw94 mr_s2 vss 2f
+cw95 mr_s3 vss 2f
+cw96 mr_s4 vss 2f
+cw97 mr_s5 vss 2f
+cw98 copy_mid vss 2f
+cw99 mq_s1 vss 2f
+cw100 mq_s2 vss 2f
+cw101 mq_s3 vss 2f
+cw102 mq_s4 vss 2f
+cw103 mq_s5 vss 2f
+cw104 amp_vdd vss 2f
+cw105 amp vss 2f
+cw106 amp_b vss 2f
+cw107 nor_mid vss 2f
 .ends trim_cmp

@@ -210,7 +210,6 @@ KEEP_ALIVE = 0.3e-6
 QUIESCENT = 0.1e-6
 OUTPUT_STATIC = 3e-6
 MASTER = 1e-6
-IREF = 4e-6
 TRIM_FIXED = 0.75
 TRIM_STEP = 1 / 64
 LIMIT = 5.0
@@ -259,7 +258,6 @@ OUTPUT_FOLD = Device("nfet_01v8_lvt", 2, 40, 8)
 KEEP_ALIVE_BANK = Device("nfet_01v8", 1, 40, 2)
 COMPARE_COPY = Device(UNIT.model, UNIT.w, UNIT.l, 16)
 COMPARE_THRESHOLD = Device("nfet_01v8", 1, 40, 8)
-TRIM_SIDE = Device("nfet_01v8", 2, 64, 16)
 
 
 def fitted_halves():
@@ -360,9 +358,10 @@ def half_gain_sigma(negative, u, corner, tables=gmid.OUT, models=None):
 
 
 def trim_sigma(corner, tables=gmid.OUT, models=None):
-    """sigma of the calibrated master against iref / 4: the comparator's iref diode and its master copy."""
-    side = own_sigma(TRIM_SIDE, IREF, corner, tables, models)
-    return math.sqrt(2) * side
+    """sigma of the calibrated master against iref / 4: the trim comparator reads the trim DAC's own output, so
+    only its iref stack against the quarter of it counts, as cells/trim_cmp.spice holds them."""
+    from design import mismatch_segments as segments
+    return segments.trim_reference(corner, tables, models)
 
 
 def residual(code):
@@ -452,8 +451,7 @@ def planned_devices():
                ("output fold, taking away", OUTPUT_FOLD, SCALE + KEEP_ALIVE, None),
                ("keep-alive unit", KEEP_ALIVE_BANK, KEEP_ALIVE, 8),
                ("comparator copy", COMPARE_COPY, COMPARE_COPY.mult * UNIT_CURRENT * 2.5, 10),
-               ("comparator threshold", COMPARE_THRESHOLD, COMPARE_COPY.mult * UNIT_CURRENT * HANDOVER, 8),
-               ("trim comparator side", TRIM_SIDE, IREF, 8)]
+               ("comparator threshold", COMPARE_THRESHOLD, COMPARE_COPY.mult * UNIT_CURRENT * HANDOVER, 8)]
     return listed
 
 

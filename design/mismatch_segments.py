@@ -6,6 +6,7 @@ design/mismatch.py."""
 
 import argparse
 import math
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -250,6 +251,31 @@ def breakpoint_error(where, shift):
     return 100 * worst
 
 
+def stack_sigma(unit, count, current, corner, tables=gmid.OUT, models=None):
+    """sigma(dI/I) of count equal devices in series, each mismatching on its own: gm/ID at count times the
+    density of one, and the threshold sigma of one over sqrt(count)."""
+    if count < 1:
+        raise MismatchError(f"a stack of {count} devices")
+    return (gm_id(unit, current * count, corner, tables) * threshold_sigma(unit, models)
+            / math.sqrt(count))
+
+
+def trim_reference(corner, tables=gmid.OUT, models=None, cells=None):
+    """sigma of the trim comparator's iref / 4 as a fraction: the iref stack against its quarter."""
+    path = Path(cells or CELLS_FOLDER) / "trim_cmp.spice"
+    names = [line.split()[0].lower() for line in path.read_text().splitlines() if line.strip()]
+    count = sum(1 for name in names if re.fullmatch(r"xmr_\d+", name))
+    if count != sum(1 for name in names if re.fullmatch(r"xmq_\d+", name)):
+        raise MismatchError(f"{path}: the iref stack and its quarter differ in length")
+    diode = device_line(path, "xmr_1")
+    copy = device_line(path, "xmq_1")
+    return math.hypot(stack_sigma(diode, count, TRIM_REFERENCE, corner, tables, models),
+                      stack_sigma(copy, count, TRIM_REFERENCE / 4, corner, tables, models))
+
+
+TRIM_REFERENCE = 4e-6
+
+
 def report(corner, tables=gmid.OUT, models=None):
     budgets = [propagated(x, corner, tables, models) for x in POINTS]
     lines = [f"{corner}, avt from {models or models_file()}, geometry factors from {fets_file(models)}",
@@ -260,6 +286,7 @@ def report(corner, tables=gmid.OUT, models=None):
         shift = breakpoint_shift(where, corner, tables, models)
         total = math.hypot(shift, comparator)
         lines.append(f"{where:+10.1f} {shift:32.4f} {comparator:12.4f} {total:7.4f} {breakpoint_error(where, 3 * total):14.3f}")
+    lines += ["", f"trim comparator, iref against its quarter: sigma {100 * trim_reference(corner, tables, models):.3f}%"]
     return "\n".join(lines)
 
 

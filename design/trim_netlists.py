@@ -13,6 +13,8 @@ FIXED_W = 2.92
 # lsb weight: (series count, width); widths trimmed at tt so that series stacks keep binary ratios
 UNITS = {16: (1, 0.91), 8: (2, 0.93), 4: (4, 0.95), 2: (8, 0.96), 1: (16, 0.965)}
 BITS = {16: 4, 8: 3, 4: 2, 2: 1, 1: 0}
+REF_STACK = 6
+REF_W = 6
 
 class Net:
     def __init__(self, ports):
@@ -88,7 +90,7 @@ def fixed(net, name, gate, cas, out, first):
     net.fet(f"{name}_c", out, cas, mid, "vdd", "pfet_01v8_lvt", FIXED_W, 1, "cascode" if first else "")
 
 def trim_dac():
-    ports = "vdd vss vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 vbn vcn vbp vcp"
+    ports = "vdd vss vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 dac vbn vcn vbp vcp"
     net = Net(ports)
     net.add(GENERATED)
     net.add(f".subckt trim_dac {ports}")
@@ -98,12 +100,12 @@ def trim_dac():
         inverter(net, f"inv{b}", f"trim{b}", net.node(f"trim{b}_b"), reason=(b == 4))
     net.add("")
     net.add("* fixed part")
-    fixed(net, "mf", "vbp_raw", "vcp_raw", "vcn", True)
+    fixed(net, "mf", "vbp_raw", "vcp_raw", "dac", True)
     net.add("")
-    net.add("* binary units into vcn")
+    net.add("* binary units")
     for weight in (16, 8, 4, 2, 1):
         b = BITS[weight]
-        unit(net, f"mu{weight}", weight, "vbp_raw", "vcp_raw", f"trim{b}_b", f"trim{b}", "vcn", True)
+        unit(net, f"mu{weight}", weight, "vbp_raw", "vcp_raw", f"trim{b}_b", f"trim{b}", "dac", True)
     net.add("")
     net.add("* nmos master: 25 static units of 40 na")
     mid = net.node("master_mid")
@@ -119,12 +121,19 @@ def trim_dac():
     net.fet("mp", pmid, "vbp", "vdd", "vdd", "pfet_01v8_lvt", 0.5, 8, "static unit, im / 25 each", MASTER_UNITS)
     net.fet("mpc", "vbp", "vcp", pmid, "vdd", "pfet_01v8_lvt", 0.5, 1, "unit cascode", MASTER_UNITS, False)
     net.add(f"xrp vbp vcp vss sky130_fd_pr__res_high_po_0p35 l={RP:g} $ i r drop sets vcp for the unit headroom")
-    net.loads(["vbp_raw", "vcp_raw", "vbn", "vcn", "vbp", "vcp"])
+    net.loads(["vbp_raw", "vcp_raw", "dac", "vbn", "vcn", "vbp", "vcp"])
     net.add(".ends trim_dac")
     return "\n".join(net.lines) + "\n"
 
+def stack(net, name, count, top, gate, dev, w, l, mult, reason):
+    prev = "vss"
+    for k in range(count):
+        node = net.node(f"{name}_s{k + 1}") if k < count - 1 else top
+        net.fet(f"{name}_{k + 1}", node, gate, prev, "vss", dev, w, l, reason if k == 0 else "", mult)
+        prev = node
+
 def trim_cmp():
-    ports = "vdd vss vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 iref en cmp"
+    ports = "vdd vss vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 dac vcn iref en cmp"
     net = Net(ports)
     net.add(GENERATED)
     net.add(f".subckt trim_cmp {ports}")
@@ -137,53 +146,58 @@ def trim_cmp():
     net.fet("mtoff", cas, "en", "vdd", "vdd", "pfet_01v8", 0.42, 1,
             "standard vt, so that its leakage stays off vcp_raw when hot")
     net.add("")
+    net.add("* the dac itself is compared while enabled, and the master runs on the replica meanwhile")
+    summ = net.node("sum")
+    net.fet("msm", "vcn", "en", "dac", "vdd", "pfet_01v8_lvt", 4, 0.35, "dac into the master when disabled, wide for 1.25 ua")
+    net.fet("msc", summ, en_b, "dac", "vdd", "pfet_01v8_lvt", 4, 0.35, "dac onto sum while enabled")
+    net.add("")
     net.add("* switch gates, all off when disabled")
     net.add("* every replica path then has an off switch in series with its off cascode, which keeps")
-    net.add("* the leakage of the lvt cascodes out of the supply when hot.")
+    net.add("* the leakage of the lvt cascodes off vcn when hot.")
     for b in range(4, -1, -1):
         trim_b = net.node(f"trim{b}_b")
         inverter(net, f"inv{b}", f"trim{b}", trim_b, reason=(b == 4))
         nand(net, f"nin{b}", f"trim{b}", "en", net.node(f"in{b}_b"), reason=(b == 4))
         nand(net, f"nout{b}", trim_b, "en", net.node(f"out{b}_b"), reason=False)
     net.add("")
-    net.add("* x4 replica of the master, fixed part")
-    summ = net.node("sum")
+    net.add("* replica of the dac into vcn")
     fixed_out = net.node("fixed_out")
-    for k in range(4):
-        fixed(net, f"mf{k + 1}", "vbp_raw", cas, fixed_out, k == 0)
-    net.fet("mfen", summ, en_b, fixed_out, "vdd", "pfet_01v8_lvt", 4, 0.35, "enable switch, wide for 3 ua")
-    net.add("")
-    net.add("* x4 replica, binary units")
+    fixed(net, "mf", "vbp_raw", cas, fixed_out, True)
+    net.fet("mfen", "vcn", en_b, fixed_out, "vdd", "pfet_01v8_lvt", 4, 0.35, "enable switch, wide for 0.75 ua")
     for weight in (16, 8, 4, 2, 1):
         b = BITS[weight]
-        for k in range(4):
-            unit(net, f"mu{weight}_{k + 1}", weight, "vbp_raw", cas, f"in{b}_b", f"out{b}_b", summ, k == 0,
-                 "dumps it while enabled")
+        unit(net, f"mu{weight}", weight, "vbp_raw", cas, f"in{b}_b", f"out{b}_b", "vcn", True,
+             "dumps it while enabled")
     net.add("")
-    net.add("* half a replica lsb sunk beside iref, so that the search ends on the nearest code")
-    series, w = UNITS[2]
+    net.add("* half an lsb sunk beside iref, so that the search ends on the nearest code")
+    series, w = UNITS[1]
     prev = "vdd"
     for k in range(series):
         node = net.node(f"mh_s{k + 1}" if k < series - 1 else "mh_top")
         net.fet(f"mh_{k + 1}", node, "vbp_raw", prev, "vdd", "pfet_01v8_lvt", w, 8,
-                "same stack as the 2 lsb unit" if k == 0 else "")
+                "same stack as the 1 lsb unit" if k == 0 else "")
         prev = node
     half_out = net.node("half_out")
     net.fet("mh_c", half_out, cas, prev, "vdd", "pfet_01v8_lvt", w, 1, "cascode")
     half_gate = net.node("half_gate")
     net.fet("mhen", half_gate, en_b, half_out, "vdd", "pfet_01v8_lvt", 0.42, 0.35, "enable switch")
-    net.fet("mhd", half_gate, half_gate, "vss", "vss", "nfet_01v8_lvt", 0.42, 8, "diode of the half lsb")
-    net.fet("mhs", summ, half_gate, "vss", "vss", "nfet_01v8_lvt", 0.42, 8, "1:1 copy sinks it from sum")
+    net.fet("mhd1", half_gate, half_gate, "vss", "vss", "nfet_01v8_lvt", 2, 16,
+            "two diodes against one copy halve it, large so that the half lsb holds to 3%")
+    net.fet("mhd2", half_gate, half_gate, "vss", "vss", "nfet_01v8_lvt", 2, 16, "")
+    net.fet("mhs", summ, half_gate, "vss", "vss", "nfet_01v8_lvt", 2, 16, "")
     net.add("")
-    net.add("* iref diode and copy")
+    net.add("* iref diode and its quarter")
+    net.add("* both are long stacks in strong inversion, which keeps the 4:1 ratio within 0.1% (sigma);")
+    net.add("* a wider device at the same area would sit nearer weak inversion and match worse.")
     ref_mid = net.node("ref_mid")
     ref_gate = net.node("ref_gate")
-    net.fet("mr", ref_mid, ref_gate, "vss", "vss", "nfet_01v8_lvt", 16, 8, "large for matching at 4 ua")
+    stack(net, "mr", REF_STACK, ref_mid, ref_gate, "nfet_01v8", REF_W, 16, 4,
+          "in series, four units of the quarter")
     net.fet("mrc", ref_gate, "iref", ref_mid, "vss", "nfet_01v8_lvt", 16, 1, "cascode")
     net.add(f"xrr iref ref_gate vss sky130_fd_pr__res_high_po_0p35 l={RI:g} $ keeps the pin low, so the 100 mohm source loses little")
     copy_mid = net.node("copy_mid")
-    net.fet("mrcopy", copy_mid, ref_gate, "vss", "vss", "nfet_01v8_lvt", 16, 8, "1:1 copy sinks iref from sum")
-    net.fet("mrcopyc", summ, "iref", copy_mid, "vss", "nfet_01v8_lvt", 16, 1, "cascode")
+    stack(net, "mq", REF_STACK, copy_mid, ref_gate, "nfet_01v8", REF_W, 16, 1, "one unit, sinks iref / 4 from sum")
+    net.fet("mqc", summ, "iref", copy_mid, "vss", "nfet_01v8_lvt", 4, 1, "cascode at the density of xmrc")
     net.add("")
     net.add("* current comparator")
     net.add("* sum is held near the trip point of the amplifier by the two followers, so that a small")
@@ -205,7 +219,7 @@ def trim_cmp():
     net.fet("mnor2", "cmp", en_b, "vss", "vss", "nfet_01v8", 0.42, 0.15, "")
     net.fet("mnor3", nor_mid, en_b, "vdd", "vdd", "pfet_01v8", 1.68, 0.15, "twice the width for the series pair")
     net.fet("mnor4", "cmp", amp_b, nor_mid, "vdd", "pfet_01v8", 1.68, 0.15, "")
-    net.loads(["vbp_raw", "vcp_raw", "iref", "cmp"])
+    net.loads(["vbp_raw", "vcp_raw", "dac", "vcn", "iref", "cmp"])
     net.add(".ends trim_cmp")
     return "\n".join(net.lines) + "\n"
 

@@ -56,10 +56,12 @@ First review
        and ``step_max_pct`` at each crossing.
    * - The search samples 1 us after each code change, but the master lines settle in 1.4 to 5 us.
      - major
-     - trim_cmp holds a x4 replica of the switched units in its own small node; the master lines follow
-       only after done.
+     - While en is high, trim_cmp steers the trim mirror's own output into its small summing node against
+       iref / 4, and a replica of the trim mirror holds the master lines. The output returns to the master
+       lines after done.
      - Bench ``calibration`` at every corner: the search against an exhaustive sweep of 32 codes on the
-       same comparator.
+       same comparator. Bench ``trim_step``: the compared current settles within 1 nA after each code
+       change.
    * - A nominal master falls between codes 15 and 16, and a 1 uA reference at 0.5 to 0.9 V loses 5 to 9 nA
        in its 100 MOhm source.
      - major
@@ -275,9 +277,8 @@ revision.
    * - 5. The calibrated master spread by sigma 1.1 to 1.2% over the samples, because the trim comparator
        compared iref with a x4 replica of the trim mirror.
      - blocker
-     - Not fixed in the signed-off circuit. A first cut that compared the trim mirror's own output with
-       iref / 4 while a replica held the master lines brought the spread at tt to sigma 0.52%, but left the
-       calibrated master 1.35% high at ff and moved the model's agreement there to 1.69% of 2 uA, so it was
-       taken out again (doc/failures.md). The budget of the halves holds the plan's comparator as its own
-       term.
-     - ``python3 -m design.mismatch`` (calibrated master); pending row trim_reads_master.
+     - While en is high the trim mirror's own output is compared with iref / 4, and a replica holds the
+       master lines; the iref diode and its quarter are long stacks in strong inversion (sigma 0.08%).
+     - Bench ``trim_step``; ``master_ua`` of bench ``transfer`` over the samples of row
+       transfer_error_mismatch; ``python3 -m design.mismatch`` (calibrated master).
+

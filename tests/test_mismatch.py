@@ -172,6 +172,38 @@ def test_geometry_factor_fails_when_not_read(tmp_path):
         mismatch.geometry_factor("nfet_01v8", 1, 1, tmp_path / "models_global.spice")
 
 
+def test_stack_known_answer():
+    single = segments.stack_sigma(PAIR, 1, 2e-6, "tt", tables=CASES, models=MODELS)
+    assert single == pytest.approx(sigma(PAIR), rel=1e-9)
+    four = segments.stack_sigma(PAIR, 4, 2e-6, "tt", tables=CASES, models=MODELS)
+    assert four == pytest.approx(0.025, rel=1e-6)
+    with pytest.raises(mismatch.MismatchError, match="a stack of 0"):
+        segments.stack_sigma(PAIR, 0, 2e-6, "tt", tables=CASES, models=MODELS)
+
+
+def trim_cell(folder, diodes, copies):
+    lines = [".subckt trim_cmp vdd vss iref"]
+    lines += [f"xmr_{k + 1} a{k} g b{k} vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=2 mult=2" for k in range(diodes)]
+    lines += [f"xmq_{k + 1} c{k} g d{k} vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1" for k in range(copies)]
+    (folder / "trim_cmp.spice").write_text("\n".join(lines + [".ends"]) + "\n")
+
+
+def test_trim_reference_from_the_cell(tmp_path):
+    # a stack of two: the diode of 4 um2 a device gives 5% / sqrt(2), its quarter of 2 um2 gives 5%
+    trim_cell(tmp_path, 2, 2)
+    found = segments.trim_reference("tt", tables=CASES, models=MODELS, cells=tmp_path)
+    assert found == pytest.approx(math.hypot(0.05 / math.sqrt(2), 0.05), rel=1e-6)
+
+
+def test_trim_reference_fails_on_a_broken_cell(tmp_path):
+    trim_cell(tmp_path, 2, 3)
+    with pytest.raises(mismatch.MismatchError, match="differ in length"):
+        segments.trim_reference("tt", tables=CASES, models=MODELS, cells=tmp_path)
+    (tmp_path / "trim_cmp.spice").write_text(".subckt trim_cmp vdd vss\n.ends\n")
+    with pytest.raises(mismatch.MismatchError, match="no device xmr_1"):
+        segments.trim_reference("tt", tables=CASES, models=MODELS, cells=tmp_path)
+
+
 # the fourth revision's plan
 
 def test_half_follows_the_fitted_pieces():

@@ -85,8 +85,9 @@ reset it loads code 16, the untrimmed master, and en is high.
 
 iref must carry 4 µA while the search runs. After rst_n is released the logic tries each bit for two
 clocks, most significant first, keeps a bit where cmp is high, and raises done after 12 clocks. done takes
-en low, which turns the trim comparator off, and the code is held until the next reset. The trim comparator
-compares iref with a ×4 replica of the trim mirror.
+en low, which turns the trim comparator off, and the code is held until the next reset. While en is high the
+trim mirror's own output is compared with iref / 4, and a replica of the trim mirror holds the master
+lines. When en falls, the output of the trim mirror returns to the master lines.
 
 ![calibration at tt](calibration.png)
 
