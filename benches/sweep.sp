@@ -67,6 +67,9 @@ let level = $vsup * (floor($code/2) - 2*floor($code/4))
 alter vt1 dc = $&level
 let level = $vsup * ($code - 2*floor($code/2))
 alter vt0 dc = $&level
+
+* the ramp runs with the comparator off, as after calibration, so that the dac itself feeds the master
+alter ven dc = 0
 tran 1u 2020u 0 5u
 let isrc = i(vsn)
 let iout = i(vmo)

@@ -151,23 +151,24 @@ def trim_cmp():
     net.fet("msm", "vcn", "en", "dac", "vdd", "pfet_01v8_lvt", 4, 0.35, "dac into the master when disabled, wide for 1.25 ua")
     net.fet("msc", summ, en_b, "dac", "vdd", "pfet_01v8_lvt", 4, 0.35, "dac onto sum while enabled")
     net.add("")
-    net.add("* switch gates, all off when disabled")
-    net.add("* every replica path then has an off switch in series with its off cascode, which keeps")
-    net.add("* the leakage of the lvt cascodes off vcn when hot.")
+    net.add("* switch gates")
+    net.add("* a replica path that is not steered into vcn is dumped, also while disabled. Its off lvt")
+    net.add("* cascode and switch in series leak about 1 nA a unit into vcn at ff otherwise, 0.9% of the master.")
     for b in range(4, -1, -1):
-        trim_b = net.node(f"trim{b}_b")
-        inverter(net, f"inv{b}", f"trim{b}", trim_b, reason=(b == 4))
-        nand(net, f"nin{b}", f"trim{b}", "en", net.node(f"in{b}_b"), reason=(b == 4))
-        nand(net, f"nout{b}", trim_b, "en", net.node(f"out{b}_b"), reason=False)
+        in_b = net.node(f"in{b}_b")
+        nand(net, f"nin{b}", f"trim{b}", "en", in_b, reason=(b == 4))
+        inverter(net, f"invout{b}", in_b, net.node(f"out{b}_b"), reason=False)
     net.add("")
     net.add("* replica of the dac into vcn")
     fixed_out = net.node("fixed_out")
     fixed(net, "mf", "vbp_raw", cas, fixed_out, True)
     net.fet("mfen", "vcn", en_b, fixed_out, "vdd", "pfet_01v8_lvt", 4, 0.35, "enable switch, wide for 0.75 ua")
+    net.fet("mfoff", "vss", "en", fixed_out, "vdd", "pfet_01v8_lvt", 0.42, 0.35,
+            "holds fixed_out low while disabled")
     for weight in (16, 8, 4, 2, 1):
         b = BITS[weight]
         unit(net, f"mu{weight}", weight, "vbp_raw", cas, f"in{b}_b", f"out{b}_b", "vcn", True,
-             "dumps it while enabled")
+             "dumps it whenever it is not steered in")
     net.add("")
     net.add("* half an lsb sunk beside iref, so that the search ends on the nearest code")
     series, w = UNITS[1]
