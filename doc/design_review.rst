@@ -278,7 +278,10 @@ revision.
        compared iref with a x4 replica of the trim mirror.
      - blocker
      - While en is high the trim mirror's own output is compared with iref / 4, and a replica holds the
-       master lines; the iref diode and its quarter are long stacks in strong inversion (sigma 0.08%).
-     - Bench ``trim_step``; ``master_ua`` of bench ``transfer`` over the samples of row
-       transfer_error_mismatch; ``python3 -m design.mismatch`` (calibrated master).
+       master lines; the iref diode and its quarter are long stacks in strong inversion (sigma 0.08%). Every
+       replica path that is not steered into the master lines is dumped to vss, so that none leaks into
+       them when hot.
+     - Bench ``trim_step``; ``threshold_pct`` of bench ``trim_threshold`` and ``master_ua`` of bench
+       ``transfer`` over the samples of row transfer_error_mismatch; ``python3 -m design.mismatch``
+       (calibrated master).
 

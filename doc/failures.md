@@ -389,8 +389,10 @@ to 1.003 uA) against 1.19% before, and the search matched the exhaustive sweep a
 run of `.ci/run` on a fresh clone of ef7b3ea the trim mirror's fixed part read 1.07% higher at ff than before
 and the calibrated master came out at 1.0135 uA at code 9, 1.35% over iref / 4 where half a step is 0.88%.
 The model then read 4.27% at x = 2.38 against 2.58% worst of the transistors, so model_agreement missed at ff
-(1.69% of 2 uA against 1.5). The cause of the offset at ff was not found in the session, and the change was
-reverted; it stays in the history of main (merge 116ded2).
+(1.69% of 2 uA against 1.5). The cause of the offset at ff was not found then, and the change was reverted;
+it stays in the history of main (merge 116ded2). The replica, switched off while en was low, leaked 8.8 nA
+into vcn at ff through its lvt cascodes and switches. The change is back with those paths dumped to vss
+(Trim comparator failures, first entry).
 
 **The splitter bench counted five measurements that no longer exist.** When the sign stage was taken out of
 the splitter, its measurements left the deck but stayed in the list that the deck checks for failed

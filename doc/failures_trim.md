@@ -1,0 +1,108 @@
+# Trim comparator failures
+
+While en is high, trim_cmp steers the trim mirror's own output (dac) onto its summing node against iref / 4
+plus half a step, and a replica of the trim mirror holds the master lines. When en falls, dac returns to
+vcn and the replica is switched off. Each entry below is a failure met on this comparator, its cause and the
+fix. Figures are from `signoff sim` with the trim cells as schematics and the drawn leaves of the core
+extracted, unless the entry says otherwise.
+
+## Failures
+
+**The calibrated master read 1.35% over iref / 4 at ff.** With the first cut of this comparator, bench
+trim at ff found code 9 and read the master at 1.0135 uA with en low, while dac itself carried 1.0047 uA
+through xmsm into vcn. The other 8.8 nA came from the replica. With en low each replica path had its cascode
+gate at vdd and its switch to vcn off, both pfet_01v8_lvt, and at 85 C the two in series still leaked into
+vcn: 4.0 nA through xmfen from the fixed part and 0.75 to 1.09 nA from each binary unit. The leak is absent
+while en is high, so the search never saw it, and the model's fit of bench trim read it as a fixed part 1.07%
+larger. The other causes that were suspected are small at ff, code 9:
+
+| cause | at ff, code 9 | of the master |
+|---|---|---|
+| replica leaking into vcn with en low (first cut) | 8.8 nA | 0.88% |
+| dac's drain level, sum at 0.905 V while compared and vcn at 0.726 V after | 1.0040 against 1.0047 uA | 0.07% |
+| half step sunk beside iref (xmhs) | 10.1 nA against half of the 18.2 nA step | 0.10% |
+| iref lost in the source's 100 Mohm, pin at 1.127 V | 11.3 nA of 4 uA | 0.28%, as in the third revision |
+
+Every replica path that is not steered into vcn is now dumped to vss, with en low as well. The gate of each
+unit's dump is the complement of its steering gate (an inverter on in_b, in place of a NAND of the bit's
+complement with en), and the fixed part has a dump of its own (xmfoff, gate en). With en low the replica's
+inner nodes sit at 0.14 to 0.17 V, below vcn, its switches to vcn carry under 1e-22 A, and what the off
+cascodes leak (6.6 nA from the fixed part at ff) goes to vss. Bench trim at ff now reads 1.0047 uA at code 9.
+
+**model_agreement missed at ff.** The transistors' side of the model bench, bench sweep, kept en high
+through its ramp, so the whole circuit ran on the replica (1.0047 uA at ff, code 9), while the model took
+the master that bench trim reads with en low (1.0135 uA with the leak). The model read 4.27% of 2 uA at
+x = 2.38 against 2.58% for the transistors, 1.69% apart. With the leak gone both masters agree, and bench
+sweep now takes en low before its ramp, as bench piece does, so that both sides run on the trim mirror's
+own output. The model bench at ff reads 2.27% against 2.58%, 0.31% apart.
+
+**piece_halves on the third revision's ports.** When this comparator was taken out, bench piece_halves
+and its generator (`python3 -m design.piece_halves_deck`) kept the third revision's ports of trim_dac and
+trim_cmp, which the restored cells no longer have, so ngspice could not have read the deck. Both now pass
+dac and vcn.
+
+## Results
+
+Calibrated master per corner, without mismatch. The third revision compares iref with a x4 replica, and
+the first cut and this revision compare dac itself. Third revision and first cut from bench trim, this
+revision from bench transfer (the search logic in d_cosim), with bench trim and bench calibration agreeing.
+
+| corner | third revision | first cut | this revision | half a step |
+|---|---|---|---|---|
+| tt | 0.99973 uA, code 16 | 0.99976 uA, code 16 | 0.99971 uA, code 16 | 0.80% |
+| ss | 1.0031 uA, code 23 | 1.0031 uA, code 23 | 1.0031 uA, code 23 | 0.77% |
+| ff | 1.0047 uA, code 9 | 1.0135 uA, code 9 | 1.0047 uA, code 9 | 0.81% |
+
+Rows that these benches feed, this revision:
+
+| row | tt | ss | ff | limit |
+|---|---|---|---|---|
+| transfer_error_typical, % of 2 uA | 0.99 | | | 3 |
+| transfer_error_corners, % of 2 uA | 0.99 | 2.06 | 2.75 | 5 |
+| breakpoint_step, % of 2 uA | 1.11 | 1.09 | 0.44 | 1.5 |
+| supply_power, uW | 112.5 | | | 120 |
+| calibration_cycles | 12 | 12 | 12 | 16 |
+| calibration_code_error, codes | 0 | 0 | 0 | 1 |
+| model_agreement, % of 2 uA | 0.15 | 0.47 | 0.31 | 1.5 |
+| model_transfer_error_corners, % of 2 uA | 0.82 | 1.80 | 2.27 | 5 |
+
+Rows on other benches that include trim_cmp hold as in the third revision: settling_time 1.61 and 1.92 us
+(ss at -20 and 85 C), loop_stability 49.96 degrees at worst (ff), supply_change_error 1.08% of 2 uA (tt).
+Bench trim_step settles the compared current within 1 nA in 76 ns (tt) and 78 ns (ff) after a code change.
+Bench transfer_halves at tt calibrates to code 16 and 0.99971 uA and reads 2.81% of 2 uA.
+
+## Mismatch
+
+Ten samples at tt with the seeds of row transfer_error_mismatch, bench transfer:
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| code | 13 | 20 | 18 | 18 | 14 | 17 | 10 | 17 | 20 | 17 |
+| master, uA | 0.9908 | 1.0030 | 0.9917 | 0.9910 | 1.0046 | 0.9914 | 0.9994 | 0.9916 | 1.0004 | 0.9990 |
+| threshold, % | 0.108 | 0.010 | -0.010 | -0.071 | 0.219 | 0.012 | 0.070 | 0.144 | 0.210 | -0.049 |
+
+The calibrated master spreads by sigma 0.55% (0.9908 to 1.0046 uA), against 0.52% for the first cut and
+1.1 to 1.2% for the third revision. Most of it is the residual of the 5-bit search, whose uniform spread over
+one step of 1.57 to 1.61% is a sigma of about 0.46%, and which bench transfer cannot separate from the rest.
+
+Bench trim_threshold separates it. At the code of the search it reads the currents that the comparator
+weighs and prints threshold_pct, the master at which the search turns against iref / 4 at the pin plus half
+a step. Its spread is the calibrated master's spread beside the residual:
+
+| corner | threshold, no mismatch | sigma, 10 samples | iref quarter, sigma | half step, sigma | master over the samples |
+|---|---|---|---|---|---|
+| tt | +0.076% | 0.103% | 0.092% | 0.022 of a step | 0.9908 to 1.0046 uA |
+| ss | -0.008% | 0.116% | 0.104% | 0.025 of a step | 0.9888 to 1.0033 uA |
+| ff | +0.152% | 0.091% | 0.080% | 0.019 of a step | 0.9973 to 1.0075 uA |
+
+Every corner is within the plan's 0.15%. The iref stack against its quarter takes most of it, which
+`python3 -m design.mismatch` budgets at 0.079, 0.089 and 0.069% (tt, ss, ff). The half step adds about 0.03%,
+which the budget leaves out. The fix changed no device that the comparator matches, so the budget's term is
+unchanged. Without mismatch the threshold lies 0.15% high at ff, where the half step is 0.55 of a step and
+dac gives 0.07% more into vcn than into sum. Note that iref / 4 here is the current that reaches the pin, 0.28
+to 0.29% under the source's 4 uA.
+
+## Not run
+
+Bench transfer with mismatch at ss and ff, the model bench with mismatch, the crossings, and the whole
+`.ci/run` were not run on this comparator. The trim cells are schematics in every run above.
