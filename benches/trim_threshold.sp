@@ -53,6 +53,8 @@ repeat 32
     set master_at = "$&master"
     alter ven dc = $vsup
   end
+
+  * the master at both ends of the range, for the mean step
   if $k eq 31
     alter ven dc = 0
     op

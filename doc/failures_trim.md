@@ -36,10 +36,10 @@ x = 2.38 against 2.58% for the transistors, 1.69% apart. With the leak gone both
 sweep now takes en low before its ramp, as bench piece does, so that both sides run on the trim mirror's
 own output. The model bench at ff reads 2.27% against 2.58%, 0.31% apart.
 
-**piece_halves on the third revision's ports.** When this comparator was taken out, bench piece_halves
-and its generator (`python3 -m design.piece_halves_deck`) kept the third revision's ports of trim_dac and
-trim_cmp, which the restored cells no longer have, so ngspice could not have read the deck. Both now pass
-dac and vcn.
+**piece_halves on the third revision's ports.** Bench piece_halves and its generator
+(`python3 -m design.piece_halves_deck`) were written for the third revision's ports of trim_dac and trim_cmp,
+which the restored cells no longer have, so the deck would not have run. Both now pass dac and vcn, and the
+bench runs at tt.
 
 ## Results
 
@@ -73,7 +73,8 @@ Bench transfer_halves at tt calibrates to code 16 and 0.99971 uA and reads 2.81%
 
 ## Mismatch
 
-Ten samples at tt with the seeds of row transfer_error_mismatch, bench transfer:
+Ten samples at tt with the seeds of row transfer_error_mismatch. Code and master are from bench transfer,
+and the threshold is from bench trim_threshold (below) on the same samples:
 
 | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -84,6 +85,10 @@ Ten samples at tt with the seeds of row transfer_error_mismatch, bench transfer:
 The calibrated master spreads by sigma 0.55% (0.9908 to 1.0046 uA), against 0.52% for the first cut and
 1.1 to 1.2% for the third revision. Most of it is the residual of the 5-bit search, whose uniform spread over
 one step of 1.57 to 1.61% is a sigma of about 0.46%, and which bench transfer cannot separate from the rest.
+Over the same seeds at ss and ff the calibrated master spreads by sigma 0.48% (0.9888 to 1.0033 uA, codes 15
+to 28) and 0.36% (0.9973 to 1.0075 uA, codes 4 to 12), and the search logic ends on the code of the
+exhaustive search in all thirty samples. Row transfer_error_mismatch still misses in every sample (10.1 to
+23.2% at tt, 11.2 to 25.5% at ss, 8.3 to 24.8% at ff), as it does on the third revision's signal path.
 
 Bench trim_threshold separates it. At the code of the search it reads the currents that the comparator
 weighs and prints threshold_pct, the master at which the search turns against iref / 4 at the pin plus half
@@ -104,5 +109,5 @@ to 0.29% under the source's 4 uA.
 
 ## Not run
 
-Bench transfer with mismatch at ss and ff, the model bench with mismatch, the crossings, and the whole
-`.ci/run` were not run on this comparator. The trim cells are schematics in every run above.
+The model bench with mismatch, the crossings, bench transfer_halves at ss and ff, and the whole `.ci/run`
+were not run on this comparator. The trim cells are schematics in every run above.
