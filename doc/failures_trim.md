@@ -44,8 +44,9 @@ bench runs at tt.
 ## Results
 
 Calibrated master per corner, without mismatch. The third revision compares iref with a x4 replica, and
-the first cut and this revision compare dac itself. Third revision and first cut from bench trim, this
-revision from bench transfer (the search logic in d_cosim), with bench trim and bench calibration agreeing.
+the first cut and this revision compare dac itself. Third revision and first cut are from bench trim, this
+revision from bench transfer (the search logic in d_cosim), with bench trim and bench calibration agreeing
+on the code in runs tr, trim and cal below.
 
 | corner | third revision | first cut | this revision | half a step |
 |---|---|---|---|---|
@@ -53,28 +54,62 @@ revision from bench transfer (the search logic in d_cosim), with bench trim and 
 | ss | 1.0031 uA, code 23 | 1.0031 uA, code 23 | 1.0031 uA, code 23 | 0.77% |
 | ff | 1.0047 uA, code 9 | 1.0135 uA, code 9 | 1.0047 uA, code 9 | 0.81% |
 
-Rows that these benches feed, this revision:
+Every row that the trim comparator touches was run again on commit 7303c2c (this branch after the merge of
+main), one bench and one corner a run, two runs at a time:
 
-| row | tt | ss | ff | limit |
-|---|---|---|---|---|
-| transfer_error_typical, % of 2 uA | 0.99 | | | 3 |
-| transfer_error_corners, % of 2 uA | 0.99 | 2.06 | 2.75 | 5 |
-| breakpoint_step, % of 2 uA | 1.11 | 1.09 | 0.44 | 1.5 |
-| supply_power, uW | 112.5 | | | 120 |
-| calibration_cycles | 12 | 12 | 12 | 16 |
-| calibration_code_error, codes | 0 | 0 | 0 | 1 |
-| model_agreement, % of 2 uA | 0.15 | 0.47 | 0.31 | 1.5 |
-| model_transfer_error_corners, % of 2 uA | 0.82 | 1.80 | 2.27 | 5 |
+    signoff sim signoff/copixeltanh.toml BENCH --corner CORNER -j 1 --samples 0 --out build/dev/NAME
 
-Rows on other benches that include trim_cmp hold as in the third revision: settling_time 1.61 and 1.92 us
-(ss at -20 and 85 C), loop_stability 49.96 degrees at worst (ff), supply_change_error 1.08% of 2 uA (tt).
-Bench trim_step settles the compared current within 1 nA in 76 ns (tt) and 78 ns (ff) after a code change.
-Bench transfer_halves at tt calibrates to code 16 and 0.99971 uA and reads 2.81% of 2 uA.
+The run names are the bench's short name and the corner (tr_ff is bench transfer at ff, and settle_ss is
+bench settle at ss with `--at temp=-20,85`). The four pieces, segment_cmp and steer ran as their extracted
+layouts, and bias, trim_dac, trim_cmp, input_mirror and output_mirror as schematics, so signoff labels every
+row "on the schematic". The README's results table is the whole `.ci/run` on a fresh clone of 80cb7d6, the
+third revision's trim comparator. It gives a row's worst figure and the other end of its range, not every
+corner.
+
+| row | limit | 80cb7d6, worst | 80cb7d6, other end | tt | ss | ff | runs |
+|---|---|---|---|---|---|---|---|
+| transfer_error_typical, % of 2 uA | at most 3 | 0.99885 | | 0.99368 | | | tr |
+| transfer_error_corners, % of 2 uA | at most 5 | 2.7527 (ff) | 0.99885 | 0.99368 | 2.0633 | 2.7513 | tr |
+| breakpoint_step, % of 2 uA | at most 1.5 | 1.1099 (tt) | 0.44377 | 1.1072 | 1.0938 | 0.44376 | tr |
+| supply_power, uW | at most 120 | 112.48 | | 112.48 | | | tr |
+| settling_time, us | at most 2 | 1.9174 (ss, 85 C) | 1.6107 | | 1.6132 (-20 C), 1.9206 (85 C) | | settle |
+| calibration_cycles | at most 16 | 12 | 12 | 12 | 12 | 12 | cal |
+| calibration_code_error, codes | at most 1 | 0 | 0 | 0 | 0 | 0 | cal |
+| model_agreement, % of 2 uA | at most 1.5 | 0.46686 (ss) | 0.15221 | 0.14742 | 0.46623 | 0.31315 | model |
+| model_transfer_error_typical, % of 2 uA | at most 3 | 0.81665 | | 0.81898 | | | model |
+| model_transfer_error_corners, % of 2 uA | at most 5 | 2.2725 (ff) | 0.81665 | 0.81898 | 1.7970 | 2.2713 | model |
+| loop_stability, degrees | at least 45 | 49.91 (ff) | 52.386 | 51.312 | 52.438 | 49.964 | stab |
+| supply_change_error, % of 2 uA (stretch) | at most 5 | 3.0459 (ss) | 1.186 | 1.0796 | 3.0464 | 3.0288 | supply |
+| bandwidth, MHz (stretch) | at least 2 | 0.79377 | | | 0.79375 | | ac |
+
+Every row is met at every corner, except the stretch row bandwidth, which misses as before and stays on the
+pending list (bandwidth_stretch). The worst figures move from 80cb7d6 by at most 0.01% of 2 uA, 0.05 degrees
+of phase margin and 3.2 ns of settling, the last at ss and 85 C, still 80 ns inside the limit. Note that
+`--corner` also judges the rows that the specification takes at tt only, so run tr_ff ends with supply_power
+missed at 126.3 uW at ff. The specification takes power at tt, where it is met.
+
+The benches with no row agree with the search. Bench trim reads code 16, 23 and 9 and the master at
+0.99971, 1.0031 and 1.0047 uA (tt, ss, ff), with a step of 1.59, 1.55 and 1.63% of the master. Bench
+trim_step settles the compared current within 1 nA in 76, 105 and 78 ns (tt, ss, ff) after a code change,
+well inside the 1 us clock.
+
+With en low the comparator draws 0.22 uA from vdd at ff against 1.4 nA at tt (run tr_ff, supply_cmp_ua). It
+goes to vss, not into vcn. An operating point of the trim cells alone at ff, code 9 and en low (a hand deck on
+the netlists of run trim_ff, not kept) gives 37 nA in the off pfet of each of the five inverters that drive
+the replica's dumps, minimum-length standard-vt devices at 85 C, and 2.9 to 6.6 nA from each off cascode into
+its dump. The switches into vcn carry under 2e-22 A, and in that deck xmsm passes 1.00407 uA from dac while
+the master's xmn carries 1.00403 uA. Of the rows, only supply_power counts it, and that row is taken at tt.
 
 ## Mismatch
 
-Ten samples at tt with the seeds of row transfer_error_mismatch. Code and master are from bench transfer,
-and the threshold is from bench trim_threshold (below) on the same samples:
+Ten samples a corner with the seeds of row transfer_error_mismatch were run on 7303c2c, bench transfer
+(runs mm_tt, mm_ss and mm_ff) and bench trim_threshold (runs thr_tt, thr_ss and thr_ff), each as
+
+    signoff sim signoff/copixeltanh.toml BENCH --corner CORNER -j 2 --samples 10 --out build/dev/NAME
+
+and bench trim_threshold without mismatch (`--samples 0`, runs thr0_tt, thr0_ss and thr0_ff). They repeat
+the figures of the earlier runs on 71d0e6d to the last digit given here. Code and master at tt are from
+bench transfer, and the threshold is from bench trim_threshold (below) on the same samples:
 
 | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -82,13 +117,14 @@ and the threshold is from bench trim_threshold (below) on the same samples:
 | master, uA | 0.9908 | 1.0030 | 0.9917 | 0.9910 | 1.0046 | 0.9914 | 0.9994 | 0.9916 | 1.0004 | 0.9990 |
 | threshold, % | 0.108 | 0.010 | -0.010 | -0.071 | 0.219 | 0.012 | 0.070 | 0.144 | 0.210 | -0.049 |
 
-The calibrated master spreads by sigma 0.55% (0.9908 to 1.0046 uA), against 0.52% for the first cut and
-1.1 to 1.2% for the third revision. Most of it is the residual of the 5-bit search, whose uniform spread over
-one step of 1.57 to 1.61% is a sigma of about 0.46%, and which bench transfer cannot separate from the rest.
-Over the same seeds at ss and ff the calibrated master spreads by sigma 0.48% (0.9888 to 1.0033 uA, codes 15
-to 28) and 0.36% (0.9973 to 1.0075 uA, codes 4 to 12), and the search logic ends on the code of the
-exhaustive search in all thirty samples. Row transfer_error_mismatch still misses in every sample (10.1 to
-23.2% at tt, 11.2 to 25.5% at ss, 8.3 to 24.8% at ff), as it does on the third revision's signal path.
+The calibrated master spreads by sigma 0.55% (0.9908 to 1.0046 uA), against 0.52% for the first cut and 1.1 to
+1.2% for the third revision. Most of it is the residual of the 5-bit search, whose uniform spread over one
+step of 1.57 to 1.61% is a sigma of about 0.46%, and which bench transfer cannot separate from the rest. Over
+the same seeds at ss and ff the calibrated master spreads by sigma 0.48% (0.9888 to 1.0033 uA, codes 15 to 28)
+and 0.36% (0.9973 to 1.0075 uA, codes 4 to 12). In all thirty samples the search logic of bench transfer ends
+on the code of bench trim_threshold's exhaustive search. Row transfer_error_mismatch still misses in every
+sample (10.1 to 23.2% at tt, 11.2 to 25.5% at ss, 8.3 to 24.8% at ff), as it does on the third revision's
+signal path.
 
 Bench trim_threshold separates it. At the code of the search it reads the currents that the comparator
 weighs and prints threshold_pct, the master at which the search turns against iref / 4 at the pin plus half
@@ -109,5 +145,7 @@ to 0.29% under the source's 4 uA.
 
 ## Not run
 
-The model bench with mismatch, the crossings, bench transfer_halves at ss and ff, and the whole `.ci/run`
-were not run on this comparator. The trim cells are schematics in every run above.
+The model bench with mismatch, the crossings, the headroom bench, bench ac at tt and ff, bench
+transfer_halves at ss and ff, and the whole `.ci/run` were not run on this comparator. Bench calibration was
+run without mismatch only.
+The trim cells are schematics in every run above, because they are not drawn.
