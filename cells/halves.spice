@@ -5,9 +5,10 @@
 
 * bias and trim
 xbias vdd vss vbp_raw vcp_raw bias
-xdac vdd vss vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 dac vbn vcn vbp vcp trim_dac
-xcmp vdd vss vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 dac vcn iref en cmp trim_cmp
-xlines vdd vss vbn vcn vbp vcp vsp vspc vsn vsnc static_lines
+* the halves calibrate on line_cmp, so the trim mirror's output feeds the master directly
+xdac vdd vss vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 vcn vbn vcn vbp vcp trim_dac
+xcmp vdd vss vsnc iref en cal cmp line_cmp
+xlines vdd vss vbp_raw vcp_raw vbn vcn vbp vcp en cal vsp vspc vsn vsnc static_lines
 
 * halves
 xsplit vdd vss vbn vcn vbp vcp iin hp hpc hn hnc splitter

@@ -1,11 +1,8 @@
 """Linear mismatch of the halves from their own netlists: each kit MOS in turn gets its one-sigma threshold
-shift as a source in series with its gate, and the change of iout is read from a dc sweep that steps
-through the devices.
+shift as a source in series with its gate, and the change of iout is read from an operating point.
 
 Sigma comes from the kit's delvto expression of each device type, evaluated for the device's w, l and mult,
-so a device drawn with m=N mult=N counts as one draw of the whole area, as in the mismatch samples. The bias,
-the trim DAC and the trim comparator are left out: the calibration sets the master they make, and the spread
-of the calibrated master is a term of its own in design/mismatch.py."""
+so a device drawn with m=N mult=N counts as one draw of the whole area, as in the mismatch samples."""
 
 import argparse
 import math
@@ -17,6 +14,7 @@ import tempfile
 from pathlib import Path
 
 from design import gmid
+from layout.netlist import number
 from measure import wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,7 +25,9 @@ FULL_SCALE = 2e-6
 CORNERS = {"tt": (1.8, 27, 16, "typical"), "ss": (1.62, -20, 23, "high"), "ff": (1.98, 85, 9, "low")}
 POINTS = (-2.5, -2.0, -1.6, -1.2, -0.8, -0.4, 0.0, 0.4, 0.8, 1.2, 1.6, 2.0, 2.5)
 MOS = re.compile(r"sky130_fd_pr__([np]fet_01v8(?:_lvt|_hvt)?)$")
-SKIP = ("trim_cmp", "trim_dac", "bias")
+SKIP = ()
+MASTER_COPY = "@m.xdut.xlines.xsnmc.msky130_fd_pr__pfet_01v8_lvt[id]"
+IREF_COPY = "@m.xdut.xcmp.xrcd.msky130_fd_pr__nfet_01v8[id]"
 
 
 def parameters(words):
@@ -107,14 +107,6 @@ def sigma_table(folder=None):
         table[device] = compile(expression, device, "eval")
     return lambda device, w, l, mult: abs(eval(table[device], {"sqrt": math.sqrt},
                                                 {"w": w, "l": l, "mult": mult}))
-
-
-def number(text):
-    scale = {"u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "m": 1e-3, "k": 1e3}
-    text = text.lower()
-    if text[-1] in scale:
-        return float(text[:-1]) * scale[text[-1]]
-    return float(text)
 
 
 def devices(cells, top=TOP, skip=SKIP, models=None):
@@ -201,7 +193,9 @@ def header(corner):
 
 
 def deck(corner, netlist, count, points):
-    vdd, temp, code, _ = CORNERS[corner]
+    """Three sweeps over the devices: with en high for the two currents that the calibration compares, and
+    with en low for iout at each x, then iout and the master copy at the next code up."""
+    vdd, temp, code, passives = CORNERS[corner]
     lines = [f"linear mismatch of {TOP} at {corner}", *header(corner)]
     lines += [
         f".include {netlist}",
@@ -209,7 +203,7 @@ def deck(corner, netlist, count, points):
         ".option abstol=1e-15",
         f"vdd vdd 0 {vdd}",
         *[f"vt{bit} trim{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(5)],
-        "ven en 0 0",
+        f"ven en 0 {vdd}",
         "iref 0 iref 4u",
         "rref iref 0 100meg",
         "iin 0 iin 0",
@@ -222,17 +216,31 @@ def deck(corner, netlist, count, points):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save i(vmo)",
+        f"save i(vmo) {MASTER_COPY} {IREF_COPY}",
+        f"dc vsel 0 {count} 1",
+        f"let master = {MASTER_COPY}",
+        f"let reference = {IREF_COPY}",
+        "wrdata compared.dat master reference",
+        "destroy all",
+        "alter ven dc = 0",
     ]
     for index, x in enumerate(points):
-        lines += [f"alter iin dc = {x * FULL_SCALE:.6e}", f"dc vsel 0 {count} 1", "let iout = i(vmo)",
-                  f"wrdata shift{index}.dat iout", "destroy all"]
+        lines += [f"alter iin dc = {x * FULL_SCALE:.6e}", f"dc vsel 0 {count} 1",
+                  "let iout = i(vmo)", f"let master = {MASTER_COPY}",
+                  f"wrdata shift{index}.dat iout master", "destroy all"]
+    up = code + 1
+    lines += [f"alter vt{bit} dc = {vdd * ((up >> bit) & 1)}" for bit in range(5)]
+    for index, x in enumerate(points):
+        lines += [f"alter iin dc = {x * FULL_SCALE:.6e}", "dc vsel 0 0 1",
+                  "let iout = i(vmo)", f"let master = {MASTER_COPY}",
+                  f"wrdata step{index}.dat iout master", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def run(corner, points=POINTS, out=OUT):
-    """Per x and device, the change of iout in % of 2 uA at the corner's code."""
+    """Per x and device, the change of iout in % of 2 uA at the fixed code and after the calibration,
+    which moves the master by the device's change of the compared ratio."""
     cells = read_cells()
     found = devices(cells)
     work = Path(out) / corner
@@ -245,20 +253,36 @@ def run(corner, points=POINTS, out=OUT):
     (work / "dcmatch.log").write_text(result.stdout + result.stderr)
     if result.returncode:
         raise DcmatchError(f"ngspice failed on {path}")
-    sweeps = [wrdata.read(work / f"shift{index}.dat") for index in range(len(points))]
-    return (found, *shifts(found, sweeps, points))
+
+    def columns(name, length):
+        rows = wrdata.read(work / name)
+        if any(len(values) != length for values in rows.values()):
+            raise DcmatchError(f"{name}: expected {length} points")
+        return rows
+
+    compared = columns("compared.dat", len(found) + 1)
+    shifts = [columns(f"shift{index}.dat", len(found) + 1) for index in range(len(points))]
+    steps = [columns(f"step{index}.dat", 1) for index in range(len(points))]
+    return (found, *combine(found, compared, shifts, steps, points))
 
 
-def shifts(found, sweeps, points):
-    """The first point of each sweep is the nominal one, point n has device n shifted."""
-    table, nominal = {}, {}
-    for x, rows in zip(points, sweeps):
-        iout = rows.get("iout")
-        if iout is None or len(iout) != len(found) + 1:
-            raise DcmatchError(f"x = {x}: {len(iout or [])} points for {len(found)} devices and the nominal one")
+def combine(found, compared, shifts, steps, points):
+    """The calibration keeps master / reference at its nominal value, so each device's change of that ratio
+    moves the master the other way, and iout with it by the gain that one code step shows."""
+    ratio = [master / reference for master, reference in zip(compared["master"], compared["reference"])]
+    calibration = {device["path"]: ratio[device["index"]] / ratio[0] - 1 for device in found}
+    fixed, calibrated, nominal = {}, {}, {}
+    for x, rows, step in zip(points, shifts, steps):
+        iout, master = rows["iout"], rows["master"]
         nominal[x] = iout[0]
-        table[x] = {device["path"]: 100 * (iout[device["index"]] - iout[0]) / FULL_SCALE for device in found}
-    return table, nominal
+        change = step["master"][0] / master[0] - 1
+        if abs(change) < 1e-4:
+            raise DcmatchError(f"x = {x}: the code step moves the master copy by {change:.2e} only")
+        gain = (step["iout"][0] - iout[0]) / change
+        fixed[x] = {device["path"]: 100 * (iout[device["index"]] - iout[0]) / FULL_SCALE for device in found}
+        calibrated[x] = {path: value - 100 * gain * calibration[path] / FULL_SCALE
+                         for path, value in fixed[x].items()}
+    return calibrated, fixed, nominal
 
 
 def group_of(path):
@@ -295,9 +319,10 @@ def report(found, table, nominal, points, top=12):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", choices=CORNERS, default="tt")
+    parser.add_argument("--fixed", action="store_true", help="at the fixed code, without the calibration")
     options = parser.parse_args(argv)
-    found, table, nominal = run(options.corner)
-    report(found, table, nominal, POINTS)
+    found, calibrated, fixed, nominal = run(options.corner)
+    report(found, fixed if options.fixed else calibrated, nominal, POINTS)
 
 
 if __name__ == "__main__":

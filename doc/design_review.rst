@@ -277,11 +277,15 @@ revision.
    * - 5. The calibrated master spread by sigma 1.1 to 1.2% over the samples, because the trim comparator
        compared iref with a x4 replica of the trim mirror.
      - blocker
-     - While en is high the trim mirror's own output is compared with iref / 4, and a replica holds the
-       master lines; the iref diode and its quarter are long stacks in strong inversion (sigma 0.08%). Every
-       replica path that is not steered into the master lines is dumped to vss, so that none leaks into
-       them when hot.
+     - While en is high the trim mirror's own output is compared with iref / 4, and a replica holds the master
+       lines; the iref diode and its quarter are long stacks in strong inversion (sigma 0.08%). Every replica
+       path that is not steered into the master lines is dumped to vss, so that none leaks into them when hot.
+       In the halves the calibration reads the master copy that makes the static lines, since every static
+       current follows it: line_cmp compares those eighteen master units, steered to it while en is high, with
+       9/50 of iref. The budget of the halves holds the plan's comparator as its own term.
      - Bench ``trim_step``; ``threshold_pct`` of bench ``trim_threshold`` and ``master_ua`` of bench
        ``transfer`` over the samples of row transfer_error_mismatch; ``python3 -m design.mismatch``
-       (calibrated master).
+       (calibrated master); ``python3 -m design.dcmatch`` (the halves' linear mismatch after calibration, in
+       ``.ci/run`` at tt); bench ``transfer_halves`` with ten samples at tt, ss and ff on 8f2c1fe
+       (doc/failures.md, Still failing); pending row trim_reads_master.
 

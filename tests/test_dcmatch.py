@@ -45,21 +45,28 @@ def test_gate_sources_number_every_copy():
     assert "bmm_xp b2__mm_xp b2 v = abs(v(sel) - 5) < 0.5" in netlist
 
 
-def test_shifts_known_answer_both_orders():
+def combined(compared_master, step_master=1.015):
     found = [{"path": "one", "index": 1}, {"path": "two", "index": 2}]
-    table, nominal = dcmatch.shifts(found, [{"iout": [3e-6, 3.02e-6, 2.999e-6]}], [0.0])
+    compared = {"master": compared_master, "reference": [1.0, 1.0, 1.0]}
+    shifts = [{"iout": [3e-6, 3.02e-6, 3.001e-6], "master": [1.0, 1.0, 1.0]}]
+    steps = [{"iout": [3.03e-6], "master": [step_master]}]
+    return dcmatch.combine(found, compared, shifts, steps, [0.0])
+
+
+def test_calibration_takes_out_what_it_sees():
+    # one moves the compared ratio by 1% and iout by 1% of 2 uA, which is what a 1% master step gives
+    calibrated, fixed, nominal = combined([1.0, 1.01, 1.0])
     assert nominal[0.0] == pytest.approx(3e-6)
-    assert table[0.0]["one"] == pytest.approx(1.0, rel=1e-9)
-    assert table[0.0]["two"] == pytest.approx(-0.05, rel=1e-9)
+    assert fixed[0.0]["one"] == pytest.approx(1.0, rel=1e-9)
+    assert calibrated[0.0]["one"] == pytest.approx(0.0, abs=1e-9)
+    assert calibrated[0.0]["two"] == pytest.approx(0.05, rel=1e-9)
 
-    table, _ = dcmatch.shifts(found, [{"iout": [3e-6, 2.999e-6, 3.02e-6]}], [0.0])
-    assert table[0.0]["one"] == pytest.approx(-0.05, rel=1e-9)
-    assert table[0.0]["two"] == pytest.approx(1.0, rel=1e-9)
+    # the same in the other order: two moves the ratio, so one stays and two is taken down
+    calibrated, fixed, _ = combined([1.0, 1.0, 1.01])
+    assert calibrated[0.0]["one"] == pytest.approx(1.0, rel=1e-9)
+    assert calibrated[0.0]["two"] == pytest.approx(0.05 - 1.0, rel=1e-9)
 
 
-def test_sweep_short_or_without_iout_fails():
-    found = [{"path": "one", "index": 1}, {"path": "two", "index": 2}]
-    with pytest.raises(dcmatch.DcmatchError, match="2 points for 2 devices"):
-        dcmatch.shifts(found, [{"iout": [3e-6, 3.02e-6]}], [1.2])
-    with pytest.raises(dcmatch.DcmatchError, match="0 points"):
-        dcmatch.shifts(found, [{"master": [1.0, 1.0, 1.0]}], [1.2])
+def test_code_step_that_moves_nothing_fails():
+    with pytest.raises(dcmatch.DcmatchError, match="code step"):
+        combined([1.0, 1.01, 1.0], step_master=1.0)
