@@ -41,6 +41,19 @@ own output. The model bench at ff reads 2.27% against 2.58%, 0.31% apart.
 which the restored cells no longer have, so the deck would not have run. Both now pass dac and vcn, and the
 bench runs at tt.
 
+**transfer_halves at ff read 5.21% of 2 uA with this comparator.** On 7303c2c, where the halves still took
+trim_cmp, bench transfer_halves read 2.81, 3.11 and 5.21% of 2 uA at tt, ss and ff (runs th_tt, th_ss and
+th_ff, codes 16, 23 and 9). The figure at ff, over the corner limit of 5%, lies at x = -2.48, at the start of
+the ramp after calibration, where the halves had 4.43% on 51e19bd with the third revision's comparator. It was
+not looked into further, because main's halves now calibrate on line_cmp and take no trim_cmp. After the
+second merge of main, the halves wire the trim mirror's output (dac) straight into vcn.
+
+**piece_halves gave static_lines two nodes too few.** Main's bench piece_halves and its generator still passed
+the earlier ports of static_lines (twelve nodes), while the cell from branch rev4-line has fourteen (vbp_raw,
+vcp_raw, en and cal added). In the merge the deck passes vbp_raw and vcp_raw and ties en and cal low, so that
+the master copy feeds vsn as it does after calibration. Bench piece_halves runs at tt on 5923032 (run
+m2_ph_tt).
+
 ## Results
 
 Calibrated master per corner, without mismatch. The third revision compares iref with a x4 replica, and
@@ -87,6 +100,12 @@ pending list (bandwidth_stretch). The worst figures move from 80cb7d6 by at most
 of phase margin and 3.2 ns of settling, the last at ss and 85 C, still 80 ns inside the limit. Note that
 `--corner` also judges the rows that the specification takes at tt only, so run tr_ff ends with supply_power
 missed at 126.3 uW at ff. The specification takes power at tt, where it is met.
+
+Main was merged a second time (5923032) when branch rev4-line reached it. That merge changes only the halves,
+and bench transfer repeats its figures at every corner to the last digit (runs m2_tr_tt, m2_tr_ss and
+m2_tr_ff). Bench transfer_halves, now on line_cmp, reads 3.02, 3.04 and 3.68% of 2 uA at tt, ss and ff with
+codes 16, 23 and 8 (runs m2_th_tt, m2_th_ss and m2_th_ff), as the README gives for 8f2c1fe, and `python3 -m
+design.dcmatch --corner tt` runs on the merged halves.
 
 The benches with no row agree with the search. Bench trim reads code 16, 23 and 9 and the master at
 0.99971, 1.0031 and 1.0047 uA (tt, ss, ff), with a step of 1.59, 1.55 and 1.63% of the master. Bench
@@ -145,7 +164,7 @@ to 0.29% under the source's 4 uA.
 
 ## Not run
 
-The model bench with mismatch, the crossings, the headroom bench, bench ac at tt and ff, bench
-transfer_halves at ss and ff, and the whole `.ci/run` were not run on this comparator. Bench calibration was
+The model bench with mismatch, the crossings, the headroom bench, bench ac at tt and ff, and the whole
+`.ci/run` were not run on this comparator. Bench calibration was
 run without mismatch only.
 The trim cells are schematics in every run above, because they are not drawn.
