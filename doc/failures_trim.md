@@ -48,11 +48,12 @@ the ramp after calibration, where the halves had 4.43% on 51e19bd with the third
 not looked into further, because main's halves now calibrate on line_cmp and take no trim_cmp. After the
 second merge of main, the halves wire the trim mirror's output (dac) straight into vcn.
 
-**piece_halves gave static_lines two nodes too few.** Main's bench piece_halves and its generator still passed
-the earlier ports of static_lines (twelve nodes), while the cell from branch rev4-line has fourteen (vbp_raw,
-vcp_raw, en and cal added). In the merge the deck passes vbp_raw and vcp_raw and ties en and cal low, so that
-the master copy feeds vsn as it does after calibration. Bench piece_halves runs at tt on 5923032 (run
-m2_ph_tt).
+**Benches of the halves on the old ports of trim_dac.** Main's benches of the halves that take no trim_cmp
+(comparator_halves, splitter) pass trim_dac the third revision's ports. In the merge they pass vcn for dac, so
+that the trim mirror's output feeds the master directly, as in cells halves. Main's piece_halves had also lost
+two nodes of static_lines when line_cmp came in, and main fixed it (53b1dce) as the first merge here did, with
+vbp_raw and vcp_raw passed and en and cal tied low. Benches piece_halves and comparator_halves run at tt on
+the merge.
 
 ## Results
 
