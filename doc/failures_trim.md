@@ -102,11 +102,13 @@ of phase margin and 3.2 ns of settling, the last at ss and 85 C, still 80 ns ins
 `--corner` also judges the rows that the specification takes at tt only, so run tr_ff ends with supply_power
 missed at 126.3 uW at ff. The specification takes power at tt, where it is met.
 
-Main was merged a second time (5923032) when branch rev4-line reached it. That merge changes only the halves,
-and bench transfer repeats its figures at every corner to the last digit (runs m2_tr_tt, m2_tr_ss and
-m2_tr_ff). Bench transfer_halves, now on line_cmp, reads 3.02, 3.04 and 3.68% of 2 uA at tt, ss and ff with
-codes 16, 23 and 8 (runs m2_th_tt, m2_th_ss and m2_th_ff), as the README gives for 8f2c1fe, and `python3 -m
-design.dcmatch --corner tt` runs on the merged halves.
+Main was merged twice more, 5923032 when branch rev4-line reached it and abf85a6 after, and both merges change
+only the halves and their benches. Every run of the table above was repeated on abf85a6 with the prefix f_
+(f_tr_ff and so on), and each printed the same figures to the last digit. Bench transfer_halves, now on
+line_cmp, reads 3.02, 3.04 and 3.68% of 2 uA at tt, ss and ff with codes 16, 23 and 8 (runs m2_th_tt, m2_th_ss
+and m2_th_ff on 5923032, and m3_th_tt on abf85a6 gives 3.02% again), as the README gives for 8f2c1fe. `python3
+-m design.dcmatch --corner tt` runs on the merged halves (5923032), and benches comparator_halves,
+piece_halves and splitter run at tt on abf85a6 (runs m3_ch_tt, m3_ph_tt and m3_sp_tt).
 
 The benches with no row agree with the search. Bench trim reads code 16, 23 and 9 and the master at
 0.99971, 1.0031 and 1.0047 uA (tt, ss, ff), with a step of 1.59, 1.55 and 1.63% of the master. Bench
