@@ -95,6 +95,7 @@ corner.
 | loop_stability, degrees | at least 45 | 49.91 (ff) | 52.386 | 51.312 | 52.438 | 49.964 | stab |
 | supply_change_error, % of 2 uA (stretch) | at most 5 | 3.0459 (ss) | 1.186 | 1.0796 | 3.0464 | 3.0288 | supply |
 | bandwidth, MHz (stretch) | at least 2 | 0.79377 | | | 0.79375 | | ac |
+| bias_startup, us | at most 10 | 6.3668 (ff) | 5.914 | 5.998 | 5.9139 | 6.3667 | f_start |
 
 Every row is met at every corner, except the stretch row bandwidth, which misses as before and stays on the
 pending list (bandwidth_stretch). The worst figures move from 80cb7d6 by at most 0.01% of 2 uA, 0.05 degrees
@@ -103,12 +104,14 @@ of phase margin and 3.2 ns of settling, the last at ss and 85 C, still 80 ns ins
 missed at 126.3 uW at ff. The specification takes power at tt, where it is met.
 
 Main was merged twice more, 5923032 when branch rev4-line reached it and abf85a6 after, and both merges change
-only the halves and their benches. Every run of the table above was repeated on abf85a6 with the prefix f_
-(f_tr_ff and so on), and each printed the same figures to the last digit. Bench transfer_halves, now on
-line_cmp, reads 3.02, 3.04 and 3.68% of 2 uA at tt, ss and ff with codes 16, 23 and 8 (runs m2_th_tt, m2_th_ss
-and m2_th_ff on 5923032, and m3_th_tt on abf85a6 gives 3.02% again), as the README gives for 8f2c1fe. `python3
--m design.dcmatch --corner tt` runs on the merged halves (5923032), and benches comparator_halves,
-piece_halves and splitter run at tt on abf85a6 (runs m3_ch_tt, m3_ph_tt and m3_sp_tt).
+only the halves and their benches. Every run of the table above but ac_ss was repeated on abf85a6 with the
+prefix f_ (f_tr_ff and so on), and each printed the same figures to the last digit. Bench transfer_halves, now
+on line_cmp, reads 3.02, 3.04 and 3.68% of 2 uA at tt, ss and ff with codes 16, 23 and 8 (runs m2_th_tt,
+m2_th_ss and m2_th_ff on 5923032, and m3_th_tt on abf85a6 gives 3.02% again), as the README gives for 8f2c1fe.
+`python3 -m design.dcmatch --corner tt` runs on the merged halves (5923032), and benches comparator_halves,
+piece_halves and splitter run at tt on abf85a6 (runs m3_ch_tt, m3_ph_tt and m3_sp_tt). Bench startup, whose
+trim_dac now has its dac port tied to vcn, was run on f9785a0 only (runs f_start_tt, f_start_ss and
+f_start_ff), a merge of main that changes no circuit.
 
 The benches with no row agree with the search. Bench trim reads code 16, 23 and 9 and the master at
 0.99971, 1.0031 and 1.0047 uA (tt, ss, ff), with a step of 1.59, 1.55 and 1.63% of the master. Bench
