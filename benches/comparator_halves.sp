@@ -23,7 +23,7 @@ xt1 0 0 vdd vdd nc1 trim1 sky130_fd_sc_hd__conb_1
 xt0 0 0 vdd vdd nc0 trim0 sky130_fd_sc_hd__conb_1
 
 xbias vdd 0 vbp_raw vcp_raw bias
-xdac vdd 0 vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 vbn vcn vbp vcp trim_dac
+xdac vdd 0 vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 vcn vbn vcn vbp vcp trim_dac
 xlines vdd 0 vbp_raw vcp_raw vbn vcn vbp vcp 0 0 vsp vspc vsn vsnc static_lines
 xsplit vdd 0 vbn vcn vbp vcp iin hp hpc hn hnc splitter
 xcp vdd 0 vbn vcn vbp vsn vsnc hp hpc qp qpb qpm qpmb base base_mid half_cmp

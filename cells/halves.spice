@@ -5,7 +5,8 @@
 
 * bias and trim
 xbias vdd vss vbp_raw vcp_raw bias
-xdac vdd vss vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 vbn vcn vbp vcp trim_dac
+* the halves calibrate on line_cmp, so the trim mirror's output feeds the master directly
+xdac vdd vss vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 vcn vbn vcn vbp vcp trim_dac
 xcmp vdd vss vsnc iref en cal cmp line_cmp
 xlines vdd vss vbp_raw vcp_raw vbn vcn vbp vcp en cal vsp vspc vsn vsnc static_lines
 
