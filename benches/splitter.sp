@@ -5,10 +5,10 @@ copixeltanh splitter: half lines and pin level over the input range, recovery an
 .option method=gear
 
 * stand-in for the pieces and the comparator of one half: 45 units and their cascodes from a pmos diode
-.subckt half_load vdd vss h hc drain diode
+.subckt half_load vdd vss h drain diode
 xua u_1 h vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 m=45 mult=45 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xub drain_u h u_1 vss sky130_fd_pr__nfet_01v8 w=1 l=12 m=45 mult=45 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc drain hc drain_u vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=45 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc drain h drain_u vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=45 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd diode diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cw1 drain vss 10f
 cw2 drain_u vss 2f
@@ -35,12 +35,12 @@ xt0 0 0 vdd vdd nc0 trim0 sky130_fd_sc_hd__conb_1
 xbias vdd 0 vbp_raw vcp_raw bias
 xdac vdd 0 vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 vbn vcn vbp vcp trim_dac
 
-xdut vdds 0 vbn vcn vbp vcp iin hp hpc hn hnc splitter
+xdut vdds 0 vbn vcn vbp vcp iin hp hn splitter
 
 * half-line loads, each through its ammeter
-xlp vdd 0 hp hpc drain_p diode_p half_load
+xlp vdd 0 hp drain_p diode_p half_load
 vlp diode_p drain_p 0
-xln vdd 0 hn hnc drain_n diode_n half_load
+xln vdd 0 hn drain_n diode_n half_load
 vln diode_n drain_n 0
 
 .control

@@ -5,7 +5,7 @@
 * half-line copy, 1.664 ua at u = 1.3
 xc1a c1_1 h vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 half-line units
 xc1b nc h c1_1 vss sky130_fd_pr__nfet_01v8 w=1 l=12 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment of xc1
-xc2 c hc nc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-line cascode unit
+xc2 c hc nc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half-line cascode unit, as in the splitter
 
 * threshold
 xt1a t1_1 vsn vss vss sky130_fd_pr__nfet_01v8 w=1 l=15.58 m=9 mult=9 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nine static units shortened from three segments of 16 to give 1.664 ua
@@ -25,8 +25,8 @@ xl1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.1218 as=0.1218 pd
 xl2 o1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ see xl1
 
 * second stage, as in segment_cmp
-xm3 e3 o1 s2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output pair
-xm4 e4 d1 s2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see xm3
+xm3 e3 o1 s2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output pair, wide for a low vgs in weak inversion: s2 sits higher and leaves xs2 its vds at ss
+xm4 e4 d1 s2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ see xm3
 xs2 s2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 m=5 mult=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.2 ua
 xe3 e3 e3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ short: little gate load, and a fast mirror pole
 xe4 e4 e4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ see xe3

@@ -10,13 +10,13 @@ xcmp vdd vss vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 iref en cmp trim_cmp
 xlines vdd vss vbn vcn vbp vcp vsp vspc vsn vsnc static_lines
 
 * halves
-xsplit vdd vss vbn vcn vbp vcp iin hp hpc hn hnc splitter
-xp3 vdd vss vsn vsnc vsp vspc vcn vcp hp hpc p3 piece_outer
-xp2 vdd vss vsn vsnc vsp vspc vcn vcp hp hpc p2 piece_inner
-xp1 vdd vss vsn vsnc vsp vspc vcn vcp hn hnc p1 piece_inner
-xp0 vdd vss vsn vsnc vsp vspc vcn vcp hn hnc p0 piece_outer
-xcp vdd vss vbn vcn vbp vsn vsnc hp hpc qp qpb qpm qpmb base base_mid half_cmp
-xcn vdd vss vbn vcn vbp vsn vsnc hn hnc qn qnb qnm qnmb base base_mid half_cmp
+xsplit vdd vss vbn vcn vbp vcp iin hp hn splitter
+xp3 vdd vss vsn vsnc vsp vspc vcn vcp hp hp p3 piece_outer
+xp2 vdd vss vsn vsnc vsp vspc vcn vcp hp hp p2 piece_inner
+xp1 vdd vss vsn vsnc vsp vspc vcn vcp hn hn p1 piece_inner
+xp0 vdd vss vsn vsnc vsp vspc vcn vcp hn hn p0 piece_outer
+xcp vdd vss vbn vcn vbp vsn vsnc hp hp qp qpb qpm qpmb base base_mid half_cmp
+xcn vdd vss vbn vcn vbp vsn vsnc hn hn qn qnb qnm qnmb base base_mid half_cmp
 
 * steering and output
 xst vdd vss vbp qp qpb qn qnb qpm qpmb qnm qnmb p0 p1 p2 p3 sum_p sum_n dump base base_mid steer_halves

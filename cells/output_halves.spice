@@ -13,7 +13,7 @@ xdpa dp_mid gpp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 m=8 mult=8 ad=0.58 as=0
 xdpb sum_p gpp dp_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=20 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ upper half of xdpa: the kit's models stop at l = 20
 xopa op_mid gpp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 copy of xdp
 xopb iout gpp op_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=20 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ upper half of xopa: the kit's models stop at l = 20
-xfp vdd sum_p gpp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate-line follower, wide for gm at 2 ua
+xfp vdd sum_p gpp vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate-line follower, wide for gm at 2 ua; standard vt lifts sum_p, so the upper steering switches keep their vds at ss
 xfbp gpp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 m=50 mult=50 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 ua: the line falls at this current when the half turns on
 xcp sum_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pf: the summing node is the loop's dominant pole
 
@@ -22,7 +22,7 @@ xdna dn_mid gpn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 m=8 mult=8 ad=0.58 as=0
 xdnb sum_n gpn dn_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=20 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ upper half of xdna: the kit's models stop at l = 20
 xona on_mid gpn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 copy of xdn into the fold
 xonb fold gpn on_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=20 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ upper half of xona: the kit's models stop at l = 20
-xfn vdd sum_n gpn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xfp
+xfn vdd sum_n gpn vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xfp
 xfbn gpn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 m=50 mult=50 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xfbp
 xcn sum_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as xcp
 xdfa df_mid gf vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 640 um2 for 2.3 ua; lvt, so that its gate and the fold a follower vgs above it leave the pmos copy its vsd at ss
@@ -31,7 +31,7 @@ xofa of_mid gf vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 m=8 mult=8 ad=0.58 a
 xofb of_top gf of_mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ upper half of xofa: the kit's models stop at l = 20
 xdfc fold vcn df_top vss sky130_fd_pr__nfet_01v8_lvt w=29 l=1 ad=8.41 as=8.41 pd=58.58 ps=58.58 $ cascode at the density of a master cascode unit, so the fold diode sees the vds of its copy
 xofc iout vcn of_top vss sky130_fd_pr__nfet_01v8_lvt w=29 l=1 ad=8.41 as=8.41 pd=58.58 ps=58.58 $ as xdfc: iout moves by half a volt over the sweep, the copy's drain does not
-xff vdd fold gf vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower in weak inversion: the fold sits only about 0.4 v above its line, which leaves the pmos copy its vsd at ss
+xff vdd fold gf vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 m=4 mult=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower in weak inversion, four fingers: the fold sits 40 mv lower than with one, which leaves the pmos copy its vsd at ss
 xfbf gf vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 m=25 mult=25 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 ua: the nmos line is smaller than the pmos ones
 xcf fold vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf, the fold's loop pole
 
@@ -52,7 +52,7 @@ xkd2 dump vsnc nkd vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.
 
 * dump, held at the level of the summing nodes: the steering pairs see equal drain voltages only then
 xdd dump gd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 m=6 mult=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ carries up to three pieces and its keep-alive, 6.5 ua; short, since it needs no matching
-xfd vdd dump gd vss sky130_fd_pr__nfet_01v8_lvt w=0.76 l=1 ad=0.22 as=0.22 pd=2.1 ps=2.1 $ the density of xfp at its own bias, so the dump sits at the summing nodes' level
+xfd vdd dump gd vss sky130_fd_pr__nfet_01v8 w=0.76 l=1 ad=0.22 as=0.22 pd=2.1 ps=2.1 $ the device and density of xfp at its own bias, so the dump sits at the summing nodes' level
 xfbd gd vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 m=19 mult=19 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.76 ua, enough for the small gate of xdd
 xcd dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as xcp
 

@@ -5,7 +5,7 @@
 * squarer input, ix = centring - copy
 xic1a ic1_1 h vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 12 half-line units, kx = 0.96 ua per unit of u
 xic1b nic h ic1_1 vss sky130_fd_pr__nfet_01v8 w=1 l=12 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment of xic1
-xic2 s hc nic vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-line cascode unit
+xic2 s hc nic vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half-line cascode unit, as in the splitter
 xce1a ce1_1 vsp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kx m = 0.72 ua at m = 0.75, 12 static units
 xce1b nce vsp ce1_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment of xce1
 xce2 s vspc nce vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static cascode unit
@@ -67,7 +67,7 @@ xra3c out vcn nra3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=12 ad=0.145 as=0.
 * b term, 1.2 ua per unit of u
 xbc1a bc1_1 h vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 m=15 mult=15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 15 half-line units: slope 0.600 for the fitted 0.599
 xbc1b nb h bc1_1 vss sky130_fd_pr__nfet_01v8 w=1 l=12 m=15 mult=15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment of xbc1
-xbc2 out hc nb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-line cascode unit
+xbc2 out hc nb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half-line cascode unit, as in the splitter
 
 * constant, 0.359 ua sunk
 xk1a k1_1 vsn vss vss sky130_fd_pr__nfet_01v8 w=1 l=16.067 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two static units, shortened so that the value at u = 0 sits just above zero: below it the piece would source, which the steering switch cannot pass

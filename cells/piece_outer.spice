@@ -5,7 +5,7 @@
 * squarer input, ix = centring - copy
 xic1a ic1_1 h vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 12 half-line units, kx = 0.96 ua per unit of u
 xic1b nic h ic1_1 vss sky130_fd_pr__nfet_01v8 w=1 l=12 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment of xic1
-xic2 s hc nic vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-line cascode unit
+xic2 s hc nic vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half-line cascode unit, as in the splitter
 xce1a ce1_1 vsp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 m=29 mult=29 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.74 ua, 29 static units: the square is centred at m = 1.8125, where 3 b units give the fitted slope within 0.0012
 xce1b nce vsp ce1_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 m=29 mult=29 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment of xce1
 xce2 s vspc nce vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=29 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static cascode unit
@@ -67,7 +67,7 @@ xra3c out vcn nra3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=4 ad=0.145 as=0.1
 * b term, 0.24 ua per unit of u
 xbc1a bc1_1 h vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 half-line units: slope 0.120, which the centre at 1.8125 turns into the fitted 0.124 at 1.8
 xbc1b nb h bc1_1 vss sky130_fd_pr__nfet_01v8 w=1 l=12 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment of xbc1
-xbc2 out hc nb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-line cascode unit
+xbc2 out hc nb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half-line cascode unit, as in the splitter
 
 * constant, 1.468 ua sunk
 xk1a k1_1 vsn vss vss sky130_fd_pr__nfet_01v8 w=1 l=15.7 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight static units, shortened for 8.15 units

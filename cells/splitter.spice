@@ -1,7 +1,9 @@
 * class-ab current conveyor; a half-line unit is two nfet_01v8 of w=1 l=12 in series, since the kit's models
 * stop at l = 20: a pmos and an nmos follower share their sources at the pin, and a replica stack
-* sets their gates, so the pin stays at m while the followers hand the input on to the two half lines
-.subckt splitter vdd vss vbn vcn vbp vcp iin hp hpc hn hnc
+* sets their gates, so the pin stays at m while the followers hand the input on to the two half lines.
+* every half-line cascode, here and in its copies, has its gate on the half line itself: a fixed cascode
+* line cannot keep the units and their cascodes in saturation from q to full scale
+.subckt splitter vdd vss vbn vcn vbp vcp iin hp hn
 
 * level of the pin
 xms1 nms vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 m=5 mult=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.2 ua
@@ -16,35 +18,28 @@ xrn gn gn m vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=
 xrp gp gp m vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of xxp
 xbb gp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 80 na; no cascode, gp sits under 0.1 v at ss
 
-* followers at the pin. at ss the one that conducts full scale runs in triode (xxn keeps 40 mv of vds at
-* x = -2.5); its current still equals the input, so only the pin level moves
+* followers at the pin
 xxp hp gp iin vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so the pin moves little between q and 5 ua
 xxn gq gn iin vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ see xxp
 
 * positive half line, the diode of 25 units
 xmna mn_1 hp vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 m=25 mult=25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-line unit; 25 for a gain of 0.4 onto 10 units
 xmnb nmn hp mn_1 vss sky130_fd_pr__nfet_01v8 w=1 l=12 m=25 mult=25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment of xmn
-xmnc hp hpc nmn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit cascode; its drain closes the diode
+xmnc hp hp nmn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half-line cascode unit: lvt and wide, so the unit below keeps the difference of their vgs
 
 * negative side, a cascoded pmos diode and its copy
-xmp nmp gq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 m=25 mult=25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 200 na a unit at full scale, gm/id 5.5 to 6.3 for the pmos matching constant
+xmp nmp gq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 m=25 mult=25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 200 na a unit at full scale; wide for a low vsg, so gq leaves xxn its vds at ss
 xmpc gq vpc nmp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode; its drain closes the diode
-xmf nmf gq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 m=25 mult=25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 copy: a fold of 0.4 onto a diode of 10 units would double the nmos ratio error and slow hn
+xmf nmf gq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 m=25 mult=25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy: a fold of 0.4 onto a diode of 10 units would double the nmos ratio error and slow hn
 xmfc hn vpc nmf vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode
 
 * negative half line, the diode of 25 units
 xhna hn_1 hn vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 m=25 mult=25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-line unit, as xmn
 xhnb nhn hn hn_1 vss sky130_fd_pr__nfet_01v8 w=1 l=12 m=25 mult=25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment of xhn
-xhnc hn hnc nhn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit cascode; its drain closes the diode
+xhnc hn hn nhn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmnc
 
-* cascode gate lines
-xcp1 ncp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 m=5 mult=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.2 ua
-xcp2 hpc vcp ncp vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
-xcpd hpc hpc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrow diode: hpc about 0.25 v above the cascode vgs at full scale
-xcn1 ncn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 m=5 mult=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.2 ua
-xcn2 hnc vcp ncn vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
-xcnd hnc hnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ see xcpd
-xvp vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long diode: xmp keeps about 0.45 v of vsd
+* cascode gate of the pmos diode, a follower's vgs below gq, so that it follows the diode from q to full scale
+xvf vdd gq vpc vpc sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ deep n-well, body on its source; wide and short for a shift of about 0.2 v hot
 xvn1 nvn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 m=5 mult=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.2 ua
 xvn2 vpc vcn nvn vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
 
@@ -52,8 +47,6 @@ xvn2 vpc vcn nvn vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=5 ad=0.145 as=0.145
 cw1 iin vss 10f
 cw2 hp vss 10f
 cw3 hn vss 10f
-cw4 hpc vss 10f
-cw5 hnc vss 10f
 cw6 gq vss 10f
 cw9 m vss 10f
 cw10 gn vss 2f
@@ -65,7 +58,5 @@ cw15 nhn vss 2f
 cw16 vpc vss 2f
 cw17 r vss 2f
 cw18 nms vss 2f
-cw27 ncp vss 2f
-cw28 ncn vss 2f
 cw29 nvn vss 2f
 .ends splitter

@@ -89,17 +89,12 @@ cin hin 0 1p
 vhalf hin h 0
 xhua nhu h 0 0 sky130_fd_pr__nfet_01v8 w=1 l=12 m=10 mult=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhub nh h nhu 0 sky130_fd_pr__nfet_01v8 w=1 l=12 m=10 mult=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhuc h hc nh 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhcs nhcs vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xhcsc hc vcp nhcs vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xhcda nhcd hc 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhcdb hc hc nhcd 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhuc h h nh 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 chl h 0 10f
-chc hc 0 10f
 
 * the pieces
-xpi vdd_inner 0 vsn vsnc vsp vspc vcn vcp h hc out_inner piece_inner
-xpo vdd_outer 0 vsn vsnc vsp vspc vcn vcp h hc out_outer piece_outer
+xpi vdd_inner 0 vsn vsnc vsp vspc vcn vcp h h out_inner piece_inner
+xpo vdd_outer 0 vsn vsnc vsp vspc vcn vcp h h out_outer piece_outer
 
 * high steering level: a comparator output stack on base, as segment_cmp and steer draw it
 xqs nqs vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 m=6 mult=6 ad=0.145 as=0.145 pd=1.58 ps=1.58

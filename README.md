@@ -118,7 +118,7 @@ everything that failed is on the pending list, and the design is not finished.
 | folder | holds |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `trim_dac` and `trim_cmp` are written by `python3 -m design.trim_netlists` |
-| `benches/` | ngspice decks, one a bench; `headroom.sp` is written by `python3 -m design.headroom_deck` |
+| `benches/` | ngspice decks, one a bench; `headroom.sp` and `headroom_halves.sp` are written by `python3 -m design.headroom_deck` and `python3 -m design.headroom_halves_deck` |
 | `design/` | gm/ID tables, the minimax fit, the piece sizing, the mismatch budget and the netlist generators |
 | `layout/` | the script that draws the core's leaves, and the merge of Magic's extraction back into the schematic's instances |
 | `model/` | the behavioural model in Verilog-A, its fit from the block benches, its bench and its long sweeps |
@@ -135,6 +135,7 @@ everything that failed is on the pending list, and the design is not finished.
 - `doc/datasheet.md`: pins, operation and measured figures.
 - `doc/design_review.rst`: the findings of the reviews of the plan and what covers each.
 - `doc/failures.md`: each design failure met, its cause and its fix.
+- `doc/failures_headroom.md`: the headroom of the halves, the misses that their headroom bench found and what was done about each.
 - `doc/corners.md`: the blocks at the crossings of the corners, run once outside CI.
 - `doc/model_sweeps.md`: the model's sweeps at 10,001 points, over the range of the bias and after a change
   of the supply, written by `make model-sweeps`.
