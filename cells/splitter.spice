@@ -28,10 +28,10 @@ xmnb nmn hp mn_1 vss sky130_fd_pr__nfet_01v8 w=1 l=12 m=25 mult=25 ad=0.29 as=0.
 xmnc hp hp nmn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half-line cascode unit: lvt and wide, so the unit below keeps the difference of their vgs
 
 * negative side, a cascoded pmos diode and its copy
-xmp nmp gq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 m=25 mult=25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 200 na a unit at full scale; wide for a low vsg, so gq leaves xxn its vds at ss
-xmpc gq vpc nmp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode; its drain closes the diode
-xmf nmf gq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 m=25 mult=25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy: a fold of 0.4 onto a diode of 10 units would double the nmos ratio error and slow hn
-xmfc hn vpc nmf vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode
+xmp nmp gq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 m=25 mult=25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 200 na a unit at full scale, gm/id 5.5 to 6.3 for the pmos matching constant
+xmpc gq vpc nmp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit cascode; its drain closes the diode. narrow: its vsg at q must exceed the follower's shift by its vdsat
+xmf nmf gq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 m=25 mult=25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 copy: a fold of 0.4 onto a diode of 10 units would double the nmos ratio error and slow hn
+xmfc hn vpc nmf vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit cascode, as xmpc
 
 * negative half line, the diode of 25 units
 xhna hn_1 hn vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 m=25 mult=25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-line unit, as xmn
@@ -39,9 +39,8 @@ xhnb nhn hn hn_1 vss sky130_fd_pr__nfet_01v8 w=1 l=12 m=25 mult=25 ad=0.29 as=0.
 xhnc hn hn nhn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmnc
 
 * cascode gate of the pmos diode, a follower's vgs below gq, so that it follows the diode from q to full scale
-xvf vdd gq vpc vpc sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ deep n-well, body on its source; wide and short for a shift of about 0.2 v hot
-xvn1 nvn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 m=5 mult=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.2 ua
-xvn2 vpc vcn nvn vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
+xvf vdd gq vpc vpc sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ deep n-well, body on its source; wide and short for a shift of about 0.17 v hot
+xvn1 vpc vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 80 na, a low density for xvf; no cascode, vpc falls to 0.3 v at ss
 
 * estimated wire loads
 cw1 iin vss 10f
@@ -58,5 +57,4 @@ cw15 nhn vss 2f
 cw16 vpc vss 2f
 cw17 r vss 2f
 cw18 nms vss 2f
-cw29 nvn vss 2f
 .ends splitter
