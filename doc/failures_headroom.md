@@ -6,7 +6,11 @@ the calibrated code, and the least of each block. It takes x = -2.5, -2.35, -2.0
 and +2.5 and both handovers, which it finds by bisection on each half's comparator outputs. The project's
 target is 50 mV on every signal-path device at ss and at ff on 1.62 V (`--corner ff --at vdd=1.62`). Each
 entry below is a failure met while the bench was built or the misses were fixed, its cause and its fix.
-Figures are from schematic runs.
+Figures are from schematic runs. A figure of the present circuit is from the bench on commit 3fd8b76 at ss
+(`--corner ss`) or at ff on 1.62 V, unless the entry names another run. A figure of a state before a fix is
+from the same bench on the working tree of that time, which was not committed unless a commit is named.
+Figures at single inputs, where the bench prints only each device's least margin, are from a deck with the
+code fixed (23 at ss, 9 at ff on 1.62 V) and seven inputs that was not kept.
 
 ## Counting rules
 
@@ -59,6 +63,31 @@ about 80 mV higher, and xs2 keeps 76 mV at ss. With the tail saturated its full 
 levels past the handover, so the static source of the upper high level (xms) keeps 37 mV at ss, where it
 kept 61 mV.
 
+**The half-line cascodes left saturation between q and full scale.** The cascodes of the half lines had
+fixed gate lines hpc and hnc, each a narrow diode at 0.2 uA, which cannot serve a half line from q to 2 uA.
+At ff on 1.62 V the splitter's xmnc and xhnc kept -41 and -38 mV at x = 0 and the inner pieces' xic2 -28
+and -21 mV, while the unit stacks kept only 69 mV at full scale, so the lines could not move down. Every
+nmos half-line cascode now takes its gate from its half line: xmnc and xhnc of the splitter, xic2 and xbc2
+of the pieces and xc2 of the comparators. The unit below then keeps the difference between the Vgs of the
+standard-vt unit (l = 24) and that of the lvt cascode at every current, and diode and copies still see one
+Vds. The generators of hpc and hnc are gone, and the pieces and comparators take hp or hn on both their h
+and hc pins. With cascodes of w = 1 the unit stacks kept 32 to 39 mV at full scale (xic1b of the outer
+pieces 31.7 mV at ff on 1.62 V and 35.3 mV at ss), so the cascodes are w = 2 now, about 20 mV less Vgs. The
+half-line units and their copies keep 68 mV or more at ss and 63 mV or more at ff on 1.62 V, and the
+cascodes 198 mV or more at ss and 57 mV or more at ff on 1.62 V (xic2 of the outer pieces, 56.7 mV). The splitter and
+piece_halves benches follow the cells.
+
+**The cascode of the splitter's pmos diode left saturation away from full scale.** vpc came from the fixed
+diode xvp, while gq follows the diode's Vsg from q to 5 uA, so xmpc kept 9 mV at x = 0 at ss, and at ff on
+1.62 V -33 mV at x = -1.2, -22 mV at the negative handover and -295 mV at x = 0. vpc is now a follower's
+Vgs below gq (xvf, nfet_01v8_lvt, w = 64, l = 0.5, in deep n-well with its body on its source, on the old
+sink xvn1 without its cascode), so xmpc keeps its own Vsg less that shift at every current. A follower of
+w = 4, l = 1 at 0.2 uA shifted vpc by 0.33 V at ff on 1.62 V, more than the cascode's Vsg there, and xmpc
+read -53 to -95 mV. w = 64, l = 0.5 with the cascodes at w = 4 gave 71 mV at x = -2.5 and 32 and 27 mV at
+the handover and at x = -1.2 at ff on 1.62 V. The cascodes xmpc and xmfc are w = 1 now, for a higher Vsg,
+and the follower runs at 80 nA, which gives 90, 54 and 50 mV there. At ss xmpc keeps 144 mV and xmp
+264 mV. The miss that stays at x = 0 is under Still failing.
+
 ## Reverted
 
 **A wider static cascode moved the transfer.** xs1b, the top segment of the static 3 uA, keeps 47 mV at
@@ -75,22 +104,34 @@ follows the diode's Vsg from q to 5 uA. A shorter xvp (l = 12) lifted vpc by abo
 but the negative half's error at x = -2.5 in the splitter bench grew from 0.55 to 0.61% of 2 uA at tt and
 from 0.73 to 0.85% at ff, because xmp then works closer to its Vdsat, where the Vds difference of the two
 cascodes moves its current. With l = 8, xmp itself fell to -15 mV at ff on 1.62 V. xvp is l = 16 again.
+The follower xvf replaced xvp later (Fixed misses).
+
+**A wider pmos diode in the splitter slowed the negative half.** To give xxn room at ss, the diode xmp and
+its copy xmf were made w = 2, 3 and 4 (l = 16, their cascodes at the same density), which lifts gq at
+x = -2.5 at ss by 0.09, 0.14 and 0.16 V. xxn then kept 6, 48 and 74 mV (w = 4 from the bench at ss on
+commit 5cb6dac). The gate of the diode and its copy grows with them, four times at w = 4, and the half line
+that turns on near x = 0 lags behind the ramp: transfer_halves at tt on 5cb6dac (`signoff sim
+signoff/copixeltanh.toml transfer_halves --corner tt`) read 4.66% of 2 uA on the down ramp at x = -0.013
+(2.58% on the up ramp), where the same cells with w = 1 read 2.73%, and the splitter bench at ss on 5cb6dac
+read 1.86 us for the full-scale step down and 1.92 us for the recovery of the negative half, against 1.36
+and 1.29 us for the positive half. xmp and xmf are w = 1 again. A diode of the same area and a larger W/L
+would lift gq as well, but the copy's mismatch grows with its gm/ID, which four times the W/L doubles in
+strong inversion.
 
 ## Still failing
 
-**The splitter's cascodes near x = 0.** With fixed cascode lines the half-line diodes cannot hold their
-cascodes in saturation from q to full scale. At ff on 1.62 V xmnc and xhnc keep -41 and -38 mV at x = 0,
-where the bottom units keep only 69 mV at full scale, so the line cannot move down, and xmpc reads -295 mV
-at x = 0, -33 mV at x = -1.2 and -23 mV at the negative handover. At ss xmpc keeps 9 mV at x = 0. The fix
-is a cascode line that follows the half line (for example hpc and vpc taken from a level shift of hp and
-gq), which has not been tried.
+**The splitter's pmos diode at q, hot.** xmpc keeps -58 mV at x = 0 at ff on 1.62 V. At q (88 nA) the lvt
+diode xmp needs only 0.22 V of Vsg at ff, 85 C, and that is all the room that xmp and its cascode share,
+while their Vdsats are 79 and 59 mV, so no cascode gate can give both 50 mV there. A diode of higher Vsg
+at q (standard vt, or a smaller W/L) would give the room, but it lowers gq at full scale, where xxn has
+none (next entry).
 
-**The splitter's conducting nmos follower runs in triode at ss.** xxn keeps -75 mV at x = -2.5 at ss, with
-28 mV of Vds against 102 mV of Vdsat, because gq, one lvt pmos Vsg at 5 uA below vdd, sits only 30 mV
-above the pin. It was left as it is. The follower is in series with the input, so its current still equals
-the input, and only the pin moves: the splitter bench reads the pin at 0.63 to 1.01 V and a loss of 0.50% of
-2 uA in the source's 100 Mohm at ss, as it did. Lowering the pin's level by the 0.15 V that xxn would need
-takes the room of xxp at x = +2.5 (92 mV at ss).
+**The splitter's conducting nmos follower runs in triode at ss.** xxn keeps -74 mV at x = -2.5 at ss, with
+about 28 mV of Vds against 102 mV of Vdsat, because gq, one lvt pmos Vsg at 5 uA below vdd, sits only
+30 mV above the pin. The follower is in series with the input, so its current still equals the input, and
+only the pin moves: the splitter bench reads the pin at 0.63 to 1.01 V and a loss of 0.50% of 2 uA in the
+source's 100 Mohm at ss. A wider diode lifts gq but slows the negative half (Reverted), and a lower pin
+takes the room of xxp at x = +2.5 (92 mV at ss), so at most about 40 mV can come from there.
 
 **Bias, level and dump devices under 50 mV.** These carry no signal current, and in triode they only shift
 a bias or a level by a few millivolts:
@@ -103,7 +144,15 @@ a bias or a level by a few millivolts:
 | splitter xbb | sink of the followers' replica | 24 mV at ss |
 | output_halves xdd | sink of the dump | 49 mV at ff on 1.98 V, 109 mV at ff on 1.62 V |
 
-**The pieces and the static lines.** They are printed and were not changed. At ss the pieces keep 41 to
-45 mV (the ib sources xib1b and xrb1b of the inner pieces, 40.7 mV) and static_lines' master cascodes
-xpcmc and xspmc read -60 and -36 mV. At ff on 1.62 V the pieces read -31 to -27 mV (the static cascodes
-xk2 of every piece, then the half-line cascodes xic2 of the inner pieces).
+**The pieces and the static lines.** The pieces' devices off the half lines were not changed. At ss they
+keep 41 to 48 mV: the ib sources xib1b and xrb1b of the inner pieces 40.7 mV, the fold diodes xf3 and their
+copies xb3 of the inner pieces 44 mV and the static units xce1b 48 mV, beside the static 3 uA of the output
+(xs1b, 47.4 mV). All of these are standard-vt pmos units whose drain sits one cascode Vsg above vspc. At ff
+on 1.62 V the static cascodes xk2 keep -29 to -23 mV at the handovers, where the steering pair shares the
+piece's current and its source falls to about 0.42 V while vsnc stays at 0.98 V, and the cascodes on vspc
+keep 12 to 29 mV (the outer pieces' fold cascodes xf3c at |x| = 2.5, 12.4 mV, and the i4 diode cascodes xp4c,
+24.7 mV), with the squarers' m3 cascodes xm3c of the outer pieces at 26 mV and the inner pieces' i3 copies
+xa3b and their squarers' m3 (xm3b) at 40 to 44 mV. vspc would have to sit lower at ss for the units and higher at ff for the
+cascodes, so a fixed line cannot serve both, and vsnc would have to sit about 80 mV lower at ff. static_lines,
+which sets both lines, is being reworked separately, and its master cascodes xpcmc and xspmc read -60 and
+-36 mV at ss.
