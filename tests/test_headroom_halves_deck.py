@@ -29,6 +29,13 @@ def test_single_devices_are_all_kept():
     assert found["cmp_neg_xs2"][1] == "xdut.xcn.xs2"
 
 
+def test_calibration_devices_are_left_out():
+    found = stems()
+    for name in generator.CALIBRATION_ONLY["static_lines"]:
+        assert f"lines_{name}" not in found
+    assert "lines_xsw1" in found and "lines_xsnmc" in found
+
+
 def test_models_come_from_the_cells():
     found = stems()
     assert found["splitter_xxn"][2] == "msky130_fd_pr__nfet_01v8_lvt"

@@ -24,6 +24,7 @@ A device counts at every input, with these exceptions:
 | switching devices of half_cmp (both pairs, the first stage's loads, the output mirror and its copies) | their own half's handover |
 | inner pieces | x = -1.2, 0, +1.2 and both handovers |
 | outer pieces | x = 1.2 and beyond on their own side, and their own handover |
+| static_lines' enable inverter, stand-in copy of the master and the switches to cal and to the stand-in | never, they conduct only while en is high |
 
 ## Bench
 
@@ -38,6 +39,11 @@ every input. The class-AB followers leave the half line of the other sign with a
 to tens of picoamperes, and the cascodes of its diode then read -40 to -500 mV (xmpc -502 mV at ff on
 1.62 V). A copy error on almost no current does not reach the output, so the followers, the half-line
 diodes and the comparator's half-line copy now count only on their own side and at x = 0.
+
+**The calibration's devices in static_lines read hundreds of millivolts out of saturation.** With the trim
+comparator line_cmp from main, static_lines holds an enable inverter and a stand-in copy of the master with
+its switch, which carry current only while en is high. In normal operation they read -572, -228 and -339 mV
+at ss (xinvenp, xsns, xsnsc), so the deck leaves them out, together with the two switches that are off.
 
 ## Fixed misses
 
