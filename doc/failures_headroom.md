@@ -6,8 +6,8 @@ the calibrated code, and the least of each block. It takes x = -2.5, -2.35, -2.0
 and +2.5 and both handovers, which it finds by bisection on each half's comparator outputs. The project's
 target is 50 mV on every signal-path device at ss and at ff on 1.62 V (`--corner ff --at vdd=1.62`). Each
 entry below is a failure met while the bench was built or the misses were fixed, its cause and its fix.
-Figures are from schematic runs. A figure of the present circuit is from the bench on commit 3fd8b76 at ss
-(`--corner ss`) or at ff on 1.62 V, unless the entry names another run. A figure of a state before a fix is
+Figures are from schematic runs. A figure of the present circuit is from the bench on commit 7b16490, after
+main was merged in, at ss (`--corner ss`) or at ff on 1.62 V, unless the entry names another run. A figure of a state before a fix is
 from the same bench on the working tree of that time, which was not committed unless a commit is named.
 Figures at single inputs, where the bench prints only each device's least margin, are from a deck with the
 code fixed (23 at ss, 9 at ff on 1.62 V) and seven inputs that was not kept.
@@ -52,8 +52,8 @@ and -1 mV at ff on 1.62 V. A summing node sits one follower Vgs (0.61 V) above i
 standard-vt pmos diode of the output mirror (|Vth| 1.12 V at ss, -20 C) pulls the gate line down to 0.14 V
 at full scale, so sum_p fell to 0.75 V while np stayed at 0.72 V. The gate-line followers xfp and xfn are
 standard-vt nfet_01v8 now, and so is the dump's follower xfd, so that the dump still moves with the
-summing nodes. The summing nodes sit 0.1 V (ss) to 0.15 V (ff) higher. xsp and xsn keep 60 mV at ss and
-120 mV at ff on 1.62 V, and the diodes of the output mirror keep 161 mV or more there (98 mV at ff on
+summing nodes. The summing nodes sit 0.1 V (ss) to 0.15 V (ff) higher. xsp and xsn keep 56 mV at ss and
+117 mV at ff on 1.62 V, and the diodes of the output mirror keep 161 mV or more there (98 mV at ff on
 1.98 V).
 
 **The pmos copy into the fold kept 22 mV at ss.** The fold sits one follower Vgs (0.57 V) above the lvt
@@ -80,7 +80,7 @@ Vds. The generators of hpc and hnc are gone, and the pieces and comparators take
 and hc pins. With cascodes of w = 1 the unit stacks kept 32 to 39 mV at full scale (xic1b of the outer
 pieces 31.7 mV at ff on 1.62 V and 35.3 mV at ss), so the cascodes are w = 2 now, about 20 mV less Vgs. The
 half-line units and their copies keep 68 mV or more at ss and 63 mV or more at ff on 1.62 V, and the
-cascodes 198 mV or more at ss and 57 mV or more at ff on 1.62 V (xic2 of the outer pieces, 56.7 mV). The splitter and
+cascodes 239 mV or more at ss and 57 mV or more at ff on 1.62 V (xic2 of the outer pieces, 57.6 mV). The splitter and
 piece_halves benches follow the cells.
 
 **The cascode of the splitter's pmos diode left saturation away from full scale.** vpc came from the fixed
@@ -93,6 +93,33 @@ read -53 to -95 mV. w = 64, l = 0.5 with the cascodes at w = 4 gave 71 mV at x =
 the handover and at x = -1.2 at ff on 1.62 V. The cascodes xmpc and xmfc are w = 1 now, for a higher Vsg,
 and the follower runs at 80 nA, which gives 90, 54 and 50 mV there. At ss xmpc keeps 144 mV and xmp
 264 mV. The miss that stays at x = 0 is under Still failing.
+
+## Transfer and splitter after the changes
+
+The transfer, the pieces and the splitter were run again after the changes (`signoff sim
+signoff/copixeltanh.toml BENCH --corner C`, schematic). The splitter's cells did not change in the merge of
+main, so its runs on 3fd8b76 stand for 7b16490. dcmatch is `python3 -m design.dcmatch --corner tt`.
+
+| bench, corner | figure | this branch | reference |
+|---|---|---|---|
+| transfer_halves, tt | max error after calibration, step | 2.91%, 0.09% of 2 uA on 7b16490 | 3.02% on 8f2c1fe (main) |
+| transfer_halves, ss | max error after calibration, step | 3.12%, 0.20% on 7b16490 | 3.04% on 8f2c1fe (main) |
+| transfer_halves, tt | max error after calibration, step | 2.69%, 0.29% on 3fd8b76 | 2.81% in .ci/run on 51e19bd |
+| transfer_halves, ss | max error after calibration, step | 3.17%, 0.30% on 3fd8b76 | 3.11% in .ci/run on 51e19bd |
+| piece_halves, tt | tanh error of the inner and the outer piece, handover step | 0.60, 0.76 and 0.70% on 7b16490 | 0.58, 0.70 and 0.71% on 53b1dce (main) |
+| dcmatch, tt | linear mismatch after calibration, sigma over x | 0.64 to 1.18% on 7b16490, the splitter's share 0.31% or less | 0.6 to 1.2% (main, doc/failures.md) |
+| splitter, tt | sum error, half errors at x = -2.5 (+, -) | 0.48%, 0.05 and 0.53% on 3fd8b76 | 0.49%, 0.06 and 0.55% on 38bc715 |
+| splitter, tt | step up, step down, recovery (+, -) | 1.45, 1.67, 1.36 and 1.66 us on 3fd8b76 | 1.32, 1.63, 1.31 and 1.63 us on 38bc715 |
+| splitter, ss | step up, step down, recovery (+, -) | 1.40, 1.55, 1.29 and 1.56 us on 3fd8b76 | 1.23, 1.51, 1.25 and 1.53 us on 38bc715 |
+
+The positive half line turns on 0.12 us (tt) to 0.17 us (ss) later than before, and the negative one
+0.03 to 0.04 us later. The cause was not isolated in the session. The likely one is the gate load of the
+cascodes that now hang on the half lines (83 units of w = 2, l = 1 on each), and the settling of the whole
+circuit at ss was not run. In piece_halves at tt the half-line copies of the inner piece (ic1, bc1) now dip
+only at u = 0, where the bench's half line carries no current, and keep 79 mV or more from u = 0.02 up to
+1.5, where on 38bc715 they fell to 15 mV at u = 1.5. The outer piece's copies keep 66 mV or more, where they
+read -48 mV on 38bc715. The outer piece's tanh error at tt rose by 0.07% of 2 uA against main, and its cause
+was not looked into.
 
 ## Reverted
 
@@ -118,9 +145,9 @@ x = -2.5 at ss by 0.09, 0.14 and 0.16 V. xxn then kept 6, 48 and 74 mV (w = 4 fr
 commit 5cb6dac). The gate of the diode and its copy grows with them, four times at w = 4, and the half line
 that turns on near x = 0 lags behind the ramp: transfer_halves at tt on 5cb6dac (`signoff sim
 signoff/copixeltanh.toml transfer_halves --corner tt`) read 4.66% of 2 uA on the down ramp at x = -0.013
-(2.58% on the up ramp), where the same cells with w = 1 read 2.73%, and the splitter bench at ss on 5cb6dac
-read 1.86 us for the full-scale step down and 1.92 us for the recovery of the negative half, against 1.36
-and 1.29 us for the positive half. xmp and xmf are w = 1 again. A diode of the same area and a larger W/L
+(2.58% on the up ramp), where 3fd8b76, with w = 1, reads 2.69%, and the splitter bench at ss on 5cb6dac
+read 1.86 us for the full-scale step down and 1.92 us for the recovery of the negative half, where 3fd8b76
+reads 1.55 and 1.56 us. xmp and xmf are w = 1 again. A diode of the same area and a larger W/L
 would lift gq as well, but the copy's mismatch grows with its gm/ID, which four times the W/L doubles in
 strong inversion.
 
@@ -139,26 +166,33 @@ only the pin moves: the splitter bench reads the pin at 0.63 to 1.01 V and a los
 source's 100 Mohm at ss. A wider diode lifts gq but slows the negative half (Reverted), and a lower pin
 takes the room of xxp at x = +2.5 (92 mV at ss), so at most about 40 mV can come from there.
 
+**The lower steering switches of the inner pieces at the other half's handover.** Since main's lower
+steering pairs of w = 24, l = 2.8 were merged in, xa2 keeps 9.6 mV at ss at the negative handover and xa1
+12 mV at the positive one (42 and 46 mV at ff on 1.62 V). There the other half's upper pair is balanced, so
+the common node of the off half's lower pair falls, and xa2 or xa1 passes the near-zero value of its inner
+piece, 7 to 9 nA. They stay saturated (46 mV of Vds against 36 mV of Vdsat), and an error on 9 nA is under
+0.01% of 2 uA, but they count under the rules and were not changed here.
+
 **Bias, level and dump devices under 50 mV.** These carry no signal current, and in triode they only shift
 a bias or a level by a few millivolts:
 
 | device | role | least margin |
 |---|---|---|
-| output_halves xfbp, xfbn | sinks of the gate-line followers, 2 uA | 40 mV at ss, full scale |
+| output_halves xflq | top segment of the static source of vfl, the followers' bias line | 48 mV at ss |
 | half_cmp xms, xmbs | static sources of the upper output levels | 37 and 14 mV at ss |
 | steer_halves xhs | source of the dump cascodes' gate level | -2 mV at ss |
 | splitter xbb | sink of the followers' replica | 24 mV at ss |
-| output_halves xdd | sink of the dump | 49 mV at ff on 1.98 V, 109 mV at ff on 1.62 V |
+| output_halves xdd | sink of the dump | 49 mV at ff on 1.98 V (before the merge of main), 111 mV at ff on 1.62 V |
 
 **The pieces and the static lines.** The pieces' devices off the half lines were not changed. At ss they
-keep 41 to 48 mV: the ib sources xib1b and xrb1b of the inner pieces 40.7 mV, the fold diodes xf3 and their
+keep 41 to 48 mV: the ib sources xib1b and xrb1b of the inner pieces 40.8 mV, the fold diodes xf3 and their
 copies xb3 of the inner pieces 44 mV and the static units xce1b 48 mV, beside the static 3 uA of the output
-(xs1b, 47.4 mV). All of these are standard-vt pmos units whose drain sits one cascode Vsg above vspc. At ff
-on 1.62 V the static cascodes xk2 keep -29 to -23 mV at the handovers, where the steering pair shares the
-piece's current and its source falls to about 0.42 V while vsnc stays at 0.98 V, and the cascodes on vspc
-keep 12 to 29 mV (the outer pieces' fold cascodes xf3c at |x| = 2.5, 12.4 mV, and the i4 diode cascodes xp4c,
-24.7 mV), with the squarers' m3 cascodes xm3c of the outer pieces at 26 mV and the inner pieces' i3 copies
-xa3b and their squarers' m3 (xm3b) at 40 to 44 mV. vspc would have to sit lower at ss for the units and higher at ff for the
-cascodes, so a fixed line cannot serve both, and vsnc would have to sit about 80 mV lower at ff. static_lines,
-which sets both lines, is being reworked separately, and its master cascodes xpcmc and xspmc read -60 and
--36 mV at ss.
+(xs1b, 47.5 mV). All of these are standard-vt pmos units whose drain sits one cascode Vsg above vspc. At ff
+on 1.62 V the cascodes on vspc keep 14 to 29 mV (the outer pieces' fold cascodes xf3c at |x| = 2.5,
+14.1 mV, and the i4 diode cascodes xp4c, 24.9 mV), the squarers' m3 cascodes xm3c of the outer pieces 27 mV,
+the static cascodes xk2 36 to 39 mV at the handovers and the inner pieces' i3 copies xa3b and their
+squarers' m3 (xm3b) 40 to 44 mV. vspc would have to sit lower at ss for the units and higher at ff for the
+cascodes, so one fixed line cannot serve both. Before main's static lines were merged in, xk2 read -29 to
+-23 mV at ff on 1.62 V (on 3fd8b76). In static_lines itself the master cascode xpcmc reads -60 mV at ss,
+and the cascode xspncas and segment xspnc that copy vsn into vsp read -37 and 40 mV at ss and 15 mV at ff on
+1.62 V.
