@@ -7,10 +7,11 @@ and +2.5 and both handovers, which it finds by bisection on each half's comparat
 target is 50 mV on every signal-path device at ss and at ff on 1.62 V (`--corner ff --at vdd=1.62`). Each
 entry below is a failure met while the bench was built or the misses were fixed, its cause and its fix.
 Figures are from schematic runs. A figure of the present circuit is from the bench on commit 7b16490, after
-main was merged in, at ss (`--corner ss`) or at ff on 1.62 V, unless the entry names another run. A figure of a state before a fix is
-from the same bench on the working tree of that time, which was not committed unless a commit is named.
-Figures at single inputs, where the bench prints only each device's least margin, are from a deck with the
-code fixed (23 at ss, 9 at ff on 1.62 V) and seven inputs that was not kept.
+main was merged in, at ss (`--corner ss`) or at ff on 1.62 V, unless the entry names another run. A figure
+of a state before a fix is from the same bench on the working tree of that time, which was not committed
+unless a commit is named. Figures at single inputs, where the bench prints only each device's least margin,
+are from a deck with the code fixed (23 at ss, 9 at ff on 1.62 V) and four to seven inputs that was not
+kept.
 
 ## Counting rules
 
@@ -54,7 +55,7 @@ at full scale, so sum_p fell to 0.75 V while np stayed at 0.72 V. The gate-line 
 standard-vt nfet_01v8 now, and so is the dump's follower xfd, so that the dump still moves with the
 summing nodes. The summing nodes sit 0.1 V (ss) to 0.15 V (ff) higher. xsp and xsn keep 56 mV at ss and
 117 mV at ff on 1.62 V, and the diodes of the output mirror keep 161 mV or more there (98 mV at ff on
-1.98 V).
+1.98 V before the merge of main).
 
 **The pmos copy into the fold kept 22 mV at ss.** The fold sits one follower Vgs (0.57 V) above the lvt
 fold diode's gate (0.69 V at 2.3 uA), which left the copy xona/xonb 0.26 V of Vsd against a Vdsat of
@@ -78,10 +79,10 @@ of the pieces and xc2 of the comparators. The unit below then keeps the differen
 standard-vt unit (l = 24) and that of the lvt cascode at every current, and diode and copies still see one
 Vds. The generators of hpc and hnc are gone, and the pieces and comparators take hp or hn on both their h
 and hc pins. With cascodes of w = 1 the unit stacks kept 32 to 39 mV at full scale (xic1b of the outer
-pieces 31.7 mV at ff on 1.62 V and 35.3 mV at ss), so the cascodes are w = 2 now, about 20 mV less Vgs. The
-half-line units and their copies keep 68 mV or more at ss and 63 mV or more at ff on 1.62 V, and the
-cascodes 239 mV or more at ss and 57 mV or more at ff on 1.62 V (xic2 of the outer pieces, 57.6 mV). The splitter and
-piece_halves benches follow the cells.
+pieces 31.7 mV at ff on 1.62 V and 35.3 mV at ss), so the cascodes are w = 2 now, which lowers their Vgs
+by about 30 mV. The half-line units and their copies keep 68 mV or more at ss and 63 mV or more at ff on
+1.62 V, and the cascodes 239 mV or more at ss and 57 mV or more at ff on 1.62 V (xic2 of the outer pieces,
+57.6 mV). The splitter and piece_halves benches follow the cells.
 
 **The cascode of the splitter's pmos diode left saturation away from full scale.** vpc came from the fixed
 diode xvp, while gq follows the diode's Vsg from q to 5 uA, so xmpc kept 9 mV at x = 0 at ss, and at ff on
