@@ -69,6 +69,12 @@ The output pair xm3/xm4 is eight times wider (w = 8, still l = 0.5) and runs in 
 about 80 mV higher, and xs2 keeps 76 mV at ss. With the tail saturated its full 0.2 uA reaches the output
 levels past the handover, so the static source of the upper high level (xms) keeps 37 mV at ss, where it
 kept 61 mV.
+The wider pair loads the first stage, and the comparators answer later: comparator_halves at tt on c931c4a
+(`signoff sim signoff/copixeltanh.toml comparator_halves --corner tt`) reads a lag of 0.029 and 0.031 of x
+between the ramp up and down and a delay of 0.83 and 0.82 us for the positive and the negative comparator,
+against 0.019 and 0.021 of x and 0.75 us on main (9adcbd3). With the pair at w = 1 on this branch (a run not
+kept) it reads 0.019 and 0.022 of x and 0.77 and 0.76 us, so the pair is the cause. At w = 3 xs2 kept only
+40 mV past the handover at ss.
 
 **The half-line cascodes left saturation between q and full scale.** The cascodes of the half lines had
 fixed gate lines hpc and hnc, each a narrow diode at 0.2 uA, which cannot serve a half line from q to 2 uA.
@@ -114,9 +120,9 @@ main, so its runs on 3fd8b76 stand for 7b16490. dcmatch is `python3 -m design.dc
 | splitter, ss | step up, step down, recovery (+, -) | 1.40, 1.55, 1.29 and 1.56 us on 3fd8b76 | 1.23, 1.51, 1.25 and 1.53 us on 38bc715 |
 
 The positive half line turns on 0.12 us (tt) to 0.17 us (ss) later than before, and the negative one
-0.03 to 0.04 us later. The cause was not isolated in the session. The likely one is the gate load of the
-cascodes that now hang on the half lines (83 units of w = 2, l = 1 on each), and the settling of the whole
-circuit at ss was not run. In piece_halves at tt the half-line copies of the inner piece (ic1, bc1) now dip
+0.03 to 0.04 us later. The cause was not found. It is not the gate load of the wider cascodes: with the
+splitter's cascodes and those of the bench's load at w = 1 (a run not kept) the step up took 1.43 us at tt.
+The settling of the whole circuit at ss was not run. In piece_halves at tt the half-line copies of the inner piece (ic1, bc1) now dip
 only at u = 0, where the bench's half line carries no current, and keep 79 mV or more from u = 0.02 up to
 1.5, where on 38bc715 they fell to 15 mV at u = 1.5. The outer piece's copies keep 66 mV or more, where they
 read -48 mV on 38bc715. The outer piece's tanh error at tt rose by 0.07% of 2 uA against main, and its cause
