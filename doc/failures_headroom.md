@@ -114,7 +114,7 @@ main, so its runs on 3fd8b76 stand for 7b16490. dcmatch is `python3 -m design.dc
 | transfer_halves, tt | max error after calibration, step | 2.69%, 0.29% on 3fd8b76 | 2.81% in .ci/run on 51e19bd |
 | transfer_halves, ss | max error after calibration, step | 3.17%, 0.30% on 3fd8b76 | 3.11% in .ci/run on 51e19bd |
 | piece_halves, tt | tanh error of the inner and the outer piece, handover step | 0.60, 0.76 and 0.70% on 7b16490 | 0.58, 0.70 and 0.71% on 53b1dce (main) |
-| dcmatch, tt | linear mismatch after calibration, sigma over x | 0.64 to 1.18% on 7b16490, the splitter's share 0.31% or less | 0.6 to 1.2% (main, doc/failures.md) |
+| dcmatch, tt | linear mismatch after calibration, sigma over x | 0.64 to 1.18% on 7b16490, the splitter's share 0.31% or less | 0.6 to 1.2% on main (Design failures, Fourth revision, halves) |
 | splitter, tt | sum error, half errors at x = -2.5 (+, -) | 0.48%, 0.05 and 0.53% on 3fd8b76 | 0.49%, 0.06 and 0.55% on 38bc715 |
 | splitter, tt | step up, step down, recovery (+, -) | 1.45, 1.67, 1.36 and 1.66 us on 3fd8b76 | 1.32, 1.63, 1.31 and 1.63 us on 38bc715 |
 | splitter, ss | step up, step down, recovery (+, -) | 1.40, 1.55, 1.29 and 1.56 us on 3fd8b76 | 1.23, 1.51, 1.25 and 1.53 us on 38bc715 |
