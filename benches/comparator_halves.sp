@@ -25,9 +25,9 @@ xt0 0 0 vdd vdd nc0 trim0 sky130_fd_sc_hd__conb_1
 xbias vdd 0 vbp_raw vcp_raw bias
 xdac vdd 0 vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 vcn vbn vcn vbp vcp trim_dac
 xlines vdd 0 vbp_raw vcp_raw vbn vcn vbp vcp 0 0 vsp vspc vsn vsnc static_lines
-xsplit vdd 0 vbn vcn vbp vcp iin hp hpc hn hnc splitter
-xcp vdd 0 vbn vcn vbp vsn vsnc hp hpc qp qpb qpm qpmb base base_mid half_cmp
-xcn vdd 0 vbn vcn vbp vsn vsnc hn hnc qn qnb qnm qnmb base base_mid half_cmp
+xsplit vdd 0 vbn vcn vbp vcp iin hp hn splitter
+xcp vdd 0 vbn vcn vbp vsn vsnc hp hp qp qpb qpm qpmb base base_mid half_cmp
+xcn vdd 0 vbn vcn vbp vsn vsnc hn hn qn qnb qnm qnmb base base_mid half_cmp
 xst vdd 0 vbp qp qpb qn qnb qpm qpmb qnm qnmb p0 p1 p2 p3 sum_p sum_n dump base base_mid steer_halves
 
 * pieces replaced by fixed sinks, inner 1 ua and outer 2 ua in each half, so that a summing node steps by
