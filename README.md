@@ -140,9 +140,6 @@ everything that failed is on the pending list, and the design is not finished.
 - `doc/datasheet.md`: pins, operation and measured figures.
 - `doc/design_review.rst`: the findings of the reviews of the plan and what covers each.
 - `doc/failures.md`: each design failure met, its cause and its fix.
-- `doc/failures_trim.md`: the failures of the trim comparator that reads the trim mirror's own output, and its
-  spread over mismatch samples.
-- `doc/failures_headroom.md`: the headroom of the halves, the misses that their headroom bench found and what was done about each.
 - `doc/corners.md`: the blocks at the crossings of the corners, run once outside CI.
 - `doc/model_sweeps.md`: the model's sweeps at 10,001 points, over the range of the bias and after a change
   of the supply, written by `make model-sweeps`.

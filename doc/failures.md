@@ -441,6 +441,389 @@ in mid-handover. The dc sweep of design/dcmatch.py does not see this, since none
 handover. The lower pairs are now w=24 l=2.8, 0.67 mV, with the same w/l, and the glitches are gone: ten
 samples at tt read 2.9 to 6.0% of 2 uA, with the worst points near x = 0 (Still failing).
 
+## Trim comparator on the trim mirror's own output
+
+While en is high, trim_cmp steers the trim mirror's own output (dac) onto its summing node against iref / 4
+plus half a step, and a replica of the trim mirror holds the master lines. When en falls, dac returns to
+vcn and the replica is switched off. Each entry below is a failure met on this comparator, its cause and the
+fix. Figures are from `signoff sim` with the trim cells as schematics and the drawn leaves of the core
+extracted, unless the entry says otherwise.
+
+### Failures
+
+**The calibrated master read 1.35% over iref / 4 at ff.** With the first cut of this comparator, bench
+trim at ff found code 9 and read the master at 1.0135 uA with en low, while dac itself carried 1.0047 uA
+through xmsm into vcn. The other 8.8 nA came from the replica. With en low each replica path had its cascode
+gate at vdd and its switch to vcn off, both pfet_01v8_lvt, and at 85 C the two in series still leaked into
+vcn: 4.0 nA through xmfen from the fixed part and 0.75 to 1.09 nA from each binary unit. The leak is absent
+while en is high, so the search never saw it, and the model's fit of bench trim read it as a fixed part 1.07%
+larger. The other causes that were suspected are small at ff, code 9:
+
+| cause | at ff, code 9 | of the master |
+|---|---|---|
+| replica leaking into vcn with en low (first cut) | 8.8 nA | 0.88% |
+| dac's drain level, sum at 0.905 V while compared and vcn at 0.726 V after | 1.0040 against 1.0047 uA | 0.07% |
+| half step sunk beside iref (xmhs) | 10.1 nA against half of the 18.2 nA step | 0.10% |
+| iref lost in the source's 100 Mohm, pin at 1.127 V | 11.3 nA of 4 uA | 0.28%, as in the third revision |
+
+Every replica path that is not steered into vcn is now dumped to vss, with en low as well. The gate of each
+unit's dump is the complement of its steering gate (an inverter on in_b, in place of a NAND of the bit's
+complement with en), and the fixed part has a dump of its own (xmfoff, gate en). With en low the replica's
+inner nodes sit at 0.14 to 0.17 V, below vcn, its switches to vcn carry under 1e-22 A, and what the off
+cascodes leak (6.6 nA from the fixed part at ff) goes to vss. Bench trim at ff now reads 1.0047 uA at code 9.
+
+**model_agreement missed at ff.** The transistors' side of the model bench, bench sweep, kept en high
+through its ramp, so the whole circuit ran on the replica (1.0047 uA at ff, code 9), while the model took
+the master that bench trim reads with en low (1.0135 uA with the leak). The model read 4.27% of 2 uA at
+x = 2.38 against 2.58% for the transistors, 1.69% apart. With the leak gone both masters agree, and bench
+sweep now takes en low before its ramp, as bench piece does, so that both sides run on the trim mirror's
+own output. The model bench at ff reads 2.27% against 2.58%, 0.31% apart.
+
+**piece_halves on the third revision's ports.** Bench piece_halves and its generator
+(`python3 -m design.piece_halves_deck`) were written for the third revision's ports of trim_dac and trim_cmp,
+which the restored cells no longer have, so the deck would not have run. Both now pass dac and vcn, and the
+bench runs at tt.
+
+**transfer_halves at ff read 5.21% of 2 uA with this comparator.** On 7303c2c, where the halves still took
+trim_cmp, bench transfer_halves read 2.81, 3.11 and 5.21% of 2 uA at tt, ss and ff (runs th_tt, th_ss and
+th_ff, codes 16, 23 and 9). The figure at ff, over the corner limit of 5%, lies at x = -2.48, at the start of
+the ramp after calibration, where the halves had 4.43% on 51e19bd with the third revision's comparator. It was
+not looked into further, because main's halves now calibrate on line_cmp and take no trim_cmp. After the
+second merge of main, the halves wire the trim mirror's output (dac) straight into vcn.
+
+**Benches of the halves on the old ports of trim_dac.** Main's benches of the halves that take no trim_cmp
+(comparator_halves, splitter) pass trim_dac the third revision's ports. In the merge they pass vcn for dac, so
+that the trim mirror's output feeds the master directly, as in cells halves. Main's piece_halves had also lost
+two nodes of static_lines when line_cmp came in, and main fixed it (53b1dce) as the first merge here did, with
+vbp_raw and vcp_raw passed and en and cal tied low. Benches piece_halves and comparator_halves run at tt on
+the merge.
+
+### Results
+
+Calibrated master per corner, without mismatch. The third revision compares iref with a x4 replica, and
+the first cut and this revision compare dac itself. Third revision and first cut are from bench trim, this
+revision from bench transfer (the search logic in d_cosim), with bench trim and bench calibration agreeing
+on the code in runs tr, trim and cal below.
+
+| corner | third revision | first cut | this revision | half a step |
+|---|---|---|---|---|
+| tt | 0.99973 uA, code 16 | 0.99976 uA, code 16 | 0.99971 uA, code 16 | 0.80% |
+| ss | 1.0031 uA, code 23 | 1.0031 uA, code 23 | 1.0031 uA, code 23 | 0.77% |
+| ff | 1.0047 uA, code 9 | 1.0135 uA, code 9 | 1.0047 uA, code 9 | 0.81% |
+
+Every row that the trim comparator touches was run again on commit 7303c2c (this branch after the merge of
+main), one bench and one corner a run, two runs at a time:
+
+    signoff sim signoff/copixeltanh.toml BENCH --corner CORNER -j 1 --samples 0 --out build/dev/NAME
+
+The run names are the bench's short name and the corner (tr_ff is bench transfer at ff, and settle_ss is
+bench settle at ss with `--at temp=-20,85`). The four pieces, segment_cmp and steer ran as their extracted
+layouts, and bias, trim_dac, trim_cmp, input_mirror and output_mirror as schematics, so signoff labels every
+row "on the schematic". The README's results table is the whole `.ci/run` on a fresh clone of 80cb7d6, the
+third revision's trim comparator. It gives a row's worst figure and the other end of its range, not every
+corner.
+
+| row | limit | 80cb7d6, worst | 80cb7d6, other end | tt | ss | ff | runs |
+|---|---|---|---|---|---|---|---|
+| transfer_error_typical, % of 2 uA | at most 3 | 0.99885 | | 0.99368 | | | tr |
+| transfer_error_corners, % of 2 uA | at most 5 | 2.7527 (ff) | 0.99885 | 0.99368 | 2.0633 | 2.7513 | tr |
+| breakpoint_step, % of 2 uA | at most 1.5 | 1.1099 (tt) | 0.44377 | 1.1072 | 1.0938 | 0.44376 | tr |
+| supply_power, uW | at most 120 | 112.48 | | 112.48 | | | tr |
+| settling_time, us | at most 2 | 1.9174 (ss, 85 C) | 1.6107 | | 1.6132 (-20 C), 1.9206 (85 C) | | settle |
+| calibration_cycles | at most 16 | 12 | 12 | 12 | 12 | 12 | cal |
+| calibration_code_error, codes | at most 1 | 0 | 0 | 0 | 0 | 0 | cal |
+| model_agreement, % of 2 uA | at most 1.5 | 0.46686 (ss) | 0.15221 | 0.14742 | 0.46623 | 0.31315 | model |
+| model_transfer_error_typical, % of 2 uA | at most 3 | 0.81665 | | 0.81898 | | | model |
+| model_transfer_error_corners, % of 2 uA | at most 5 | 2.2725 (ff) | 0.81665 | 0.81898 | 1.7970 | 2.2713 | model |
+| loop_stability, degrees | at least 45 | 49.91 (ff) | 52.386 | 51.312 | 52.438 | 49.964 | stab |
+| supply_change_error, % of 2 uA (stretch) | at most 5 | 3.0459 (ss) | 1.186 | 1.0796 | 3.0464 | 3.0288 | supply |
+| bandwidth, MHz (stretch) | at least 2 | 0.79377 | | | 0.79375 | | ac |
+| bias_startup, us | at most 10 | 6.3668 (ff) | 5.914 | 5.998 | 5.9139 | 6.3667 | f_start |
+
+Every row is met at every corner, except the stretch row bandwidth, which misses as before and stays on the
+pending list (bandwidth_stretch). The worst figures move from 80cb7d6 by at most 0.01% of 2 uA, 0.05 degrees
+of phase margin and 3.2 ns of settling, the last at ss and 85 C, still 80 ns inside the limit. Note that
+`--corner` also judges the rows that the specification takes at tt only, so run tr_ff ends with supply_power
+missed at 126.3 uW at ff. The specification takes power at tt, where it is met.
+
+Main was merged twice more, 5923032 when branch rev4-line reached it and abf85a6 after, and both merges change
+only the halves and their benches. Every run of the table above but ac_ss was repeated on abf85a6 with the
+prefix f_ (f_tr_ff and so on), and each printed the same figures to the last digit. Bench transfer_halves, now
+on line_cmp, reads 3.02, 3.04 and 3.68% of 2 uA at tt, ss and ff with codes 16, 23 and 8 (runs m2_th_tt,
+m2_th_ss and m2_th_ff on 5923032, and m3_th_tt on abf85a6 gives 3.02% again), as the README gives for 8f2c1fe.
+`python3 -m design.dcmatch --corner tt` runs on the merged halves (5923032), and benches comparator_halves,
+piece_halves and splitter run at tt on abf85a6 (runs m3_ch_tt, m3_ph_tt and m3_sp_tt). Bench startup, whose
+trim_dac now has its dac port tied to vcn, was run on f9785a0 only (runs f_start_tt, f_start_ss and
+f_start_ff), a merge of main that changes no circuit.
+
+The benches with no row agree with the search. Bench trim reads code 16, 23 and 9 and the master at
+0.99971, 1.0031 and 1.0047 uA (tt, ss, ff), with a step of 1.59, 1.55 and 1.63% of the master. Bench
+trim_step settles the compared current within 1 nA in 76, 105 and 78 ns (tt, ss, ff) after a code change,
+well inside the 1 us clock.
+
+With en low the comparator draws 0.22 uA from vdd at ff against 1.4 nA at tt (run tr_ff, supply_cmp_ua). It
+goes to vss, not into vcn. An operating point of the trim cells alone at ff, code 9 and en low (a hand deck on
+the netlists of run trim_ff, not kept) gives 37 nA in the off pfet of each of the five inverters that drive
+the replica's dumps, minimum-length standard-vt devices at 85 C, and 2.9 to 6.6 nA from each off cascode into
+its dump. The switches into vcn carry under 2e-22 A, and in that deck xmsm passes 1.00407 uA from dac while
+the master's xmn carries 1.00403 uA. Of the rows, only supply_power counts it, and that row is taken at tt.
+
+### Mismatch
+
+Ten samples a corner with the seeds of row transfer_error_mismatch were run on 7303c2c, bench transfer
+(runs mm_tt, mm_ss and mm_ff) and bench trim_threshold (runs thr_tt, thr_ss and thr_ff), each as
+
+    signoff sim signoff/copixeltanh.toml BENCH --corner CORNER -j 2 --samples 10 --out build/dev/NAME
+
+and bench trim_threshold without mismatch (`--samples 0`, runs thr0_tt, thr0_ss and thr0_ff). They repeat
+the figures of the earlier runs on 71d0e6d to the last digit given here. Code and master at tt are from
+bench transfer, and the threshold is from bench trim_threshold (below) on the same samples:
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| code | 13 | 20 | 18 | 18 | 14 | 17 | 10 | 17 | 20 | 17 |
+| master, uA | 0.9908 | 1.0030 | 0.9917 | 0.9910 | 1.0046 | 0.9914 | 0.9994 | 0.9916 | 1.0004 | 0.9990 |
+| threshold, % | 0.108 | 0.010 | -0.010 | -0.071 | 0.219 | 0.012 | 0.070 | 0.144 | 0.210 | -0.049 |
+
+The calibrated master spreads by sigma 0.55% (0.9908 to 1.0046 uA), against 0.52% for the first cut and 1.1 to
+1.2% for the third revision. Most of it is the residual of the 5-bit search, whose uniform spread over one
+step of 1.57 to 1.61% is a sigma of about 0.46%, and which bench transfer cannot separate from the rest. Over
+the same seeds at ss and ff the calibrated master spreads by sigma 0.48% (0.9888 to 1.0033 uA, codes 15 to 28)
+and 0.36% (0.9973 to 1.0075 uA, codes 4 to 12). In all thirty samples the search logic of bench transfer ends
+on the code of bench trim_threshold's exhaustive search. Row transfer_error_mismatch still misses in every
+sample (10.1 to 23.2% at tt, 11.2 to 25.5% at ss, 8.3 to 24.8% at ff), as it does on the third revision's
+signal path.
+
+Bench trim_threshold separates it. At the code of the search it reads the currents that the comparator
+weighs and prints threshold_pct, the master at which the search turns against iref / 4 at the pin plus half
+a step. Its spread is the calibrated master's spread beside the residual:
+
+| corner | threshold, no mismatch | sigma, 10 samples | iref quarter, sigma | half step, sigma | master over the samples |
+|---|---|---|---|---|---|
+| tt | +0.076% | 0.103% | 0.092% | 0.022 of a step | 0.9908 to 1.0046 uA |
+| ss | -0.008% | 0.116% | 0.104% | 0.025 of a step | 0.9888 to 1.0033 uA |
+| ff | +0.152% | 0.091% | 0.080% | 0.019 of a step | 0.9973 to 1.0075 uA |
+
+Every corner is within the plan's 0.15%. The iref stack against its quarter takes most of it, which
+`python3 -m design.mismatch` budgets at 0.079, 0.089 and 0.069% (tt, ss, ff). The half step adds about 0.03%,
+which the budget leaves out. The fix changed no device that the comparator matches, so the budget's term is
+unchanged. Without mismatch the threshold lies 0.15% high at ff, where the half step is 0.55 of a step and
+dac gives 0.07% more into vcn than into sum. Note that iref / 4 here is the current that reaches the pin, 0.28
+to 0.29% under the source's 4 uA.
+
+### Not run
+
+The model bench with mismatch, the crossings, the headroom bench, bench ac at tt and ff, and the whole
+`.ci/run` were not run on this comparator. Bench calibration was
+run without mismatch only.
+The trim cells are schematics in every run above, because they are not drawn.
+
+## Headroom of the halves
+
+The headroom_halves bench (`signoff sim signoff/copixeltanh.toml headroom_halves`, written by
+`python3 -m design.headroom_halves_deck`) prints the least Vds - Vdsat of every device of the halves, in mV, at
+the calibrated code, and the least of each block. It takes x = -2.5, -2.35, -2.0, -1.2, 0, +1.2, +2.0, +2.35
+and +2.5 and both handovers, which it finds by bisection on each half's comparator outputs. The project's
+target is 50 mV on every signal-path device at ss and at ff on 1.62 V (`--corner ff --at vdd=1.62`). Each
+entry below is a failure met while the bench was built or the misses were fixed, its cause and its fix.
+Figures are from schematic runs. A figure of the present circuit is from the bench on commit 7b16490, after
+main was merged in, at ss (`--corner ss`) or at ff on 1.62 V, unless the entry names another run. A figure
+of a state before a fix is from the same bench on the working tree of that time, which was not committed
+unless a commit is named. Figures at single inputs, where the bench prints only each device's least margin,
+are from a deck with the code fixed (23 at ss, 9 at ff on 1.62 V) and four to seven inputs that was not
+kept.
+
+### Counting rules
+
+A device counts at every input, with these exceptions:
+
+| devices | count at |
+|---|---|
+| lower segments of a device drawn as segments in series | never, the top segment stands for the stack |
+| steering switches | inputs where their gate is the higher of the pair, or within 20 mV of it |
+| splitter followers and half-line diodes, each comparator's half-line copy | inputs of their own sign, and x = 0 |
+| switching devices of half_cmp (both pairs, the first stage's loads, the output mirror and its copies) | their own half's handover |
+| inner pieces | x = -1.2, 0, +1.2 and both handovers |
+| outer pieces | x = 1.2 and beyond on their own side, and their own handover |
+| static_lines' enable inverter, stand-in copy of the master and the switches to cal and to the stand-in | never, they conduct only while en is high |
+
+### Bench
+
+**A dc sweep to find the handovers ran for over ten minutes.** Every point of a dc sweep of the whole halves
+needed gmin stepping (about 8 s), so a sweep of 121 points over each handover region did not finish in
+reasonable time. The deck finds each handover by bisection on operating points, seven steps over 2.0 to
+3.2 uA, which leaves the handover within 9 nA of input (x within 0.005). A whole run takes about five
+minutes.
+
+**The off half line read hundreds of millivolts out of saturation.** The first cut counted every device at
+every input. The class-AB followers leave the half line of the other sign with a current that falls from q
+to tens of picoamperes, and the cascodes of its diode then read -40 to -500 mV (xmpc -502 mV at ff on
+1.62 V). A copy error on almost no current does not reach the output, so the followers, the half-line
+diodes and the comparator's half-line copy now count only on their own side and at x = 0.
+
+**The calibration's devices in static_lines read hundreds of millivolts out of saturation.** With the trim
+comparator line_cmp from main, static_lines holds an enable inverter and a stand-in copy of the master with
+its switch, which carry current only while en is high. In normal operation they read -572, -228 and -339 mV
+at ss (xinvenp, xsns, xsnsc), so the deck leaves them out, together with the two switches that are off.
+
+### Fixed misses
+
+**The upper steering switches sat in triode at ss.** xsp and xsn kept -36 mV at ss from |x| = 2.0 outward,
+and -1 mV at ff on 1.62 V. A summing node sits one follower Vgs (0.61 V) above its gate line, and the
+standard-vt pmos diode of the output mirror (|Vth| 1.12 V at ss, -20 C) pulls the gate line down to 0.14 V
+at full scale, so sum_p fell to 0.75 V while np stayed at 0.72 V. The gate-line followers xfp and xfn are
+standard-vt nfet_01v8 now, and so is the dump's follower xfd, so that the dump still moves with the
+summing nodes. The summing nodes sit 0.1 V (ss) to 0.15 V (ff) higher. xsp and xsn keep 56 mV at ss and
+117 mV at ff on 1.62 V, and the diodes of the output mirror keep 161 mV or more there (98 mV at ff on
+1.98 V before the merge of main).
+
+**The pmos copy into the fold kept 22 mV at ss.** The fold sits one follower Vgs (0.57 V) above the lvt
+fold diode's gate (0.69 V at 2.3 uA), which left the copy xona/xonb 0.26 V of Vsd against a Vdsat of
+0.24 V at x = -2.5. The follower xff has four fingers now, still in weak inversion at the same 1 uA, so its
+gm is unchanged while the fold sits about 40 mV lower. The copy keeps 65 mV at ss and 230 mV at ff on
+1.62 V.
+
+**The tail of half_cmp's output pair left saturation.** xs2 kept 22 mV at the handover and -4 mV past it
+at ss, because s2 sits one output-pair Vgs below d1, which the long, narrow first-stage load holds low.
+The output pair xm3/xm4 is eight times wider (w = 8, still l = 0.5) and runs in weak inversion, so s2 sits
+about 80 mV higher, and xs2 keeps 76 mV at ss. With the tail saturated its full 0.2 uA reaches the output
+levels past the handover, so the static source of the upper high level (xms) keeps 37 mV at ss, where it
+kept 61 mV.
+The wider pair loads the first stage, and the comparators answer later: comparator_halves at tt on c931c4a
+(`signoff sim signoff/copixeltanh.toml comparator_halves --corner tt`) reads a lag of 0.029 and 0.031 of x
+between the ramp up and down and a delay of 0.83 and 0.82 us for the positive and the negative comparator,
+against 0.019 and 0.021 of x and 0.75 us on main (9adcbd3). With the pair at w = 1 on this branch (a run not
+kept) it reads 0.019 and 0.022 of x and 0.77 and 0.76 us, so the pair is the cause. At w = 3 xs2 kept only
+40 mV past the handover at ss.
+
+**The half-line cascodes left saturation between q and full scale.** The cascodes of the half lines had
+fixed gate lines hpc and hnc, each a narrow diode at 0.2 uA, which cannot serve a half line from q to 2 uA.
+At ff on 1.62 V the splitter's xmnc and xhnc kept -41 and -38 mV at x = 0 and the inner pieces' xic2 -28
+and -21 mV, while the unit stacks kept only 69 mV at full scale, so the lines could not move down. Every
+nmos half-line cascode now takes its gate from its half line: xmnc and xhnc of the splitter, xic2 and xbc2
+of the pieces and xc2 of the comparators. The unit below then keeps the difference between the Vgs of the
+standard-vt unit (l = 24) and that of the lvt cascode at every current, and diode and copies still see one
+Vds. The generators of hpc and hnc are gone, and the pieces and comparators take hp or hn on both their h
+and hc pins. With cascodes of w = 1 the unit stacks kept 32 to 39 mV at full scale (xic1b of the outer
+pieces 31.7 mV at ff on 1.62 V and 35.3 mV at ss), so the cascodes are w = 2 now, which lowers their Vgs
+by about 30 mV. The half-line units and their copies keep 68 mV or more at ss and 63 mV or more at ff on
+1.62 V, and the cascodes 239 mV or more at ss and 57 mV or more at ff on 1.62 V (xic2 of the outer pieces,
+57.6 mV). The splitter and piece_halves benches follow the cells.
+
+**The cascode of the splitter's pmos diode left saturation away from full scale.** vpc came from the fixed
+diode xvp, while gq follows the diode's Vsg from q to 5 uA, so xmpc kept 9 mV at x = 0 at ss, and at ff on
+1.62 V -33 mV at x = -1.2, -22 mV at the negative handover and -295 mV at x = 0. vpc is now a follower's
+Vgs below gq (xvf, nfet_01v8_lvt, w = 64, l = 0.5, in deep n-well with its body on its source, on the old
+sink xvn1 without its cascode), so xmpc keeps its own Vsg less that shift at every current. A follower of
+w = 4, l = 1 at 0.2 uA shifted vpc by 0.33 V at ff on 1.62 V, more than the cascode's Vsg there, and xmpc
+read -53 to -95 mV. w = 64, l = 0.5 with the cascodes at w = 4 gave 71 mV at x = -2.5 and 32 and 27 mV at
+the handover and at x = -1.2 at ff on 1.62 V. The cascodes xmpc and xmfc are w = 1 now, for a higher Vsg,
+and the follower runs at 80 nA, which gives 90, 54 and 50 mV there. At ss xmpc keeps 144 mV and xmp
+264 mV. The miss that stays at x = 0 is under Still failing.
+
+### Transfer and splitter after the changes
+
+The transfer, the pieces and the splitter were run again after the changes (`signoff sim
+signoff/copixeltanh.toml BENCH --corner C`, schematic). The splitter's cells did not change in the merge of
+main, so its runs on 3fd8b76 stand for 7b16490. dcmatch is `python3 -m design.dcmatch --corner tt`.
+
+| bench, corner | figure | this branch | reference |
+|---|---|---|---|
+| transfer_halves, tt | max error after calibration, step | 2.91%, 0.09% of 2 uA on 7b16490 | 3.02% on 8f2c1fe (main) |
+| transfer_halves, ss | max error after calibration, step | 3.12%, 0.20% on 7b16490 | 3.04% on 8f2c1fe (main) |
+| transfer_halves, tt | max error after calibration, step | 2.69%, 0.29% on 3fd8b76 | 2.81% in .ci/run on 51e19bd |
+| transfer_halves, ss | max error after calibration, step | 3.17%, 0.30% on 3fd8b76 | 3.11% in .ci/run on 51e19bd |
+| piece_halves, tt | tanh error of the inner and the outer piece, handover step | 0.60, 0.76 and 0.70% on 7b16490 | 0.58, 0.70 and 0.71% on 53b1dce (main) |
+| dcmatch, tt | linear mismatch after calibration, sigma over x | 0.64 to 1.18% on 7b16490, the splitter's share 0.31% or less | 0.6 to 1.2% on main (Design failures, Fourth revision, halves) |
+| splitter, tt | sum error, half errors at x = -2.5 (+, -) | 0.48%, 0.05 and 0.53% on 3fd8b76 | 0.49%, 0.06 and 0.55% on 38bc715 |
+| splitter, tt | step up, step down, recovery (+, -) | 1.45, 1.67, 1.36 and 1.66 us on 3fd8b76 | 1.32, 1.63, 1.31 and 1.63 us on 38bc715 |
+| splitter, ss | step up, step down, recovery (+, -) | 1.40, 1.55, 1.29 and 1.56 us on 3fd8b76 | 1.23, 1.51, 1.25 and 1.53 us on 38bc715 |
+
+The positive half line turns on 0.12 us (tt) to 0.17 us (ss) later than before, and the negative one
+0.03 to 0.04 us later. The cause was not found. It is not the gate load of the wider cascodes: with the
+splitter's cascodes and those of the bench's load at w = 1 (a run not kept) the step up took 1.43 us at tt.
+The settling of the whole circuit at ss was not run. In piece_halves at tt the half-line copies of the inner piece (ic1, bc1) now dip
+only at u = 0, where the bench's half line carries no current, and keep 79 mV or more from u = 0.02 up to
+1.5, where on 38bc715 they fell to 15 mV at u = 1.5. The outer piece's copies keep 66 mV or more, where they
+read -48 mV on 38bc715. The outer piece's tanh error at tt rose by 0.07% of 2 uA against main, and its cause
+was not looked into.
+
+### Reverted
+
+**A wider static cascode moved the transfer.** xs1b, the top segment of the static 3 uA, keeps 47 mV at
+ss, since its drain sits one static-cascode Vsg above vspc. A cascode xs2 four times wider gave 57 mV, but
+the transfer error rose from 2.81 to 3.03% of 2 uA at tt and from 3.11 to 3.34% at ss: the copy's Vds then
+differed from that of the reference in static_lines by about 50 mV and the 3 uA moved. The cascode is the
+static unit cascode again. The room has to come from vspc, which the pieces' static units share (their
+xce1b keep 48 mV at ss).
+
+**A higher cascode line for the splitter's pmos diode cost the negative half its accuracy.** xmpc keeps
+9 mV at x = 0 at ss and -33 mV at x = -1.2 at ff on 1.62 V, since vpc is fixed by the diode xvp while gq
+follows the diode's Vsg from q to 5 uA. A shorter xvp (l = 12) lifted vpc by about 55 mV and gave xmpc
+51 mV at x = 0 at ss and 14 mV at x = -1.2 at ff on 1.62 V, with 64 mV left to xmp at full scale there,
+but the negative half's error at x = -2.5 in the splitter bench grew from 0.55 to 0.61% of 2 uA at tt and
+from 0.73 to 0.85% at ff, because xmp then works closer to its Vdsat, where the Vds difference of the two
+cascodes moves its current. With l = 8, xmp itself fell to -15 mV at ff on 1.62 V. xvp is l = 16 again.
+The follower xvf replaced xvp later (Fixed misses).
+
+**A wider pmos diode in the splitter slowed the negative half.** To give xxn room at ss, the diode xmp and
+its copy xmf were made w = 2, 3 and 4 (l = 16, their cascodes at the same density), which lifts gq at
+x = -2.5 at ss by 0.09, 0.14 and 0.16 V. xxn then kept 6, 48 and 74 mV (w = 4 from the bench at ss on
+commit 5cb6dac). The gate of the diode and its copy grows with them, four times at w = 4, and the half line
+that turns on near x = 0 lags behind the ramp: transfer_halves at tt on 5cb6dac (`signoff sim
+signoff/copixeltanh.toml transfer_halves --corner tt`) read 4.66% of 2 uA on the down ramp at x = -0.013
+(2.58% on the up ramp), where 3fd8b76, with w = 1, reads 2.69%, and the splitter bench at ss on 5cb6dac
+read 1.86 us for the full-scale step down and 1.92 us for the recovery of the negative half, where 3fd8b76
+reads 1.55 and 1.56 us. xmp and xmf are w = 1 again. A diode of the same area and a larger W/L
+would lift gq as well, but the copy's mismatch grows with its gm/ID, which four times the W/L doubles in
+strong inversion.
+
+### Still failing
+
+**The splitter's pmos diode at q, hot.** xmpc keeps -58 mV at x = 0 at ff on 1.62 V. At q (88 nA) the lvt
+diode xmp needs only 0.22 V of Vsg at ff, 85 C, and that is all the room that xmp and its cascode share,
+while their Vdsats are 79 and 59 mV, so no cascode gate can give both 50 mV there. A diode of higher Vsg
+at q (standard vt, or a smaller W/L) would give the room, but it lowers gq at full scale, where xxn has
+none (next entry).
+
+**The splitter's conducting nmos follower runs in triode at ss.** xxn keeps -74 mV at x = -2.5 at ss, with
+about 28 mV of Vds against 102 mV of Vdsat, because gq, one lvt pmos Vsg at 5 uA below vdd, sits only
+30 mV above the pin. The follower is in series with the input, so its current still equals the input, and
+only the pin moves: the splitter bench reads the pin at 0.63 to 1.01 V and a loss of 0.50% of 2 uA in the
+source's 100 Mohm at ss. A wider diode lifts gq but slows the negative half (Reverted), and a lower pin
+takes the room of xxp at x = +2.5 (92 mV at ss), so at most about 40 mV can come from there.
+
+**The lower steering switches of the inner pieces at the other half's handover.** Since main's lower
+steering pairs of w = 24, l = 2.8 were merged in, xa2 keeps 9.6 mV at ss at the negative handover and xa1
+12 mV at the positive one (42 and 46 mV at ff on 1.62 V). There the other half's upper pair is balanced, so
+the common node of the off half's lower pair falls, and xa2 or xa1 passes the near-zero value of its inner
+piece, 7 to 9 nA. They stay saturated (46 mV of Vds against 36 mV of Vdsat), and an error on 9 nA is under
+0.01% of 2 uA, but they count under the rules and were not changed here.
+
+**Bias, level and dump devices under 50 mV.** These carry no signal current, and in triode they only shift
+a bias or a level by a few millivolts:
+
+| device | role | least margin |
+|---|---|---|
+| output_halves xflq | top segment of the static source of vfl, the followers' bias line | 48 mV at ss |
+| half_cmp xms, xmbs | static sources of the upper output levels | 37 and 14 mV at ss |
+| steer_halves xhs | source of the dump cascodes' gate level | -2 mV at ss |
+| splitter xbb | sink of the followers' replica | 24 mV at ss |
+| output_halves xdd | sink of the dump | 49 mV at ff on 1.98 V (before the merge of main), 111 mV at ff on 1.62 V |
+
+**The pieces and the static lines.** The pieces' devices off the half lines were not changed. At ss they
+keep 41 to 48 mV: the ib sources xib1b and xrb1b of the inner pieces 40.8 mV, the fold diodes xf3 and their
+copies xb3 of the inner pieces 44 mV and the static units xce1b 48 mV, beside the static 3 uA of the output
+(xs1b, 47.5 mV). All of these are standard-vt pmos units whose drain sits one cascode Vsg above vspc. At ff
+on 1.62 V the cascodes on vspc keep 14 to 29 mV (the outer pieces' fold cascodes xf3c at |x| = 2.5,
+14.1 mV, and the i4 diode cascodes xp4c, 24.9 mV), the squarers' m3 cascodes xm3c of the outer pieces 27 mV,
+the static cascodes xk2 36 to 39 mV at the handovers and the inner pieces' i3 copies xa3b and their
+squarers' m3 (xm3b) 40 to 44 mV. vspc would have to sit lower at ss for the units and higher at ff for the
+cascodes, so one fixed line cannot serve both. Before main's static lines were merged in, xk2 read -29 to
+-23 mV at ff on 1.62 V (on 3fd8b76). In static_lines itself the master cascode xpcmc reads -60 mV at ss,
+and the cascode xspncas and segment xspnc that copy vsn into vsp read -37 and 40 mV at ss and 15 mV at ff on
+1.62 V.
+
 ## Still failing
 
 **Mismatch.** The mismatch samples miss the 5% limit after three recorded attempts, and the row stays
