@@ -33,7 +33,7 @@ xt2 0 0 vdd vdd nc2 trim2 sky130_fd_sc_hd__conb_1
 xt1 0 0 vdd vdd nc1 trim1 sky130_fd_sc_hd__conb_1
 xt0 0 0 vdd vdd nc0 trim0 sky130_fd_sc_hd__conb_1
 xbias vdd 0 vbp_raw vcp_raw bias
-xdac vdd 0 vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 vbn vcn vbp vcp trim_dac
+xdac vdd 0 vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 vcn vbn vcn vbp vcp trim_dac
 
 xdut vdds 0 vbn vcn vbp vcp iin hp hn splitter
 

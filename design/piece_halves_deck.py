@@ -78,8 +78,8 @@ iref 0 iref 4u
 rref iref 0 100meg
 cref iref 0 1p
 xbias vdd 0 vbp_raw vcp_raw bias
-xdac vdd 0 vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 vbn vcn vbp vcp trim_dac
-xcmp vdd 0 vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 iref en cmp trim_cmp
+xdac vdd 0 vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 dac vbn vcn vbp vcp trim_dac
+xcmp vdd 0 vbp_raw vcp_raw trim4 trim3 trim2 trim1 trim0 dac vcn iref en cmp trim_cmp
 xlines vdd 0 vbp_raw vcp_raw vbn vcn vbp vcp 0 0 vsp vspc vsn vsnc static_lines
 
 * half line: ten units as a diode, 0.8 ua per unit of u
