@@ -1035,3 +1035,8 @@ ss`, leaves extracted, the first from a copy of the deck that is not kept), and 
 segment_cmp gives 1.26 MHz. The third revision's comparator input stage, enlarged for matching, takes most
 of the drop, and its other changes (the gate line in nfet_01v8, the i4 banks) the rest, which was not
 separated further. The row stays pending.
+
+The fourth revision is far slower there. The same deck on the halves (bench ac_halves, code 16, schematic,
+on 8bb0ebc) reads 0.047 MHz at tt and 0.041 MHz at ss. At x = 0 both half lines run at the splitter's
+quiescent current, tens of nA, into 83 units each, a time constant near 3.5 us, which is the lag of the slow
+ramp near x = 0 seen as a bandwidth. A faster line at q is the fix that both need.
