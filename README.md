@@ -87,10 +87,10 @@ static 3 µA, the positive half's sum and, through a fold, minus the negative ha
 schematics (`cells/halves.spice` and the cells it names), not yet drawn, modelled or signed off. Its
 trim comparator, `line_cmp`, reads the master copy that makes the static lines. Its mismatch budget is
 `python3 -m design.mismatch`, and `python3 -m design.dcmatch` gives the linear mismatch of its own netlists
-after calibration (both run in `.ci/run`). On commit 2e817cf, with `signoff sim signoff/copixeltanh.toml
-transfer_halves --corner C` as schematics, the transfer read 1.64, 1.99 and 3.13% of 2 µA after calibration at
-tt, ss and ff (codes 16, 23 and 8), and ten mismatch samples at each corner read 1.6 to 5.03%, twenty-nine of
-the thirty within the limit (`doc/halves_mismatch.png`, from those runs).
+after calibration (both run in `.ci/run`). On commit 8bb0ebc, with `signoff sim signoff/copixeltanh.toml
+transfer_halves --corner C` as schematics, the transfer read 1.62, 2.07 and 3.07% of 2 µA after calibration at
+tt, ss and ff (codes 16, 23 and 8), and ten mismatch samples at each corner read 1.8 to 4.55%, all thirty within
+the limit (`doc/halves_mismatch.png`, from those runs).
 What it still misses is on the pending list and in `doc/failures.md`.
 
 ## Using it

@@ -837,6 +837,7 @@ pending with its best figure.
 | fourth revision, first cut | 4b867b7 | 10 at tt only, schematic | 3.8 to 10.2 | tt sample 8, at x = -1.26 by the negative half's handover |
 | fourth revision, calibrated static lines | 8f2c1fe | 30, schematic | 2.5 to 6.0 | tt sample 9, at x = 0 |
 | fourth revision, half lines at half width | 2e817cf | 30, schematic | 1.6 to 5.03 | ff sample 1, at x = +1.29 |
+| fourth revision, half-line cascodes on their own lines | 8bb0ebc | 30, schematic | 1.8 to 4.55, every sample within | tt sample 8, at x = 0 |
 
 The third revision's figures are from the whole sign-off run of the README on commit 59fdb30, with the
 drawn leaves extracted: 5.4 to 26.3% at tt, 9.1 to 25.9% at ss and 4.9 to 23.8% at ff, one sample of the
@@ -998,8 +999,32 @@ of 2 uA:
 Larger lower steering pairs, w=34 l=4, were tried against the remaining glitch and made it worse: ten samples at
 ff read 2.2 to 5.6%, ff sample 1 at -5.59% at x = +1.29, and the half comparator's delay at ss rose from 0.85 to
 1.45 us (bench comparator_halves). The glitch then is mostly the time that the slower gates take to cross,
-not the pairs' offsets, and the pairs stay at w=24 l=2.8. The row stays pending with its best figure, 5.03%,
-ff sample 1 (`doc/halves_mismatch.png`).
+not the pairs' offsets, and the pairs stay at w=24 l=2.8.
+
+After the headroom work was merged (every half-line cascode gated by its own half line, the splitter's pmos
+cascode on a follower of gq, standard-vt output followers; Headroom of the halves, below), the thirty samples
+were run once more on 8bb0ebc: 2.0 to 4.55% at tt, 2.4 to 4.5% at ss and 1.8 to 4.4% at ff, every sample within
+the limit, with the nominal runs at 1.62 / 2.07 / 3.07%. The worst of the ten samples within 0.05 of each x, in
+% of 2 uA, beside the budget at each corner's code (`python3 -m design.mismatch --corner C`):
+
+| corner | figure | x = -2.5 | -1.2 | 0 | +1.2 | +2.5 |
+|---|---|---|---|---|---|---|
+| tt, code 16 | budget | 2.88 | 4.41 | 4.33 | 4.95 | 4.21 |
+| | nominal error of the bench | 1.0 | 0.6 | 1.6 | 0.5 | 0.6 |
+| | samples' worst of ten | 1.7 | 2.5 | 4.6 | 3.6 | 4.0 |
+| ss, code 23 | budget | 3.01 | 4.59 | 4.43 | 5.03 | 4.14 |
+| | nominal error of the bench | 1.2 | 0.5 | 2.1 | 1.0 | 1.2 |
+| | samples' worst of ten | 2.1 | 2.3 | 4.5 | 3.1 | 4.4 |
+| ff, code 9 | budget | 2.77 | 4.27 | 4.28 | 4.91 | 4.31 |
+| | nominal error of the bench | 0.7 | 0.6 | 3.1 | 2.3 | 3.1 |
+| | samples' worst of ten | 2.0 | 2.4 | 3.7 | 3.4 | 4.4 |
+
+The samples lie within the budget at every x except x = 0 at tt (4.6 against 4.33), where the lag of the half
+lines still exceeds the budget's systematic allowance. The budget's own sum reaches 5.03% at x = +1.2 at ss
+with the narrower half-line unit, which the samples do not show. The row is met by the halves as a schematic,
+but the halves are not the signed-off circuit: the row of the specification judges the third revision with its
+leaves extracted, which still misses, so the row stays pending until the halves are drawn, modelled and signed
+off (`doc/halves_mismatch.png`).
 
 **Cascoded PMOS diodes of the pieces out of saturation.** The headroom bench judged a chosen list of devices
 (the squarers' m4, the b copies, the ib pairs, the folds of the concave pieces, the comparators' input pairs
