@@ -951,7 +951,7 @@ limit: 2.9 to 6.0% at tt, 3.0 to 5.2% at ss and 2.5 to 5.2% at ff, one, two and 
 | ss, code 23 | budget | 2.97 | 4.51 | 4.43 | 4.96 | 4.11 |
 | | nominal error of the bench | 1.9 | 0.9 | 3.0 | 1.1 | 1.3 |
 | | samples' worst of ten | 3.5 | 3.2 | 5.2 | 3.6 | 3.7 |
-| ff, code 8 | budget | 2.74 | 4.21 | 4.28 | 4.86 | 4.29 |
+| ff, code 8 (budget at 9) | budget | 2.74 | 4.21 | 4.28 | 4.86 | 4.29 |
 | | nominal error of the bench | 0.7 | 0.6 | 3.7 | 2.3 | 3.1 |
 | | samples' worst of ten | 2.3 | 2.7 | 5.2 | 4.2 | 4.0 |
 
@@ -1015,7 +1015,7 @@ the limit, with the nominal runs at 1.62 / 2.07 / 3.07%. The worst of the ten sa
 | ss, code 23 | budget | 3.01 | 4.59 | 4.43 | 5.03 | 4.14 |
 | | nominal error of the bench | 1.2 | 0.5 | 2.1 | 1.0 | 1.2 |
 | | samples' worst of ten | 2.1 | 2.3 | 4.5 | 3.1 | 4.4 |
-| ff, code 9 | budget | 2.77 | 4.27 | 4.28 | 4.91 | 4.31 |
+| ff, code 8 (budget at 9) | budget | 2.77 | 4.27 | 4.28 | 4.91 | 4.31 |
 | | nominal error of the bench | 0.7 | 0.6 | 3.1 | 2.3 | 3.1 |
 | | samples' worst of ten | 2.0 | 2.4 | 3.7 | 3.4 | 4.4 |
 
