@@ -90,8 +90,11 @@ trim comparator, `line_cmp`, reads the master copy that makes the static lines. 
 after calibration (both run in `.ci/run`). On commit 8bb0ebc, with `signoff sim signoff/copixeltanh.toml
 transfer_halves --corner C` as schematics, the transfer read 1.62, 2.07 and 3.07% of 2 µA after calibration at
 tt, ss and ff (codes 16, 23 and 8), and ten mismatch samples at each corner read 1.8 to 4.55%, all thirty within
-the limit (`doc/halves_mismatch.png`, from those runs).
-What it still misses is on the pending list and in `doc/failures.md`.
+the limit (`doc/halves_mismatch.png`, from those runs). `.ci/run` prints its own benches at every corner
+without a row: `transfer_halves`, `splitter`, `piece_halves`, `comparator_halves` (each half's handover),
+`headroom_halves` (also at ff on 1.62 V) and `ac_halves` (bandwidth at x = 0, at ss). Its bandwidth at x = 0
+is 0.04 MHz, since both half lines idle at the splitter's quiescent current there. What it still misses,
+headroom and settling among them, is on the pending list and in `doc/failures.md`.
 
 ## Using it
 
