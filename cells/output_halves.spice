@@ -15,7 +15,8 @@ xopa op_mid gpp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 m=8 mult=8 ad=0.58 as=0
 xopb iout gpp op_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=20 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ upper half of xopa: the kit's models stop at l = 20
 xfp vdd sum_p gpp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate-line follower, wide for gm at 2 ua
 xfbp gpp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 m=50 mult=50 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 ua: the line falls at this current when the half turns on
-xcp sum_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pf: the summing node is the loop's dominant pole
+xzp sum_p zp vss sky130_fd_pr__res_high_po_0p35 l=80 $ 80 kohm: its zero with xcp, near 1.1 mhz, wins back the phase of the gate line's pole; 20 and 40 kohm left 47 and 55 degrees at ss
+xcp zp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pf: the summing node is the loop's dominant pole
 
 * negative half, taken away through a fold into an nmos diode
 xdna dn_mid gpn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xdp
@@ -24,7 +25,8 @@ xona on_mid gpn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 m=8 mult=8 ad=0.58 as=0
 xonb fold gpn on_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=20 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ upper half of xona: the kit's models stop at l = 20
 xfn vdd sum_n gpn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xfp
 xfbn gpn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 m=50 mult=50 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xfbp
-xcn sum_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as xcp
+xzn sum_n zn vss sky130_fd_pr__res_high_po_0p35 l=80 $ as xzp
+xcn zn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as xcp
 xdfa df_mid gf vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 640 um2 for 2.3 ua; lvt, so that its gate and the fold a follower vgs above it leave the pmos copy its vsd at ss
 xdfb df_top gf df_mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ upper half of xdfa: the kit's models stop at l = 20
 xofa of_mid gf vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 copy of xdf, takes the negative half away
@@ -33,7 +35,8 @@ xdfc fold vcn df_top vss sky130_fd_pr__nfet_01v8_lvt w=29 l=1 ad=8.41 as=8.41 pd
 xofc iout vcn of_top vss sky130_fd_pr__nfet_01v8_lvt w=29 l=1 ad=8.41 as=8.41 pd=58.58 ps=58.58 $ as xdfc: iout moves by half a volt over the sweep, the copy's drain does not
 xff vdd fold gf vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower in weak inversion: the fold sits only about 0.4 v above its line, which leaves the pmos copy its vsd at ss
 xfbf gf vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 m=25 mult=25 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 ua: the nmos line is smaller than the pmos ones
-xcf fold vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf, the fold's loop pole
+xzf fold zf vss sky130_fd_pr__res_high_po_0p35 l=80 $ 80 kohm, as xzp: the weak-inversion follower puts the gate line's pole near 0.5 mhz, and 0.8 pf alone left 9 to 17 degrees at ss
+xcf zf vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pf, the fold's loop pole
 
 * keep-alive: equal static units in both summing nodes, so the 0.36 ua that each adds cancels at iout; the one
 * in sum_n keeps the fold on too. the dump gets its own
@@ -72,4 +75,7 @@ cw12 nkn vss 2f
 cw13 nkd vss 2f
 cw14 df_top vss 2f
 cw15 of_top vss 2f
+cw16 zp vss 2f
+cw17 zn vss 2f
+cw18 zf vss 2f
 .ends output_halves

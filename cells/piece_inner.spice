@@ -41,7 +41,7 @@ xff3 vdd f3 pf3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 xff3ba ff3b_1 vsn vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xf4b
 xff3bb ff3b_2 vsn ff3b_1 vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment of xff3b
 xff3bc pf3 vsn ff3b_2 vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment of xff3b
-xz3 f3 z3 vss sky130_fd_pr__res_high_po_0p35 l=600 $ as xz4, for the fold line
+xz3 f3 z3 vss sky130_fd_pr__res_high_po_0p35 l=300 $ 300 kohm: 600 kohm left the fold loop 40 degrees at ss with the half near u = 0
 xc3 z3 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as xc4
 xb3 nb3 pf3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ folded i3 copy, 1:1
 xb3c out vspc nb3 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit

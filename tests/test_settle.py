@@ -115,3 +115,76 @@ def test_garbled_line(tmp_path, capsys):
 def test_missing_file(tmp_path, capsys):
     assert settle.main(["--dir", str(tmp_path)]) == 1
     assert "no such file" in capsys.readouterr().err
+
+
+def staircase(levels, taus, ringing=None, spacing=5e-9, window=10e-6):
+    """Input steps through levels (in x) every window, the output following 3 ua + 2 ua tanh(x) with one time
+    constant a step; ringing gives each step an added damped cosine of that relative height and frequency."""
+    time = np.arange(0, window * len(levels) + spacing / 2, spacing)
+    corners = [0.0]
+    values = [2e-6 * levels[0]]
+    for number, level in enumerate(levels[1:], start=1):
+        corners += [number * window, number * window + EDGE]
+        values += [2e-6 * levels[number - 1], 2e-6 * level]
+    isrc = np.interp(time, corners + [time[-1]], values + [values[-1]])
+    iout = np.full_like(time, 3e-6 + 2e-6 * np.tanh(levels[0]))
+    for number, level in enumerate(levels[1:], start=1):
+        after = time >= number * window
+        elapsed = time[after] - number * window
+        initial = iout[after][0]
+        final = 3e-6 + 2e-6 * np.tanh(level)
+        iout[after] = final + (initial - final) * np.exp(-elapsed / taus[number - 1])
+        if ringing is not None:
+            height, frequency = ringing[number - 1]
+            iout[after] += (final - initial) * height * np.sin(2 * np.pi * frequency * elapsed) * np.exp(-elapsed / 0.3e-6)
+    return {"time": time, "isrc": isrc, "iout": iout}
+
+
+def test_named_steps():
+    levels = [-2.5, 1.0, 1.6, -1.0, -2.5]
+    taus = [0.2e-6, 0.1e-6, 0.3e-6, 0.25e-6]
+    figures = settle.analyse(staircase(levels, taus), names=["on", "over", "down", "low"])
+    for name, tau, before, after in zip(["on", "over", "down", "low"], taus, levels, levels[1:]):
+        initial, final = (3e-6 + 2e-6 * np.tanh(level) for level in (before, after))
+        assert figures[f"settle_{name}_us"] == pytest.approx(expected_us(tau, initial, final), rel=2e-3)
+        assert figures[f"overshoot_{name}_pct"] == 0
+    assert figures["settle_us"] == pytest.approx(figures["settle_down_us"])
+
+
+def test_overshoot_of_a_known_bump():
+    # a sine of 0.1 of the step under a 0.3 us envelope on an exponential of 20 ns; its peak is found numerically
+    figures = settle.analyse(staircase([-2.5, 1.0], [20e-9], ringing=[(0.1, 1e6)]), names=["on"])
+    elapsed = np.arange(0, 10e-6, 1e-10)
+    shape = -np.exp(-elapsed / 20e-9) + 0.1 * np.sin(2 * np.pi * 1e6 * elapsed) * np.exp(-elapsed / 0.3e-6)
+    assert figures["overshoot_on_pct"] == pytest.approx(100 * shape.max(), rel=1e-3)
+
+
+@pytest.mark.parametrize("heights", [(0.05, 0.12), (0.12, 0.05)])
+def test_worst_overshoot_in_both_orders(heights):
+    data = staircase([-2.5, 2.5, -2.5], [20e-9, 20e-9], ringing=[(heights[0], 1e6), (heights[1], 1e6)])
+    figures = settle.analyse(data, names=["up", "down"])
+    assert figures["overshoot_pct"] == max(figures["overshoot_up_pct"], figures["overshoot_down_pct"])
+    larger = "up" if heights[0] > heights[1] else "down"
+    assert figures["overshoot_pct"] == figures[f"overshoot_{larger}_pct"]
+    assert figures["overshoot_pct"] > 1.5 * min(figures["overshoot_up_pct"], figures["overshoot_down_pct"])
+
+
+def test_small_step_that_does_not_follow():
+    data = staircase([-2.5, 1.0, 1.6], [0.2e-6, 0.2e-6])
+    # the handover step of 0.32 ua is under ten of its 1% bands, so a dead output must still be caught
+    later = data["time"] >= 20e-6
+    data["iout"][later] = data["iout"][later][0]
+    with pytest.raises(wrdata.DataError, match="does not follow the step at 2e-05"):
+        settle.analyse(data, names=["on", "over"])
+
+
+def test_fewer_names_than_steps():
+    with pytest.raises(wrdata.DataError, match="expected 2 steps, found 3 edges"):
+        settle.analyse(staircase([-2.5, 1.0, 1.6, 1.0], [0.2e-6] * 3), names=["on", "over"])
+
+
+def test_repeated_step_name(tmp_path, capsys):
+    wrdata.write(tmp_path / "settle.dat", staircase([-2.5, 1.0, 1.6], [0.2e-6] * 2))
+    with pytest.raises(SystemExit):
+        settle.main(["--dir", str(tmp_path), "--steps", "on", "on"])
+    assert "must differ" in capsys.readouterr().err
