@@ -5,13 +5,15 @@ copixeltanh halves settling: input steps in both directions after calibration, f
 
 vdd vdd 0 {vdd}
 
-* x = -2.5 through calibration and while the static lines settle, then a step every 15 us from 500 us,
-* 5 ns edges: +2.5, -1.0, -1.6, -1.0, +1.0, +1.6, +1.0, +2.5, -2.5, +1.0
-* the steps wait 430 us after calibration because the pmos static line vsp is still settling from power-up
-* at ss, -20 c, and moves the static 3 ua source by 0.12 ua from 100 to 135 us
-iin 0 isn pwl(0 -5u 500u -5u 500.005u 5u 515u 5u 515.005u -2u 530u -2u 530.005u -3.2u 545u -3.2u 545.005u -2u
-+ 560u -2u 560.005u 2u 575u 2u 575.005u 3.2u 590u 3.2u 590.005u 2u 605u 2u 605.005u 5u 620u 5u 620.005u -5u
-+ 635u -5u 635.005u 2u)
+* x = -2.5 through calibration and while the static lines settle, then from 350 us, 5 ns edges:
+* +2.5, -1.0, -1.6, -1.0, +1.0, +1.6, +1.0, +2.5, -2.5, +1.0
+* the steps wait 280 us after calibration because the pmos static line vsp settles from power-up with a
+* time constant of tens of us at ss, -20 c: the static 3 ua source still read 0.12 ua low 30 us after calibration.
+* a step that hands the input from one half to the other gets 64 us, the others 20 us: the half line that
+* turns off decays about as 1/t, and the measurement wants twice the settling time after each step
+iin 0 isn pwl(0 -5u 350u -5u 350.005u 5u 414u 5u 414.005u -2u 478u -2u 478.005u -3.2u 498u -3.2u 498.005u -2u
++ 518u -2u 518.005u 2u 582u 2u 582.005u 3.2u 602u 3.2u 602.005u 2u 622u 2u 622.005u 5u 642u 5u 642.005u -5u
++ 706u -5u 706.005u 2u)
 vsn isn iin 0
 rin iin 0 100meg
 cin iin 0 1p
@@ -51,7 +53,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vsn) i(vmo) v(xdut.qp) v(xdut.qn) v(xdut.vsp) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd)
-tran 1n 650u 0 20n
+tran 1n 770u 0 20n
 let isrc = i(vsn)
 let iout = i(vmo)
 let qhi = v(xdut.qp)

@@ -35,8 +35,8 @@ xdfc fold vcn df_top vss sky130_fd_pr__nfet_01v8_lvt w=29 l=1 ad=8.41 as=8.41 pd
 xofc iout vcn of_top vss sky130_fd_pr__nfet_01v8_lvt w=29 l=1 ad=8.41 as=8.41 pd=58.58 ps=58.58 $ as xdfc: iout moves by half a volt over the sweep, the copy's drain does not
 xff vdd fold gf vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower in weak inversion: the fold sits only about 0.4 v above its line, which leaves the pmos copy its vsd at ss
 xfbf gf vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 m=25 mult=25 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 ua: the nmos line is smaller than the pmos ones
-xzf fold zf vss sky130_fd_pr__res_high_po_0p35 l=80 $ 80 kohm, as xzp: the weak-inversion follower puts the gate line's pole near 0.5 mhz, and 0.8 pf alone left 9 to 17 degrees at ss
-xcf zf vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pf, the fold's loop pole
+xzf fold zf vss sky130_fd_pr__res_high_po_0p35 l=120 $ 120 kohm, as xzp: the weak-inversion follower puts the gate line's pole near 0.5 mhz, lower still hot, and 0.8 pf alone left 9 to 17 degrees at ss
+xcf zf vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34 $ 2.3 pf, the fold's loop pole: 1.6 pf behind 80 kohm kept 58 degrees at ss but 39 at ff
 
 * keep-alive: equal static units in both summing nodes, so the 0.36 ua that each adds cancels at iout; the one
 * in sum_n keeps the fold on too. the dump gets its own
