@@ -103,9 +103,11 @@ def load_steps(run):
         figures = settle.analyse(data, data_path)
         time = wrdata.column(data, "time", data_path)
         iout = wrdata.column(data, "iout", data_path)
-        edges = settle.edges(time, wrdata.column(data, "isrc", data_path), data_path)
+        isrc = wrdata.column(data, "isrc", data_path)
+        edges = settle.edges(time, isrc, data_path)
         steps = []
-        for number, (start, first, rising) in enumerate(edges):
+        for number, (start, first, end) in enumerate(edges):
+            rising = bool(isrc[end] > isrc[first])
             # the final value is the one that measure.settle takes: the last sample before the next step
             last = edges[number + 1][1] if number + 1 < len(edges) else time.size - 1
             steps.append({"rising": rising, "start": start, "final": iout[last],

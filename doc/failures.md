@@ -824,6 +824,172 @@ cascodes, so one fixed line cannot serve both. Before main's static lines were m
 and the cascode xspncas and segment xspnc that copy vsn into vsp read -37 and 40 mV at ss and 15 mV at ff on
 1.62 V.
 
+## Settling and loop margins of the halves
+
+The notes below were written on branch rev4-settle5 while its benches, settle_halves and stability_halves,
+were built. main carries the benches and the loop fixes of its first notes (fa76bf2), but not the keep-alive
+on the half lines (half_keep and keep_line, 74ee105 to 985f180): it puts a standing 1.5 uA on every half
+line and takes it away again in every copy, which the plan rules out for the copies of the input, costs about
+19 uW at tt and 45 mV on the half-line copies that already lack headroom, and still leaves the steps at
+6.25 / 6.77 us against the specification's 2 us. On main, with the half lines at half width and their
+cascodes on their own lines (09b526b), `signoff sim signoff/copixeltanh.toml settle_halves --corner ss --at
+temp=-20,85` reads 13.8 and 15.6 us worst (negative_on), 4.8 and 5.3 us for full_up and 7.1 and 7.7 us for
+full_down.
+
+Failures met while the settling bench (`settle_halves`) and the loop bench (`stability_halves`) of the fourth
+revision were built and run. Figures are from schematic simulations through `signoff sim`.
+
+**The fold loop of output_halves was nearly unstable.** Broken at the gate line gf, the loop of the fold
+diode kept 1.3 degrees of phase margin at tt and 9 to 17 degrees at ss (x = -2.5 to -0.65), crossing near
+1.3 MHz. Its follower xff runs in weak inversion at 1 uA into about 9 pF of mirror gates, so the gate line's
+pole sits near 0.5 MHz, under the crossing that 0.8 pF on the fold node gives. A first fix of 1.6 pF behind
+80 kohm gave 57 to 58 degrees at ss but 39 degrees at ff, where the follower's gm is lower hot and the
+resistor low. The fold capacitor is now 2.3 pF behind 120 kohm (xzf, xcf). Raising the follower's bias to 2
+or 3 uA worked as well, but it lifts the fold by 25 to 40 mV, and the pmos copy into the fold has no room to
+give at ss.
+
+**The summing-node loops of output_halves had 38 degrees.** The loops of the summing diodes (gate lines gpp
+and gpn) kept 38 to 41 degrees at ss while their half carried the full piece current. Each summing capacitor
+now sits behind 80 kohm (xzp, xzn), which puts a zero near 1.1 MHz beside the gate line's pole and gives 67 to
+68 degrees at ss. 20 and 40 kohm gave 47 and 55 degrees.
+
+**The fold loop of the inner piece had 40 degrees near u = 0.** With 600 kohm in series with its 1 pF, the
+loop of xff3 kept 40 degrees at ss while its half sat at its quiescent current, crossing at 2.5 MHz. The
+resistor times the fold diode's gm stayed above one, so the loop crossed only after the gate line's pole.
+xz3 is now 300 kohm (66 degrees at ss); 200 kohm gave 62 degrees and 900 kohm 10 degrees.
+
+**The larger fold capacitor added lag on the transfer ramp.** After the changes above, transfer_halves reads
+2.84 / 3.15 / 4.39% of 2 uA at tt / ss / ff against 2.81 / 3.11 / 4.43% before, and the step 0.28 / 0.28 /
+0.44%. The difference at tt is direction dependent: near x = 0 the up ramp reads 0.04 points lower and the
+down ramp 0.05 points higher, it is under 0.025 points for x < -0.5 and zero above x = +0.5. It is the fold
+loop's lag on the 2 ms ramp where the fold carries little more than its keep-alive current, and it grows with
+the fold capacitance (2.83% at tt with 1.6 pF). A fold capacitor that keeps 0.8 pF needs the follower's bias
+raised, which the fold's headroom does not allow, so the lag is kept.
+
+**The static lines were still settling when the steps began.** The third revision's settling bench steps the
+input 30 us after the calibration is done. On the halves at ss, -20 C, the pmos static line vsp was then
+still settling from power-up, and the static 3 uA source read 2.79 uA at 99 us and 2.91 uA at 135 us, which
+showed up as a drift of 0.12 uA on every step. The output at x = -2.5 reached its final value within 1.5 nA
+only after about 300 us. The settling bench now waits until 350 us before its first step. The slow start of
+vsp is a start-up property of static_lines and is not covered by the start-up bench, which judges the raw
+bias current only.
+
+**A loop name in an ngspice condition was not replaced.** In a control block, `if` leaves `{$loop}` inside a
+vector name as it stands, so a comparison with `pm_{$loop}_deg` read a vector that does not exist and every
+loop kept its starting value of 1000 degrees. The loop bench copies such a vector into a plain one with `let`
+before it compares, and its per-loop flags are read the same way.
+
+**The loop bench took over an hour a corner.** Every ac run of the whole halves begins with an operating
+point that needs gmin stepping (3 to 4 s), and each loop point takes two runs. Judging every loop at all 13
+points (148 loop points) took about 20 s a point. The bench now judges each piece loop over its own range,
+the output loops at seven points, and the reference squarer's loop once at x = 0, since its operating point
+does not follow x: 76 loop points, about 27 minutes a corner on a shared machine.
+
+**Steps that hand the input from one half to the other settled in 5 to 22 us.** At ss every step missed
+the specification's 2 us, and the steps that move the input from one half to the other missed by far
+(`signoff sim signoff/copixeltanh.toml settle_halves --corner ss --at temp=-20,85` on fa76bf2, schematic, code
+23 at -20 C and 22 at 85 C). Settling is to 1% of the output at the end of the step's window, and overshoot
+is in % of the step.
+
+| step | x | settle, -20 C, us | settle, 85 C, us | overshoot, -20 C, % | overshoot, 85 C, % |
+|---|---|---|---|---|---|
+| full_up | -2.5 to +2.5 | 4.94 | 5.55 | 15.8 | 14.2 |
+| negative_on | +2.5 to -1.0 | 19.57 | 22.43 | 3.8 | 4.3 |
+| negative_over | -1.0 to -1.6 | 2.44 | 3.39 | 43.3 | 33.8 |
+| negative_back | -1.6 to -1.0 | 3.46 | 4.07 | 28.8 | 27.0 |
+| through_zero | -1.0 to +1.0 | 10.92 | 14.01 | 2.8 | 2.4 |
+| positive_over | +1.0 to +1.6 | 1.01 | 1.14 | 53.0 | 46.4 |
+| positive_back | +1.6 to +1.0 | 2.44 | 2.94 | 32.5 | 28.4 |
+| positive_up | +1.0 to +2.5 | 1.62 | 2.90 | 65.7 | 51.5 |
+| full_down | +2.5 to -2.5 | 7.24 | 7.64 | 15.7 | 14.3 |
+| positive_on | -2.5 to +1.0 | 10.29 | 13.84 | 1.0 | 1.1 |
+
+The compensation was not the main cause. The nodes were probed in a copy of the settling deck that holds the
+trim code at 23, starts from the operating point and saves the half lines, the splitter's pmos diode gq, the
+four piece currents and the gate lines of the pieces and the output (ss, -20 C, not kept). A half line that
+turns off has no path but its own diode, so its current decays about as C n UT / t, and on the negative half
+it does so twice, first on gq and then on hn. While |x| < 1.3 the inner piece of that half stays on the
+output, so the decay reaches iout directly. After the step from -1.0 to +1.0 the negative inner piece still
+carried 140 nA at 4 us, 73 nA at 8 us, 37 nA at 16 us and 21 nA at 30 us, where the 1% band is 45 nA, and gq
+was still rising (1.04 V at 2 us, 1.18 V at 30 us). Such a tail never quite settles, and the figure grows with
+the window. The line that turns on starts from wherever the decay has left it (hp at 0.44 to 0.47 V after
+40 us), and its 2 uA takes about 2 us to bring it to 0.72 V. A diode cannot pull its own line down faster, so
+each half line now keeps a current of its own (next note).
+
+**A keep-alive on the half lines cut the handover steps to 1.7 to 6.3 us.** Each half line now takes 1.5 uA
+from one static pmos unit for each of its diode's 25 units (half_keep), so the line that turns off decays only
+to that level, with a time constant near C n UT / 1.5 uA (about 0.3 us), and the line that turns on starts
+from it. Every copy of the line takes its share away again with as many static units as it has line units: 12
+into the squarer input s and 15 or 3 into the output of each piece, 16 into the half-line node of half_cmp.
+The keep-alive and the shares hang on one static line, so the share cancels at every corner but for the units'
+mismatch. The splitter and its bench are unchanged. In the probe deck, ideal sources of 1.5 uA in their place
+gave 1.65 us for the step through zero and 5.3 us for the worst handover step, with the line itself within 1
+mV of its level 2 us after the step. The static units, on the line of their own described next (`signoff sim
+signoff/copixeltanh.toml settle_halves --corner ss --at temp=-20,85` on 985f180, schematic), give the table
+below. The keep-alive, its shares and their line add about 10 uA of supply.
+
+| step | settle, -20 C, us | settle, 85 C, us | overshoot, -20 C, % | overshoot, 85 C, % |
+|---|---|---|---|---|
+| full_up | 5.29 | 5.75 | 20.5 | 19.9 |
+| negative_on | 5.40 | 6.25 | 2.2 | 1.7 |
+| negative_over | 2.43 | 3.31 | 47.9 | 38.6 |
+| negative_back | 3.30 | 3.92 | 31.8 | 29.5 |
+| through_zero | 1.67 | 2.84 | 1.9 | 1.0 |
+| positive_over | 0.98 | 1.10 | 58.5 | 52.0 |
+| positive_back | 2.39 | 2.88 | 35.7 | 31.0 |
+| positive_up | 2.25 | 2.84 | 69.8 | 55.6 |
+| full_down | 6.25 | 6.77 | 15.0 | 13.8 |
+| positive_on | 4.90 | 5.46 | 0.7 | 1.1 |
+
+**On vsp the keep-alive slowed vsp after calibration.** The first cut (74ee105) hung the keep-alive and its
+shares on vsp, which added 166 static units, some 50 pF of gates, to a line whose diode carries 0.12 uA. In
+the settling bench at ss, -20 C, vsp was still 1.8 mV from its level 300 us after power-up (0.0 mV before),
+and the output at x = -2.5 read 1034 nA at 300 us against 1066 nA once settled. transfer_halves, whose ramp
+starts soon after the calibration, read 4.54% of 2 uA at ss and 8.26% at ff at the start of the ramp (x =
+-2.48), against 3.15% and 4.43% before. The keep-alive and its shares now hang on a line of their own, vsk,
+from ten static units fed by fifteen master units (keep_line). Its offset moves the keep-alive and the shares
+alike, so it does not reach the output.
+
+The keep-alive leaves the transfer as it was or better. transfer_halves (`signoff sim
+signoff/copixeltanh.toml transfer_halves --corner tt`, then `--corner ss,ff`, schematic) reads on 985f180:
+
+| corner | error, % of 2 uA | at x | step, % | power, uW | before (65b80cd): error %, step %, power uW |
+|---|---|---|---|---|---|
+| tt | 1.36 | 0.67 | 0.21 | 107.5 | 2.84 at x = 0.01, 0.28, 88.5 |
+| ss | 2.14 | -2.48 | 0.27 | 95.8 | 3.15 at x = 0.00, 0.28, 78.7 |
+| ff | 4.36 | -2.48 | 0.44 | 120.7 | 4.39 and 0.44 on fa76bf2 (note above) |
+
+In the piece_halves bench at tt, whose line now carries the same keep-alive, the fitted coefficients move by
+under 0.004 (inner b from 0.5998 to 0.5980, outer a from -0.1163 to -0.1129), the fit error goes from 0.44 to
+0.39% (inner) and from 0.13 to 0.18% (outer), the handover step from 0.82 to 0.92%, and the inner piece's
+value at u = 0 from 0.38% to 0.00%. The linear mismatch at tt (`make dcmatch` on 985f180 against 65b80cd)
+rises outside the static lines by about 0.1 point of sigma for |x| up to 1.2 (0.67 to 0.78% at x = 0), from
+the splitter's diodes, which now carry the keep-alive, and the keep-alive units, and by 0.01 point beyond. The
+total with the static lines rises by at most 0.03 point (2.72 to 2.75% at x = 0). The cost is headroom. The
+line copies carry 60 nA more a unit under the same cascode line, so the copies xic1 and xbc1 lose about 45 mV
+of vds - vdsat in the piece_halves bench (inner from +15 to -33 mV, outer from -48 to -93 mV).
+
+**Faster piece followers broke the i4 loops.** The probe showed that the gate lines pg4 and pf3 of a piece fall
+only at the 0.18 uA of the follower's static unit, so a piece that turns on slews its 3 pF of mirror gates
+over 0.1 to 0.3 V for 1 to 3 us. Three static units under xf4 and xff3 in both pieces cut full_up to 2.65 us
+and full_down to 5.08 us at ss, -20 C, in the probe deck, but the loop of xf4 then kept 35 degrees at x = -2.5
+and 23 degrees at x = -1.3 at ss, 27 C, against 79 and 71 degrees with one unit (a reduced copy of the loop
+bench with the piece loops at x = 0, ±0.65, ±1.3 and ±2.5, not kept). The follower's larger gm moves the
+crossing from 1.2 to 4.6 MHz, past the zero of xz4 and xc4. Five units oscillated. The bias was left at one
+unit, and a faster piece needs its series RC sized again with the loop bench.
+
+**The steps still miss 2 us at ss.** After the keep-alive the probe deck names three slow parts. The pieces of
+the half that turns on wait for their gate lines, as above (the negative outer piece's pg4 was still 40 mV
+from its level 4 us after the step from +2.5 to -1.0). In full_down the negative outer piece is the last to
+settle, and its fold line pf3 closes its last 30 mV with a time constant near 1.7 us, with one follower unit
+as with three, after d4, s and g of its squarer have settled, presumably because the far end of the outer
+piece leaves little current in its i3 branch. When the negative half leaves the output, the fold of
+output_halves returns to its keep-alive current and its gate line gf falls at the 1 uA of xfbf over about 9
+pF, 50 mV away from its level 3 us after the step from -2.5 to +1.0. The first two are the pieces' follower
+bias and compensation, the third is the fold's follower bias, which the fold's headroom limits. full_down is
+now the slowest step (6.25 us at -20 C and 6.77 us at 85 C on 985f180, against 5.29 and 5.99 us on 74ee105,
+whose keep-alive hung on vsp). The difference was not probed. The miss stays open.
+
 ## Still failing
 
 **Mismatch.** The mismatch samples miss the 5% limit after three recorded attempts, and the row stays
