@@ -260,8 +260,9 @@ revision.
      - blocker
      - output_halves keeps 0.36 uA in each summing node and in the dump from equal static units; the one in
        the negative summing node keeps the fold on as well, and the two in the summing nodes cancel at iout.
-     - Bench ``transfer_halves`` at tt, ss and ff. The settling of the halves is not measured yet (pending
-       row halves_settling_stability).
+     - Bench ``transfer_halves`` at tt, ss and ff; bench ``settle_halves`` at ss, -20 and 85 C, in ``.ci/run``
+       (13.8 / 15.6 us worst on 09b526b, over the 2 us of the specification, pending row
+       halves_settling_stability); bench ``stability_halves`` by hand.
    * - 3. The trim's step is 1/64 of the untrimmed master, so the residual depends on the corner's code:
        +-0.88% at ff (code 9), +-0.96% at ss with the passives low (code 4).
      - major

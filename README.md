@@ -92,7 +92,9 @@ transfer_halves --corner C` as schematics, the transfer read 1.62, 2.07 and 3.07
 tt, ss and ff (codes 16, 23 and 8), and ten mismatch samples at each corner read 1.8 to 4.55%, all thirty within
 the limit (`doc/halves_mismatch.png`, from those runs). `.ci/run` prints its own benches at every corner
 without a row: `transfer_halves`, `splitter`, `piece_halves`, `comparator_halves` (each half's handover),
-`headroom_halves` (also at ff on 1.62 V) and `ac_halves` (bandwidth at x = 0, at ss). Its bandwidth at x = 0
+`headroom_halves` (also at ff on 1.62 V), `ac_halves` (bandwidth at x = 0, at ss) and `settle_halves` (at ss,
+-20 and 85 C); `stability_halves` breaks every follower loop of the halves and takes about half an hour a
+corner, so it is run by hand. Its bandwidth at x = 0
 is 0.04 MHz, since both half lines idle at the splitter's quiescent current there. What it still misses,
 headroom and settling among them, is on the pending list and in `doc/failures.md`.
 
