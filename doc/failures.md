@@ -834,7 +834,8 @@ line and takes it away again in every copy, which the plan rules out for the cop
 6.25 / 6.77 us against the specification's 2 us. On main, with the half lines at half width and their
 cascodes on their own lines (09b526b), `signoff sim signoff/copixeltanh.toml settle_halves --corner ss --at
 temp=-20,85` reads 13.8 and 15.6 us worst (negative_on), 4.8 and 5.3 us for full_up and 7.1 and 7.7 us for
-full_down.
+full_down. Bench stability_halves on 8a9b5ca keeps every follower loop at 58.6 degrees or more at ss
+(the output's fold loop gf) and 54.1 degrees or more at ff (the negative summing loop gpn).
 
 Failures met while the settling bench (`settle_halves`) and the loop bench (`stability_halves`) of the fourth
 revision were built and run. Figures are from schematic simulations through `signoff sim`.
