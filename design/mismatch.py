@@ -214,8 +214,8 @@ TRIM_FIXED = 0.75
 TRIM_STEP = 1 / 64
 LIMIT = 5.0
 
-# codes that the transfer bench found at each corner on the third revision, whose bias and trim stay
-CODES = {"tt": 16, "ss": 23, "ff": 9}
+# codes that the transfer bench of the halves found at each corner (line_cmp ends on 8 at ff)
+CODES = {"tt": 16, "ss": 23, "ff": 8}
 # systematic error beside the residual that the plan allows, until the transfer bench of the halves runs
 ALLOWANCE = {-2.5: 1.0, -1.2: 1.0, 0.0: 1.0, 1.2: 1.0, 2.5: 0.8}
 # mismatch sigma that the plan allows at tt, % of 2 ua; breakpoint sigma in x; calibrated master sigma
@@ -249,9 +249,9 @@ PLAN = {
                        Device("nfet_01v8", 1, 48, 8)),
 }
 SPLITTER_POSITIVE = Device(UNIT.model, UNIT.w, UNIT.l, 25)
-SPLITTER_NEGATIVE = Device("pfet_01v8", 2, 16, 25)
-SPLITTER_FOLD_COPY = Device("pfet_01v8", 2, 16, 10)
-SPLITTER_FOLD = Device(UNIT.model, UNIT.w, UNIT.l, 10)
+SPLITTER_NEGATIVE = Device("pfet_01v8_lvt", 1, 16, 25)
+SPLITTER_FOLD_COPY = Device("pfet_01v8_lvt", 1, 16, 25)
+SPLITTER_FOLD = Device(UNIT.model, UNIT.w, UNIT.l, 25)
 OUTPUT_STATIC_BANK = Device("pfet_01v8", 1, 40, 50)
 OUTPUT_ADD = Device("pfet_01v8", 2, 40, 8)
 OUTPUT_FOLD = Device("nfet_01v8_lvt", 2, 40, 8)
@@ -352,7 +352,7 @@ def half_gain_sigma(negative, u, corner, tables=gmid.OUT, models=None):
     first = own_sigma(SPLITTER_NEGATIVE if negative else SPLITTER_POSITIVE, current, corner, tables, models)
     if not negative:
         return first
-    folded = HALF_LINE * u
+    folded = SCALE * u
     return math.sqrt(first ** 2 + own_sigma(SPLITTER_FOLD_COPY, folded, corner, tables, models) ** 2
                      + own_sigma(SPLITTER_FOLD, folded, corner, tables, models) ** 2)
 
@@ -437,8 +437,8 @@ def planned_devices():
     listed = [("half-line unit", UNIT, 2.5 * UNIT_CURRENT, 10),
               ("splitter, positive side", SPLITTER_POSITIVE, 2.5 * SCALE, 10),
               ("splitter, negative side", SPLITTER_NEGATIVE, 2.5 * SCALE, 10),
-              ("splitter, fold copy", SPLITTER_FOLD_COPY, 2.5 * HALF_LINE, 10),
-              ("splitter, fold diode", SPLITTER_FOLD, 2.5 * HALF_LINE, 10),
+              ("splitter, fold copy", SPLITTER_FOLD_COPY, 2.5 * SCALE, 10),
+              ("splitter, fold diode", SPLITTER_FOLD, 2.5 * SCALE, 10),
               ("quad device", QUAD, PLAN["inner"].bias, None),
               ("i4 unit", I4_UNIT, PLAN["inner"].bias, None)]
     for piece in PLAN.values():

@@ -94,8 +94,8 @@ the limit (`doc/halves_mismatch.png`, from those runs). `.ci/run` prints its own
 without a row: `transfer_halves`, `splitter`, `piece_halves`, `comparator_halves` (each half's handover),
 `headroom_halves` (also at ff on 1.62 V), `ac_halves` (bandwidth at x = 0, at ss) and `settle_halves` (at ss,
 -20 and 85 C); `stability_halves` breaks every follower loop of the halves and takes about half an hour a
-corner, so it is run by hand. Its bandwidth at x = 0 is 0.04 MHz, since both half lines idle at the
-splitter's quiescent current there. What it still misses, headroom and settling among them, is on the pending
+corner, so it is run by hand. Its bandwidth at x = 0 is 0.04 MHz at ss (ac_halves in `.ci/run` on
+8480213, schematic), since both half lines idle at the splitter's quiescent current there. What it still misses, headroom and settling among them, is on the pending
 list and in `doc/failures.md`.
 
 ## Using it

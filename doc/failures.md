@@ -441,6 +441,20 @@ in mid-handover. The dc sweep of design/dcmatch.py does not see this, since none
 handover. The lower pairs are now w=24 l=2.8, 0.67 mV, with the same w/l, and the glitches are gone: ten
 samples at tt read 2.9 to 6.0% of 2 uA, with the worst points near x = 0 (Still failing).
 
+**Benches of the halves lost ports in merges.** When line_cmp came in, static_lines took vbp_raw and vcp_raw for
+its stand-in, and the piece_halves deck kept its old instance, so the bench would not have run; it was found
+by running the bench at tt before CI. When the headroom work was merged, its copies of the splitter and
+piece_halves benches still gave trim_dac and trim_cmp the ports they had before the trim comparator read the
+trim mirror's own output, and both benches stopped with "too few parameters" at tt. Both decks now take every
+port of the cells they place, and a count of the ports of every instance against its subcircuit was run over
+cells/ and benches/ after the merges.
+
+**The datasheet's step plot broke on the new settle measure.** The settle measure of the halves names each
+step and finds it by its slope, and returns (start, first, end) for an edge where it returned (start, first,
+rising). tools/plot_datasheet.py still unpacked the old tuple and stopped with StopIteration in its tests. It
+now takes the direction from the input before and after the edge. The third revision's settling row reads as
+before with the new measure (1.6132 / 1.9206 us in `.ci/run` on 8480213).
+
 ## Trim comparator on the trim mirror's own output
 
 While en is high, trim_cmp steers the trim mirror's own output (dac) onto its summing node against iref / 4
@@ -1172,17 +1186,18 @@ After the headroom work was merged (every half-line cascode gated by its own hal
 cascode on a follower of gq, standard-vt output followers; Headroom of the halves, below), the thirty samples
 were run once more on 8bb0ebc: 2.0 to 4.55% at tt, 2.4 to 4.5% at ss and 1.8 to 4.4% at ff, every sample within
 the limit, with the nominal runs at 1.62 / 2.07 / 3.07%. The worst of the ten samples within 0.05 of each x, in
-% of 2 uA, beside the budget at each corner's code (`python3 -m design.mismatch --corner C`):
+% of 2 uA, beside the budget at each corner's own code (`python3 -m design.mismatch --corner C`, with the splitter's
+pmos side, its 1:1 fold and the code 8 at ff as built, from the review commit after 8480213):
 
 | corner | figure | x = -2.5 | -1.2 | 0 | +1.2 | +2.5 |
 |---|---|---|---|---|---|---|
-| tt, code 16 | budget | 2.88 | 4.41 | 4.33 | 4.95 | 4.21 |
+| tt, code 16 | budget | 2.88 | 4.42 | 4.33 | 4.95 | 4.19 |
 | | nominal error of the bench | 1.0 | 0.6 | 1.6 | 0.5 | 0.6 |
 | | samples' worst of ten | 1.7 | 2.5 | 4.6 | 3.6 | 4.0 |
-| ss, code 23 | budget | 3.01 | 4.59 | 4.43 | 5.03 | 4.14 |
+| ss, code 23 | budget | 3.01 | 4.60 | 4.43 | 5.03 | 4.14 |
 | | nominal error of the bench | 1.2 | 0.5 | 2.1 | 1.0 | 1.2 |
 | | samples' worst of ten | 2.1 | 2.3 | 4.5 | 3.1 | 4.4 |
-| ff, code 8 (budget at 9) | budget | 2.77 | 4.27 | 4.28 | 4.91 | 4.31 |
+| ff, code 8 | budget | 2.78 | 4.29 | 4.30 | 4.94 | 4.35 |
 | | nominal error of the bench | 0.7 | 0.6 | 3.1 | 2.3 | 3.1 |
 | | samples' worst of ten | 2.0 | 2.4 | 3.7 | 3.4 | 4.4 |
 
