@@ -13,9 +13,11 @@ from .wrdata import DataError
 STANDING = 3e-6
 UNIT = 2e-6
 COMPARATORS = ("qlo", "qmid", "qhi")
-# the comparators hand over with edges of about 1 us, so the error before a decision is read 5 us earlier
-BEFORE = 5e-6
-AFTER = 10e-6
+# the error on each side of a handover is a line fitted over this span of x, clear of the handover itself
+# (0.011 to 0.016 of x wide), and extrapolated to it
+FIT_NEAR = 0.03
+FIT_FAR = 0.18
+LEAST_POINTS = 3
 
 
 def ideal(isrc):
@@ -74,8 +76,8 @@ def analyse(data, vdd, start=None, stop=None, path="transfer.dat", comparators=C
     figures["err_max_pct"] = 100 * abs(transfer_error[worst])
     figures["err_worst_x"] = isrc[worst] / UNIT
 
-    # error just before each decision and after the output has settled
-    full_error = error(columns["isrc"], columns["iout"])
+    # the two sides of the error at each handover
+    x = isrc / UNIT
     steps = []
     for name in comparators:
         # the outputs swing to the steering gate level, not to vdd, so each is cut at the middle of its swing
@@ -86,11 +88,18 @@ def analyse(data, vdd, start=None, stop=None, path="transfer.dat", comparators=C
             if side.size == 0:
                 raise DataError(f"{path}: {name} never crosses the middle of its swing on the ramp {direction}")
         for moment in found:
-            if moment - BEFORE < time[0] or moment + AFTER > time[-1]:
-                raise DataError(f"{path}: {name} crosses at {moment:g} s, too near the end of the data")
-            before = np.interp(moment - BEFORE, time, full_error)
-            after = np.interp(moment + AFTER, time, full_error)
-            steps.append(abs(after - before))
+            half = halves["up"] if moment <= turn else halves["down"]
+            handover = np.interp(moment, t, x)
+            distance = x - handover
+            sides = []
+            for sign in (-1, 1):
+                near = half & (sign * distance >= FIT_NEAR) & (sign * distance <= FIT_FAR)
+                if near.sum() < LEAST_POINTS:
+                    raise DataError(f"{path}: {name} hands over at x = {handover:.3f} with fewer than "
+                                    f"{LEAST_POINTS} samples from {FIT_NEAR} to {FIT_FAR} of x on a side")
+                slope, offset = np.polyfit(distance[near], transfer_error[near], 1)
+                sides.append(offset)
+            steps.append(abs(sides[1] - sides[0]))
     figures["step_max_pct"] = 100 * max(steps)
     figures["crossings"] = len(steps)
 

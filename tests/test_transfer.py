@@ -9,6 +9,8 @@ HALF = 2e-3
 THRESHOLDS = {"qlo": -1.2, "qmid": 0.0, "qhi": 1.2}
 HYSTERESIS = 0.02
 WINDOW = ["--start", str(HOLD), "--stop", str(HOLD + 2 * HALF)]
+# an offset after a decision is held over 0.25 of x, past the far end of the step's fit
+HELD = 100e-6
 
 
 def ramp(spacing_up=0.5e-6, spacing_down=0.5e-6):
@@ -118,34 +120,55 @@ def test_breakpoint_step(steps, worst):
     moments = crossing_times()
     error = np.zeros_like(time)
 
-    # offset held for 60 us from 3 us after the decision, as an output that settles off target
+    # offset from 3 us after the decision on, as an output that settles off target
     for key, height in steps.items():
-        error += np.where((time > moments[key] + 3e-6) & (time < moments[key] + 60e-6), height, 0.0)
+        error += np.where((time > moments[key] + 3e-6) & (time < moments[key] + HELD), height, 0.0)
     figures = transfer.analyse(columns(time, x, up, error), VDD, HOLD, HOLD + 2 * HALF)
     assert figures["step_max_pct"] == pytest.approx(worst, rel=1e-6)
     assert figures["crossings"] == 6
 
 
+def test_step_between_sloped_sides():
+    # the error runs into the handover on one slope and leaves it on another, with a dip of 2% inside
+    # 0.005 of x of the decision; the step is the gap of the two lines at the handover
+    time, x, up = ramp()
+    handover = -HYSTERESIS
+    distance = x - handover
+    near = ~up & (np.abs(distance) < 0.5)
+    error = np.where(near, np.where(distance > 0, 0.004 + 0.02 * distance, 0.01 * distance), 0.0)
+    error += np.where(near & (np.abs(distance) < 0.005), -0.02, 0.0)
+    figures = transfer.analyse(columns(time, x, up, error), VDD, HOLD, HOLD + 2 * HALF)
+    assert figures["step_max_pct"] == pytest.approx(0.4, rel=1e-3)
+
+
+def test_handover_too_near_the_window_end():
+    time, x, up = ramp()
+    stop = crossing_times()["qlo", "down"] + 10e-6
+    with pytest.raises(wrdata.DataError, match="qlo hands over at x = -1.220 with fewer than 3 samples"):
+        transfer.analyse(columns(time, x, up), VDD, HOLD, stop)
+
+
 def test_crossing_taken_at_half_supply():
-    # a slow decision edge of 40 us, so a wrong threshold moves the crossing by 10 us
+    # a slow decision edge over 0.6 of x, so a crossing taken a quarter of the swing off moves by 0.15 of x
+    # and its fit would take in the step
     time, x, up = ramp()
     moment = crossing_times()["qmid", "up"]
-    error = np.where((time > moment + 3e-6) & (time < moment + 60e-6), 0.005, 0.0)
+    error = np.where((time > moment) & (time < moment + HELD), 0.005, 0.0)
     data = columns(time, x, up, error)
-    data["qmid"] = comparator(x, up, 0.0, width=0.1)
+    data["qmid"] = comparator(x, up, 0.0, width=0.6)
     assert transfer.analyse(data, VDD)["step_max_pct"] == pytest.approx(0.5, rel=1e-6)
 
 
 def test_crossing_taken_at_middle_of_swing():
-    # outputs that swing from 0.1 v to 1.5 v cross at 0.8 v, not at vdd/2. the output moves from 2.5 us
-    # before the middle of the slow edge; a crossing taken at 0.9 v comes about 3 us late, so the reading
-    # 5 us before it would fall inside the step and read none
+    # outputs that swing from 0.1 v to 1.5 v cross at 0.8 v, not at vdd/2. the middle comparator's edge
+    # spans 0.6 of x, so a crossing taken at 0.9 v comes 0.043 of x late and its fit before the handover
+    # would take in 0.013 of x of the step
     time, x, up = ramp()
     moment = crossing_times()["qmid", "up"]
-    error = np.where((time > moment - 2.5e-6) & (time < moment + 60e-6), 0.005, 0.0)
+    error = np.where((time > moment) & (time < moment + HELD), 0.005, 0.0)
     data = columns(time, x, up, error)
     for name, threshold in THRESHOLDS.items():
-        data[name] = 0.1 + 1.4 / VDD * comparator(x, up, threshold, width=0.1 if name == "qmid" else 0.002)
+        data[name] = 0.1 + 1.4 / VDD * comparator(x, up, threshold, width=0.6 if name == "qmid" else 0.002)
     figures = transfer.analyse(data, VDD)
     assert figures["step_max_pct"] == pytest.approx(0.5, rel=1e-6)
     assert figures["crossings"] == 6
@@ -278,7 +301,7 @@ def two_ramps():
     moments = crossing_times()
     span = time[-1] + 0.5e-6
     for data, key, height in ((first, ("qhi", "down"), 0.008), (second, ("qmid", "up"), 0.003)):
-        data["iout"] += 2e-6 * np.where((time > moments[key] + 3e-6) & (time < moments[key] + 60e-6), height, 0.0)
+        data["iout"] += 2e-6 * np.where((time > moments[key] + 3e-6) & (time < moments[key] + HELD), height, 0.0)
     second["time"] = second["time"] + span
     return {name: np.concatenate([first[name], second[name]]) for name in first}, span
 
