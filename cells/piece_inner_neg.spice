@@ -3,7 +3,7 @@
 * squarer input, ix = centring - copy
 xic1 nc gin vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=24 mult=24 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.4 of the input, 24 input units
 xic2 s gic nc vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=24 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input cascode unit
-xce1 nce vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 m=48 mult=48 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1.92 ua = 2.4 ua + 0.8 ua m, m = -0.6
+xce1 nce vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8.025 m=48 mult=48 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1.914 ua = 2.4 ua + 0.8 ua m, m = -0.607: the square term tilts up by 0.0046 of 2 ua per unit of x about the centre, which lifts the piece at x = 0 and leaves it at x = -1.2
 xce2 s vcp nce vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=48 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
 
 * squarer and its bias
@@ -39,7 +39,7 @@ xbc1 nb gin vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=42 mult=42 ad=0.29 as=0.29
 xbc2 out gic nb vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=42 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input cascode unit
 
 * c term, 1.411 ua sourced
-xk1 nk vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=7.93 m=35 mult=35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 35 static units, lengthened to give 1.411 ua: c set at tt a little under the fit, midway in its drift from ss to ff
+xk1 nk vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=7.96 m=35 mult=35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 35 static units, lengthened to give 1.405 ua: with the centre, the piece meets the inner positive one at x = 0 midway in their gap's drift over the corners, supply and temperature ends included
 xk2 out vcp nk vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
 
 .ends piece_inner_neg

@@ -125,8 +125,9 @@ Second review
      - ``transfer`` at every corner and with mismatch; pending.
    * - The breakpoint step had no definition, and the natural one passes any step.
      - major
-     - The step is the change of the transfer error from 5 us before a comparator output crosses the
-       middle of its swing to 10 us after, for every crossing in both sweep directions.
+     - The step is the gap, at the point where a comparator output crosses the middle of its swing, between
+       two lines fitted to the transfer error over 0.03 to 0.18 of x on each side, for every crossing in
+       both sweep directions.
      - ``measure.transfer`` and its tests; row breakpoint_step.
 
 Review after the first cut
@@ -231,7 +232,8 @@ Third review
 
 The third revision was measured by a whole sign-off run, its netlists and the plot of its thirty mismatch
 samples were read, and the plan was revised so that the signal path runs in two halves. The revised plan
-was read by a reviewer who had no part in it. Cases 1 to 4 come from the reviewer, case 5 from the samples.
+was read by a reviewer who had no part in it. Cases 1 to 4 come from the reviewer, case 5 from the samples
+and case 6 from a run of the slow corner at 85 C.
 The fourth revision exists as a first cut of schematic cells (splitter, piece_inner, piece_outer,
 half_cmp, steer_halves, output_halves and the top halves); the signed-off circuit is still the third
 revision.
@@ -291,4 +293,7 @@ revision.
        (calibrated master); ``python3 -m design.dcmatch`` (the halves' linear mismatch after calibration, in
        ``.ci/run`` at tt); bench ``transfer_halves`` with ten samples at tt, ss and ff on 8f2c1fe
        (doc/failures.md, Still failing); pending row trim_reads_master.
-
+   * - 6. At ss and 85 C the inner pieces missed each other at x = 0 by 1.77% of 2 uA.
+     - major
+     - Their c terms and centres now centre the gap at x = 0 over every supply and temperature end.
+     - Row breakpoint_step_slow_hot.

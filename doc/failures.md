@@ -174,6 +174,18 @@ segment is then 55 mV (inner positive, x = 0, ff on 1.62 V).
 ramps the input slowly in a transient instead (1 ms). Its search for the trim code keeps its state in
 shell variables, because ngspice starts a new plot, and hides the old vectors, at every `op`.
 
+**Inner pieces apart at x = 0 when ss is hot (third revision).** The step at x = 0 read 1.77 and 1.78% of
+2 uA at ss, 85 C, on 1.62 and 1.98 V, against 1.5% (signoff sim transfer at ss with temp=85 and both
+supplies, leaves extracted, on df1fb50). The sign-off corners never put the slow corner at 85 C, and each
+inner piece's c term had been set midway in its own drift from ss at -20 C to ff at 85 C, not against its
+neighbour. The gap between the two pieces at x = 0 moves over the corners (0.42 to 1.78% in the whole
+circuit, 0.10 to 1.41% in bench piece, which holds the piece nodes at 0.6 V), and it sat near its top at tt.
+Shifting whole pieces would have moved the steps at -1.2 and +1.2 by the same amount, so each inner piece is
+tilted about its far breakpoint instead: its centring units move its centre by 0.007 of x, which tilts the
+square term by 0.0046 of 2 uA per unit of x, and its c units take up the rest. The gap at x = 0 now spans
+-0.71 to +0.68% over ss and ff at -20 and 85 C on 1.62 and 1.98 V and tt, with the other two breakpoints
+unchanged (the same runs on the commit that carries this text).
+
 ## Output mirror
 
 **Summing node too low for the steering tree.** A PMOS diode on the summing node put it at vdd - vsg,
@@ -287,6 +299,10 @@ nested rows, signal outside and reference inside, brought the width to 214 to 27
 **Crossings taken at the wrong level.** The comparator outputs swing to the gate level, not to vdd, and
 1 us before a crossing could already lie inside the slow handover. `measure.transfer` cuts each output at
 the middle of its own swing and reads the error 5 us before and 10 us after each crossing.
+
+**Step read inside the handover.** Read 5 us before and 10 us after a crossing, both points of a down ramp
+fell inside the handover, where the output dips below both pieces. `measure.transfer` now fits a line to the
+error over 0.03 to 0.18 of x on each side of the crossing and takes the gap of the two lines at it.
 
 **Headroom judged at code 16.** The headroom bench held the trim pins at code 16, the untrimmed bias. At
 ss with the passives low the untrimmed master is 1.22 uA and the calibration takes code 4, so the bench
