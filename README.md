@@ -36,37 +36,38 @@ tree are drawn by a script and extracted; the blocks around them are schematics.
 
 ## Results
 
-The table is `spec/table.md` of `signoff run signoff/copixeltanh.toml` in the whole run of `.ci/run` on a
-fresh clone of commit 80cb7d6 on 2026-12-24, which took 29.3 minutes on 8 cores. The four pieces, the
-segment comparator and the steering tree ran as their extracted layouts with Magic's capacitances; the
-bias, trim, input mirror and output mirror ran as schematics with estimated wire loads, so signoff labels
-every row "on the schematic". The run ended SIGNOFF OPEN, with the rows that missed on the pending list
-(`signoff/pending`), and the drawn core's own configuration, `signoff/copixeltanh_core.toml`, ended SIGNOFF
-PASS (DRC in Magic and KLayout, LVS in netgen, extraction, its layout fault and its row).
+The table is `spec/table.md` of `signoff run signoff/copixeltanh.toml` on commit 068812b on 2026-12-25,
+which took 15.1 minutes on 8 cores. The four pieces, the segment comparator and the steering tree ran as
+their extracted layouts with Magic's capacitances; the bias, trim, input mirror and output mirror ran as
+schematics with estimated wire loads, so signoff labels every row "on the schematic". The run ended SIGNOFF
+OPEN, with the row that missed on the pending list (`signoff/pending`). The drawn core's own configuration,
+`signoff/copixeltanh_core.toml`, ends SIGNOFF PASS in `.ci/run` (DRC in Magic and KLayout, LVS in netgen,
+extraction, its layout fault and its row).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| max \|Iout - 3 uA - 2 uA tanh(Iin / 2 uA)\| over Iin in [-5, 5] uA, slow ramp up and down, after calibration | at most 3 | 0.99885 | % of 2 uA | tt | 0.99885 | 0.99885 | met on the schematic |
-| max transfer error at every corner, extracted core | at most 5 | 2.7527 | % of 2 uA | ff | 0.99885 | 2.7527 | met on the schematic |
-| max transfer error in every mismatch sample at every corner, extracted core | at most 5 | 26.324 | % of 2 uA | tt sample 8 | 4.9215 | 26.324 | missed on the schematic |
-| output step at x = -1.2, 0 and +1.2, both sweep directions | at most 1.5 | 1.1099 | % of 2 uA | tt | 0.44377 | 1.1099 | met on the schematic |
-| full-scale input step, both directions, to within 1% of the final output, extracted core | at most 2 | 1.9174 | us | ss temp=85 | 1.6107 | 1.9174 | met on the schematic |
+| max \|Iout - 3 uA - 2 uA tanh(Iin / 2 uA)\| over Iin in [-5, 5] uA, slow ramp up and down, after calibration | at most 3 | 0.99924 | % of 2 uA | tt | 0.99924 | 0.99924 | met on the schematic |
+| max transfer error at every corner, extracted core | at most 5 | 2.7578 | % of 2 uA | ff | 0.99924 | 2.7578 | met on the schematic |
+| max transfer error in every mismatch sample at every corner, extracted core | at most 5 | 24.935 | % of 2 uA | ss sample 3 | 8.1938 | 24.935 | missed on the schematic |
+| output step at x = -1.2, 0 and +1.2, both sweep directions | at most 1.5 | 0.71428 | % of 2 uA | ff | 0.24886 | 0.71428 | met on the schematic |
+| full-scale input step, both directions, to within 1% of the final output, extracted core | at most 2 | 1.9203 | us | ss temp=85 | 1.6137 | 1.9203 | met on the schematic |
 | 1 MHz clocks from reset release to done, transistors with the logic | at most 16 | 12 | clock cycles | tt | 12 | 12 | met on the schematic |
 | search result against an exhaustive sweep on the same comparator | at most 1 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| mean supply power over the full-scale sweep | at most 120 | 112.48 | uW | tt | 112.48 | 112.48 | met on the schematic |
-| difference between the max transfer errors of the model and the transistors at the same corner | at most 1.5 | 0.46686 | % of 2 uA | ss | 0.15221 | 0.46686 | met on the schematic |
-| worst phase margin of the gate-line follower loops of the input and output mirrors, at x = -2.5 and +2.5 | at least 45 | 49.91 | degrees | ff | 49.91 | 52.386 | met on the schematic |
-| from the supply reaching its final value to the raw bias current within 1% of its final value, worst of 1 us and 100 us supply ramps | at most 10 | 6.3668 | us | ff | 5.914 | 6.3668 | met on the schematic |
+| mean supply power over the full-scale sweep | at most 120 | 112.51 | uW | tt | 112.51 | 112.51 | met on the schematic |
+| difference between the max transfer errors of the model and the transistors at the same corner | at most 1.5 | 0.35633 | % of 2 uA | ss | 0.075035 | 0.35633 | met on the schematic |
+| worst phase margin of the gate-line follower loops of the input and output mirrors, at x = -2.5 and +2.5 | at least 45 | 49.96 | degrees | ff | 49.96 | 52.448 | met on the schematic |
+| from the supply reaching its final value to the raw bias current within 1% of its final value, worst of 1 us and 100 us supply ramps | at most 10 | 6.3667 | us | ff | 5.9139 | 6.3667 | met on the schematic |
 | self-checking testbench of the search logic against its reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | searches compared, every one of the 32 thresholds at least once | at least 32 | 59 |  | tt | 59 | 59 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | detailed-route violations after the stock OpenROAD flow on sky130_fd_sc_hd | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack of the slow and fast corners, 1 MHz clock, 5% derate | at least 0 | 797.61 | ns | tt | 797.61 | 797.61 | met |
 | worst hold slack of the slow and fast corners, 5% derate | at least 0 | 0.3432 | ns | tt | 0.3432 | 0.3432 | met |
-| max transfer error after a 50 mV supply change, both directions, without recalibration | at most 5 | 3.0459 | % of 2 uA | ss | 1.186 | 3.0459 | met on the schematic (stretch) |
-| small-signal -3 dB bandwidth at x = 0 | at least 2 | 0.79377 | MHz | ss | 0.79377 | 0.79377 | missed on the schematic (stretch) |
-| max transfer error of the model's sweep of 10,001 points, its parameters from the block benches at that corner | at most 3 | 0.81665 | % of 2 uA | tt | 0.81665 | 0.81665 | met on the schematic |
-| max transfer error of the model's sweep of 10,001 points at every corner | at most 5 | 2.2725 | % of 2 uA | ff | 0.81665 | 2.2725 | met on the schematic |
+| max transfer error after a 50 mV supply change, both directions, without recalibration | at most 5 | 3.0937 | % of 2 uA | ss | 1.0817 | 3.0937 | met on the schematic (stretch) |
+| small-signal -3 dB bandwidth at x = 0 | at least 2 | 0.8022 | MHz | ss | 0.8022 | 0.8022 | missed on the schematic (stretch) |
+| output step at x = -1.2, 0 and +1.2, both sweep directions, ss at 85 C | at most 1.5 | 0.67788 | % of 2 uA | ss temp=85 vdd=1.98 | 0.67182 | 0.67788 | met on the schematic |
+| max transfer error of the model's sweep of 10,001 points, its parameters from the block benches at that corner | at most 3 | 0.90438 | % of 2 uA | tt | 0.90438 | 0.90438 | met on the schematic |
+| max transfer error of the model's sweep of 10,001 points at every corner | at most 5 | 2.249 | % of 2 uA | ff | 0.90438 | 2.249 | met on the schematic |
 
 The main curve at tt, from `make transfer-tt` (`doc/transfer_tt.png` is a copy of the
 `build/transfer_tt.png` that it writes), and the drawn leaves, from `make layout-png`:

@@ -10,36 +10,55 @@ read:
 | ff_low_supply | ff | 1.62 V | 85 C | low |
 | ff_passives_high | ff | 1.98 V | 85 C | high |
 | ss_passives_low | ss | 1.62 V | -20 C | low |
+| ss_hot | ss | 1.62 V | 85 C | high |
+| ss_hot_high_supply | ss | 1.98 V | 85 C | high |
 
-Slow and cold at 1.62 V is the ss sign-off corner itself. Each figure below comes from
+Slow and cold at 1.62 V is the ss sign-off corner itself. The slow corner at 85 C also has a row of the
+sign-off, breakpoint_step_slow_hot, which runs the transfer bench there on both supplies. Each figure below
+comes from
 
     signoff sim tests/crossings/crossings.toml BENCH --corner CORNER --samples 0
 
-on the third revision (the commit that carries this text), with the six drawn leaves extracted and the
-other blocks as schematics; signoff labels such runs "on the schematic". The crossings were first run on
-commit c51acb7 on the schematic; the cases found then are kept below.
+on the third revision at commit 068812b, with the six drawn leaves extracted and the other blocks as
+schematics; signoff labels such runs "on the schematic". The crossings were first run on commit c51acb7 on
+the schematic; the cases found then are kept below.
 
 ## Figures
 
-| bench (block) | figure | ff_low_supply | ff_passives_high | ss_passives_low |
-|---|---|---|---|---|
-| bias_op (bias, trim_dac) | untrimmed master at code 16, uA | 1.133 | 0.840 | 1.220 |
-| brownout (bias) | back within 1% after a dip to 0.6 V, us | 3.71 | 3.66 | 2.80 |
-| piece (input_mirror, pieces) | code found on trim_cmp | 9 | 28 | 4 |
-| piece | largest error against the fit, % of 2 uA | 0.74 | 1.37 | 2.53 |
-| piece | step at -1.2 / 0 / +1.2, % of 2 uA | 0.36 / 0.24 / 0.09 | 0.48 / 0.33 / 0.13 | 0.20 / 0.94 / 0.29 |
-| comparator (segment_cmp, steer) | switching points, x | -1.208 / -0.007 / 1.193 | -1.218 / -0.018 / 1.182 | -1.186 / 0.019 / 1.222 |
-| comparator | widest 10 to 90% handover, x | 0.015 | 0.016 | 0.043 |
-| comparator | longest delay after a full-scale step, us | 0.33 | 0.32 | 0.47 |
-| stability (both mirrors) | worst phase margin, degrees | 49.4 | 53.6 | 48.6 |
-| headroom (signal path) | least Vds - Vdsat in a segment, V | 0.051 | 0.095 | 0.081 |
-| headroom (ib pair of the squarers) | least of the ib sources and cascodes, V | 0.044 | 0.079 | 0.044 |
+| bench (block) | figure | ff_low_supply | ff_passives_high | ss_passives_low | ss_hot | ss_hot_high_supply |
+|---|---|---|---|---|---|---|
+| bias_op (bias, trim_dac) | untrimmed master at code 16, uA | 1.133 | 0.840 | 1.220 | 0.915 | 0.918 |
+| brownout (bias) | back within 1% after a dip to 0.6 V, us | 3.71 | 3.65 | 2.79 | 3.92 | 3.92 |
+| piece (input_mirror, pieces) | code found on trim_cmp | 9 | 28 | 4 | 22 | 22 |
+| piece | largest error against the fit, % of 2 uA | 1.09 | 1.63 | 2.35 | 0.81 | 0.70 |
+| piece | step at -1.2 / 0 / +1.2, % of 2 uA | 0.37 / 0.88 / 0.07 | 0.49 / 0.80 / 0.11 | 0.16 / 0.17 / 0.31 | 0.23 / 0.30 / 0.21 | 0.21 / 0.31 / 0.44 |
+| comparator (segment_cmp, steer) | switching points, x | -1.204 / -0.003 / 1.197 | -1.212 / -0.012 / 1.188 | -1.181 / 0.024 / 1.227 | -1.194 / 0.008 / 1.208 | -1.204 / -0.003 / 1.197 |
+| comparator | widest 10 to 90% handover, x | 0.015 | 0.016 | 0.013 | 0.019 | 0.016 |
+| comparator | longest delay after a full-scale step, us | 0.33 | 0.32 | 0.47 | 0.44 | 0.41 |
+| stability (both mirrors) | worst phase margin, degrees | 49.4 | 53.6 | 48.6 | 53.0 | 53.7 |
+| headroom (signal path) | least Vds - Vdsat in a segment, V | 0.051 | 0.095 | 0.082 | 0.074 | 0.072 |
+| headroom (ib pair of the squarers) | least of the ib sources and cascodes, V | 0.044 | 0.079 | 0.044 | 0.048 | 0.056 |
+| headroom (every device of the pieces) | least Vds - Vdsat over its own segment, V | -0.173 | -0.198 | -0.003 | -0.041 | -0.038 |
+| transfer (whole circuit) | code found by the search | 9 | 28 | 4 | 22 | 22 |
+| transfer | largest transfer error after calibration, % of 2 uA | 1.54 | 2.51 | 3.39 | 1.42 | 2.00 |
+| transfer | largest step at a breakpoint, % of 2 uA | 0.53 | 0.50 | 0.42 | 0.67 | 0.68 |
+
+The transfer figures at ss_hot and ss_hot_high_supply are those of the sign-off's row
+breakpoint_step_slow_hot in `signoff run signoff/copixeltanh.toml` on 068812b, which runs the sign-off's ss
+corner (passives high) at 85 C. Through that row the transfer bench at ss_passives_low also ran at 85 C on
+both supplies: steps of 0.96 and 0.79% and errors of 3.23 and 1.49% of 2 uA, at code 3.
+
+The bench piece holds every piece node at 0.6 V, so its step at x = 0 differs from the
+whole circuit's by about 0.34% of 2 uA (tt, and ss at -20 and 85 C, on df1fb50); the rows of the transfer bench give the whole
+circuit's.
 
 Every block works at every crossing, and the figures lie within the rows and own limits of the sign-off
 corners (handover within 0.1 of x, 45 degrees of margin, 50 mV of headroom in the signal path, a restart
-after the dip), except the ib sources of the outer pieces' squarers, which keep 44 mV at ff_low_supply and
-ss_passives_low. They stand on the pending list under headroom_bias_cascodes with the ib cascodes, which keep
-37 mV at the ss sign-off corner.
+after the dip), except for two groups of devices on the pending list. The ib sources of the outer pieces'
+squarers keep 44 to 48 mV at ff_low_supply, ss_passives_low and ss_hot, under headroom_bias_cascodes with
+the ib cascodes, which keep 37 mV at the ss sign-off corner. The pieces' own devices leave saturation at
+the hot crossings: the fold cascodes xf3c of the concave pieces by up to 198 mV at ff and 41 mV at ss, and
+the i4 diodes xp4 of the inner pieces by 8 mV at ss, under headroom_piece_devices.
 
 ## Fourth revision
 

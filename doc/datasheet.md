@@ -107,35 +107,38 @@ the circuit should be recalibrated after a larger change of the supply.
 
 ## Electrical characteristics
 
-The figures below are from the whole run of `.ci/run` on a fresh clone of commit 80cb7d6, at tt (1.8 V, 27
-°C), ss (1.62 V, −20 °C, resistors and capacitors high) and ff (1.98 V, 85 °C, resistors and capacitors
-low). They come from the transistor-level circuit with the four pieces, the segment comparator and the
-steering tree extracted from their layouts and the other blocks as schematics ("extracted core"), or from
-the behavioural model where the source says so. Errors are of Iout − 3 µA against 2 µA·tanh(x), in % of 2
-µA. Every row is taken after calibration; the column before calibration gives the same figure on the ramp at
-code 16, run before the search in the same bench.
+The figures below are from `signoff run signoff/copixeltanh.toml` on commit 068812b, at tt (1.8 V, 27 °C),
+ss (1.62 V, −20 °C, resistors and capacitors high) and ff (1.98 V, 85 °C, resistors and capacitors low), and
+at ss at 85 °C on 1.62 V and 1.98 V where a row says so. They come from the transistor-level circuit with
+the four pieces, the segment comparator and the steering tree extracted from their layouts and the other
+blocks as schematics ("extracted core"), or from the behavioural model where the source says so. Errors are
+of Iout − 3 µA against 2 µA·tanh(x), in % of 2 µA. The step at a breakpoint is the gap, where the
+comparator's output crosses the middle of its swing, between two lines fitted to the error over 0.03 to
+0.18 of x on each side. Every row is taken after calibration; the column before calibration gives the same
+figure on the ramp at code 16, run before the search in the same bench.
 
 | parameter | tt | ss | ff | before calibration, tt / ss / ff | limit | source | bench |
 |---|---|---|---|---|---|---|---|
-| max transfer error, ramp up and down, % | 1.00 | 2.07 | 2.75 | 1.00 / 24.0 / 34.0 | 3 at tt, 5 | extracted core | transfer |
-| max transfer error, worst of ten mismatch samples, % | 26.3 | 25.9 | 23.8 | 31.4 / 48.0 / 62.2 | 5 | extracted core | transfer |
-| output step at a breakpoint, both directions, % | 1.11 | 1.07 | 0.44 | 1.11 / 0.73 / 0.97 | 1.5 | extracted core | transfer |
+| max transfer error, ramp up and down, % | 1.00 | 2.00 | 2.76 | 0.99 / 24.0 / 34.0 | 3 at tt, 5 | extracted core | transfer |
+| max transfer error, worst of ten mismatch samples, % | 23.2 | 24.9 | 24.9 | 29.9 / 48.3 / 63.2 | 5 | extracted core | transfer |
+| output step at a breakpoint, both directions, % | 0.25 | 0.47 | 0.71 | 0.25 / 0.41 / 0.34 | 1.5 | extracted core | transfer |
+| output step at a breakpoint, ss at 85 °C, 1.62 V / 1.98 V, % | | 0.67 / 0.68 | | ss: 0.43 / 0.47 | 1.5 | extracted core | transfer |
 | code found by the search | 16 | 23 | 9 | | | extracted core | transfer |
-| mean supply power over the sweep, µW | 112.5 | | | 127.0 | 120 | extracted core | transfer |
+| mean supply power over the sweep, µW | 112.5 | | | 120.9 | 120 | extracted core | transfer |
 | settling of a full-scale step to 1%, −20 °C / 85 °C, µs | | 1.61 / 1.92 | | not measured | 2 | extracted core | settle |
 | clocks from reset release to done | 12 | 12 | 12 | | 16 | extracted core with the logic | calibration |
 | search result against an exhaustive sweep, codes | 0 | 0 | 0 | | ±1 | extracted core with the logic | calibration |
-| worst phase margin of the follower loops, degrees | 51.3 | 52.4 | 49.9 | | 45 | extracted core | stability |
+| worst phase margin of the follower loops, degrees | 51.3 | 52.4 | 50.0 | | 45 | extracted core | stability |
 | bias start-up, worst of 1 µs and 100 µs ramps, µs | 6.0 | 5.9 | 6.4 | | 10 | schematic | startup |
-| transfer error after a 50 mV supply change, % | 1.19 | 3.05 | 3.03 | | 5 (stretch) | extracted core | supply |
-| small-signal −3 dB bandwidth at x = 0, MHz | | 0.79 | | | 2 (stretch) | extracted core | ac |
-| max transfer error of the model, % | 0.82 | 1.79 | 2.27 | | 3 at tt, 5 | model | model |
-| model against the transistors, difference of max errors, % | 0.15 | 0.47 | 0.31 | | 1.5 | model and extracted core | model |
+| transfer error after a 50 mV supply change, % | 1.08 | 3.09 | 3.02 | | 5 (stretch) | extracted core | supply |
+| small-signal −3 dB bandwidth at x = 0, MHz | | 0.80 | | | 2 (stretch) | extracted core | ac |
+| max transfer error of the model, % | 0.90 | 1.75 | 2.25 | | 3 at tt, 5 | model | model |
+| model against the transistors, difference of max errors, % | 0.08 | 0.36 | 0.29 | | 1.5 | model and extracted core | model |
 
 The ramp before calibration runs with en high, so the trim comparator draws current as well, and the two
-power figures at tt differ by 14.5 µW at the same code. Over the mismatch samples the calibration does not
+power figures at tt differ by 8.4 µW at the same code. Over the mismatch samples the calibration does not
 always lower the error, because it trims one master for the whole circuit and leaves the spread of each
-piece and breakpoint as it is (tt sample 8 reads 21.0% before and 26.3% after). The settling bench steps
+piece and breakpoint as it is (tt sample 3 reads 15.8% before and 23.2% after). The settling bench steps
 after calibration only. The mismatch samples and the bandwidth miss their limits, and both stand on the
 pending list (`signoff/pending`). So does the headroom of the pieces: at ff the cascoded PMOS diodes of the
 pieces are out of saturation by up to 0.17 V within their segments (bench `headroom`). Figures over the whole ±25% range of the bias, and at 10,001 points, come
