@@ -38,7 +38,7 @@ xra4c out vcp nra4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=6 ad=0.29 as=0.29 p
 xbc1 nb gin vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=42 mult=42 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 42/60 of the input, at the input unit's own length: a length off 1 um falls in another model bin, whose ratio moves by up to 4% over the corners
 xbc2 out gic nb vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=42 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input cascode unit
 
-* c term, 1.411 ua sourced
+* c term, 1.405 ua sourced
 xk1 nk vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=7.96 m=35 mult=35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 35 static units, lengthened to give 1.405 ua: with the centre, the piece meets the inner positive one at x = 0 midway in their gap's drift over the corners, supply and temperature ends included
 xk2 out vcp nk vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
 

@@ -38,7 +38,7 @@ xra3c out vcn nra3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 m=12 ad=0.145 as=0.
 xbc1 nb gin vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=41 mult=41 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 41/60 of the input, at the input unit's own length; the concave square path adds 0.014 of slope
 xbc2 out gic nb vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=41 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input cascode unit
 
-* c term, 0.842 ua sourced
+* c term, 0.847 ua sourced
 xk1 nk vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=7.93 m=21 mult=21 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 21 static units, lengthened to give 0.847 ua: with the centre, the piece meets the inner negative one at x = 0 midway in their gap's drift over the corners, supply and temperature ends included
 xk2 out vcp nk vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 m=21 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit cascode
 
