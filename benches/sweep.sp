@@ -70,7 +70,8 @@ alter vt0 dc = $&level
 
 * the ramp runs with the comparator off, as after calibration, so that the dac itself feeds the master
 alter ven dc = 0
-tran 1u 2020u 0 5u
+* steps of at most 0.2 us resolve the output inside a handover, which is narrower than 0.01 of x
+tran 1u 2020u 0 0.2u
 let isrc = i(vsn)
 let iout = i(vmo)
 wrdata sweep.dat isrc iout

@@ -46,7 +46,8 @@ xcl ld 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1u 8110u 0 5u
+* steps of at most 0.2 us resolve the output inside a handover, which is narrower than 0.01 of x
+tran 1u 8110u 0 0.2u
 let isrc = i(vsn)
 let iout = i(vmo)
 let qlo = v(xdut.ql)
