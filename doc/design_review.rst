@@ -232,8 +232,8 @@ Third review
 
 The third revision was measured by a whole sign-off run, its netlists and the plot of its thirty mismatch
 samples were read, and the plan was revised so that the signal path runs in two halves. The revised plan
-was read by a reviewer who had no part in it. Cases 1 to 4 come from the reviewer, case 5 from the samples
-and case 6 from a run of the slow corner at 85 C.
+was read by a reviewer who had no part in it. Cases 1 to 4 come from the reviewer, case 5 from the samples,
+case 6 from a run of the slow corner at 85 C and case 7 from benches run against the datasheet.
 The fourth revision exists as a first cut of schematic cells (splitter, piece_inner, piece_outer,
 half_cmp, steer_halves, output_halves and the top halves); the signed-off circuit is still the third
 revision.
@@ -297,3 +297,8 @@ revision.
      - major
      - Their c terms and centres now centre the gap at x = 0 over every supply and temperature end.
      - Row breakpoint_step_slow_hot.
+   * - 7. The datasheet gave iref's level of an older circuit and the calibration wait of a partial bench;
+       ramps stepped over a handover's dip.
+     - minor
+     - Levels from bench pins; wait from master_startup; ramp steps of 0.2 us.
+     - Benches pins and master_startup in ``.ci/run``.

@@ -36,8 +36,9 @@ tree are drawn by a script and extracted; the blocks around them are schematics.
 
 ## Results
 
-The table is `spec/table.md` of `signoff run signoff/copixeltanh.toml` on commit 068812b on 2026-12-25,
-which took 15.1 minutes on 8 cores. The four pieces, the segment comparator and the steering tree ran as
+The table is `spec/table.md` of `signoff run signoff/copixeltanh.toml` on commit 8c61091 on 2026-12-25,
+which took 58.7 minutes on 8 cores; its ramp benches step at most 0.2 µs, so that the output inside a
+handover is resolved. The four pieces, the segment comparator and the steering tree ran as
 their extracted layouts with Magic's capacitances; the bias, trim, input mirror and output mirror ran as
 schematics with estimated wire loads, so signoff labels every row "on the schematic". The run ended SIGNOFF
 OPEN, with the row that missed on the pending list (`signoff/pending`). The drawn core's own configuration,
@@ -46,15 +47,15 @@ extraction, its layout fault and its row).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| max \|Iout - 3 uA - 2 uA tanh(Iin / 2 uA)\| over Iin in [-5, 5] uA, slow ramp up and down, after calibration | at most 3 | 0.99924 | % of 2 uA | tt | 0.99924 | 0.99924 | met on the schematic |
-| max transfer error at every corner, extracted core | at most 5 | 2.7578 | % of 2 uA | ff | 0.99924 | 2.7578 | met on the schematic |
-| max transfer error in every mismatch sample at every corner, extracted core | at most 5 | 24.935 | % of 2 uA | ss sample 3 | 8.1938 | 24.935 | missed on the schematic |
-| output step at x = -1.2, 0 and +1.2, both sweep directions | at most 1.5 | 0.71428 | % of 2 uA | ff | 0.24886 | 0.71428 | met on the schematic |
+| max \|Iout - 3 uA - 2 uA tanh(Iin / 2 uA)\| over Iin in [-5, 5] uA, slow ramp up and down, after calibration | at most 3 | 1.1234 | % of 2 uA | tt | 1.1234 | 1.1234 | met on the schematic |
+| max transfer error at every corner, extracted core | at most 5 | 2.8152 | % of 2 uA | ff | 1.1234 | 2.8152 | met on the schematic |
+| max transfer error in every mismatch sample at every corner, extracted core | at most 5 | 26.288 | % of 2 uA | ss sample 3 | 8.165 | 26.288 | missed on the schematic |
+| output step at x = -1.2, 0 and +1.2, both sweep directions | at most 1.5 | 0.705 | % of 2 uA | ff | 0.22312 | 0.705 | met on the schematic |
 | full-scale input step, both directions, to within 1% of the final output, extracted core | at most 2 | 1.9203 | us | ss temp=85 | 1.6137 | 1.9203 | met on the schematic |
 | 1 MHz clocks from reset release to done, transistors with the logic | at most 16 | 12 | clock cycles | tt | 12 | 12 | met on the schematic |
 | search result against an exhaustive sweep on the same comparator | at most 1 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| mean supply power over the full-scale sweep | at most 120 | 112.51 | uW | tt | 112.51 | 112.51 | met on the schematic |
-| difference between the max transfer errors of the model and the transistors at the same corner | at most 1.5 | 0.35633 | % of 2 uA | ss | 0.075035 | 0.35633 | met on the schematic |
+| mean supply power over the full-scale sweep | at most 120 | 112.49 | uW | tt | 112.49 | 112.49 | met on the schematic |
+| difference between the max transfer errors of the model and the transistors at the same corner | at most 1.5 | 0.74196 | % of 2 uA | ss | 0.25466 | 0.74196 | met on the schematic |
 | worst phase margin of the gate-line follower loops of the input and output mirrors, at x = -2.5 and +2.5 | at least 45 | 49.96 | degrees | ff | 49.96 | 52.448 | met on the schematic |
 | from the supply reaching its final value to the raw bias current within 1% of its final value, worst of 1 us and 100 us supply ramps | at most 10 | 6.3667 | us | ff | 5.9139 | 6.3667 | met on the schematic |
 | self-checking testbench of the search logic against its reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -63,9 +64,9 @@ extraction, its layout fault and its row).
 | detailed-route violations after the stock OpenROAD flow on sky130_fd_sc_hd | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack of the slow and fast corners, 1 MHz clock, 5% derate | at least 0 | 797.61 | ns | tt | 797.61 | 797.61 | met |
 | worst hold slack of the slow and fast corners, 5% derate | at least 0 | 0.3432 | ns | tt | 0.3432 | 0.3432 | met |
-| max transfer error after a 50 mV supply change, both directions, without recalibration | at most 5 | 3.0937 | % of 2 uA | ss | 1.0817 | 3.0937 | met on the schematic (stretch) |
+| max transfer error after a 50 mV supply change, both directions, without recalibration | at most 5 | 3.3109 | % of 2 uA | ss | 1.3122 | 3.3109 | met on the schematic (stretch) |
 | small-signal -3 dB bandwidth at x = 0 | at least 2 | 0.8022 | MHz | ss | 0.8022 | 0.8022 | missed on the schematic (stretch) |
-| output step at x = -1.2, 0 and +1.2, both sweep directions, ss at 85 C | at most 1.5 | 0.67788 | % of 2 uA | ss temp=85 vdd=1.98 | 0.67182 | 0.67788 | met on the schematic |
+| output step at x = -1.2, 0 and +1.2, both sweep directions, ss at 85 C | at most 1.5 | 0.67471 | % of 2 uA | ss temp=85 vdd=1.98 | 0.67197 | 0.67471 | met on the schematic |
 | max transfer error of the model's sweep of 10,001 points, its parameters from the block benches at that corner | at most 3 | 0.90438 | % of 2 uA | tt | 0.90438 | 0.90438 | met on the schematic |
 | max transfer error of the model's sweep of 10,001 points at every corner | at most 5 | 2.249 | % of 2 uA | ff | 0.90438 | 2.249 | met on the schematic |
 
@@ -88,10 +89,11 @@ static 3 µA, the positive half's sum and, through a fold, minus the negative ha
 schematics (`cells/halves.spice` and the cells it names), not yet drawn, modelled or signed off. Its
 trim comparator, `line_cmp`, reads the master copy that makes the static lines. Its mismatch budget is
 `python3 -m design.mismatch`, and `python3 -m design.dcmatch` gives the linear mismatch of its own netlists
-after calibration (both run in `.ci/run`). On commit 8bb0ebc, with `signoff sim signoff/copixeltanh.toml
-transfer_halves --corner C` as schematics, the transfer read 1.62, 2.07 and 3.07% of 2 µA after calibration at
-tt, ss and ff (codes 16, 23 and 8), and ten mismatch samples at each corner read 1.8 to 4.55%, all thirty within
-the limit (`doc/halves_mismatch.png`, from those runs). `.ci/run` prints its own benches at every corner
+after calibration (both run in `.ci/run`). On commit 8c61091, with `signoff sim signoff/copixeltanh.toml
+transfer_halves --corner C --samples 0` as schematics, the transfer read 1.60, 2.07 and 3.07% of 2 µA after
+calibration at tt, ss and ff (codes 16, 23 and 8). On commit 8bb0ebc, when the bench still let ngspice step up
+to 5 µs on its ramps, ten mismatch samples at each corner read 1.8 to 4.55%, all thirty within the limit
+(`doc/halves_mismatch.png`, from those runs). `.ci/run` prints its own benches at every corner
 without a row: `transfer_halves`, `splitter`, `piece_halves`, `comparator_halves` (each half's handover),
 `headroom_halves` (also at ff on 1.62 V), `ac_halves` (bandwidth at x = 0, at ss) and `settle_halves` (at ss,
 -20 and 85 C); `stability_halves` breaks every follower loop of the halves and takes about half an hour a

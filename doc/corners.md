@@ -20,7 +20,9 @@ comes from
     signoff sim tests/crossings/crossings.toml BENCH --corner CORNER --samples 0
 
 on the third revision at commit 068812b, with the six drawn leaves extracted and the other blocks as
-schematics; signoff labels such runs "on the schematic". The crossings were first run on commit c51acb7 on
+schematics; signoff labels such runs "on the schematic". The rows of the transfer bench and of bench
+master_startup were run on commit 8c61091 (the same circuit), after the transfer bench came to take steps
+of at most 0.2 us on its ramps. The crossings were first run on commit c51acb7 on
 the schematic; the cases found then are kept below.
 
 ## Figures
@@ -28,6 +30,7 @@ the schematic; the cases found then are kept below.
 | bench (block) | figure | ff_low_supply | ff_passives_high | ss_passives_low | ss_hot | ss_hot_high_supply |
 |---|---|---|---|---|---|---|
 | bias_op (bias, trim_dac) | untrimmed master at code 16, uA | 1.133 | 0.840 | 1.220 | 0.915 | 0.918 |
+| master_startup (whole circuit) | master within 1% after a 1 us supply ramp, us | 10.75 | 11.78 | 11.21 | 11.21 | 9.28 |
 | brownout (bias) | back within 1% after a dip to 0.6 V, us | 3.71 | 3.65 | 2.79 | 3.92 | 3.92 |
 | piece (input_mirror, pieces) | code found on trim_cmp | 9 | 28 | 4 | 22 | 22 |
 | piece | largest error against the fit, % of 2 uA | 1.09 | 1.63 | 2.35 | 0.81 | 0.70 |
@@ -40,13 +43,15 @@ the schematic; the cases found then are kept below.
 | headroom (ib pair of the squarers) | least of the ib sources and cascodes, V | 0.044 | 0.079 | 0.044 | 0.048 | 0.056 |
 | headroom (every device of the pieces) | least Vds - Vdsat over its own segment, V | -0.173 | -0.198 | -0.003 | -0.041 | -0.038 |
 | transfer (whole circuit) | code found by the search | 9 | 28 | 4 | 22 | 22 |
-| transfer | largest transfer error after calibration, % of 2 uA | 1.54 | 2.51 | 3.39 | 1.42 | 2.00 |
-| transfer | largest step at a breakpoint, % of 2 uA | 0.53 | 0.50 | 0.42 | 0.67 | 0.68 |
+| transfer | largest transfer error after calibration, % of 2 uA | 1.54 | 2.51 | 3.69 | 1.85 | 2.00 |
+| transfer | largest step at a breakpoint, % of 2 uA | 0.53 | 0.51 | 0.41 | 0.67 | 0.67 |
 
 The transfer figures at ss_hot and ss_hot_high_supply are those of the sign-off's row
-breakpoint_step_slow_hot in `signoff run signoff/copixeltanh.toml` on 068812b, which runs the sign-off's ss
+breakpoint_step_slow_hot in `signoff run signoff/copixeltanh.toml` on 8c61091, which runs the sign-off's ss
 corner (passives high) at 85 C. Through that row the transfer bench at ss_passives_low also ran at 85 C on
-both supplies: steps of 0.96 and 0.79% and errors of 3.23 and 1.49% of 2 uA, at code 3.
+both supplies: steps of 1.00 and 0.79% and errors of 3.29 and 1.56% of 2 uA, at code 3. The master's
+start-up at the sign-off corners is 9.1, 12.1 and 10.2 us at tt, ss and ff, so the slowest of all is ss at
+-20 C, the 12.1 us that the datasheet gives as the wait before calibration.
 
 The bench piece holds every piece node at 0.6 V, so its step at x = 0 differs from the
 whole circuit's by about 0.34% of 2 uA (tt, and ss at -20 and 85 C, on df1fb50); the rows of the transfer bench give the whole
@@ -63,7 +68,7 @@ the i4 diodes xp4 of the inner pieces by 8 mV at ss, under headroom_piece_device
 ## Fourth revision
 
 The halves were run once at the crossings with their own transfer bench, which calibrates at each crossing's
-own code, on commit 5130317 as schematics:
+own code, on commit 5130317 as schematics, when the bench still let ngspice step up to 5 us on its ramps:
 
     signoff sim tests/crossings/crossings.toml transfer_halves --corner CORNER --samples 0
 

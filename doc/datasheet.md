@@ -24,14 +24,18 @@ x = Iin / 2 µA over ±2.5, and is calibrated once after power-up against a 4 µ
 | vss | supply | ground | |
 | iin | input | signal current, −5 µA to +5 µA | 0.92 V to 1.27 V |
 | iout | output | Iout, 1 µA to 5 µA sourced into the load | 0.54 V to 1.04 V into the load |
-| iref | input | reference current for calibration | 0.72 V to 0.84 V |
+| iref | input | reference current for calibration | 1.13 V to 1.18 V at 4 µA |
 | trim4 to trim0 | input | trim code, trim4 the most significant bit | logic levels of vdd |
 | en | input | high enables the trim comparator | logic levels of vdd |
 | cmp | output | high while the trimmed bias is below iref / 4 | logic levels of vdd |
 
-The pin levels come from bench `pins` at code 16 with Iin at −5, 0 and +5 µA, at tt, ss and ff on the
-extracted core, in the run of the electrical characteristics below; iin sits lowest at ff with −5 µA and highest at ss with +5 µA. The pin's level over the
-source's 100 MΩ is lost from the input, 11 nA (0.56% of 2 µA) at 1.12 V, and is part of the transfer error.
+The pin levels come from bench `pins` (`signoff sim signoff/copixeltanh.toml pins --corner C --samples 0`
+on commit 8c61091, at tt, ss and ff on the extracted core) at code 16, with Iin at −5, 0 and +5 µA for iin
+and at −5 and +5 µA for iout, and iref with 4 µA flowing in while Iin is −5 µA. iin sits lowest at ff with
+−5 µA and highest at ss with +5 µA; iref sits at 1.127, 1.152 and 1.178 V at ff, tt and ss, on the diode
+stacks of the trim comparator, so a reference source must deliver its 4 µA at up to 1.18 V. The iin pin's
+level over the source's 100 MΩ is lost from the input, 11 nA (0.56% of 2 µA) at 1.12 V, and is part of the
+transfer error.
 
 The search logic (`rtl/trim_search.sv`) takes the comparator's decision and drives the trim pins:
 
@@ -77,9 +81,14 @@ the source of each.
 
 ### Power-up
 
-The bias reaches 1% of its final current within 6.4 µs of the supply settling, for supply ramps of 1 µs
-and 100 µs, and comes back by itself after a dip. The search logic must be held in reset until then. In
-reset it loads code 16, the untrimmed master, and en is high.
+The search logic must be held in reset for at least 12.1 µs after the supply settles. That is the time
+the master current takes in the whole circuit, read at the trim mirror's output at code 16 with en high, to
+come within 1% of its final value after a 1 µs supply ramp: 9.1, 12.1 and 10.2 µs at tt, ss and ff (bench
+`master_startup`). After a 100 µs ramp it is within 1% when the ramp ends. The raw bias current alone
+settles sooner (bench `startup`, which loads the bias with trim_dac and one raw unit), but in the circuit the
+bias also carries the trim comparator. Released earlier, the search compares a master that is still rising,
+and the code it keeps can be off; one code is 1.6% of every bias current. In reset the logic loads code 16,
+the untrimmed master, and en is high. The bias comes back by itself after a supply dip.
 
 ### Calibration
 
@@ -107,38 +116,44 @@ the circuit should be recalibrated after a larger change of the supply.
 
 ## Electrical characteristics
 
-The figures below are from `signoff run signoff/copixeltanh.toml` on commit 068812b, at tt (1.8 V, 27 °C),
+The figures below are from `signoff run signoff/copixeltanh.toml` on commit 8c61091, at tt (1.8 V, 27 °C),
 ss (1.62 V, −20 °C, resistors and capacitors high) and ff (1.98 V, 85 °C, resistors and capacitors low), and
 at ss at 85 °C on 1.62 V and 1.98 V where a row says so. They come from the transistor-level circuit with
 the four pieces, the segment comparator and the steering tree extracted from their layouts and the other
 blocks as schematics ("extracted core"), or from the behavioural model where the source says so. Errors are
 of Iout − 3 µA against 2 µA·tanh(x), in % of 2 µA. The step at a breakpoint is the gap, where the
 comparator's output crosses the middle of its swing, between two lines fitted to the error over 0.03 to
-0.18 of x on each side. Every row is taken after calibration; the column before calibration gives the same
-figure on the ramp at code 16, run before the search in the same bench.
+0.18 of x on each side. The ramps of the transfer, sweep and supply benches take steps of at most 0.2 µs
+(0.0005 of x on the transfer ramp), which resolve the output inside a handover. Every row is taken after
+calibration; the column before calibration gives the same figure on the ramp at code 16, run before the
+search in the same bench. No row of the sign-off runs bench `master_startup`; its row comes from `signoff sim
+signoff/copixeltanh.toml master_startup --corner C --samples 0` on the same commit, and has no limit.
 
 | parameter | tt | ss | ff | before calibration, tt / ss / ff | limit | source | bench |
 |---|---|---|---|---|---|---|---|
-| max transfer error, ramp up and down, % | 1.00 | 2.00 | 2.76 | 0.99 / 24.0 / 34.0 | 3 at tt, 5 | extracted core | transfer |
-| max transfer error, worst of ten mismatch samples, % | 23.2 | 24.9 | 24.9 | 29.9 / 48.3 / 63.2 | 5 | extracted core | transfer |
-| output step at a breakpoint, both directions, % | 0.25 | 0.47 | 0.71 | 0.25 / 0.41 / 0.34 | 1.5 | extracted core | transfer |
-| output step at a breakpoint, ss at 85 °C, 1.62 V / 1.98 V, % | | 0.67 / 0.68 | | ss: 0.43 / 0.47 | 1.5 | extracted core | transfer |
+| max transfer error, ramp up and down, % | 1.12 | 2.41 | 2.82 | 1.12 / 24.0 / 34.0 | 3 at tt, 5 | extracted core | transfer |
+| max transfer error, worst of ten mismatch samples, % | 24.8 | 26.3 | 25.6 | 30.0 / 48.9 / 63.3 | 5 | extracted core | transfer |
+| output step at a breakpoint, both directions, % | 0.22 | 0.44 | 0.71 | 0.22 / 0.37 / 0.34 | 1.5 | extracted core | transfer |
+| output step at a breakpoint, ss at 85 °C, 1.62 V / 1.98 V, % | | 0.67 / 0.67 | | ss: 0.43 / 0.48 | 1.5 | extracted core | transfer |
 | code found by the search | 16 | 23 | 9 | | | extracted core | transfer |
 | mean supply power over the sweep, µW | 112.5 | | | 120.9 | 120 | extracted core | transfer |
 | settling of a full-scale step to 1%, −20 °C / 85 °C, µs | | 1.61 / 1.92 | | not measured | 2 | extracted core | settle |
 | clocks from reset release to done | 12 | 12 | 12 | | 16 | extracted core with the logic | calibration |
 | search result against an exhaustive sweep, codes | 0 | 0 | 0 | | ±1 | extracted core with the logic | calibration |
 | worst phase margin of the follower loops, degrees | 51.3 | 52.4 | 50.0 | | 45 | extracted core | stability |
-| bias start-up, worst of 1 µs and 100 µs ramps, µs | 6.0 | 5.9 | 6.4 | | 10 | schematic | startup |
-| transfer error after a 50 mV supply change, % | 1.08 | 3.09 | 3.02 | | 5 (stretch) | extracted core | supply |
+| raw bias current start-up, bias with trim_dac and one raw unit, worst of 1 µs and 100 µs ramps, µs | 6.0 | 5.9 | 6.4 | | 10 | schematic | startup |
+| master current start-up in the whole circuit, trim mirror's output at code 16 and en high, worst of 1 µs and 100 µs ramps, µs | 9.1 | 12.1 | 10.2 | | none | extracted core | master_startup |
+| transfer error after a 50 mV supply change, % | 1.31 | 3.31 | 3.11 | | 5 (stretch) | extracted core | supply |
 | small-signal −3 dB bandwidth at x = 0, MHz | | 0.80 | | | 2 (stretch) | extracted core | ac |
 | max transfer error of the model, % | 0.90 | 1.75 | 2.25 | | 3 at tt, 5 | model | model |
-| model against the transistors, difference of max errors, % | 0.08 | 0.36 | 0.29 | | 1.5 | model and extracted core | model |
+| model against the transistors, difference of max errors, % | 0.25 | 0.74 | 0.52 | | 1.5 | model and extracted core | model |
 
 The ramp before calibration runs with en high, so the trim comparator draws current as well, and the two
 power figures at tt differ by 8.4 µW at the same code. Over the mismatch samples the calibration does not
 always lower the error, because it trims one master for the whole circuit and leaves the spread of each
-piece and breakpoint as it is (tt sample 3 reads 15.8% before and 23.2% after). The settling bench steps
+piece and breakpoint as it is (tt sample 3 reads 17.0% before and 24.8% after). The model's dips inside the
+handovers are shallower than the transistors', and at ss the transistors' largest error lies in the middle
+handover (x = 0.03 on the sweep bench), so the model reads below the transistors there. The settling bench steps
 after calibration only. The mismatch samples and the bandwidth miss their limits, and both stand on the
 pending list (`signoff/pending`). So does the headroom of the pieces: at ff the cascoded PMOS diodes of the
 pieces are out of saturation by up to 0.17 V within their segments (bench `headroom`). Figures over the whole ±25% range of the bias, and at 10,001 points, come

@@ -269,6 +269,14 @@ l >= 8 stop with "Pclm is not positive". Those sizes are avoided.
 **Ringing in the start-up bench.** The raw probe rang by 1.3% at constant node voltages under the
 trapezoidal method; the bench uses gear, as the others do.
 
+**Wait before calibration taken from the raw bias.** The datasheet told the user to hold the search in
+reset for the 6.4 us that bench `startup` gives, but that bench loads the bias with trim_dac and one raw
+unit. In copixeltanh vbp_raw and vcp_raw also drive trim_cmp (its replica, half-LSB stack and iref
+stacks), and the master current at the trim mirror's output, code 16 and en high, comes within 1% only
+9.1, 12.1 and 10.2 us after a 1 us ramp at tt, ss and ff (bench `master_startup` on 8c61091, leaves
+extracted). Released earlier, the search compares a master that is still rising. The datasheet now gives
+that wait, and CI prints the bench at every corner.
+
 ## Layout
 
 **p-well of m2 unlabelled.** The li that ties the body to its ring stopped 5 nm short of the column at
@@ -303,6 +311,18 @@ the middle of its own swing and reads the error 5 us before and 10 us after each
 **Step read inside the handover.** Read 5 us before and 10 us after a crossing, both points of a down ramp
 fell inside the handover, where the output dips below both pieces. `measure.transfer` now fits a line to the
 error over 0.03 to 0.18 of x on each side of the crossing and takes the gap of the two lines at it.
+
+**Ramps stepped over the handover.** The transfer, sweep, supply and halves' transfer benches let ngspice
+take steps of up to 5 us, 0.0125 of x on the transfer ramp, and the dip of the output inside the middle
+handover is narrower than 0.01 of x, so the steps passed over it and the transfer errors read about a fifth
+low: 1.00% at tt on 068812b, 1.12% with steps of at most 0.2 us on the same circuit (8c61091). The ramp
+benches now take steps of at most 0.2 us, 0.0005 of x. Each transfer run then takes about 12 minutes where
+eight run side by side, and the whole sign-off run took 58.7 minutes on 8c61091 against 15.1 on 068812b,
+most of it in the thirty mismatch samples.
+
+**iref's level from an older circuit.** The pin table gave iref at 0.72 to 0.84 V, read before the trim
+comparator's iref diode became stacks of nfet_01v8. Bench `pins` on 8c61091 reads 1.13 to 1.18 V, and a
+source that complied only to 0.84 V would not deliver its 4 uA. The table takes its levels from that run.
 
 **Headroom judged at code 16.** The headroom bench held the trim pins at code 16, the untrimmed bias. At
 ss with the passives low the untrimmed master is 1.22 uA and the calibration takes code 4, so the bench
