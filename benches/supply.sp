@@ -43,8 +43,9 @@ xcl ld 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* steps of at most 0.2 us resolve the output inside a handover, which is narrower than 0.01 of x
-tran 1u 8210u 0 0.2u
+* steps of at most 0.5 us (0.00125 of x on this ramp) resolve the output inside a handover, which is narrower
+* than 0.01 of x; steps of 0.2 us read the transfer bench's error within 0.018% of 2 ua of them at tt, ss and ff
+tran 1u 8210u 0 0.5u
 let isrc = i(vsn)
 let iout = i(vmo)
 let qlo = v(xdut.ql)

@@ -70,7 +70,8 @@ alter vt0 dc = $&level
 
 * the ramp runs with the comparator off, as after calibration, so that the dac itself feeds the master
 alter ven dc = 0
-* steps of at most 0.2 us resolve the output inside a handover, which is narrower than 0.01 of x
+* steps of at most 0.2 us (0.001 of x on this ramp, twice as fast as the transfer bench's) resolve the output inside
+* a handover, which is narrower than 0.01 of x
 tran 1u 2020u 0 0.2u
 let isrc = i(vsn)
 let iout = i(vmo)

@@ -300,5 +300,5 @@ revision.
    * - 7. The datasheet gave iref's level of an older circuit and the calibration wait of a partial bench;
        ramps stepped over a handover's dip.
      - minor
-     - Levels from bench pins; wait from master_startup; ramp steps of 0.2 us.
+     - Levels from bench pins; wait from master_startup; ramp steps of 0.5 us.
      - Benches pins and master_startup in ``.ci/run``.

@@ -37,8 +37,10 @@ tree are drawn by a script and extracted; the blocks around them are schematics.
 ## Results
 
 The table is `spec/table.md` of `signoff run signoff/copixeltanh.toml` on commit 8c61091 on 2026-12-25,
-which took 58.7 minutes on 8 cores; its ramp benches step at most 0.2 µs, so that the output inside a
-handover is resolved. The four pieces, the segment comparator and the steering tree ran as
+which took 58.7 minutes on 8 cores; its ramp benches stepped at most 0.2 µs, so that the output inside a
+handover is resolved. The transfer and supply benches now step at most 0.5 µs, which reads the transfer
+error within 0.018% of 2 µA of that at tt, ss and ff (transfer bench, extracted core, on the circuit of
+58081e4) in less than half the time. The four pieces, the segment comparator and the steering tree ran as
 their extracted layouts with Magic's capacitances; the bias, trim, input mirror and output mirror ran as
 schematics with estimated wire loads, so signoff labels every row "on the schematic". The run ended SIGNOFF
 OPEN, with the row that missed on the pending list (`signoff/pending`). The drawn core's own configuration,

@@ -123,8 +123,10 @@ the four pieces, the segment comparator and the steering tree extracted from the
 blocks as schematics ("extracted core"), or from the behavioural model where the source says so. Errors are
 of Iout − 3 µA against 2 µA·tanh(x), in % of 2 µA. The step at a breakpoint is the gap, where the
 comparator's output crosses the middle of its swing, between two lines fitted to the error over 0.03 to
-0.18 of x on each side. The ramps of the transfer, sweep and supply benches take steps of at most 0.2 µs
-(0.0005 of x on the transfer ramp), which resolve the output inside a handover. Every row is taken after
+0.18 of x on each side. In that run the ramps of the transfer, sweep and supply benches took steps of at most
+0.2 µs (0.0005 of x on the transfer ramp), which resolve the output inside a handover. The transfer and supply
+benches now take steps of at most 0.5 µs, which read the max transfer error 1.11 / 2.39 / 2.80% at tt / ss /
+ff (extracted core, on the circuit of 58081e4), within 0.018% of 2 µA of the table. Every row is taken after
 calibration; the column before calibration gives the same figure on the ramp at code 16, run before the
 search in the same bench. No row of the sign-off runs bench `master_startup`; its row comes from `signoff sim
 signoff/copixeltanh.toml master_startup --corner C --samples 0` on the same commit, and has no limit.

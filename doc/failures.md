@@ -316,9 +316,13 @@ error over 0.03 to 0.18 of x on each side of the crossing and takes the gap of t
 take steps of up to 5 us, 0.0125 of x on the transfer ramp, and the dip of the output inside the middle
 handover is narrower than 0.01 of x, so the steps passed over it and the transfer errors read about a fifth
 low: 1.00% at tt on 068812b, 1.12% with steps of at most 0.2 us on the same circuit (8c61091). The ramp
-benches now take steps of at most 0.2 us, 0.0005 of x. Each transfer run then takes about 12 minutes where
-eight run side by side, and the whole sign-off run took 58.7 minutes on 8c61091 against 15.1 on 068812b,
-most of it in the thirty mismatch samples.
+benches took steps of at most 0.2 us, 0.0005 of x. Each transfer run then took about 12 minutes where
+eight ran side by side, the whole sign-off run 58.7 minutes on 8c61091 against 15.1 on 068812b, most of it
+in the thirty mismatch samples, and `.ci/run` on 58081e4 74.6 minutes against the 30 that CI aims at.
+Steps of at most 0.5 us (0.00125 of x) read the transfer error within 0.018% of 2 uA of the 0.2 us steps at
+tt, ss and ff (1.11 / 2.39 / 2.80% against 1.12 / 2.41 / 2.82%, on the circuit of 58081e4) in less than
+half the time, so the transfer and supply benches, and the halves' transfer bench on the same ramp, now
+take those. The sweep bench ramps twice as fast and keeps 0.2 us, 0.001 of x.
 
 **iref's level from an older circuit.** The pin table gave iref at 0.72 to 0.84 V, read before the trim
 comparator's iref diode became stacks of nfet_01v8. Bench `pins` on 8c61091 reads 1.13 to 1.18 V, and a
